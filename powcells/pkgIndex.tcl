@@ -1,0 +1,1 @@
+package ifneeded powcells 0.1 [list source [file join $dir powcells.tcl]]

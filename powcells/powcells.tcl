@@ -1,0 +1,9 @@
+namespace eval pow {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules device pair mirror} {
+    source [file join $pow::home $part.tcl]
+}
+
+package provide powcells 0.1

@@ -1,0 +1,80 @@
+# Layout rules of the thick-oxide devices, in um, with the SKY130 rule each value comes from.
+# Values marked "margin" are ours and exceed the rule on purpose.
+
+namespace eval pow {
+    variable rule
+    array set rule {
+        grid                0.005
+        gate_length_min     0.50
+        device_width_min    0.42
+        mv_diff_width       0.29
+        mv_diff_space       0.30
+        poly_width          0.15
+        poly_space          0.21
+        poly_endcap         0.13
+        diff_endcap         0.25
+        contact             0.17
+        contact_space       0.17
+        contact_gate_space  0.10
+        diff_contact_enc    0.06
+        tap_contact_enc     0.12
+        poly_contact_enc    0.08
+        pc_diff_space       0.30
+        li_width            0.17
+        li_space            0.17
+        li_contact_enc      0.08
+        mcon                0.17
+        mcon_space          0.19
+        m1_mcon_enc         0.06
+        m1_width            0.14
+        m1_space            0.14
+        bus_width           0.30
+        bus_pitch           0.60
+        tap_height          0.41
+        diff_tap_space      0.50
+        nwell_diff_enc      0.33
+        nwell_tap_enc       0.33
+    }
+
+    # rule names behind each value
+    variable rule_source
+    array set rule_source {
+        grid                "manufacturing grid"
+        gate_length_min     "poly.13"
+        device_width_min    "diff/tap.14 and the model's W bin"
+        mv_diff_width       "diff/tap.14"
+        mv_diff_space       "diff/tap.15a"
+        poly_width          "poly.1a"
+        poly_space          "poly.2"
+        poly_endcap         "poly.8"
+        diff_endcap         "poly.7"
+        contact             "licon.1"
+        contact_space       "licon.2"
+        contact_gate_space  "licon.11 (0.055), margin"
+        diff_contact_enc    "licon.5c"
+        tap_contact_enc     "licon.7"
+        poly_contact_enc    "licon.8a"
+        pc_diff_space       "licon.9 + psdm.5a (0.235), margin"
+        li_width            "li.1"
+        li_space            "li.3"
+        li_contact_enc      "li.5"
+        mcon                "ct.1"
+        mcon_space          "ct.2"
+        m1_mcon_enc         "ct.4 (0.03), met1.5 one direction (0.06)"
+        m1_width            "met1.1"
+        m1_space            "met1.2"
+        bus_width           "met1.1, margin"
+        bus_pitch           "met1.2, margin"
+        tap_height          "licon.1 + 2 * licon.7"
+        diff_tap_space      "diff/tap.15b (0.37), margin"
+        nwell_diff_enc      "diff/tap.17"
+        nwell_tap_enc       "diff/tap.19"
+    }
+
+    # device table: diffusion, contact, tap and well types of Magic's sky130A technology
+    variable device
+    array set device {
+        nfet_g5v0d10v5 {diff mvndiff contact mvndc tap mvpsd tap_contact mvpsc well {} model sky130_fd_pr__nfet_g5v0d10v5}
+        pfet_g5v0d10v5 {diff mvpdiff contact mvpdc tap mvnsd tap_contact mvnsc well nwell model sky130_fd_pr__pfet_g5v0d10v5}
+    }
+}
