@@ -11,7 +11,7 @@ proc pow::snap {value} {
 }
 
 proc pow::rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -312,7 +312,7 @@ proc pow::save_cell {name ports order} {
 }
 
 proc pow::port_label {name index x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name center metal1
     port make $index
 }
