@@ -1,0 +1,37 @@
+MAGIC   = magic -dnull -noconsole -rcfile magicrc
+CONFIG  = signoff/mult4q.toml
+CELLS   = sqA cpy
+CELL   ?= cpy
+SOURCES = $(wildcard powcells/*.tcl)
+
+.PHONY: all cells lvs pex lock test test-own signoff clean
+
+all: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+cells: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: cells/%.tcl $(SOURCES) magicrc
+	@mkdir -p build/mag
+	POWCELLS_SCRIPTS=$< $(MAGIC) cells/make.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+	@grep '^built:' build/mag/$*.out
+
+# lvs and pex both run the signoff extraction: it matches the cell to its
+# schematic and writes build/extracted/$(CELL).spice with the cell's parasitics
+lvs pex: cells
+	signoff extract $(CONFIG) $(CELL)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test-own:
+	@mkdir -p build
+	$(MAGIC) tests/run.tcl > build/test-own.out 2>&1; status=$$?; \
+	sed '1,/^Loading "tests\/run.tcl"/d' build/test-own.out; exit $$status
+
+test: cells
+	$(MAKE) test-own
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
