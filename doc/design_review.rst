@@ -1,0 +1,105 @@
+Design review of mult4q
+=======================
+
+The plan of mult4q was reviewed twice before design work, each time by readers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand calculation. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At sf or fs (Kn/Kp near 1.13 and 0.89), Ix = 10 uA, Iy = 0: copies that return -Iin make the odd squarer terms add at OUT, 6 to 15% of FS of feedthrough.
+     - serious
+     - The copy returns +Iin through one more mirror turn, and sq_sum is built like the sqc cells. See also R2-1, which found the same fault left by the half-current sqc cells.
+     - feedthrough row at sf and fs; skew case with NMOS 10% wider (issue 3)
+   * - 2
+     - A self-biased constant-gm reference spreads Iq by 1.57 to 1.63 over the corners; ff draws up to 166 uA and the off device of sq_sum enters weak inversion at ss.
+     - serious
+     - Iq comes from the IBIAS input (10 uA from the receiver's reference, within 5%). The sizing script checks the Iq window and the off-device current (at least 0.5 uA at abs(Ix + Iy) = 20 uA).
+     - sizing script (issue 3); project rows at IBIAS 9.5 and 10.5 uA (issue 5)
+   * - 3
+     - At tt with Ix = Iy = 10 uA the PSR allowance of 18 nA is spent by rail, reference and coupling at about 50 nA (31 dB), and TRIM lines at VDD levels add up to 19 nA.
+     - serious
+     - Rail rejection of at least 60 dB at 1 MHz, Iref ripple at most 0.2%/V, at most 0.5 fF from any node that follows VDD to OUT, TRIM buffered on VDDL.
+     - psr row at every corner with each path printed alone (issues 5 and 6)
+   * - 4
+     - ``signoff sim --schematic`` does not read the pending list, so a pending row would keep CI red or go ungated.
+     - serious
+     - ``signoff run`` judges the schematic with the pending list until mult4q has a layout; then CI gates each bench none of whose rows is pending.
+     - own CI rule test with one bench pending and one not (issue 7)
+   * - 5
+     - One deep n-well tub on VDDL cannot hold the follower's pass device and the IBIAS mirror, whose n-wells sit on VDD.
+     - serious
+     - A second tub on VDD, at least 6.3 um away, with its own ring; only VDDL-tub cells are tagged sensitive, and the ring check flags a VDD n-well in the VDDL tub.
+     - LVS of mult4q; ring check clean and under cut_ring (issues 6 to 8)
+   * - 6
+     - A 6-bit trim searched on the sign of OUT leaves a residual in [0, LSB): 3.8% of FS against 3%.
+     - serious
+     - 7 bits with a half-LSB offset (residual centred, 0.87 LSB); range over 5 sigma of a 200-run Monte Carlo, LSB at most 1.5% of FS, DNL below 0.5 LSB.
+     - offset row over 40 samples; ``make mc RUNS=200`` recorded in doc/ (issue 6)
+   * - 7
+     - CI time measured on 8 cores grows by about 3.3 times on the 2-core CI machine, past 60 minutes.
+     - serious
+     - Every issue times the whole CI run pinned to 2 cores and records it; the plan is revised at 40 minutes; one extracted dc run stays under 20 s.
+     - ``doc/ci_time.md``
+   * - 8
+     - 50 Ohm of rail impedance up to 30 MHz needs a 2 GHz loop or 100 pF, and no row asks for it.
+     - minor
+     - DC droop at most 14 Ohm over the input range, 60 degrees of phase margin with the real load, compensation returned to VDD.
+     - rail bench at every corner (issue 5)
+   * - 9
+     - The block's -3 dB point sits near half of each pole, and Cgs alone underestimates the load, so a 35% check of one prediction against the block would fail a sound design.
+     - minor
+     - Each pole is held to a one-mirror deck within 35%, and the combined prediction with Cgd and junction capacitance to the ac bench.
+     - pole decks (issue 3); ac bench (issue 4)
+   * - 10
+     - The datasheet could take stale figures from spec/values.csv.
+     - minor
+     - The datasheet reads report.json of a whole run and names that run.
+     - datasheet generator test (issue 10)
+   * - 11
+     - Steps were larger than three hours, and the area stretch row looks out of reach with two tubs.
+     - minor
+     - One cell, bench or primitive per issue; the sizing script reports an area estimate early.
+     - issue plan; area stretch row printed on every run
+   * - 12
+     - Under mismatch at tt the output mirrors of each squarer leave a random linear feedthrough near 7% of FS at one sigma, and no locked row judges it.
+     - minor
+     - A stretch row feedthrough_mismatch over 40 samples; every output sink held at the same drain voltage. R2-3 asks for more.
+     - stretch row (issue 6)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only half of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one.
+     - serious
+     - Not built yet. The cells must share one squarer law exactly: sqc at Iq and ratio r, its copy to sq_sum at ratio 1/2, sq_sum at Iq/2 and ratio 2r, and r chosen again from the current budget.
+     - ``powcells:squarer_scaling`` in pending; feedthrough row at sf and fs (issues 3 and 4)
+   * - R2-2
+     - At Ix = Iy = +10 uA the block sinks 1.67 uA while the port table suggests that it sources the product, and neither the TRIM coding nor the direction of its effect is stated. Every row is blind to sign.
+     - serious
+     - Not built yet. The port table of mult4q states the positive direction of IX, IY and OUT, the TRIM coding and the sense of a higher code, and a signed-gain row and a TRIM-slope row hold them.
+     - ``powcells:output_polarity`` in pending (issues 4 and 6)
+   * - R2-3
+     - With devices four times the probed size, mismatch at Ix = 10 uA, Iy = 0 gives about 40 nA (2.4% of FS) at one sigma from sq_sum alone, so about 40% of parts exceed 2%, and TRIM corrects only the constant.
+     - serious
+     - Not built yet. A small trim current at each input (a constant on IY cancels feedthrough linear in Ix, and the reverse), set at power-up, and the mismatch feedthrough row made a binding project row.
+     - ``powcells:feedthrough_mismatch`` in pending (issue 6)

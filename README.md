@@ -1,0 +1,58 @@
+# powcells
+
+powcells is a Tcl library of Magic layout primitives for the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and the analog blocks drawn from it. The first block is mult4q, a four-quadrant current-mode multiplier on a 3.3 V rail that serves as the correlator of a receiver's equalizer adaptation. Every device is drawn by the library itself from one table of rule values (`powcells/rules.tcl`); no kit macro or kit device generator is used.
+
+The library draws its cells inside Magic with the sky130A technology loaded:
+
+```
+magic -dnull -noconsole -rcfile magicrc
+% package require powcells
+% pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name sqA
+% pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy
+```
+
+Each call writes `NAME.mag` into `build/mag` (or `$POWCELLS_MAG`). A bad argument stops the call with a one-line error, and nothing is written. `doc/powcells.md` describes the commands and the layout of a row.
+
+## Set-up and main job
+
+```
+make lock     # copy the locked specification into signoff/ (needs ../shared)
+make          # draw every cell and extract it with signoff
+```
+
+`make cells` draws the cells only, `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell and match it to its netlist in `netlist/` (both call `signoff extract`, which writes `build/extracted/CELL.spice`).
+
+## Tests
+
+```
+make test
+```
+
+This runs the own tests in Magic (`tests/run.tcl`, ending with a line `N passed, N failed`) and then the whole sign-off, `signoff run signoff/mult4q.toml`. CI runs `.ci/run`, which installs the Debian packages it uses, prints `signoff/pending` and runs `make test`.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, and no release is cut while it holds a row.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| signoff | the project's sign-off: DRC (Magic and KLayout decks), LVS, extraction, specification rows and faults |
+| Magic 8.3 | drawing the cells (`magicrc` loads the sky130A technology and the package) |
+| netgen, KLayout | called by signoff for LVS and DRC |
+| ngspice | the benches (from the next issues on) |
+| sky130A in `$PDK_ROOT` | technology files and device models |
+| make, Tcl 8.6 (tcltest), rsync, patch, git | build, tests and lock copy (Debian packages, installed by `.ci/run`) |
+
+Magic, netgen, ngspice, KLayout and signoff are part of the machine image and are not installed from a package registry; `.ci/run` stops with a message when one is missing.
+
+## Folders
+
+| Folder | Contents |
+| --- | --- |
+| powcells/ | the Tcl package: rules, device rows, pair, mirror |
+| cells/ | one script per library test cell, and the build driver |
+| netlist/ | hand-written SPICE subcircuits that LVS holds the layouts to |
+| signoff/ | sign-off configuration, locked limits copy, pending list |
+| tests/ | own tests, fault patches (tests/faults), inputs (tests/cases, tests/fixtures) |
+| doc/ | design notes, design review table, CI time record |
+| bench/ | ngspice decks |

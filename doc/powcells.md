@@ -1,0 +1,48 @@
+# powcells primitives
+
+Every powcells device sits in a row: one strip of thick-oxide diffusion crossed by vertical poly fingers, each finger between a source and a drain region. Regions are shared by neighbouring fingers, so a row only works when the fingers can be ordered with the common source and each device's own drain alternating. The primitives choose that order and refuse an argument set that has none.
+
+## Commands
+
+| Command | Result |
+| --- | --- |
+| `pow::pair -dev D -w W -l L -nf N -pattern P -dummies K -name C` | devices A and B with a shared source S, interdigitated in pattern P |
+| `pow::mirror -dev D -w W -l L -ratio {R0 R1 ...} -dummies K -name C` | a diode-connected input of R0 units and outputs of R1, R2 ... units |
+
+`-w` is the width of one finger, and every finger has length `-l`. In `pow::pair`, each device has `-nf` fingers, so its total width is `N·W`; the pattern letters share them out equally (ABBA with `-nf 2` gives one finger per letter). In `pow::mirror`, one unit is one finger of W by L, so an entry of 2 is two fingers in parallel. The hand-written netlists in `netlist/` list one device per finger with the same W and L, and LVS holds the layout to them.
+
+| Option | Default | Range |
+| --- | --- | --- |
+| -dev | required | nfet_g5v0d10v5, pfet_g5v0d10v5 |
+| -w | required | at least 0.42 um, on the 0.005 um grid |
+| -l | required | at least 0.5 um, on the 0.005 um grid |
+| -nf | 2 | a multiple of the number of A letters in the pattern |
+| -pattern | ABBA | A and B equally often |
+| -ratio | required | two or more positive integers, at most two of them odd |
+| -dummies | 1 | dummy fingers at each end, 0 or more |
+| -name | required | a cell name (letters, digits, underscore) |
+
+A bad argument ends the call with one line that names the command and the problem, and no file is written.
+
+## Ports
+
+| Cell | Ports, in order |
+| --- | --- |
+| pair | DA, DB (drains), GA, GB (gates), S (shared source), B (body) |
+| mirror | IN (diode drain and common gate), OUT1, OUT2 ..., S (source), B (body) |
+
+Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
+
+## Dummies
+
+A dummy finger takes the net of the end region next to it on both sides and on its gate, so gate, source and drain of a dummy are one net. The device is off and carries no current, and LVS drops it as a shorted device. The dummy gates are contacted below the diffusion, next to their outer region.
+
+## Finger order
+
+For `-pattern ABBA` with one finger per letter the regions are DA, S, DB, S, DA, so the sources are shared in the middle and the drains of A sit at the ends. ABAB needs two fingers per letter (`-nf 4`): one finger per letter leaves a region between two different drains.
+
+In a mirror, an entry with an odd count needs a row end of its own, so the odd entries go to the ends and the pairs fill the middle; a ratio with three or more odd entries is refused. For cpy (`-ratio {1 1 2}`) the order is IN, OUT2, OUT2, OUT1.
+
+## Rule values
+
+`powcells/rules.tcl` holds each dimension with the rule it comes from. Some values carry a margin over the rule (contact to gate 0.10 um against 0.055 um, poly contact to diffusion 0.30 um against 0.235 um), which costs a little area and keeps every row clear of the KLayout deck's variants of the same rules.
