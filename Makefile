@@ -1,4 +1,4 @@
-MAGIC   = magic -dnull -noconsole -rcfile magicrc
+MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
 CELLS   = sqA cpy
 CELL   ?= cpy
@@ -11,7 +11,7 @@ all: cells
 
 cells: $(CELLS:%=build/mag/%.mag)
 
-build/mag/%.mag: cells/%.tcl $(SOURCES) magicrc
+build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@mkdir -p build/mag
 	POWCELLS_SCRIPTS=$< $(MAGIC) cells/make.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 	@grep '^built:' build/mag/$*.out

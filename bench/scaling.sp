@@ -85,19 +85,17 @@ echo s_full_10u_ua = $&simulated
 echo s_full_10u_square_law_ua = $&square_law
 
 * OUTPUT SCALINGS
-* A mirror gain difference g between the NMOS and PMOS sides of a squarer's
-* output adds g*(In - Ip) to its S. gain_sum acts on sq_sum, gain_x on sqc_x.
+* A gain difference g between the NMOS and PMOS sides of a squarer's output
+* mirrors adds g*(In - Ip) to its S: gs acts on sq_sum, gx on sqc_x. The gains
+* are arguments because a define binds the vectors it names when it is read.
 let r = 0.5
-let gain_sum = 0
-let gain_x = 0
-define plan(x, y) r*(s_full(x + y) + gain_sum*d_full(x + y)) - r/2*(s_half(x) + gain_x*d_half(x)) - r/2*s_half(y)
-define fix(x, y) 2*r*(s_half((x + y)/2) + gain_sum*d_half((x + y)/2)) - r*(s_full(x) + gain_x*d_full(x)) - r*s_full(y)
+define plan(x, y, gs, gx) r*(s_full(x + y) + gs*d_full(x + y)) - r/2*(s_half(x) + gx*d_half(x)) - r/2*s_half(y)
+define fix(x, y, gs, gx) 2*r*(s_half((x + y)/2) + gs*d_half((x + y)/2)) - r*(s_full(x) + gx*d_full(x)) - r*s_full(y)
 define max2(a, b) (a + b + abs(a - b))/2
+define spread(first, second, third, fourth, center) max2(max2(abs(first - center), abs(second - center)), max2(abs(third - center), abs(fourth - center)))
 
 foreach scheme plan fix
-  let gain_sum = 0
-  let gain_x = 0
-  let zero = {$scheme}(0, 0)
+  let zero = {$scheme}(0, 0, 0, 0)
 
 * gain and full scale
   let numerator = 0
@@ -105,14 +103,14 @@ foreach scheme plan fix
   foreach x -10 -5 0 5 10
     foreach y -10 -5 0 5 10
       let product = $x * $y
-      let numerator = numerator + product*({$scheme}($x, $y) - zero)
+      let numerator = numerator + product*({$scheme}($x, $y, 0, 0) - zero)
       let denominator = denominator + product^2
     end
   end
   let full_scale = abs(numerator/denominator)*100
 
 * feedthrough
-  let feed = max2(max2(abs({$scheme}(10, 0) - zero), abs({$scheme}(-10, 0) - zero)), max2(abs({$scheme}(0, 10) - zero), abs({$scheme}(0, -10) - zero)))
+  let feed = spread({$scheme}(10, 0, 0, 0), {$scheme}(-10, 0, 0, 0), {$scheme}(0, 10, 0, 0), {$scheme}(0, -10, 0, 0), zero)
   let feedthrough = 100*feed/full_scale
 
 * linearity
@@ -123,7 +121,7 @@ foreach scheme plan fix
     let output = vector(41)
     let j = 0
     while j < 41
-      let output[j] = {$scheme}(sweep[j], $y)
+      let output[j] = {$scheme}(sweep[j], $y, 0, 0)
       let j = j + 1
     end
     let slope = mean(sweep*output)/mean(sweep*sweep)
@@ -131,26 +129,25 @@ foreach scheme plan fix
   end
   let linearity = 100*worst/full_scale
 
+* mirror gain difference
+* g = +-0.01 makes the two sides differ by 2%. The worse sign is kept.
+  let feed_sum = 0
+  let feed_x = 0
+  foreach g 0.01 -0.01
+    let zero_sum = {$scheme}(0, 0, $g, 0)
+    let feed_sum = max2(feed_sum, spread({$scheme}(10, 0, $g, 0), {$scheme}(-10, 0, $g, 0), {$scheme}(0, 10, $g, 0), {$scheme}(0, -10, $g, 0), zero_sum))
+    let zero_x = {$scheme}(0, 0, 0, $g)
+    let feed_x = max2(feed_x, spread({$scheme}(10, 0, 0, $g), {$scheme}(-10, 0, 0, $g), {$scheme}(0, 10, 0, $g), {$scheme}(0, -10, 0, $g), zero_x))
+  end
+  let mirror_sum = 100*feed_sum/full_scale
+  let mirror_x = 100*feed_x/full_scale
+
   let full_scale_ua = 1e6*full_scale
   echo {$scheme}_fs_ua = $&full_scale_ua
   echo {$scheme}_feedthrough_pct = $&feedthrough
   echo {$scheme}_linearity_pct = $&linearity
-
-* mirror gain difference
-* g = +-0.01 makes the two sides differ by 2%; the worse sign is kept.
-  foreach cell sum x
-    let worst = 0
-    foreach g 0.01 -0.01
-      let gain_sum = 0
-      let gain_x = 0
-      let gain_$cell = $g
-      let zero = {$scheme}(0, 0)
-      let feed = max2(max2(abs({$scheme}(10, 0) - zero), abs({$scheme}(-10, 0) - zero)), max2(abs({$scheme}(0, 10) - zero), abs({$scheme}(0, -10) - zero)))
-      let worst = max2(worst, feed)
-    end
-    let feedthrough = 100*worst/full_scale
-    echo {$scheme}_mirror_{$cell}_feedthrough_pct = $&feedthrough
-  end
+  echo {$scheme}_mirror_sum_feedthrough_pct = $&mirror_sum
+  echo {$scheme}_mirror_x_feedthrough_pct = $&mirror_x
 end
 
 quit 0

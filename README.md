@@ -5,7 +5,7 @@ powcells is a Tcl library of Magic layout primitives for the SKY130 thick-oxide 
 The library draws its cells inside Magic with the sky130A technology loaded:
 
 ```
-magic -dnull -noconsole -rcfile magicrc
+magic -dnull -noconsole        # from the project root, which holds .magicrc
 % package require powcells
 % pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name sqA
 % pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy
@@ -37,7 +37,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | Tool | Used for |
 | --- | --- |
 | signoff | the project's sign-off: DRC (Magic and KLayout decks), LVS, extraction, specification rows and faults |
-| Magic 8.3 | drawing the cells (`magicrc` loads the sky130A technology and the package) |
+| Magic 8.3 | drawing the cells (`.magicrc` in the project root loads the sky130A technology and the package) |
 | netgen, KLayout | called by signoff for LVS and DRC |
 | ngspice | the benches (from the next issues on) |
 | sky130A in `$PDK_ROOT` | technology files and device models |
