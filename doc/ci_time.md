@@ -1,0 +1,7 @@
+# CI time
+
+Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1` on the run's own processes, with an empty HOME. The plan is revised when a run passes 40 minutes there; CI must end within 60.
+
+| Date | Commit | Wall time, 2 cores | What ran |
+| --- | --- | --- | --- |
+| 2026-12-24 | 328aac7 | 12 s | own tests (30 cases), cells sqA and cpy, whole signoff run with the finger_spacing fault |
