@@ -1,6 +1,6 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy
+CELLS   = sqA cpy prB mnC
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 

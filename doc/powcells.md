@@ -43,6 +43,17 @@ For `-pattern ABBA` with one finger per letter the regions are DA, S, DB, S, DA,
 
 In a mirror, an entry with an odd count needs a row end of its own, so the odd entries go to the ends and the pairs fill the middle; a ratio with three or more odd entries is refused. For cpy (`-ratio {1 1 2}`) the order is IN, OUT2, OUT2, OUT1.
 
+## Library test cells
+
+| Cell | Call |
+| --- | --- |
+| sqA | `pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name sqA` |
+| cpy | `pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy` |
+| prB | `pow::pair -dev pfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -pattern ABAB -dummies 2 -name prB` |
+| mnC | `pow::mirror -dev nfet_g5v0d10v5 -w 3 -l 0.8 -ratio {2 1 3} -dummies 1 -name mnC` |
+
+sqA and cpy are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. Each passes signoff's DRC, LVS and extraction in every CI run.
+
 ## Rule values
 
 `powcells/rules.tcl` holds each dimension with the rule it comes from. Some values carry a margin over the rule (contact to gate 0.10 um against 0.055 um, poly contact to diffusion 0.30 um against 0.235 um), which costs a little area and keeps every row clear of the KLayout deck's variants of the same rules.
