@@ -38,7 +38,7 @@ OMP_NUM_THREADS=1 ngspice -b "$bench_folder/scaling.sp" > scaling.log 2>&1 || st
 # ngspice goes on after a failed .meas or let and still exits 0, so its log is
 # searched for errors as well.
 if [ $status -ne 0 ] || grep -q -i -E 'error|failed|not available' scaling.log; then
-    grep -i -E "error|failed|not available" scaling.log | head -n 20 >&2 || true
+    grep -i -E 'error|failed|not available|scaling.sp:' scaling.log | head -n 20 >&2 || true
     echo "scaling.sh: ngspice run failed at $corner, log in $run_folder/scaling.log" >&2
     exit 1
 fi

@@ -8,20 +8,25 @@ mult4q squarer scaling study, plan against fix
 * SQUARERS
 * The half-width squarer has half the unit fingers of the full one (m=1
 * against m=2), as a layout with unit fingers would draw it.
-.param wn=2 wp=5.2 length=2
+* Wp/Wn = 2.6 nulls the odd part of S at tt.
+* L = 2 um lies on the kit's bin edge between the 1-2 um and 2-4 um models.
+* Keep W and L literal. Passed through .param, the same values landed in the
+* 1-2 um bin instead, which moved Iq and the odd part at ss and ff.
 
 vrail vddl 0 2.4
 
-ifull 0 in_full 0
-xn_full in_full in_full sn_full 0 sky130_fd_pr__nfet_g5v0d10v5 w=wn l=length m=2
+ifull 0 feed_full 0
+vi_full feed_full in_full 0
+xn_full in_full in_full sn_full 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2
 vn_full sn_full 0 0
-xp_full in_full in_full sp_full vddl sky130_fd_pr__pfet_g5v0d10v5 w=wp l=length m=2
+xp_full in_full in_full sp_full vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2 m=2
 vp_full vddl sp_full 0
 
-ihalf 0 in_half 0
-xn_half in_half in_half sn_half 0 sky130_fd_pr__nfet_g5v0d10v5 w=wn l=length m=1
+ihalf 0 feed_half 0
+vi_half feed_half in_half 0
+xn_half in_half in_half sn_half 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=1
 vn_half sn_half 0 0
-xp_half in_half in_half sp_half vddl sky130_fd_pr__pfet_g5v0d10v5 w=wp l=length m=1
+xp_half in_half in_half sp_half vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2 m=1
 vp_half vddl sp_half 0
 
 .control
@@ -41,18 +46,23 @@ else
   echo scaling.sp: quiescent current not found
   quit 1
 end
-set iq_full_ua = "$&iq_full"
-set iq_half_ua = "$&iq_half"
+set iq_full_amps = "$&iq_full"
+set iq_half_amps = "$&iq_half"
 
 * SQUARER SWEEPS
+* S is taken at the sources, as the output mirrors copy it. The kit model's
+* PMOS body current, tens of nA in some bins, bypasses these ammeters, so
+* In - Ip is not exactly the input current.
 dc ifull -20u 20u 0.25u
 let sum = i(vn_full) + i(vp_full)
 let difference = i(vn_full) - i(vp_full)
+let input = i(vi_full)
 set full_plot = $curplot
 
 dc ihalf -10u 10u 0.25u
 let sum = i(vn_half) + i(vp_half)
 let difference = i(vn_half) - i(vp_half)
+let input = i(vi_half)
 set half_plot = $curplot
 
 * SQUARER LAWS
@@ -62,15 +72,27 @@ let sum_full = {$full_plot}.sum
 let difference_full = {$full_plot}.difference
 let sum_half = {$half_plot}.sum
 let difference_half = {$half_plot}.difference
+let input_full = {$full_plot}.input
+let input_half = {$half_plot}.input
 
 define s_full(x) sum_full[4*(x + 20)]
 define s_half(x) sum_half[4*(x + 10)]
 define d_full(x) difference_full[4*(x + 20)]
 define d_half(x) difference_half[4*(x + 10)]
 
-let iq = $iq_full_ua
+* index mapping
+let expected_full = (vector(161) - 80)*0.25u
+let expected_half = (vector(81) - 40)*0.25u
+if length(difference_full) = 161 & length(difference_half) = 81 & vecmax(abs(input_full - expected_full)) < 1p & vecmax(abs(input_half - expected_half)) < 1p
+else
+  echo scaling.sp: squarer sweep does not match its index
+  quit 1
+end
+
+* odd parts and hand check
+let iq = $iq_full_amps
 let iq_full_ua = 1e6*iq
-let iq_half_ua = 1e6*$iq_half_ua
+let iq_half_ua = 1e6*$iq_half_amps
 let odd_full = 1e9*(s_full(10) - s_full(-10))/2
 let odd_full_20 = 1e9*(s_full(20) - s_full(-20))/2
 let odd_half = 1e9*(s_half(10) - s_half(-10))/2
