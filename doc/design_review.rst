@@ -89,14 +89,14 @@ Second review
      - Fix
      - Covered by
    * - R2-1
-     - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only half of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one.
+     - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only part of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one. The study deck (``bench/scaling.sh``, commit c44fa31, ideal output ratios) gave 2.28% of FS at fs and 1.93% at sf; the case holds at fs.
      - serious
-     - Not built yet. The cells must share one squarer law exactly: sqc at Iq and ratio r, its copy to sq_sum at ratio 1/2, sq_sum at Iq/2 and ratio 2r, and r chosen again from the current budget.
+     - Not built yet. doc/mult4q.md now requires one squarer law for all cells: sqc of 2 units at Iq and ratio r with a copy at 1/2, sq_sum of 1 unit at Iq/2 and ratio 2r. The same run gave zero feedthrough with it, and linearity of 1.71% and 1.79% at sf and fs, which the sizing must improve.
      - ``powcells:squarer_scaling`` in pending; feedthrough row at sf and fs (issues 3 and 4)
    * - R2-2
      - At Ix = Iy = +10 uA the block sinks 1.67 uA while the port table suggests that it sources the product, and neither the TRIM coding nor the direction of its effect is stated. Every row is blind to sign.
      - serious
-     - Not built yet. The port table of mult4q states the positive direction of IX, IY and OUT, the TRIM coding and the sense of a higher code, and a signed-gain row and a TRIM-slope row hold them.
+     - Not built yet. The port table in doc/mult4q.md now states that OUT sources current when Ix and Iy have the same sign, and that TRIM is offset binary with a higher code sourcing more current. A signed-gain row and a TRIM-slope row must hold them.
      - ``powcells:output_polarity`` in pending (issues 4 and 6)
    * - R2-3
      - With devices four times the probed size, mismatch at Ix = 10 uA, Iy = 0 gives about 40 nA (2.4% of FS) at one sigma from sq_sum alone, so about 40% of parts exceed 2%, and TRIM corrects only the constant.
