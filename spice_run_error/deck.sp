@@ -1,0 +1,7 @@
+broken deck
+.include models.lib
+X1 a b nosuchmodel
+.control
+op
+.endc
+.end

@@ -1,0 +1,1 @@
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
