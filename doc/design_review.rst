@@ -1,7 +1,7 @@
 Design review of mult4q
 =======================
 
-The plan of mult4q was reviewed twice before design work, each time by readers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand calculation. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
+The plan of mult4q was reviewed before design work, and again after each change of its architecture, each time by readers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand calculation. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
 
 First review
 ------------
@@ -103,3 +103,53 @@ Second review
      - serious
      - Not built yet. A small trim current at each input (a constant on IY cancels feedthrough linear in Ix, and the reverse), set at power-up, and the mismatch feedthrough row made a binding project row.
      - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+
+Third review: identical-law squarer scaling
+-------------------------------------------
+
+The change that answers R2-1 was reviewed by one reader who had not taken part in it, with hand calculation and short ngspice runs of a transistor-level core with simple unit mirrors and an ideal VDDL. The fixes are in doc/mult4q.md (Output chains, Operating point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The 1-unit sq_sum at (Ix + Iy)/2 = 10 uA, IBIAS -5%: its nearly-off device carries 0.39 to 0.41 uA with the kit model, below the 0.5 uA floor written for a 2-unit squarer.
+     - serious
+     - The floor is stated per unit pair (0.25 uA at IBIAS -5%), the same current density as before.
+     - sizing script, every corner at IBIAS -5% (issue 3)
+   * - R3-2
+     - Raising Iq makes linearity worse (ideal ratios, fs: 1.79% at 7.5 uA, 2.12% at 7.875 uA), so IBIAS +5% fails at fs.
+     - serious
+     - Iq near 6.8 uA, so that IBIAS within 5% keeps it between 6.5 and 7.1 uA, where the sweep stayed at or below 1.6%; the sweep is repeated at the unit length chosen.
+     - sizing script and squarer bench (issue 3); dc bench at IBIAS 9.5 and 10.5 uA (issue 5)
+   * - R3-3
+     - sqc cells sinking into OUT while sq_sum and cancel source into it give each side a different number of mirror turns and drain voltages; simple mirrors gave 9 to 11% of FS of feedthrough and 3.8 to 4.3% linearity.
+     - serious
+     - One chain type for every cell, ending in cascoded sinks with one gate bias; the sign changes once, in a cascoded PMOS outmirror on VDD that takes sq_sum and cancel.
+     - core dc bench on the transistor netlist (issue 4)
+   * - R3-4
+     - The half-current sq_sum turns 50 nA of DC error at its node into 1% of FS of feedthrough, and the copies raise the mismatch feedthrough sigma from 6.5 to 9.4% of FS at tt.
+     - serious
+     - Copies are built from the same unit devices and chains as the outputs; the input trims of R2-3 are sized for the doubled sensitivity.
+     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+   * - R3-5
+     - Four equal constants give an untrimmed offset sigma near 9 FS times the mirror sigma; with the 2/2 um unit the 40-sample mean minus 5 sigma is -170% of FS against a 7-bit range of 96%.
+     - serious
+     - The systematic part is removed by R3-3, and the trim range is set from a Monte Carlo run at the worst corner, with 8 bits if 7 do not cover it.
+     - ``make mc RUNS=200`` and the offset row (issue 6)
+   * - R3-6
+     - The budget lines of the first plan no longer hold: the core alone was 99.9 uA by hand and 99.4 uA simulated at Ix = Iy = -10 uA, IBIAS +5%, leaving about 13 uA under the 130 uA target before the follower.
+     - minor
+     - The sizing script computes the budget branch by branch for the new scaling; r is the main lever.
+     - sizing script (issue 3)
+   * - R3-7
+     - 1 V on VDDL moves OUT by 4.0 to 4.4 FS at full scale and by 0.7 to 1.0 FS at zero input, so 60 dB of rail rejection gives 6.1 to 6.6 nA against a 5 nA share.
+     - minor
+     - The rail's share is recomputed from the core once it exists, and the rejection target raised to 63 dB if the shares stay as they are.
+     - psr bench with each path alone (issue 5)

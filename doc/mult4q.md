@@ -35,11 +35,25 @@ The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the
 | sf | 2.358 | 1.93 | 0.93 | 0.00 | 1.71 |
 | fs | 2.314 | 2.28 | 1.13 | 0.00 | 1.79 |
 
-The identical law removes the systematic feedthrough, and it turns the higher even terms of S into terms in Ix³·Iy and Ix²·Iy², which the linearity row sees. Linearity then has little room at sf and fs, and the sizing must win it back with a larger Iq (less of the squarer range in use) and exact unit scaling.
+The identical law removes the systematic feedthrough, and it turns the higher even terms of S into terms in Ix³·Iy and Ix²·Iy², which the linearity row sees. Linearity then has little room at sf and fs (see Operating point).
 
 The same study shows the hazard that dominates both schemes: a gain difference g between the NMOS side and the PMOS side of one squarer's output adds r·g·(I1 − I5) = r·g·i, a term linear in the input. With i = 10 µA that is about 3·g of FS, so g = 1% costs about 3% of FS of feedthrough. Every output path must therefore have the same drain voltage and the same number of mirror turns on both sides, or cascodes that hold them, and random mismatch of the output mirrors needs its own correction (design review R2-3).
 
 L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our unit devices stay clear of every bin edge.
+
+## Output chains
+
+Every squarer cell delivers its output the same way, as a sink: an NMOS device with its gate on the squarer node copies I1, and a PMOS device with its gate on the squarer node copies I5 into an NMOS turn diode whose output copies it again. Both sink devices sit under NMOS cascodes whose gates share one bias VCN, so their drains stay at one voltage whatever the cell output is tied to. The copies of sqc_x and sqc_y use the same devices at half ratio: a 1-unit NMOS on the squarer node draws I1/2 from a PMOS diode whose output sources it into the sq_sum node, and a 1-unit PMOS on the squarer node feeds I5/2 into an NMOS diode whose output sinks it from the sq_sum node.
+
+Because every device of a chain is a whole number of unit devices and every chain has the same structure, a chain error that depends on the current density (channel-length modulation of the sinks, the turn diode's own law, the odd part of the pair) belongs to the law S of the cell, and the identical-law argument above still cancels it. What does not cancel is a difference between cells: random mismatch, and a drain voltage that differs from one chain end to another.
+
+The sign changes once, on the summed current. sq_sum and cancel sink into the diode of the PMOS outmirror, whose output sources r·S(Ix + Iy) + 2r·Iq into OUT. sqc_x and sqc_y sink r·S(Ix) and r·S(Iy) from OUT directly. An outmirror gain error ε then costs about ε/2 of FS in feedthrough at Ix = 10 µA, instead of the full r·g·Ix of a chain that differs from the others. The outmirror runs from VDD, because from VDDL its output would have only about 0.6 V across it at OUT = 1.65 V at ff, too little for a cascode. On VDD it needs a cascode whose gate follows VDD: a simple PMOS output would pass about gds·1 V, some 0.2 µA per volt of ripple, against the 17 nA of the psr row.
+
+## Operating point
+
+The review of this scaling (doc/design_review.rst, third review) swept Iq with ideal output ratios: linearity gets worse above about 7.1 µA, because the larger overdrive brings in mobility degradation, and better down to about 6.5 µA, below which the nearly-off device approaches weak inversion. Iq is therefore chosen near 6.8 µA, so that IBIAS ±5% keeps it between 6.5 and 7.1 µA, and the sweep is repeated at the unit length chosen off the bin edge.
+
+The nearly-off device of the 1-unit sq_sum at (Ix + Iy)/2 = ±10 µA carries the same current per unit as the 2-unit sq_sum of the first plan at ±20 µA. Its floor is therefore stated per unit pair: at least 0.25 µA at IBIAS −5% at every corner, with the kit model that includes weak inversion.
 
 ## Ports
 
@@ -48,7 +62,7 @@ L = 2 µm lies on the edge between two model bins of the kit. A device written t
 | VDD | supply | 3.3 V |
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference |
-| IX, IY | current into the block is positive | ±10 µA into a low-impedance node near 1.2 V |
+| IX, IY | current into the block is positive | ±10 µA into the squarer node, between about 0.9 and 1.25 V |
 | OUT | current out of the block into the load is positive | r·Ix·Iy/(4·Iq), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM[6:0] | static digital input | offset binary, 0 V or VDD; a higher code makes OUT source more current |
 
