@@ -1,0 +1,89 @@
+namespace eval size {}
+
+# SQUARE LAW
+# Thesis convention: Id = (K/2)(Vgs - Vth)^2, so a pair with equal K at rail
+# excess A = VDDL - Vtn - |Vtp| carries Iq = K A^2 / 8 (its eq. 5.13).
+proc size::transconductance_factor {id vgs vth} {
+    set overdrive [expr {abs($vgs) - abs($vth)}]
+    if {$overdrive <= 0} {
+        error "size: overdrive $overdrive V is not positive (Vgs $vgs, Vth $vth)"
+    }
+    return [expr {2.0 * $id / ($overdrive * $overdrive)}]
+}
+
+proc size::pair_current {kn kp excess} {
+    if {$excess <= 0} {
+        error "size: rail excess $excess V leaves no overdrive"
+    }
+    set root [expr {sqrt(2.0 / $kn) + sqrt(2.0 / $kp)}]
+    return [expr {$excess * $excess / ($root * $root)}]
+}
+
+# Branch currents of a squarer at quiescent current iq and input i (eqs. 5.15, 5.16).
+proc size::nmos_current {iq input} {
+    return [expr {pow(4.0 * $iq + $input, 2) / (16.0 * $iq)}]
+}
+
+proc size::pmos_current {iq input} {
+    return [expr {pow(4.0 * $iq - $input, 2) / (16.0 * $iq)}]
+}
+
+proc size::square {iq input} {
+    return [expr {2.0 * $iq + $input * $input / (8.0 * $iq)}]
+}
+
+# CHECKS
+# Each returns {pass|fail text}.
+proc size::check_range {iq input} {
+    set limit [expr {4.0 * $iq}]
+    set verdict [expr {abs($input) <= $limit ? "pass" : "fail"}]
+    return [list $verdict [format "input %.2f uA against 4 Iq = %.2f uA" [expr {abs($input) * 1e6}] [expr {$limit * 1e6}]]]
+}
+
+proc size::check_floor {current floor} {
+    set verdict [expr {$current >= $floor ? "pass" : "fail"}]
+    return [list $verdict [format "%.3f uA against %.3f uA" [expr {$current * 1e6}] [expr {$floor * 1e6}]]]
+}
+
+proc size::check_pole {predicted simulated tolerance} {
+    if {$simulated <= 0 || $predicted <= 0} {
+        error "size: pole $predicted or $simulated Hz is not positive"
+    }
+    set error [expr {$predicted / $simulated - 1.0}]
+    set verdict [expr {abs($error) <= $tolerance ? "pass" : "fail"}]
+    return [list $verdict [format "%.1f MHz predicted, %.1f MHz simulated (%+.0f%%)" \
+        [expr {$predicted / 1e6}] [expr {$simulated / 1e6}] [expr {100.0 * $error}]]]
+}
+
+proc size::check_max {value limit} {
+    set verdict [expr {$value <= $limit ? "pass" : "fail"}]
+    return [list $verdict [format "%.1f uA against %.1f uA" [expr {$value * 1e6}] [expr {$limit * 1e6}]]]
+}
+
+proc size::pole {gm capacitance} {
+    return [expr {$gm / (2.0 * acos(-1) * $capacitance)}]
+}
+
+# WORST CORNER
+# values is a dict corner -> number; returns {corner value} of the least or greatest.
+proc size::worst {values sense} {
+    if {[dict size $values] == 0} {
+        error "size: no values to pick the worst from"
+    }
+    set best_corner ""
+    dict for {corner value} $values {
+        if {![string is double -strict $value]} {
+            error "size: $corner value '$value' is not a number"
+        }
+        if {$best_corner eq ""
+            || ($sense eq "least" && $value < $best_value)
+            || ($sense eq "greatest" && $value > $best_value)} {
+            set best_corner $corner
+            set best_value $value
+        }
+    }
+    if {$sense ni {least greatest}} {
+        error "size: sense must be least or greatest, got '$sense'"
+    }
+    return [list $best_corner $best_value]
+}

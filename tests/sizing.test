@@ -1,0 +1,89 @@
+# SIZING RELATIONS
+
+source [file join [pwd] sizing relations.tcl]
+
+test sizing-range-inside "4 Iq just above the input passes" -body {
+    lindex [size::check_range 2.5001e-6 10e-6] 0
+} -result pass
+
+test sizing-range-past "4 Iq just below the input fails" -body {
+    lindex [size::check_range 2.4999e-6 10e-6] 0
+} -result fail
+
+test sizing-range-negative "a negative input is judged by its size" -body {
+    lindex [size::check_range 2.4999e-6 -10e-6] 0
+} -result fail
+
+test sizing-floor-inside "off-device current at the floor passes" -body {
+    lindex [size::check_floor 0.25e-6 0.25e-6] 0
+} -result pass
+
+test sizing-floor-past "off-device current just below the floor fails" -body {
+    lindex [size::check_floor 0.2499e-6 0.25e-6] 0
+} -result fail
+
+test sizing-pole-inside "a pole 34.9% high passes" -body {
+    lindex [size::check_pole 134.9e6 100e6 0.35] 0
+} -result pass
+
+test sizing-pole-high "a pole 35.1% high fails" -body {
+    lindex [size::check_pole 135.1e6 100e6 0.35] 0
+} -result fail
+
+test sizing-pole-low "a pole 35.1% low fails" -body {
+    lindex [size::check_pole 64.9e6 100e6 0.35] 0
+} -result fail
+
+test sizing-pole-zero "a zero pole is an error, not a pass" -body {
+    size::check_pole 100e6 0 0.35
+} -returnCodes error -match glob -result {*not positive*}
+
+test sizing-supply-past "supply just over the limit fails" -body {
+    lindex [size::check_max 150.1e-6 150e-6] 0
+} -result fail
+
+test sizing-worst-least-first "least value, smaller one first" -body {
+    size::worst {tt 0.3 ss 0.5} least
+} -result {tt 0.3}
+
+test sizing-worst-least-second "least value, smaller one second" -body {
+    size::worst {tt 0.5 ss 0.3} least
+} -result {ss 0.3}
+
+test sizing-worst-greatest-first "greatest value, larger one first" -body {
+    size::worst {ff 140 fs 120} greatest
+} -result {ff 140}
+
+test sizing-worst-greatest-second "greatest value, larger one second" -body {
+    size::worst {ff 120 fs 140} greatest
+} -result {fs 140}
+
+test sizing-worst-garbled "a garbled value fails" -body {
+    size::worst {tt 0.3 ss x} least
+} -returnCodes error -match glob -result {*not a number*}
+
+test sizing-worst-empty "no values fail" -body {
+    size::worst {} least
+} -returnCodes error -match glob -result {*no values*}
+
+# HAND CALCULATION
+# K = 2 * 10 uA / (0.3 V)^2 = 222.2 uA/V^2; with equal K and A = 0.6 V,
+# Iq = K A^2 / 8 = 10 uA.
+test sizing-hand-factor "transconductance factor by hand" -body {
+    format %.4e [size::transconductance_factor 10e-6 1.1 0.8]
+} -result 2.2222e-04
+
+test sizing-hand-pair "pair current by hand" -body {
+    set k [expr {2 * 10e-6 / 0.09}]
+    format %.4e [size::pair_current $k $k 0.6]
+} -result 1.0000e-05
+
+test sizing-hand-square "square law by hand: 2 Iq + i^2 / (8 Iq)" -body {
+    format %.4e [size::square 7.5e-6 10e-6]
+} -result 1.6667e-05
+
+test sizing-hand-branches "eqs. 5.15 and 5.16 add to the square law and differ by the input" -body {
+    set n [size::nmos_current 7.5e-6 10e-6]
+    set p [size::pmos_current 7.5e-6 10e-6]
+    list [format %.4e [expr {$n + $p}]] [format %.4e [expr {$n - $p}]]
+} -result {1.6667e-05 1.0000e-05}
