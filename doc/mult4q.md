@@ -10,20 +10,22 @@ with I1 the NMOS current, I5 the PMOS current and I1 − I5 = i.
 
 ## Squarer scaling
 
-Every squarer is built from one unit pair, a diode NMOS and a diode PMOS of fixed W and L that carries Iq/2 at zero input. The three squarers of the product must follow exactly the same law S, because any odd part of S (from a Kn/Kp error, as at sf and fs) and any deviation from the square law cancel at OUT only then. A squarer of half the units at half the input has exactly half the currents, so the cells are scaled as follows:
+Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5 1.05/1.8 µm, pfet_g5v0d10v5 2.68/1.8 µm) at Iq_u = 1.75 µA, with an output chain of two units. Each input first meets an input squarer of four unit pairs at Iq = 7 µA, whose only job is to split the input current into its NMOS and PMOS branches (I1 − I5 = Iin). Two matched copies of Iin/4 are taken from those branches, so the cells are:
 
-| Cell | Squarer | Input | Output to OUT | Copy to sq_sum |
-| --- | --- | --- | --- | --- |
-| sqc_x | 2 units, Iq | Ix | sinks r·S(Ix) | sources +Ix/2 into the sq_sum node |
-| sqc_y | 2 units, Iq | Iy | sinks r·S(Iy) | sources +Iy/2 into the sq_sum node |
-| sq_sum | 1 unit, Iq/2 | (Ix + Iy)/2 | sources 2r·S½((Ix + Iy)/2) = r·S(Ix + Iy) | |
-| cancel | 1 unit, Iq/2 | none | sources 2r·S½(0) = 2r·Iq, plus trim | |
+| Cell | Contents | Output |
+| --- | --- | --- |
+| sqc_x, sqc_y | input squarer (4 units), copies A and B of Iin/4, sq on copy A | sinks 2·S_u(Ix/4) from OUT, copy B (+Ix/4) into the sum node |
+| sq_sum | sq on the sum node | sinks 2·S_u((Ix + Iy)/4) into the outmirror |
+| cancel | sq with no input | sinks 2·S_u(0) = 4·Iq_u into the outmirror |
+| outmirror | PMOS mirror on VDDL | sources what sq_sum and cancel sink into OUT |
 
-The output is then
+With S_u(i) = 2·Iq_u + i²/(8·Iq_u) the output is
 
-    Iout = r·[S(Ix + Iy) − S(Ix) − S(Iy)] + 2r·Iq = r·Ix·Iy/(4·Iq)
+    Iout = 2·[S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4)] = Ix·Iy/(16·Iq_u)
 
-and with Iy = 0 it equals r·[S(Ix) − S(Ix) − S(0)] + 2r·Iq = 0 for any squarer law. The copies return +Ix/2 and +Iy/2 through one more mirror turn than the thesis copy of its eq. 5.11, so that sq_sum sees its input with the same sign as the sqc cells.
+which is 1.79 µA at Ix = Iy = 10 µA. With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
+
+The copies share one diode per side: K1 (one NMOS unit on the input node) feeds a one-unit PMOS diode whose two one-unit outputs source I1/4 into the two copy nodes, and K5 (one PMOS unit on the input node) feeds a one-unit NMOS diode whose two outputs sink I5/4. At zero input every one of these devices carries Iq_u, like the units of the input squarer, so the copy diodes sit at the input node voltage and the copies have no systematic offset there.
 
 The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the square terms only: a half-width squarer has the same odd part per unit of input as the full one, so the sqc cells take away only part of the odd term of sq_sum. The study deck `bench/scaling.sh` (commit c44fa31, ideal output ratios, L = 2 µm, Wp/Wn = 2.6, Iq = 7.5 µA, r = 0.5) gave:
 
@@ -35,25 +37,31 @@ The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the
 | sf | 2.358 | 1.93 | 0.93 | 0.00 | 1.71 |
 | fs | 2.314 | 2.28 | 1.13 | 0.00 | 1.79 |
 
-The identical law removes the systematic feedthrough, and it turns the higher even terms of S into terms in Ix³·Iy and Ix²·Iy², which the linearity row sees. Linearity then has little room at sf and fs (see Operating point).
-
-The same study shows the hazard that dominates both schemes: a gain difference g between the NMOS side and the PMOS side of one squarer's output adds r·g·(I1 − I5) = r·g·i, a term linear in the input. With i = 10 µA that is about 3·g of FS, so g = 1% costs about 3% of FS of feedthrough. Every output path must therefore have the same drain voltage and the same number of mirror turns on both sides, or cascodes that hold them, and random mismatch of the output mirrors needs its own correction (design review R2-3).
-
-L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our unit devices stay clear of every bin edge.
-
 ## Output chains
 
-Every squarer cell delivers its output the same way, as a sink: an NMOS device with its gate on the squarer node copies I1, and a PMOS device with its gate on the squarer node copies I5 into an NMOS turn diode whose output copies it again. Both sink devices sit under NMOS cascodes whose gates share one bias VCN, so their drains stay at one voltage whatever the cell output is tied to. The copies of sqc_x and sqc_y use the same devices at half ratio: a 1-unit NMOS on the squarer node draws I1/2 from a PMOS diode whose output sources it into the sq_sum node, and a 1-unit PMOS on the squarer node feeds I5/2 into an NMOS diode whose output sinks it from the sq_sum node.
+Every sq delivers its output the same way, as a sink: two NMOS units on the squarer node copy I1, and two PMOS units on the squarer node copy I5 into a two-unit NMOS turn diode whose two-unit output copies it again. Both sinks sit under NMOS cascodes (2/1 µm) whose gates share one bias VCN, so their drains stay at one voltage whatever the chain output is tied to. Because every device of a chain is a whole number of units and the current per unit is the same in every sq at the same normalised input, chain errors that depend on the current density belong to the common law and cancel like the squarer's own.
 
-Because every device of a chain is a whole number of unit devices and every chain has the same structure, a chain error that depends on the current density (channel-length modulation of the sinks, the turn diode's own law, the odd part of the pair) belongs to the law S of the cell, and the identical-law argument above still cancels it. What does not cancel is a difference between cells: random mismatch, and a drain voltage that differs from one chain end to another.
-
-The sign changes once, on the summed current. sq_sum and cancel sink into the diode of the PMOS outmirror, whose output sources r·S(Ix + Iy) + 2r·Iq into OUT. sqc_x and sqc_y sink r·S(Ix) and r·S(Iy) from OUT directly. An outmirror gain error ε then costs about ε/2 of FS in feedthrough at Ix = 10 µA, instead of the full r·g·Ix of a chain that differs from the others. The outmirror runs from VDD, because from VDDL its output would have only about 0.6 V across it at OUT = 1.65 V at ff, too little for a cascode. On VDD it needs a cascode whose gate follows VDD: a simple PMOS output would pass about gds·1 V, some 0.2 µA per volt of ripple, against the 17 nA of the psr row.
+The sign changes once, on the summed current of sq_sum and cancel, in the outmirror. An outmirror gain error ε costs about ε/2 of FS in feedthrough at Ix = 10 µA and 4·Iq_u·2·ε of offset, which the trim takes. The outmirror runs from VDDL, not VDD: on VDD the fourth review measured 104 to 331 nA/V of VDD ripple at OUT through its cascode and the kit's substrate current, against a psr row of about 17 nA/V. On VDDL its input device is held at the output's source-drain voltage by a PMOS cascode on the diode side, whose gate bias puts its source at the OUT level of 1.65 V, so the two devices see the same voltages and VDDL ripple moves both alike.
 
 ## Operating point
 
-The review of this scaling (doc/design_review.rst, third review) swept Iq with ideal output ratios: linearity gets worse above about 7.1 µA, because the larger overdrive brings in mobility degradation, and better down to about 6.5 µA, below which the nearly-off device approaches weak inversion. Iq is therefore chosen near 6.8 µA, so that IBIAS ±5% keeps it between 6.5 and 7.1 µA, and the sweep is repeated at the unit length chosen off the bin edge.
+The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. The study deck, run with the four-unit and two-unit squarers of these devices and ideal ratios, gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
-The nearly-off device of the 1-unit sq_sum at (Ix + Iy)/2 = ±10 µA carries the same current per unit as the 2-unit sq_sum of the first plan at ±20 µA. Its floor is therefore stated per unit pair: at least 0.25 µA at IBIAS −5% at every corner, with the kit model that includes weak inversion.
+A first transistor-level run of sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V) gave, over the DC grid of the specification:
+
+| Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Core current from VDDL (µA) |
+| --- | --- | --- | --- | --- |
+| tt | 1.650 | 0.62 | 0.63 | 77.8 |
+| ss | 1.631 | 0.63 | 0.77 | 77.9 |
+| ff | 1.667 | 0.62 | 0.58 | 77.7 |
+| sf | 1.658 | 0.67 | 0.47 | 77.6 |
+| fs | 1.636 | 0.59 | 1.00 | 78.0 |
+
+The outmirror adds about 35 µA at Ix = Iy = −10 µA, which puts the core near 113 µA before the IBIAS current, the replica, the follower, the bias and the trim DAC. The sizing script keeps the budget branch by branch.
+
+The nearly-off device of sq_sum at (Ix + Iy)/4 = ±5 µA carries the current of one unit pair at the edge of its range. Its floor is stated per unit pair of these devices, at IBIAS −5%, at every corner, with the kit model that includes weak inversion (`make size` gives the figure).
+
+L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our unit devices stay clear of every bin edge.
 
 ## Ports
 
@@ -62,8 +70,8 @@ The nearly-off device of the 1-unit sq_sum at (Ix + Iy)/2 = ±10 µA carries the
 | VDD | supply | 3.3 V |
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference |
-| IX, IY | current into the block is positive | ±10 µA into the squarer node, between about 0.9 and 1.25 V |
-| OUT | current out of the block into the load is positive | r·Ix·Iy/(4·Iq), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
+| IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
+| OUT | current out of the block into the load is positive | Ix·Iy/(16·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM[6:0] | static digital input | offset binary, 0 V or VDD; a higher code makes OUT source more current |
 
 ## Open items
