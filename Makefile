@@ -4,7 +4,7 @@ CELLS   = sqA cpy prB mnC
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
-.PHONY: all cells lvs pex lock test test-own signoff clean
+.PHONY: all cells lvs pex lock size test test-own clean
 
 all: cells
 	signoff extract $(CONFIG) $(CELLS)
@@ -20,6 +20,16 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 # schematic and writes build/extracted/$(CELL).spice with the cell's parasitics
 lvs pex: cells
 	signoff extract $(CONFIG) $(CELL)
+
+# SIZING
+CORNERS = tt ss ff sf fs
+SIZING  = $(wildcard sizing/*.tcl) netlist/sq.spice bench/pole_squarer.sp bench/pole_nmirror.sp bench/pole_pmirror.sp bench/squarer.sp
+
+size: $(CORNERS:%=build/sizing/%/figures)
+	tclsh sizing/size.tcl report
+
+build/sizing/%/figures: $(SIZING)
+	tclsh sizing/size.tcl corner $*
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

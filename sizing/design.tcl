@@ -1,18 +1,24 @@
 # DESIGN VALUES
 # Unit pair of every squarer, chain and copy. L = 1.8 um keeps clear of the
-# model bin edges at 1 and 2 um; Wn = 2 and Wp = 5.1 um sit inside their W bins.
+# model bin edges at 1 and 2 um, and both widths sit inside their W bins.
 namespace eval design {
-    variable unit_n {w 2 l 1.8}
-    variable unit_p {w 5.1 l 1.8}
-    variable cascode_n {w 4 l 1}
+    variable unit_n {w 1.05 l 1.8}
+    variable unit_p {w 2.68 l 1.8}
+    variable cascode_n {w 2 l 1}
+    variable diffusion 0.37         ;# source or drain region length of a powcells row, um
 
-    variable iq 6.8e-6              ;# quiescent current of a 2-unit squarer
+    variable unit_current 1.75e-6   ;# Iq_u, one unit pair at zero input
+    variable input_units 4          ;# input squarer of sqc
+    variable chain_units 2          ;# output chain of sq, per side
+    variable copy_ratio 0.25        ;# copies of Iin into the sq nodes
     variable ibias_spread 0.05      ;# IBIAS within 5%
-    variable r 0.5                  ;# sqc output ratio
     variable input_max 10e-6        ;# each input, both signs
-    variable off_floor 0.25e-6      ;# per unit pair, at IBIAS -5%
+    variable off_floor 0.13e-6      ;# nearly-off device of a unit pair at IBIAS -5%: 0.25 uA per 2 um of NMOS width
     variable pole_tolerance 0.35
+    variable squarer_error_used 4   ;# % of 2 Iq, largest deviation from the square law over +-5 uA
+    variable squarer_error_range 12 ;# % of 2 Iq, the same over +-4 Iq_u
     variable out_voltage 1.65
+    variable vcn 1.95
     variable supply_target 130e-6
     variable supply_limit 150e-6
 

@@ -30,6 +30,9 @@ proc spice::run {folder deck corner} {
 
 proc spice::first_error {log fallback} {
     foreach line [split $log \n] {
+        if {[regexp {^\w+ = \S+$} $line]} {
+            continue
+        }
         if {[regexp -nocase {error|failed|not found|no such|singular|timestep too small|not available} $line]} {
             return [string trim $line]
         }

@@ -37,3 +37,11 @@ test spice-run-failed-measure "a failed measure fails the run" -body {
     file delete -force $folder
     spice::run $folder "failed measure\nV1 a 0 1\nR1 a 0 1k\n.control\ndc V1 0 1 0.1\nmeas dc x when v(a)=5\necho x = \$&x\n.endc\n.end\n" tt
 } -returnCodes error -match glob -result {spice::run: *}
+
+test spice-error-word-in-figure "a figure whose name holds 'error' is no error" -body {
+    spice::first_error "error_used_pct = 2.6\n" ""
+} -result {}
+
+test spice-error-line "an ngspice error line is found" -body {
+    spice::first_error "x = 1\nError: no such vector foo\n" ""
+} -result {Error: no such vector foo}

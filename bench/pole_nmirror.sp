@@ -1,0 +1,26 @@
+turn mirror pole: two-unit NMOS diode and output, fed by two PMOS units
+.include models.lib
+.include bias.inc
+
+vdl vddl 0 {vddl}
+XO5A turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
+XO5B turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
+vfeed feed 0 {vnode}
+iin 0 turn dc 0 ac 1
+XTA turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XTB turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XTOA sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XTOB sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+vsink sink 0 {vnode}
+
+.control
+set num_threads=1
+ac dec 50 1e4 1e10
+let gain = abs(i(vsink))
+meas ac low find gain at=1e4
+let relative = gain/low
+meas ac pole when relative=0.70711 fall=1
+echo pole_hz = $&pole
+quit 0
+.endc
+.end

@@ -1,0 +1,283 @@
+# Sizing of the mult4q squarers: tclsh sizing/size.tcl corner CORNER, then
+# tclsh sizing/size.tcl report (make size runs both).
+set sizing [file dirname [file normalize [info script]]]
+set root [file dirname $sizing]
+source [file join $sizing spice.tcl]
+source [file join $sizing relations.tcl]
+source [file join $sizing design.tcl]
+
+# DEVICES
+proc device {name drain gate source body type {units 1}} {
+    set dev [expr {$type eq "n" ? "nfet" : "pfet"}]
+    set size [set design::unit_$type]
+    if {$type eq "cascode"} {
+        set dev nfet
+        set size $design::cascode_n
+    }
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set area [format %.4f [expr {$w * $design::diffusion}]]
+    set perimeter [format %.4f [expr {2 * ($w + $design::diffusion)}]]
+    set lines {}
+    for {set i 1} {$i <= $units} {incr i} {
+        set suffix [expr {$units > 1 ? "_$i" : ""}]
+        lappend lines "X$name$suffix $drain $gate $source $body sky130_fd_pr__${dev}_g5v0d10v5 w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    return [join $lines \n]
+}
+
+proc probe {instance type parameter} {
+    set dev [expr {$type eq "n" ? "nfet" : "pfet"}]
+    return "@m.x$instance.msky130_fd_pr__${dev}_g5v0d10v5\[$parameter\]"
+}
+
+# ONE-DEVICE OPERATING POINTS
+# A unit pair carries Iq_u from a current source, so its rail is the VDDL the
+# squarers need; a second pair at IBIAS -5% sets the rail for the off-device
+# check, where a third pair takes the largest sum input.
+proc device_deck {} {
+    set iq $design::unit_current
+    set low [expr {$iq * (1.0 - $design::ibias_spread)}]
+    set input [expr {$design::input_max * 2 * $design::copy_ratio}]
+    set lines [list "sizing one-device operating points" ".include models.lib" \
+        "istack 0 top $iq" [device p mid mid top top p] [device n mid mid 0 0 n] \
+        "ilow 0 toplow $low" [device pl midl midl toplow toplow p] [device nl midl midl 0 0 n] \
+        "vlow rail 0 2.5" "vpa rail ps 0" [device pa sq sq ps rail p] [device na sq sq ns 0 n] "vna ns 0 0" \
+        "iin 0 sq 0" ".control" "set num_threads=1" "op"]
+    foreach type {n p} {
+        foreach parameter {gm cgs cgg capbd vth vdsat} {
+            lappend lines "let ${parameter}_$type = [probe $type $type $parameter]"
+        }
+    }
+    lappend lines "let vddl = v(top)" "let vnode = v(mid)" "let vddl_low = v(toplow)"
+    foreach name {gm_n cgs_n cgg_n capbd_n vth_n vdsat_n gm_p cgs_p cgg_p capbd_p vth_p vdsat_p vddl vnode vddl_low} {
+        lappend lines "echo $name = \$&$name"
+    }
+
+    # each op starts a new plot, so every figure is echoed before the next one
+    lappend lines "alter vlow dc = \$&vddl_low" "alter iin dc = $input" "op" "let pmos_at_plus = i(vpa)" \
+        "echo pmos_at_plus = \$&pmos_at_plus" \
+        "alter iin dc = -$input" "op" "let nmos_at_minus = i(vna)" "echo nmos_at_minus = \$&nmos_at_minus"
+    lappend lines "quit 0" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+set device_figures {gm_n cgs_n cgg_n capbd_n vth_n vdsat_n gm_p cgs_p cgg_p capbd_p vth_p vdsat_p vddl vnode vddl_low pmos_at_plus nmos_at_minus}
+
+# POLE DECKS AND SQUARER BENCH
+set decks {pole_squarer pole_nmirror pole_pmirror squarer}
+set deck_figures {
+    pole_squarer {pole_hz}
+    pole_nmirror {pole_hz}
+    pole_pmirror {pole_hz}
+    squarer {iq_ua error_used_pct error_range_pct}
+}
+
+proc run_deck {folder deck corner bias} {
+    global root
+    file mkdir $folder
+    spice::write [file join $folder bias.inc] $bias
+    file copy -force [file join $root netlist sq.spice] [file join $folder sq.spice]
+    set text [spice::read_file [file join $root bench $deck.sp]]
+    return [spice::run $folder $text $corner]
+}
+
+# ONE CORNER
+proc corner {corner} {
+    global root device_figures decks deck_figures
+    set base [file join $root build sizing $corner]
+    file delete -force $base
+    set log [spice::run [file join $base devices] [device_deck] $corner]
+    set figures [spice::figures $log $device_figures]
+
+    set bias ".param vddl=[dict get $figures vddl] vnode=[dict get $figures vnode] vcn=$design::vcn vout=$design::out_voltage iq=$design::unit_current\n"
+    foreach deck $decks {
+        set log [run_deck [file join $base $deck] $deck $corner $bias]
+        dict for {name value} [spice::figures $log [dict get $deck_figures $deck]] {
+            dict set figures $deck.$name $value
+        }
+    }
+    spice::write [file join $base figures] $figures
+}
+
+# PREDICTIONS
+# Poles by the thesis' eqs. 6.52 to 6.55 with Cgs alone, and again with the
+# whole gate capacitance and the drain junctions on the node. Only the second
+# is held to the decks: eq. 6.52 leaves out the junctions of the devices that
+# feed a diode, which put the two-unit turn mirror some 45% off.
+proc predictions {f} {
+    dict with f {}
+    set result [dict create]
+    set capacitance_sq [expr {3 * abs($cgs_n) + 3 * abs($cgs_p)}]
+    set full_sq [expr {3 * $cgg_n + 3 * $cgg_p + 2 * $capbd_n + 2 * $capbd_p}]
+    dict set result pole_squarer [list [size::pole [expr {$gm_n + $gm_p}] $capacitance_sq] \
+        [size::pole [expr {$gm_n + $gm_p}] $full_sq]]
+    dict set result pole_nmirror [list [size::pole [expr {2 * $gm_n}] [expr {4 * abs($cgs_n)}]] \
+        [size::pole [expr {2 * $gm_n}] [expr {4 * $cgg_n + 2 * $capbd_n + 2 * $capbd_p}]]]
+    dict set result pole_pmirror [list [size::pole $gm_p [expr {3 * abs($cgs_p)}]] \
+        [size::pole $gm_p [expr {3 * $cgg_p + $capbd_p + $capbd_n}]]]
+    return $result
+}
+
+# SUPPLY CURRENT
+# Branch currents by the square law at Ix = Iy = -10 uA and IBIAS +5%, where
+# the PMOS branches carry most; items not built yet are estimates.
+proc budget {} {
+    set iq [expr {$design::unit_current * (1 + $design::ibias_spread)}]
+    set input -$design::input_max
+    set units $design::input_units
+    set k $design::copy_ratio
+    set chain $design::chain_units
+    set rows {}
+
+    set pin [size::pmos_current [expr {$units * $iq}] $input]
+    set nin [size::nmos_current [expr {$units * $iq}] $input]
+    set copies [expr {$k * $pin + 3 * $k * $nin}]
+    set unit_input [expr {$k * $input}]
+    set sq_x [expr {(1 + $chain) * [size::pmos_current $iq $unit_input]}]
+    lappend rows [list "sqc_x and sqc_y: input squarers" [expr {2 * $pin}] square law]
+    lappend rows [list "sqc_x and sqc_y: copies" [expr {2 * $copies}] square law]
+    lappend rows [list "sqc_x and sqc_y: sq and chain" [expr {2 * $sq_x}] square law]
+    set sum_input [expr {2 * $k * $input}]
+    set sq_sum [expr {(1 + $chain) * [size::pmos_current $iq $sum_input]}]
+    lappend rows [list "sq_sum and chain" $sq_sum square law]
+    lappend rows [list "cancel and chain" [expr {(1 + $chain) * $iq}] square law]
+    set outmirror [expr {2 * $chain * ([size::square $iq $sum_input] + 2 * $iq)}]
+    lappend rows [list "outmirror, input and output" $outmirror square law]
+    lappend rows [list "IBIAS into the block" [expr {10e-6 * (1 + $design::ibias_spread)}] fixed]
+    lappend rows [list "rail replica, one unit pair" $iq estimate]
+    lappend rows [list "rail follower" 6e-6 estimate]
+    lappend rows [list "VCN and cascode bias" 4e-6 estimate]
+    lappend rows [list "trim DAC at its largest code" 3e-6 estimate]
+    return $rows
+}
+
+# REPORT
+proc report {} {
+    global root decks
+    set failures 0
+    set checks {}
+    set corners_table {}
+    set poles_table {}
+    set all [dict create]
+    foreach corner $design::corners {
+        set path [file join $root build sizing $corner figures]
+        if {![file exists $path]} {
+            error "size: no figures for $corner; run the corner first"
+        }
+        set f [spice::read_file $path]
+        dict set all $corner $f
+        dict with f {}
+        set iq_pair [size::pair_current [size::transconductance_factor $::design::unit_current [expr {$vnode}] $vth_n] \
+            [size::transconductance_factor $::design::unit_current [expr {$vddl - $vnode}] $vth_p] \
+            [expr {$vddl - abs($vth_n) - abs($vth_p)}]]
+        set excess [expr {$vddl - abs($vth_n) - abs($vth_p)}]
+        set off [expr {min($pmos_at_plus, $nmos_at_minus)}]
+        lappend corners_table [list $corner $vddl $vth_n [expr {abs($vth_p)}] $excess $iq_pair $off $vddl_low]
+        lappend checks [list $corner "off-device current at IBIAS -5%" {*}[size::check_floor $off $design::off_floor]]
+        set low [expr {$design::unit_current * (1 - $design::ibias_spread)}]
+        lappend checks [list $corner "sum input against 4 Iq_u at IBIAS -5%" \
+            {*}[size::check_range $low [expr {2 * $design::copy_ratio * $design::input_max}]]]
+        lappend checks [list $corner "input squarer range at IBIAS -5%" \
+            {*}[size::check_range [expr {$design::input_units * $low}] $design::input_max]]
+        dict for {deck predicted} [predictions $f] {
+            lassign $predicted bare full
+            set simulated [dict get $f $deck.pole_hz]
+            lassign [size::check_pole $bare $simulated $design::pole_tolerance] verdict_bare text_bare
+            lassign [size::check_pole $full $simulated $design::pole_tolerance] verdict_full text_full
+            lappend poles_table [list $corner $deck $bare $full $simulated]
+            lappend checks [list $corner "$deck, Cgs only" info $text_bare]
+            lappend checks [list $corner "$deck, with Cgd and junctions" $verdict_full $text_full]
+        }
+        foreach {figure limit span} [list error_used_pct $design::squarer_error_used "the range in use" \
+                error_range_pct $design::squarer_error_range "4 Iq_u"] {
+            set value [dict get $f squarer.$figure]
+            lappend checks [list $corner "squarer bench, deviation over $span" \
+                [expr {$value <= $limit ? "pass" : "fail"}] [format "%.2f%% of 2 Iq against %.0f%%" $value $limit]]
+        }
+    }
+
+    set rows [budget]
+    set total 0.0
+    foreach row $rows {
+        set total [expr {$total + [lindex $row 1]}]
+    }
+    lappend checks [list all "supply current budget" {*}[size::check_max $total $design::supply_limit]]
+
+    # worst corners
+    set offs [dict create]
+    dict for {corner f} $all {
+        dict set offs $corner [expr {min([dict get $f pmos_at_plus], [dict get $f nmos_at_minus])}]
+    }
+    lassign [size::worst $offs least] off_corner off_value
+
+    foreach check $checks {
+        if {[lindex $check 2] eq "fail"} {
+            incr failures
+        }
+    }
+    write_report $corners_table $poles_table $checks $rows $total $off_corner $off_value
+    foreach check $checks {
+        puts [format "%-4s %-5s %-45s %s" [lindex $check 2] [lindex $check 0] [lindex $check 1] [lindex $check 3]]
+    }
+    puts "sizing: [llength $checks] checks, $failures failed"
+    return $failures
+}
+
+proc write_report {corners_table poles_table checks rows total off_corner off_value} {
+    global root
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git -C $root status --porcelain -- sizing netlist bench]] ne "" ? " with uncommitted changes" : ""}]
+    set out {}
+    lappend out "# Sizing report" ""
+    lappend out "Generated by \`make size\` (sizing/size.tcl) from commit $commit$dirty; do not edit by hand. Every figure below comes from that run."
+    lappend out "" "## Squarer pair per corner" ""
+    lappend out "The unit pair carries Iq_u = [format %.2f [expr {$design::unit_current * 1e6}]] uA. A = VDDL - Vtn - |Vtp|, and the square-law Iq follows eq. 5.13 with K from each device's own operating point. The off-device current is that of a unit pair at IBIAS -5% with the largest sum input, [format %.1f [expr {2 * $design::copy_ratio * $design::input_max * 1e6}]] uA."
+    lappend out "" "| Corner | VDDL (V) | Vtn (V) | abs(Vtp) (V) | A (V) | square-law Iq (uA) | off-device (uA) | VDDL at IBIAS -5% (V) |" "| --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach row $corners_table {
+        lassign $row corner vddl vtn vtp excess iq off low
+        lappend out [format "| %s | %.3f | %.3f | %.3f | %.3f | %.2f | %.3f | %.3f |" $corner $vddl $vtn $vtp $excess [expr {$iq * 1e6}] [expr {$off * 1e6}] $low]
+    }
+    lappend out "" "The least off-device current is [format %.3f [expr {$off_value * 1e6}]] uA, at $off_corner."
+    lappend out "" "## Mirror poles" ""
+    lappend out "Predicted by eqs. 6.52 to 6.55 with Cgs only, and again with the whole gate capacitance and the drain junctions, against the AC deck of each mirror alone."
+    lappend out "" "| Corner | Deck | Cgs only (MHz) | With Cgd and junctions (MHz) | Deck (MHz) |" "| --- | --- | --- | --- | --- |"
+    foreach row $poles_table {
+        lassign $row corner deck bare full simulated
+        lappend out [format "| %s | %s | %.1f | %.1f | %.1f |" $corner $deck [expr {$bare / 1e6}] [expr {$full / 1e6}] [expr {$simulated / 1e6}]]
+    }
+    lappend out "" "## Supply current at Ix = Iy = -10 uA, IBIAS +5%" ""
+    lappend out "Square-law branch currents of the cells in netlist/, and estimates for the parts not built yet." "" "| Branch | Current (uA) | Basis |" "| --- | --- | --- |"
+    foreach row $rows {
+        lassign $row name value basis
+        lappend out [format "| %s | %.1f | %s |" $name [expr {$value * 1e6}] $basis]
+    }
+    lappend out [format "| total | %.1f | against %.0f uA (target %.0f uA) |" [expr {$total * 1e6}] [expr {$design::supply_limit * 1e6}] [expr {$design::supply_target * 1e6}]]
+    lappend out "" "## Checks" "" "| Corner | Check | Verdict | Figure |" "| --- | --- | --- | --- |"
+    foreach check $checks {
+        lassign $check corner name verdict text
+        lappend out "| $corner | $name | $verdict | $text |"
+    }
+    spice::write [file join $root doc sizing.md] "[join $out \n]\n"
+}
+
+# MAIN
+switch -- [lindex $argv 0] {
+    corner {
+        if {[catch {corner [lindex $argv 1]} message]} {
+            puts stderr "size: [lindex $argv 1]: $message"
+            exit 1
+        }
+    }
+    report {
+        if {[catch {report} failures]} {
+            puts stderr "size: $failures"
+            exit 1
+        }
+        exit [expr {$failures > 0}]
+    }
+    default {
+        puts stderr "usage: tclsh sizing/size.tcl corner CORNER | report"
+        exit 2
+    }
+}

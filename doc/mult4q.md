@@ -21,7 +21,7 @@ Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5
 
 With S_u(i) = 2·Iq_u + i²/(8·Iq_u) the output is
 
-    Iout = 2·[S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4)] = Ix·Iy/(16·Iq_u)
+    Iout = 2·[S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4)] = Ix·Iy/(32·Iq_u)
 
 which is 1.79 µA at Ix = Iy = 10 µA. With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
 
@@ -47,9 +47,9 @@ The sign changes once, on the summed current of sq_sum and cancel, in the outmir
 
 The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. The study deck, run with the four-unit and two-unit squarers of these devices and ideal ratios, gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
-A first transistor-level run of sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V) gave, over the DC grid of the specification:
+The core study (`bench/core_study.sh`, commit 233b624) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
 
-| Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Core current from VDDL (µA) |
+| Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Current from VDDL, replica included (µA) |
 | --- | --- | --- | --- | --- |
 | tt | 1.650 | 0.62 | 0.63 | 77.8 |
 | ss | 1.631 | 0.63 | 0.77 | 77.9 |
@@ -57,7 +57,7 @@ A first transistor-level run of sqc_x, sqc_y, sq_sum and cancel with an ideal VD
 | sf | 1.658 | 0.67 | 0.47 | 77.6 |
 | fs | 1.636 | 0.59 | 1.00 | 78.0 |
 
-The outmirror adds about 35 µA at Ix = Iy = −10 µA, which puts the core near 113 µA before the IBIAS current, the replica, the follower, the bias and the trim DAC. The sizing script keeps the budget branch by branch.
+FS lies 7 to 9% below the square-law 1.786 µA. The outmirror adds about 35 µA at Ix = Iy = −10 µA, which puts the core near 111 µA before the IBIAS current, the replica, the follower, the bias and the trim DAC. The sizing script keeps the budget branch by branch.
 
 The nearly-off device of sq_sum at (Ix + Iy)/4 = ±5 µA carries the current of one unit pair at the edge of its range. Its floor is stated per unit pair of these devices, at IBIAS −5%, at every corner, with the kit model that includes weak inversion (`make size` gives the figure).
 
@@ -71,7 +71,7 @@ L = 2 µm lies on the edge between two model bins of the kit. A device written t
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
-| OUT | current out of the block into the load is positive | Ix·Iy/(16·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
+| OUT | current out of the block into the load is positive | Ix·Iy/(32·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM[6:0] | static digital input | offset binary, 0 V or VDD; a higher code makes OUT source more current |
 
 ## Open items
