@@ -41,6 +41,7 @@ test-own:
 
 test: cells
 	$(MAKE) test-own
+	$(MAKE) -j$$(nproc) size
 	signoff run $(CONFIG)
 
 clean:

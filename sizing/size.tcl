@@ -152,6 +152,31 @@ proc budget {} {
     return $rows
 }
 
+# AREA
+# Each finger of a powcells row takes (L + 0.37 um) along the row and about
+# W + 4.6 um across it (gate rows, buses and tap, as in sqA and cpy); pfet rows
+# add 0.66 um of n-well. Routing, rings and the two tubs are taken as doubling it.
+proc area {} {
+    global root
+    set counts {sq 2 sqc 2}
+    set total 0.0
+    set per_cell [dict create]
+    foreach cell {sq sqc} {
+        set sum 0.0
+        foreach line [split [spice::read_file [file join $root netlist $cell.spice]] \n] {
+            if {[regexp {^X\S+ .*_(n|p)fet_g5v0d10v5 w=([0-9.]+) l=([0-9.]+)} $line -> type w l]} {
+                set across [expr {$w + 4.6 + ($type eq "p" ? 0.66 : 0)}]
+                set sum [expr {$sum + ($l + $design::diffusion) * $across}]
+            } elseif {[regexp {^X\S+ .* sq$} $line]} {
+                set sum [expr {$sum + [dict get $per_cell sq]}]
+            }
+        }
+        dict set per_cell $cell $sum
+        set total [expr {$total + [dict get $counts $cell] * $sum}]
+    }
+    return [list $per_cell [expr {2 * $total}]]
+}
+
 # REPORT
 proc report {} {
     global root decks
@@ -216,7 +241,7 @@ proc report {} {
             incr failures
         }
     }
-    write_report $corners_table $poles_table $checks $rows $total $off_corner $off_value
+    write_report $corners_table $poles_table $checks $rows $total $off_corner $off_value [area]
     foreach check $checks {
         puts [format "%-4s %-5s %-45s %s" [lindex $check 2] [lindex $check 0] [lindex $check 1] [lindex $check 3]]
     }
@@ -224,7 +249,7 @@ proc report {} {
     return $failures
 }
 
-proc write_report {corners_table poles_table checks rows total off_corner off_value} {
+proc write_report {corners_table poles_table checks rows total off_corner off_value area} {
     global root
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set dirty [expr {[string trim [exec git -C $root status --porcelain -- sizing netlist bench]] ne "" ? " with uncommitted changes" : ""}]
@@ -253,7 +278,10 @@ proc write_report {corners_table poles_table checks rows total off_corner off_va
         lappend out [format "| %s | %.1f | %s |" $name [expr {$value * 1e6}] $basis]
     }
     lappend out [format "| total | %.1f | against %.0f uA (target %.0f uA) |" [expr {$total * 1e6}] [expr {$design::supply_limit * 1e6}] [expr {$design::supply_target * 1e6}]]
-    lappend out "" "## Checks" "" "| Corner | Check | Verdict | Figure |" "| --- | --- | --- | --- |"
+    lassign $area per_cell block
+    lappend out "" "## Area estimate" ""
+    lappend out [format "Device rows of sq %.0f um2 and sqc %.0f um2, two of each; with routing, rings and tubs taken as doubling the rows, the core comes to about %.0f um2 before the outmirror, rail, bias and trim DAC. The area stretch row allows 2500 um2." [dict get $per_cell sq] [dict get $per_cell sqc] $block]
+    lappend out "" "## Checks" "" "Cgs-only poles are printed for reference and not judged (see sizing/size.tcl)." "" "| Corner | Check | Verdict | Figure |" "| --- | --- | --- | --- |"
     foreach check $checks {
         lassign $check corner name verdict text
         lappend out "| $corner | $name | $verdict | $text |"
