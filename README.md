@@ -28,7 +28,7 @@ make          # draw every cell and extract it with signoff
 make test
 ```
 
-This runs the own tests in Magic (`tests/run.tcl`, ending with a line `N passed, N failed`) and then the whole sign-off, `signoff run signoff/mult4q.toml`. CI runs `.ci/run`, which installs the Debian packages it uses, prints `signoff/pending` and runs `make test`.
+This runs the own tests in Magic (`tests/run.tcl`, ending with a line `N passed, N failed`), the sizing script at the five corners (`make size`, which rewrites `doc/sizing.md` and fails when a check fails) and then the whole sign-off, `signoff run signoff/mult4q.toml`. CI runs `.ci/run`, which installs the Debian packages it uses, prints `signoff/pending` and runs `make test`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, and no release is cut while it holds a row.
 
@@ -39,9 +39,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | signoff | the project's sign-off: DRC (Magic and KLayout decks), LVS, extraction, specification rows and faults |
 | Magic 8.3 | drawing the cells (`.magicrc` in the project root loads the sky130A technology and the package) |
 | netgen, KLayout | called by signoff for LVS and DRC |
-| ngspice | the benches (from the next issues on) |
+| ngspice | the sizing decks, pole decks and benches |
 | sky130A in `$PDK_ROOT` | technology files and device models |
-| make, Tcl 8.6 (tcltest), rsync, patch, git | build, tests and lock copy (Debian packages, installed by `.ci/run`) |
+| make, Tcl 8.6 (tclsh, tcltest), rsync, patch, git | build, sizing script, tests and lock copy (Debian packages, installed by `.ci/run`) |
 
 Magic, netgen, ngspice, KLayout and signoff are part of the machine image and are not installed from a package registry; `.ci/run` stops with a message when one is missing.
 
@@ -55,4 +55,5 @@ Magic, netgen, ngspice, KLayout and signoff are part of the machine image and ar
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | tests/ | own tests, fault patches (tests/faults), inputs (tests/cases, tests/fixtures) |
 | doc/ | design notes, design review table, CI time record |
-| bench/ | ngspice decks |
+| bench/ | ngspice decks: pole decks, squarer bench, studies |
+| sizing/ | the sizing script (`make size`), its ngspice runner and design values |
