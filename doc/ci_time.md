@@ -5,3 +5,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | Date | Commit | Wall time, 2 cores | What ran |
 | --- | --- | --- | --- |
 | 2026-12-24 | 328aac7 | 12 s | own tests (30 cases), cells sqA and cpy, whole signoff run with the finger_spacing fault |
+| 2026-12-24 | 10206ed | 93 s | as above, plus the skew case and `make size` at five corners (25 ngspice runs) |
