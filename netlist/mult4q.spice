@@ -1,0 +1,34 @@
+* mult4q core: sqc_x, sqc_y, sq_sum, cancel and the outmirror.
+* VDDL, VCN and VBO are ports until the rail and bias exist.
+.subckt mult4q VDD VSS VDDL VCN VBO IX IY OUT
+XSQX IX OUT SUM VDDL VSS VCN sqc
+XSQY IY OUT SUM VDDL VSS VCN sqc
+XSUM SUM MIRROR VDDL VSS VCN sq
+* cancellation replica: an sq with no input
+XCAN CANCEL MIRROR VDDL VSS VCN sq
+* outmirror: input under a cascode that holds its drain at the OUT level
+XMI1 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI2 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI3 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI4 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI5 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI6 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI7 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMI8 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC1 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC2 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC3 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC4 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC5 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC6 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC7 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMC8 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO1 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO2 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO3 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO4 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO5 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO6 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO7 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XMO8 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+.ends
