@@ -5,7 +5,7 @@ mult4q dc grid, untrimmed
 
 vdd vdd 0 {vdd}
 vddl vddl 0 2.3
-vcn vcn 0 1.6
+vcn vcn 0 1.8
 vbo vbo 0 0.45
 iix 0 ix 0
 iiy 0 iy 0
