@@ -23,7 +23,7 @@ lvs pex: cells
 
 # SIZING
 CORNERS = tt ss ff sf fs
-SIZING  = $(wildcard sizing/*.tcl) netlist/sq.spice bench/pole_squarer.sp bench/pole_nmirror.sp bench/pole_pmirror.sp bench/squarer.sp
+SIZING  = $(wildcard sizing/*.tcl) $(wildcard netlist/sq*.spice) netlist/mult4q.spice bench/pole_squarer.sp bench/pole_nmirror.sp bench/pole_pmirror.sp bench/squarer.sp bench/ac.sp
 
 size: $(CORNERS:%=build/sizing/%/figures)
 	tclsh sizing/size.tcl report

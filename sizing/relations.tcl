@@ -87,3 +87,22 @@ proc size::worst {values sense} {
     }
     return [list $best_corner $best_value]
 }
+
+# -3 dB point of a cascade of first-order poles, by bisection
+proc size::cascade_bandwidth {poles} {
+    set low 1.0
+    set high [tcl::mathfunc::min {*}$poles]
+    while {$high - $low > 1e3} {
+        set middle [expr {($low + $high) / 2}]
+        set gain 1.0
+        foreach pole $poles {
+            set gain [expr {$gain / sqrt(1 + pow($middle / $pole, 2))}]
+        }
+        if {$gain > sqrt(0.5)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}

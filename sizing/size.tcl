@@ -82,6 +82,23 @@ proc run_deck {folder deck corner bias} {
     return [spice::run $folder $text $corner]
 }
 
+# AC BENCH OF THE BLOCK
+# The block's ac deck with the cell netlists put in front, as signoff would.
+proc block_bandwidth {folder corner} {
+    global root
+    set cells {}
+    foreach cell {sq sqc mult4q} {
+        append cells [spice::read_file [file join $root netlist $cell.spice]] \n
+    }
+    set deck [spice::read_file [file join $root bench ac.sp]]
+    set title [lindex [split $deck \n] 0]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    set body [string map [list "\{vdd\}" 3.3] $body]
+    set log [spice::run $folder "$title\n.include models.lib\n$cells\n$body" $corner]
+    set values [spice::figures $log {bandwidth_ix_at_10u bandwidth_ix_at_-10u bandwidth_iy_at_10u bandwidth_iy_at_-10u}]
+    return [tcl::mathfunc::min {*}[dict values $values]]
+}
+
 # ONE CORNER
 proc corner {corner} {
     global root device_figures decks deck_figures
@@ -96,6 +113,9 @@ proc corner {corner} {
         dict for {name value} [spice::figures $log [dict get $deck_figures $deck]] {
             dict set figures $deck.$name $value
         }
+    }
+    if {$corner eq "tt"} {
+        dict set figures block_bandwidth [block_bandwidth [file join $base ac] $corner]
     }
     spice::write [file join $base figures] $figures
 }
@@ -117,6 +137,20 @@ proc predictions {f} {
     dict set result pole_pmirror [list [size::pole $gm_p [expr {3 * abs($cgs_p)}]] \
         [size::pole $gm_p [expr {3 * $cgg_p + $capbd_p + $capbd_n}]]]
     return $result
+}
+
+# Cascade of the poles on the path from IX to OUT at a held Iy: input squarer
+# node, PMOS copy mirror, sum node, turn of the chain and outmirror. Its -3 dB
+# point is found by bisection (size::cascade_bandwidth).
+proc path_poles {f} {
+    dict with f {}
+    set units $::design::input_units
+    set input_node [size::pole [expr {$units * ($gm_n + $gm_p)}] \
+        [expr {($units + 1) * ($cgg_n + $cgg_p) + $units * ($capbd_n + $capbd_p)}]]
+    set outmirror [size::pole [expr {8 * $gm_p}] [expr {16 * $cgg_p + 8 * $capbd_p + 4 * $capbd_n}]]
+    set poles [list $input_node [lindex [dict get [predictions $f] pole_pmirror] 1] \
+        [lindex [dict get [predictions $f] pole_squarer] 1] [lindex [dict get [predictions $f] pole_nmirror] 1] $outmirror]
+    return $poles
 }
 
 # SUPPLY CURRENT
@@ -221,6 +255,11 @@ proc report {} {
                 [expr {$value <= $limit ? "pass" : "fail"}] [format "%.2f%% of 2 Iq against %.0f%%" $value $limit]]
         }
     }
+
+    set tt [dict get $all tt]
+    set predicted [size::cascade_bandwidth [path_poles $tt]]
+    set simulated [dict get $tt block_bandwidth]
+    lappend checks [list tt "combined poles against the block's ac bench" {*}[size::check_pole $predicted $simulated $design::pole_tolerance]]
 
     set rows [budget]
     set total 0.0

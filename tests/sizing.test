@@ -87,3 +87,17 @@ test sizing-hand-branches "eqs. 5.15 and 5.16 add to the square law and differ b
     set p [size::pmos_current 7.5e-6 10e-6]
     list [format %.4e [expr {$n + $p}]] [format %.4e [expr {$n - $p}]]
 } -result {1.6667e-05 1.0000e-05}
+
+# POLE CASCADE
+# One pole: the -3 dB point is the pole. Two equal poles p: sqrt(sqrt(2) - 1) p.
+test sizing-cascade-one "one pole" -body {
+    format %.3e [size::cascade_bandwidth {100e6}]
+} -result 1.000e+08
+
+test sizing-cascade-two "two equal poles by hand" -body {
+    format %.4f [expr {[size::cascade_bandwidth {100e6 100e6}] / 100e6}]
+} -result 0.6436
+
+test sizing-cascade-order "the order of the poles does not matter" -body {
+    expr {abs([size::cascade_bandwidth {80e6 200e6}] - [size::cascade_bandwidth {200e6 80e6}]) < 2e3}
+} -result 1
