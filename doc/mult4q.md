@@ -63,6 +63,24 @@ The nearly-off device of sq_sum at (Ix + Iy)/4 = ±5 µA carries the current of 
 
 L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our unit devices stay clear of every bin edge.
 
+## Schematic results
+
+The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica at Iq_u, VCN = 1.8 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`signoff sim signoff/mult4q.toml dc --schematic --samples 0`, and the same for ac, at commit 28b2509):
+
+| Corner | VDDL (V) | VBO (V) | FS (µA) | Linearity (% of FS) | Feedthrough (% of FS) | Offset, no mismatch (% of FS) | Supply (µA) | Bandwidth (MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.257 | 0.250 | 1.630 | 0.54 | 0.33 | −0.28 | 109.8 | 48.6 |
+| ss | 2.344 | 0.181 | 1.605 | 0.75 | 0.36 | −0.26 | 109.7 | 48.3 |
+| ff | 2.171 | 0.320 | 1.652 | 0.51 | 0.29 | −0.33 | 109.8 | 48.5 |
+| sf | 2.269 | 0.159 | 1.642 | 0.43 | 0.42 | −0.40 | 109.8 | 46.6 |
+| fs | 2.245 | 0.341 | 1.606 | 0.99 | 0.28 | −0.24 | 109.7 | 49.3 |
+
+The supply figure holds the core and the bench's VDDL source only. The lowest bandwidth is always the one from IX or IY with the other input at −10 µA; at +10 µA it is near 120 MHz. The sizing script predicts 46.7 MHz at tt from the cascade of the mirror poles on that path (`doc/sizing.md`). Over 40 mismatch samples at tt the untrimmed offset reached 75% of FS at 3 sigma (`signoff run`, same commit), so the trim of the next issue must cover about ±125% of FS at 5 sigma.
+
+VCN was chosen from a sweep at fs: linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
+
+A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
+
 ## Ports
 
 | Port | Direction | Range or level |
