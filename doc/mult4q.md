@@ -77,9 +77,9 @@ The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches 
 
 The supply figure holds the core and the bench's VDDL source only. The lowest bandwidth is always the one from IX or IY with the other input at −10 µA; at +10 µA it is near 120 MHz. The sizing script predicts 46.7 MHz at tt from the cascade of the mirror poles on that path (`doc/sizing.md`). Over 40 mismatch samples at tt the untrimmed offset reached 75% of FS at 3 sigma (`signoff run`, same commit), so the trim of the next issue must cover about ±125% of FS at 5 sigma.
 
-VCN was chosen from a sweep at fs: linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
+VCN was chosen from runs of the dc bench at fs with only its VCN source changed (netlists as at commit 28b2509): linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
 
-A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
+A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
 ## Ports
 
