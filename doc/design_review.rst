@@ -97,7 +97,7 @@ Second review
      - At Ix = Iy = +10 uA the block sinks 1.67 uA while the port table suggests that it sources the product, and neither the TRIM coding nor the direction of its effect is stated. Every row is blind to sign.
      - serious
      - Not built yet. The port table in doc/mult4q.md now states that OUT sources current when Ix and Iy have the same sign, and that TRIM is offset binary with a higher code sourcing more current. A signed-gain row and a TRIM-slope row must hold them.
-     - ``powcells:output_polarity`` in pending (issues 4 and 6)
+     - project row gain_sign in signoff/mult4q.toml, met on the schematic at every corner; ``powcells:trim_slope`` in pending (issue 6)
    * - R2-3
      - With devices four times the probed size, mismatch at Ix = 10 uA, Iy = 0 gives about 40 nA (2.4% of FS) at one sigma from sq_sum alone, so about 40% of parts exceed 2%, and TRIM corrects only the constant.
      - serious
