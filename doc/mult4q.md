@@ -81,6 +81,17 @@ VCN was chosen from runs of the dc bench at fs with only its VCN source changed 
 
 A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
+## Rail and bias (plan under review)
+
+The next step replaces the temporary ports VDDL, VCN and VBO with circuits of the block, so that it runs from VDD, VSS and IBIAS alone.
+
+- **Replica.** IBIAS flows straight into a replica of five unit pairs from node REF to VSS, so REF sits at the rail voltage that gives Iq_u = IBIAS/5 = 2.0 µA per unit pair. No mirror stands between IBIAS and the replica, so the reference path of the psr row carries no ripple of our own. The dc bench with the replica current set to 1.9, 2.0 and 2.1 µA per unit (IBIAS within 5%) gave linearity of at most 1.06% of FS and a core current of 115 to 122 µA (runs of `bench/dc.sp` with only the replica current changed, netlists as at commit 28b2509). A six-unit replica (1.67 µA) would save about 12 µA, but reached 1.82% of FS at fs with IBIAS −5%.
+- **Rail.** A flipped voltage follower drives VDDL. Its input device M1 is a PMOS unit with its source on VDDL and its gate on the squarer node N of the replica, and its drain Y is pulled down by an NMOS unit whose gate is also on N. M1 can carry exactly Iq_u only when its source-gate voltage equals that of the replica's PMOS units, that is when VDDL = REF, so the loop sets VDDL to REF without drawing current from the replica. Y drives the gate of a PMOS pass device from VDD to VDDL. M1 and its pull-down are cascoded so that the gain at Y, and with it the rejection of VDD and the output resistance, is high; the gate-source capacitance of the pass device makes Y follow VDD above the loop bandwidth, so the pass current holds at 1 MHz. A capacitor on VDDL to VSS sets the output pole.
+- **VCN.** A PMOS unit on VDDL with its gate on N sources Iq_u into a stack of one cascode-type NMOS diode (2/1 µm) over one unit NMOS diode, which gives the VCN the chains need (1.75 to 1.85 V) and tracks their devices over the corners.
+- **VBO.** The outmirror cascode only needs its input drain within about 0.1 V of the OUT level: a 0.1 V error costs about 0.4% of outmirror gain, 0.2% of FS of feedthrough and a few % of FS of offset, which the trim takes. A PMOS unit on VDDL sources Iq_u into a poly resistor to VSS, which sets VBO near 0.25 V, the middle of the 0.16 to 0.34 V that the corners want.
+
+The rail bench measures the DC droop over the full rail-current range, the output impedance up to 4 MHz and the phase margin of the loop; the startup bench ramps VDD in 10 µs; the psr bench puts 1 V at 1 MHz on VDD at the nine input points and prints each path alone.
+
 ## Ports
 
 | Port | Direction | Range or level |
