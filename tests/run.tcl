@@ -1,7 +1,8 @@
 # Runs every tests/*.test inside Magic and ends with "N passed, N failed".
 package require tcltest
 namespace import ::tcltest::*
-configure -verbose {} -singleproc 1
+file mkdir build/tests
+configure -verbose {} -singleproc 1 -tmpdir build/tests
 package require powcells
 
 set misses {}

@@ -1,7 +1,0 @@
-broken deck
-.include models.lib
-X1 a b nosuchmodel
-.control
-op
-.endc
-.end

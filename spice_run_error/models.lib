@@ -1,1 +1,0 @@
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
