@@ -6,8 +6,8 @@ mult4q squarer scaling study, plan against fix
 .include models.lib
 
 * SQUARERS
-* The half-width squarer has half the unit fingers of the full one (m=1
-* against m=2), as a layout with unit fingers would draw it.
+* The half-width squarer has half the unit fingers of the full one (one
+* instance against two), as a layout with unit fingers would draw it.
 * Wp/Wn = 2.6 nulls the odd part of S at tt.
 * L = 2 um lies on the kit's bin edge between the 1-2 um and 2-4 um models.
 * Keep W and L literal. Passed through .param, the same values landed in the
@@ -17,16 +17,18 @@ vrail vddl 0 2.4
 
 ifull 0 feed_full 0
 vi_full feed_full in_full 0
-xn_full in_full in_full sn_full 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2
+xn_full_a in_full in_full sn_full 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+xn_full_b in_full in_full sn_full 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 vn_full sn_full 0 0
-xp_full in_full in_full sp_full vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2 m=2
+xp_full_a in_full in_full sp_full vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2
+xp_full_b in_full in_full sp_full vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2
 vp_full vddl sp_full 0
 
 ihalf 0 feed_half 0
 vi_half feed_half in_half 0
-xn_half in_half in_half sn_half 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=1
+xn_half in_half in_half sn_half 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 vn_half sn_half 0 0
-xp_half in_half in_half sp_half vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2 m=1
+xp_half in_half in_half sp_half vddl sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=2
 vp_half vddl sp_half 0
 
 .control
