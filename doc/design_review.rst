@@ -1,7 +1,7 @@
 Design review of mult4q
 =======================
 
-The plan of mult4q was reviewed before design work, and again after each change of its architecture, each time by readers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand calculation. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
+The plan of mult4q was reviewed before design work, and again after each change of its architecture. Each review was a separate pass that took no part in the plan and was given only the requirements and the plan. The first two worked concrete cases by hand calculation; the later ones added short ngspice runs. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
 
 First review
 ------------
@@ -107,7 +107,7 @@ Second review
 Third review: identical-law squarer scaling
 -------------------------------------------
 
-The change that answers R2-1 was reviewed by one reader who had not taken part in it, with hand calculation and short ngspice runs of a transistor-level core with simple unit mirrors and an ideal VDDL. The fixes are in doc/mult4q.md (Output chains, Operating point).
+The change that answers R2-1 was reviewed in one pass that had not taken part in it, with hand calculation and short ngspice runs of a transistor-level core with simple unit mirrors and an ideal VDDL. The fixes are in doc/mult4q.md (Output chains, Operating point).
 
 .. list-table::
    :header-rows: 1
