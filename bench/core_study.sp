@@ -1,8 +1,8 @@
 mult4q core study with ideal VDDL, VCN and outmirror
 
 * MODELS AND CELLS
-* core_study.sh writes both files into the run folder: ngspice does not expand
-* PDK_ROOT in a .lib path, and cells.spice names the repository's netlists.
+* bench/study.tcl writes both files into the run folder: ngspice does not
+* expand PDK_ROOT in a .lib path, and cells.spice holds the repository's netlists.
 .include models.lib
 .include cells.spice
 

@@ -89,9 +89,9 @@ Second review
      - Fix
      - Covered by
    * - R2-1
-     - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only part of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one. The study deck (``bench/scaling.sh``, commit c44fa31, ideal output ratios) gave 2.28% of FS at fs and 1.93% at sf; the case holds at fs.
+     - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only part of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one. The study deck (``bench/scaling.sp`` at commit c44fa31, ideal output ratios) gave 2.28% of FS at fs and 1.93% at sf; the case holds at fs.
      - serious
-     - Every squarer of the product is now the same one-unit cell sq, fed by matched copies (doc/mult4q.md, after the third and fourth reviews). The core study (``bench/core_study.sh``, commit 233b624, ideal VDDL, VCN and outmirror) gave 0.59 to 0.67% of FS of feedthrough over the five corners.
+     - Every squarer of the product is now the same one-unit cell sq, fed by matched copies (doc/mult4q.md, after the third and fourth reviews). The core study (``bench/core_study.sp`` at commit 233b624, ideal VDDL, VCN and outmirror) gave 0.59 to 0.67% of FS of feedthrough over the five corners.
      - skew case ``tests/skew.test``; ``powcells:squarer_scaling`` in pending until the feedthrough row is judged at sf and fs (issue 4)
    * - R2-2
      - At Ix = Iy = +10 uA the block sinks 1.67 uA while the port table suggests that it sources the product, and neither the TRIM coding nor the direction of its effect is stated. Every row is blind to sign.

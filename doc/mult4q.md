@@ -27,7 +27,7 @@ which is 1.79 µA at Ix = Iy = 10 µA. With Iy = 0 the sum node and the copy-A n
 
 The copies share one diode per side: K1 (one NMOS unit on the input node) feeds a one-unit PMOS diode whose two one-unit outputs source I1/4 into the two copy nodes, and K5 (one PMOS unit on the input node) feeds a one-unit NMOS diode whose two outputs sink I5/4. At zero input every one of these devices carries Iq_u, like the units of the input squarer, so the copy diodes sit at the input node voltage and the copies have no systematic offset there.
 
-The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the square terms only: a half-width squarer has the same odd part per unit of input as the full one, so the sqc cells take away only part of the odd term of sq_sum. The study deck `bench/scaling.sh` (commit c44fa31, ideal output ratios, L = 2 µm, Wp/Wn = 2.6, Iq = 7.5 µA, r = 0.5) gave:
+The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the square terms only: a half-width squarer has the same odd part per unit of input as the full one, so the sqc cells take away only part of the odd term of sq_sum. The study deck `bench/scaling.sp` (driver `bench/scaling.sh` at commit c44fa31, now `tclsh bench/study.tcl scaling CORNER FOLDER`; ideal output ratios, L = 2 µm, Wp/Wn = 2.6, Iq = 7.5 µA, r = 0.5) gave:
 
 | Corner | VDDL (V) | First plan: feedthrough (% of FS) | First plan: linearity | Identical law: feedthrough | Identical law: linearity |
 | --- | --- | --- | --- | --- | --- |
@@ -47,7 +47,7 @@ The sign changes once, on the summed current of sq_sum and cancel, in the outmir
 
 The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. The study deck, run with the four-unit and two-unit squarers of these devices and ideal ratios, gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
-The core study (`bench/core_study.sh`, commit 233b624) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
+The core study (`bench/core_study.sp`, driver `bench/core_study.sh` at commit 233b624, now `tclsh bench/study.tcl core_study CORNER FOLDER`) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
 
 | Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Current from VDDL, replica included (µA) |
 | --- | --- | --- | --- | --- |
