@@ -153,3 +153,53 @@ The change that answers R2-1 was reviewed in one pass that had not taken part in
      - minor
      - The rail's share is recomputed from the core once it exists, and the rejection target raised to 63 dB if the shares stay as they are.
      - psr bench with each path alone (issue 5)
+
+Fourth review: matched copies and the outmirror on VDDL
+-------------------------------------------------------
+
+The change that answers R3-1 to R3-4 (an input squarer with two matched copies, one sq cell for every squarer of the product, the outmirror on VDDL) was reviewed in one pass, alongside the first schematic runs of the core, with short ngspice runs of the project's netlists and an ideal VDDL, VCN and VBO. It found no systematic fault: feedthrough was 0.25 to 0.50% of FS at every corner and IBIAS within 5%, bandwidth at least 42.8 MHz, and every copy device kept at least 0.51 V of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - tt with mismatch, 40 samples, Ix = 10 uA, Iy = 0: every sample exceeds 2% of FS of feedthrough (5.2 to 42.6%). Copy A against copy B adds about 2.6% of FS of even sigma; the squarers and chains give the rest, mostly as an odd part. Ideal per-sample trims (a gain trim of copy B of about 10% and offset currents of up to 4 uA into the inputs) bring it to 1.5% at mean plus 3 sigma, but one input offset trim drove sq_sum near the end of its range.
+     - serious
+     - Not built yet. A copy-B gain trim per input (about 20% of range), an odd-part trim that does not shift the sum node, and a search with a known input current derived from IBIAS; or larger units. The mismatch feedthrough row becomes a binding project row.
+     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+   * - R4-2
+     - sf, IBIAS -5%: with the outmirror input at 0.92 to 1.12 V, the sq_sum and cancel cascodes leave saturation for VCN above about 1.85 V, while linearity at fs rises as VCN falls (2.05% of FS at 1.80 V, IBIAS -5%, in that review's deck). The window is about 20 mV wide.
+     - serious
+     - Not built yet. VCN follows the outmirror input through a replica of the sink stack instead of a fixed value, and the window is checked at IBIAS within 5%.
+     - dc bench at IBIAS 9.5 and 10.5 uA once IBIAS is a port (issue 5)
+   * - R4-3
+     - 1 V at 1 MHz on the ideal VBO moves OUT by 0.89 to 1.21 uA, and on VCN by 185 to 286 nA, against FS/100 of about 16 nA. Neither bias has a share in the psr budget or a generator.
+     - serious
+     - Both biases are generated from VDDL and VSS inside the VDDL tub, take a share of the psr budget (VBO at least 48 dB and VCN at least 35 dB below VDD at 1 MHz), and the psr bench prints each path alone.
+     - psr bench (issue 5)
+   * - R4-4
+     - Over 40 samples the untrimmed offset has a mean of -4.6% and a sigma of 23.9% of FS, so mean plus 5 sigma is 124% of FS, beyond the 96% that 7 bits with an LSB of 1.5% of FS reach.
+     - serious
+     - 8 bits, sized from the 200-run Monte Carlo at the worst corner (as R3-5).
+     - offset row and ``make mc RUNS=200`` (issue 6)
+   * - R4-5
+     - ff, IBIAS +5%, Ix = Iy = -10 uA: core and outmirror 113 uA simulated; with IBIAS, the bias branches and an 8-bit DAC about 133 uA before the follower, over the 130 uA target.
+     - minor
+     - The budget is set again once the trim scheme of R4-1 is chosen; the sizing script keeps it branch by branch.
+     - sizing script (issue 5)
+   * - R4-6
+     - The output formula in doc/mult4q.md read Ix Iy / (16 Iq_u), twice the 1.79 uA that the same page quotes and the simulation gives.
+     - minor
+     - Corrected to Ix Iy / (32 Iq_u), in the text and the port table.
+     - hand check against the core study
+   * - R4-7
+     - The least off-device current of sq_sum is 0.18 uA (sf, IBIAS -5%), and the page gave no floor for the new unit; the Iref ripple share is 3.6 to 4.1 nA at 0.2%/V against 4 nA.
+     - minor
+     - The floor is stated per unit in sizing/design.tcl (0.13 uA, scaled from 0.25 uA per 2 um of NMOS width) and checked by ``make size`` (least 0.159 uA, sf). IBIAS feeds the replica directly in the rail plan, so no ripple of our own reaches Iref.
+     - sizing script; psr bench (issue 5)

@@ -101,7 +101,7 @@ The rail bench measures the DC droop over the full rail-current range, the outpu
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(32·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM[6:0] | static digital input, not yet a port | offset binary, 0 V or VDD; a higher code makes OUT source more current |
+| TRIM[7:0] | static digital input, not yet a port | offset binary (8 bits, after the fourth review), 0 V or VDD; a higher code makes OUT source more current |
 | VDDL | supply, until the rail exists | about 2.17 to 2.34 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.8 V, within 1.75 to 1.85 V |
 | VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
