@@ -4,7 +4,7 @@ CELLS   = sqA cpy prB mnC
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
-.PHONY: all cells lvs pex lock size test test-own clean
+.PHONY: all cells lvs pex lock size bench mc test test-own clean
 
 all: cells
 	signoff extract $(CONFIG) $(CELLS)
@@ -20,6 +20,19 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 # schematic and writes build/extracted/$(CELL).spice with the cell's parasitics
 lvs pex: cells
 	signoff extract $(CONFIG) $(CELL)
+
+# BENCHES
+# Every bench of mult4q at one corner, and the dc bench over mismatch samples,
+# on the schematic until mult4q has a layout.
+CORNER ?= tt
+RUNS   ?= 200
+BENCHES = dc ac
+
+bench:
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --schematic --samples 0 || exit 1; done
+
+mc:
+	signoff sim $(CONFIG) dc --corner tt --schematic --samples $(RUNS)
 
 # SIZING
 CORNERS = tt ss ff sf fs

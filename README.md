@@ -20,7 +20,7 @@ make lock     # copy the locked specification into signoff/ (needs ../shared)
 make          # draw every cell and extract it with signoff
 ```
 
-`make cells` draws the cells only, `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell and match it to its netlist in `netlist/` (both call `signoff extract`, which writes `build/extracted/CELL.spice`).
+`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout), `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell and match it to its netlist in `netlist/` (both call `signoff extract`, which writes `build/extracted/CELL.spice`).
 
 ## Tests
 
