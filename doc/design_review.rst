@@ -203,3 +203,63 @@ The change that answers R3-1 to R3-4 (an input squarer with two matched copies, 
      - minor
      - The floor is stated per unit in sizing/design.tcl (0.13 uA, scaled from 0.25 uA per 2 um of NMOS width) and checked by ``make size`` (least 0.159 uA, sf). IBIAS feeds the replica directly in the rail plan, so no ripple of our own reaches Iref.
      - sizing script; psr bench (issue 5)
+
+Fifth review: rail and bias plan
+--------------------------------
+
+The plan in doc/mult4q.md (Rail and bias) was reviewed in one pass before design work. The pass built the rail at transistor level in ngspice with the real core netlist (sizes of its own choosing: pass device 6/1 um, M1 and pull-down one unit each, both cascoded, no capacitor on VDDL) and ran it at every corner and IBIAS within 5%. VDDL settled within 0.9 to 4.3 mV of REF, the DC droop was 1.6 to 2.0 Ohm against 14 Ohm, and VDDL rose within 1% of its final value 9.5 us into a 10 us VDD ramp at every corner. The plan is not accepted as it stands; the next design work starts from the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Rail path alone, worst at Ix = -10, Iy = +10 uA: psr 38.6 to 39.7 dB with ideal VCN and VBO, 36.4 to 38.6 dB with the planned generators; VDDL rejection 49.7 to 52.6 dB at 1 MHz against 60 to 65 dB. The pass device's gds at ss allows only about 52 dB. At Iq_u = 2.0 uA FS is 1.37 uA, so the allowance is 13.7 nA/V.
+     - serious
+     - Open. The series-pass follower is dropped; a shunt form (cascoded PMOS source from VDD, NMOS shunt from VDDL driven by Y) reached 59.8 to 68.7 dB and 57 to 76 degrees in a sketch, but needs a source sized for the largest load and draws about 157 uA in all. The core must lose about 15 uA first, or the rail changes architecture.
+     - ``mult4q:spec:psr`` and ``powcells:rail_bias`` in pending (issue 5)
+   * - R5-2
+     - The cascoded node Y is the dominant pole and VDDL the second: 48 to 49 degrees without any capacitor, 24, 7 and 3 degrees with 0.5, 5 and 20 pF on VDDL. A capacitor from Y to VDD buys margin only by giving up rejection.
+     - serious
+     - Open, with R5-1; the shunt form puts the dominant pole where the margin and the rejection agree.
+     - rail bench (issue 5)
+   * - R5-3
+     - No pass size fits both ends: 6/1 um has 0.06 V of margin at ss, IBIAS +5%, full load; 12/2 and 24/4 are in triode there; 12/1 puts M1's cascode 0.17 V into triode at ff, IBIAS -5%, light load.
+     - serious
+     - Open, with R5-1.
+     - rail bench (issue 5)
+   * - R5-4
+     - The planned VCN stack gives 2.07 to 2.28 V with its PMOS source in triode; linearity rises to 1.43% of FS and the offset moves by up to -2.4% of FS.
+     - serious
+     - One NMOS diode of 0.42/8 um gave 1.63 to 1.87 V and linearity of at most 1.14% at the points run; with R4-2 the window is stated per corner.
+     - dc bench with the bias built (issue 5)
+   * - R5-5
+     - REF is a high-impedance node (about 23 kOhm) on the IBIAS pin: a plain PMOS mirror on VDD as the receiver's source gives 72 to 83 nA/V at OUT (psr 24 to 26 dB), and REF near 2.2 to 2.4 V leaves that source about 1 V.
+     - serious
+     - Open. Either the port table states the admittance the source must have (at most about 20 nS, 3 fF at 1 MHz) and psr.sp models it, or IBIAS is sunk into a cascoded mirror of our own on VDDL, with a start-up path.
+     - psr bench (issue 5)
+   * - R5-6
+     - Supply at IBIAS +5%, worst corner and input: 139.9 uA simulated with the planned rail and bias, about 145 uA with the trim DAC and two cascode biases; core and IBIAS alone 132.8 uA.
+     - minor
+     - Open; any rejection fix that adds current needs a cut in the core.
+     - sizing script and dc bench (issue 5)
+   * - R5-7
+     - VBO from a resistor set for 0.25 V: at Iq_u = 2.0 uA the corners want 0.12 to 0.32 V, the outmirror input drain lands 0.13 V high (ss) or 0.08 V low (ff), and the offset moves by +10.6% and -6.3% of FS.
+     - minor
+     - Centre the resistor for 0.22 V and add about 11% of FS to the trim range.
+     - dc bench and trim range (issues 5 and 6)
+   * - R5-8
+     - The two cascode biases of the follower were not named; with M1's cascode gate on N, VDDL sits about 0.1 V above REF.
+     - minor
+     - M1's cascode 0.4 to 0.5 V below N from a tracked branch; VCN for the NMOS cascode.
+     - rail bench (issue 5)
+   * - R5-9
+     - Y carries 1.07 to 1.23 V per volt of VDD at 1 MHz through the loop, so 0.5 fF from Y to OUT gives 3.9 nA/V, more than the coupling share.
+     - minor
+     - Y counts as a VDD-following node, stays on the VDD-tub side and is shielded.
+     - ring check and psr after extraction (issues 6 to 8)

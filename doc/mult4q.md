@@ -81,7 +81,9 @@ VCN was chosen from runs of the dc bench at fs with only its VCN source changed 
 
 A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
-## Rail and bias (plan under review)
+## Rail and bias (plan, not accepted)
+
+The plan below was reviewed before design work (doc/design_review.rst, fifth review) and does not meet the psr row: its series-pass follower reaches 50 to 53 dB of VDDL rejection at 1 MHz and 48 degrees of phase margin, and a capacitor on VDDL only lowers the margin. The next design work starts from that review, which found a shunt follower that meets both but needs about 15 uA less in the core. The plan is kept here as it was reviewed.
 
 The next step replaces the temporary ports VDDL, VCN and VBO with circuits of the block, so that it runs from VDD, VSS and IBIAS alone.
 
