@@ -1,7 +1,7 @@
 mult4q dc grid, untrimmed
-* VDDL, VCN and VBO come from the bench until the rail and bias exist: a unit
-* pair replica at Iq_u sets VDDL, and VBO is set so that the outmirror input
-* drain sits at the OUT level with both inputs at zero.
+* VDDL, VCN and VBO come from the bench until the rail and bias exist. A unit
+* pair replica forced to Iq_u = 0.175 IBIAS sets VDDL, and VBO puts the
+* outmirror input drain at the OUT level with both inputs at zero.
 
 vdd vdd 0 {vdd}
 vddl vddl 0 2.3
@@ -17,19 +17,18 @@ vhold hold 0 1.65
 cload out 0 0.5p
 
 * VDDL REPLICA
-vreplica rail 0 2.3
+.param ibias=10u
+ireplica 0 rail {0.175*ibias}
 xreplican rin rin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-xreplicap rin rin rsource rail sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-vsense rail rsource 0
+xreplicap rin rin rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 
 .control
 set num_threads=1
 
 * bias search
-dc vreplica 1.8 3.0 1m
-meas dc rail_v when i(vsense)=1.75u
+op
+let rail_v = v(rail)
 alter vddl dc = $&rail_v
-alter vreplica dc = $&rail_v
 echo vddl_v = $&rail_v
 dc vbo 0 1.4 2m
 meas dc vbo_v when v(xdut.drain)=1.65 cross=1
