@@ -75,7 +75,7 @@ The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches 
 | sf | 2.269 | 0.159 | 1.642 | 0.43 | 0.42 | −0.40 | 109.8 | 46.6 |
 | fs | 2.245 | 0.341 | 1.606 | 0.99 | 0.28 | −0.24 | 109.7 | 49.3 |
 
-The supply figure holds the core and the bench's VDDL source only. The project rows at IBIAS 9.5 and 10.5 µA (the benches take IBIAS as the replica current, Iq_u = 0.175·IBIAS, until IBIAS is a port) were met on the schematic at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 112.8 µA and bandwidth at least 45.9 MHz (`signoff run` at the commit that added them). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA; at +10 µA it is near 120 MHz. The sizing script predicts 46.7 MHz at tt from the cascade of the mirror poles on that path (`doc/sizing.md`). Over 40 mismatch samples at tt the untrimmed offset reached 75% of FS at 3 sigma (`signoff run`, same commit), so the trim of the next issue must cover about ±125% of FS at 5 sigma. The same 40 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same netlists) spread the other figures widely: feedthrough from 3.3 to 54% of FS (sigma 10%), linearity from 0.94 to 4.6%, FS from 1.47 to 1.90 µA. A run over 200 samples (`make mc RUNS=200`, same netlists) gave an untrimmed offset with sigma 27.9% of FS, from −62 to +74%, and mean plus 3 sigma of 84.5%; ±5 sigma is therefore about ±140% of FS, which 8 bits with an LSB of 1.5% of FS (±192%) cover and 7 bits (±96%) do not. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims that the third review asked for, and a binding project row for mismatch feedthrough belong to the trim issue.
+The supply figure holds the core and the bench's VDDL source only. The project rows at IBIAS 9.5 and 10.5 µA (the benches take IBIAS as the replica current, Iq_u = 0.175·IBIAS, until IBIAS is a port) were met on the schematic at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 112.8 µA and bandwidth at least 45.9 MHz (`signoff run` at commit ca23268). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA; at +10 µA it is near 120 MHz. The sizing script predicts 46.7 MHz at tt from the cascade of the mirror poles on that path (`doc/sizing.md`). Over 40 mismatch samples at tt the untrimmed offset reached 75% of FS at 3 sigma (`signoff run`, same commit), so the trim of the next issue must cover about ±125% of FS at 5 sigma. The same 40 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same netlists) spread the other figures widely: feedthrough from 3.3 to 54% of FS (sigma 10%), linearity from 0.94 to 4.6%, FS from 1.47 to 1.90 µA. A run over 200 samples (`make mc RUNS=200`, same netlists) gave an untrimmed offset with sigma 27.9% of FS, from −62 to +74%, and mean plus 3 sigma of 84.5%; ±5 sigma is therefore about ±140% of FS, which 8 bits with an LSB of 1.5% of FS (±192%) cover and 7 bits (±96%) do not. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims that the third review asked for, and a binding project row for mismatch feedthrough belong to the trim issue.
 
 VCN was chosen from runs of the dc bench at fs with only its VCN source changed (netlists as at commit 28b2509): linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
 
