@@ -154,10 +154,10 @@ The change that answers R2-1 was reviewed in one pass that had not taken part in
      - The rail's share is recomputed from the core once it exists, and the rejection target raised to 63 dB if the shares stay as they are.
      - psr bench with each path alone (issue 5)
 
-Fourth review: matched copies and the outmirror on VDDL
--------------------------------------------------------
+Fourth review: output chains and an outmirror on VDD
+----------------------------------------------------
 
-The change that answers R3-1 to R3-4 (an input squarer with two matched copies, one sq cell for every squarer of the product, the outmirror on VDDL) was reviewed in one pass, alongside the first schematic runs of the core, with short ngspice runs of the project's netlists and an ideal VDDL, VCN and VBO. It found no systematic fault: feedthrough was 0.25 to 0.50% of FS at every corner and IBIAS within 5%, bandwidth at least 42.8 MHz, and every copy device kept at least 0.51 V of margin.
+The change that answered R3-3 (one chain type ending in cascoded sinks, the sign changed once in a cascoded PMOS outmirror on VDD, Iq near 6.8 uA) was reviewed in one pass with a transistor-level core of its own (unit 2/2 and 5.2/2 um, simple copies, ideal VDDL, VCN and VCP). With ideal copies the chains left 0.02 to 0.04% of FS of feedthrough, which showed the chain law to be common; every device stayed saturated.
 
 .. list-table::
    :header-rows: 1
@@ -169,42 +169,87 @@ The change that answers R3-1 to R3-4 (an input squarer with two matched copies, 
      - Fix
      - Covered by
    * - R4-1
+     - tt, Ix = 10 uA, Iy = 0: the copy of Ix reached the sq_sum node as 4.875 uA instead of 5.000 uA, because the first copy devices sit on the copy diodes and the copy outputs on the sq_sum node; feedthrough 3.15 to 3.92% and linearity up to 3.67% of FS over the corners. Cascodes alone made it worse.
+     - serious
+     - Copies feed a second squarer as well (matched copies A and B, doc/mult4q.md), so their errors cancel at Iy = 0; the core study and the schematic runs give 0.27 to 0.67% of FS.
+     - feedthrough row on the schematic at every corner and IBIAS within 5%
+   * - R4-2
+     - 1 V at 1 MHz on VDD moves OUT by 104 to 109 nA through the cascoded outmirror on VDD, and by 314 to 331 nA at ss through the substrate current of its output cascodes, against about 17 nA.
+     - serious
+     - The outmirror runs from VDDL, with a cascode on its diode side that puts the input drain at the OUT level.
+     - psr bench with each path alone (issue 5)
+   * - R4-3
+     - tt with mismatch, 40 samples: the even part of the feedthrough at Iy = 0 has a sigma of 2.1 to 2.3% of FS with the plan's copies (1.4% with ideal ones), and a power-up search with both inputs muted cannot see it; input offset trims take only the odd part.
+     - serious
+     - Not built yet; see R5-1.
+     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+   * - R4-4
+     - ff, IBIAS +5%, Ix = Iy = -10 uA: about 137 uA before the follower and the bias, by hand.
+     - minor
+     - Budget recomputed for the matched-copy core (sizing script).
+     - sizing script
+   * - R4-5
+     - The lowest -3 dB point is 21 to 22 MHz with a 2.5 um unit, set by the copy chain.
+     - minor
+     - Units of 1.8 um; the schematic gives at least 45.9 MHz, and the combined pole prediction is held to the ac bench.
+     - bandwidth row; ``make size``
+   * - R4-6
+     - 1 V on VDDL moves OUT by up to 4.8 FS, so 60 dB of rail rejection gives 8.8 nA against the 5 nA share.
+     - minor
+     - The rail needs about 65 dB at 1 MHz.
+     - psr bench (issue 5)
+
+Fifth review: matched copies and the outmirror on VDDL
+------------------------------------------------------
+
+The change that answers R3-1 to R3-4 and R4-1 to R4-3 (an input squarer with two matched copies, one sq cell for every squarer of the product, the outmirror on VDDL) was reviewed in one pass, alongside the first schematic runs of the core, with short ngspice runs of the project's netlists and an ideal VDDL, VCN and VBO. It found no systematic fault: feedthrough was 0.25 to 0.50% of FS at every corner and IBIAS within 5%, bandwidth at least 42.8 MHz, and every copy device kept at least 0.51 V of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
      - tt with mismatch, 40 samples, Ix = 10 uA, Iy = 0: every sample exceeds 2% of FS of feedthrough (5.2 to 42.6%). Copy A against copy B adds about 2.6% of FS of even sigma; the squarers and chains give the rest, mostly as an odd part. Ideal per-sample trims (a gain trim of copy B of about 10% and offset currents of up to 4 uA into the inputs) bring it to 1.5% at mean plus 3 sigma, but one input offset trim drove sq_sum near the end of its range.
      - serious
      - Not built yet. A copy-B gain trim per input (about 20% of range), an odd-part trim that does not shift the sum node, and a search with a known input current derived from IBIAS; or larger units. The mismatch feedthrough row becomes a binding project row.
      - ``powcells:feedthrough_mismatch`` in pending (issue 6)
-   * - R4-2
+   * - R5-2
      - sf, IBIAS -5%: with the outmirror input at 0.92 to 1.12 V, the sq_sum and cancel cascodes leave saturation for VCN above about 1.85 V, while linearity at fs rises as VCN falls (2.05% of FS at 1.80 V, IBIAS -5%, in that review's deck). The window is about 20 mV wide.
      - serious
      - Not built yet. VCN follows the outmirror input through a replica of the sink stack instead of a fixed value, and the window is checked at IBIAS within 5%.
      - dc bench at IBIAS 9.5 and 10.5 uA once IBIAS is a port (issue 5)
-   * - R4-3
+   * - R5-3
      - 1 V at 1 MHz on the ideal VBO moves OUT by 0.89 to 1.21 uA, and on VCN by 185 to 286 nA, against FS/100 of about 16 nA. Neither bias has a share in the psr budget or a generator.
      - serious
      - Both biases are generated from VDDL and VSS inside the VDDL tub, take a share of the psr budget (VBO at least 48 dB and VCN at least 35 dB below VDD at 1 MHz), and the psr bench prints each path alone.
      - psr bench (issue 5)
-   * - R4-4
+   * - R5-4
      - Over 40 samples the untrimmed offset has a mean of -4.6% and a sigma of 23.9% of FS, so mean plus 5 sigma is 124% of FS, beyond the 96% that 7 bits with an LSB of 1.5% of FS reach.
      - serious
      - 8 bits, sized from the 200-run Monte Carlo at the worst corner (as R3-5).
      - offset row and ``make mc RUNS=200`` (issue 6)
-   * - R4-5
+   * - R5-5
      - ff, IBIAS +5%, Ix = Iy = -10 uA: core and outmirror 113 uA simulated; with IBIAS, the bias branches and an 8-bit DAC about 133 uA before the follower, over the 130 uA target.
      - minor
-     - The budget is set again once the trim scheme of R4-1 is chosen; the sizing script keeps it branch by branch.
+     - The budget is set again once the trim scheme of R5-1 is chosen; the sizing script keeps it branch by branch.
      - sizing script (issue 5)
-   * - R4-6
+   * - R5-6
      - The output formula in doc/mult4q.md read Ix Iy / (16 Iq_u), twice the 1.79 uA that the same page quotes and the simulation gives.
      - minor
      - Corrected to Ix Iy / (32 Iq_u), in the text and the port table.
      - hand check against the core study
-   * - R4-7
+   * - R5-7
      - The least off-device current of sq_sum is 0.18 uA (sf, IBIAS -5%), and the page gave no floor for the new unit; the Iref ripple share is 3.6 to 4.1 nA at 0.2%/V against 4 nA.
      - minor
      - The floor is stated per unit in sizing/design.tcl (0.13 uA, scaled from 0.25 uA per 2 um of NMOS width) and checked by ``make size`` (least 0.159 uA, sf). IBIAS feeds the replica directly in the rail plan, so no ripple of our own reaches Iref.
      - sizing script; psr bench (issue 5)
 
-Fifth review: rail and bias plan
+Sixth review: rail and bias plan
 --------------------------------
 
 The plan in doc/mult4q.md (Rail and bias) was reviewed in one pass before design work. The pass built the rail at transistor level in ngspice with the real core netlist (sizes of its own choosing: pass device 6/1 um, M1 and pull-down one unit each, both cascoded, no capacitor on VDDL) and ran it at every corner and IBIAS within 5%. VDDL settled within 0.9 to 4.3 mV of REF, the DC droop was 1.6 to 2.0 Ohm against 14 Ohm, and VDDL rose within 1% of its final value 9.5 us into a 10 us VDD ramp at every corner. The plan is not accepted as it stands; the next design work starts from the cases below.
@@ -218,47 +263,47 @@ The plan in doc/mult4q.md (Rail and bias) was reviewed in one pass before design
      - Severity
      - Fix
      - Covered by
-   * - R5-1
+   * - R6-1
      - Rail path alone, worst at Ix = -10, Iy = +10 uA: psr 38.6 to 39.7 dB with ideal VCN and VBO, 36.4 to 38.6 dB with the planned generators; VDDL rejection 49.7 to 52.6 dB at 1 MHz against 60 to 65 dB. The pass device's gds at ss allows only about 52 dB. At Iq_u = 2.0 uA FS is 1.37 uA, so the allowance is 13.7 nA/V.
      - serious
      - Open. The series-pass follower is dropped; a shunt form (cascoded PMOS source from VDD, NMOS shunt from VDDL driven by Y) reached 59.8 to 68.7 dB and 57 to 76 degrees in a sketch, but needs a source sized for the largest load and draws about 157 uA in all. The core must lose about 15 uA first, or the rail changes architecture.
      - ``mult4q:spec:psr`` and ``powcells:rail_bias`` in pending (issue 5)
-   * - R5-2
+   * - R6-2
      - The cascoded node Y is the dominant pole and VDDL the second: 48 to 49 degrees without any capacitor, 24, 7 and 3 degrees with 0.5, 5 and 20 pF on VDDL. A capacitor from Y to VDD buys margin only by giving up rejection.
      - serious
-     - Open, with R5-1; the shunt form puts the dominant pole where the margin and the rejection agree.
+     - Open, with R6-1; the shunt form puts the dominant pole where the margin and the rejection agree.
      - rail bench (issue 5)
-   * - R5-3
+   * - R6-3
      - No pass size fits both ends: 6/1 um has 0.06 V of margin at ss, IBIAS +5%, full load; 12/2 and 24/4 are in triode there; 12/1 puts M1's cascode 0.17 V into triode at ff, IBIAS -5%, light load.
      - serious
-     - Open, with R5-1.
+     - Open, with R6-1.
      - rail bench (issue 5)
-   * - R5-4
+   * - R6-4
      - The planned VCN stack gives 2.07 to 2.28 V with its PMOS source in triode; linearity rises to 1.43% of FS and the offset moves by up to -2.4% of FS.
      - serious
-     - One NMOS diode of 0.42/8 um gave 1.63 to 1.87 V and linearity of at most 1.14% at the points run; with R4-2 the window is stated per corner.
+     - One NMOS diode of 0.42/8 um gave 1.63 to 1.87 V and linearity of at most 1.14% at the points run; with R5-2 the window is stated per corner.
      - dc bench with the bias built (issue 5)
-   * - R5-5
+   * - R6-5
      - REF is a high-impedance node (about 23 kOhm) on the IBIAS pin: a plain PMOS mirror on VDD as the receiver's source gives 72 to 83 nA/V at OUT (psr 24 to 26 dB), and REF near 2.2 to 2.4 V leaves that source about 1 V.
      - serious
      - Open. Either the port table states the admittance the source must have (at most about 20 nS, 3 fF at 1 MHz) and psr.sp models it, or IBIAS is sunk into a cascoded mirror of our own on VDDL, with a start-up path.
      - psr bench (issue 5)
-   * - R5-6
+   * - R6-6
      - Supply at IBIAS +5%, worst corner and input: 139.9 uA simulated with the planned rail and bias, about 145 uA with the trim DAC and two cascode biases; core and IBIAS alone 132.8 uA.
      - minor
      - Open; any rejection fix that adds current needs a cut in the core.
      - sizing script and dc bench (issue 5)
-   * - R5-7
+   * - R6-7
      - VBO from a resistor set for 0.25 V: at Iq_u = 2.0 uA the corners want 0.12 to 0.32 V, the outmirror input drain lands 0.13 V high (ss) or 0.08 V low (ff), and the offset moves by +10.6% and -6.3% of FS.
      - minor
      - Centre the resistor for 0.22 V and add about 11% of FS to the trim range.
      - dc bench and trim range (issues 5 and 6)
-   * - R5-8
+   * - R6-8
      - The two cascode biases of the follower were not named; with M1's cascode gate on N, VDDL sits about 0.1 V above REF.
      - minor
      - M1's cascode 0.4 to 0.5 V below N from a tracked branch; VCN for the NMOS cascode.
      - rail bench (issue 5)
-   * - R5-9
+   * - R6-9
      - Y carries 1.07 to 1.23 V per volt of VDD at 1 MHz through the loop, so 0.5 fF from Y to OUT gives 3.9 nA/V, more than the coupling share.
      - minor
      - Y counts as a VDD-following node, stays on the VDD-tub side and is shielded.

@@ -180,7 +180,7 @@ proc budget {} {
     lappend rows [list "outmirror, input and output" $outmirror square law]
     lappend rows [list "IBIAS into the block" [expr {10e-6 * (1 + $design::ibias_spread)}] fixed]
     lappend rows [list "rail replica, one unit pair" $iq estimate]
-    # The series-pass follower missed the psr row in the fifth review; the shunt
+    # The series-pass follower missed the psr row in the sixth review; the shunt
     # form that met it stands about 15 uA above the core's largest draw.
     lappend rows [list "rail follower, shunt form" 15e-6 estimate]
     lappend rows [list "VCN and cascode bias" 4e-6 estimate]

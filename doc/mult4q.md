@@ -83,7 +83,7 @@ A cascode on the output side of the outmirror as well (both drains held halfway 
 
 ## Rail and bias (plan, not accepted)
 
-The plan below was reviewed before design work (doc/design_review.rst, fifth review) and does not meet the psr row: its series-pass follower reaches 50 to 53 dB of VDDL rejection at 1 MHz and 48 degrees of phase margin, and a capacitor on VDDL only lowers the margin. The next design work starts from that review, which found a shunt follower that meets both but needs about 15 uA less in the core. The plan is kept here as it was reviewed.
+The plan below was reviewed before design work (doc/design_review.rst, sixth review) and does not meet the psr row: its series-pass follower reaches 50 to 53 dB of VDDL rejection at 1 MHz and 48 degrees of phase margin, and a capacitor on VDDL only lowers the margin. The next design work starts from that review, which found a shunt follower that meets both but needs about 15 uA less in the core. The plan is kept here as it was reviewed.
 
 The next step replaces the temporary ports VDDL, VCN and VBO with circuits of the block, so that it runs from VDD, VSS and IBIAS alone.
 
@@ -103,11 +103,11 @@ The rail bench measures the DC droop over the full rail-current range, the outpu
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(32·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM[7:0] | static digital input, not yet a port | offset binary (8 bits, after the fourth review), 0 V or VDD; a higher code makes OUT source more current |
+| TRIM[7:0] | static digital input, not yet a port | offset binary (8 bits, after the fifth review), 0 V or VDD; a higher code makes OUT source more current |
 | VDDL | supply, until the rail exists | about 2.17 to 2.34 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.8 V, within 1.75 to 1.85 V |
 | VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
 
 ## Open items
 
-The cells, the rail, the trim DAC and the benches are not built yet; `signoff/pending` lists each with the issue that builds it. The positive directions and the TRIM sense above must be held by a signed-gain row and a TRIM-slope row once the dc and dac benches exist (design review R2-2).
+The rail, the bias, the trim DAC, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the issue that builds it. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
