@@ -81,18 +81,16 @@ VCN was chosen from runs of the dc bench at fs with only its VCN source changed 
 
 A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
-## Rail and bias (plan, not accepted)
+## Rail and bias (second plan, under review)
 
-The plan below was reviewed before design work (doc/design_review.rst, sixth review) and does not meet the psr row: its series-pass follower reaches 50 to 53 dB of VDDL rejection at 1 MHz and 48 degrees of phase margin, and a capacitor on VDDL only lowers the margin. The next design work starts from that review, which found a shunt follower that meets both but needs about 15 uA less in the core. The plan is kept here as it was reviewed.
+A first plan (a series-pass flipped voltage follower, IBIAS straight into a five-unit replica) was reviewed before design work and not accepted: its VDDL rejection reached 50 to 53 dB at 1 MHz against 60 to 65 dB, a capacitor on VDDL only lowered its 48 degrees of margin, and no pass size fitted both ss at full load and ff at light load (doc/design_review.rst, sixth review). The review found that a shunt follower met rejection and margin, but that its standing current would take the block to about 157 µA. The second plan therefore first takes current out of the core.
 
-The next step replaces the temporary ports VDDL, VCN and VBO with circuits of the block, so that it runs from VDD, VSS and IBIAS alone.
+- **Output chains of one unit.** Every sq gets a chain of one unit per side instead of two, so each squarer term, the outmirror and the cancel branch carry half the current. The output becomes Ix·Iy/(64·Iq_u), about 0.9 µA at full scale, and the psr allowance FS/100 per volt halves with it. The rail and reference paths scale with the currents, so their share in dB is unchanged; the coupling share falls to about 0.25 fF from any VDD-following node to OUT. By the square law at Ix = Iy = −10 µA, IBIAS +5%, this saves about 31 µA.
+- **Shunt follower.** A cascoded PMOS current source from VDD feeds VDDL with a little more than the largest current the core draws; an NMOS shunt from VDDL to VSS takes the rest. The shunt's gate is node Y of a follower whose input device is a PMOS unit with its source on VDDL and its gate on the replica's squarer node N, pulled down by an NMOS unit on N, both cascoded; a small capacitor from Y to VSS sets the dominant pole. VDD ripple reaches VDDL only through the cascoded source, and the loop holds VDDL at the replica voltage.
+- **IBIAS.** IBIAS flows into a cascoded NMOS mirror of our own; a cascoded PMOS mirror on VDD returns Iref into the replica, so REF no longer sits on the pin and the receiver's source sees a low-impedance node near 1.2 V. The replica is sized so that Iq_u = 1.75 µA at IBIAS = 10 µA. A start-up path keeps the replica and the follower from resting at zero.
+- **VCN and VBO.** VCN comes from one NMOS diode of 0.42/8 µm fed with Iq_u from VDDL (the sixth review found 1.63 to 1.87 V over the corners, with linearity at most 1.14% of FS); it is checked against the window at every corner and IBIAS within 5%. VBO comes from a PMOS unit on VDDL into a poly resistor set for 0.22 V, and the trim range grows by about 11% of FS for its spread.
 
-- **Replica.** IBIAS flows straight into a replica of five unit pairs from node REF to VSS, so REF sits at the rail voltage that gives Iq_u = IBIAS/5 = 2.0 µA per unit pair. No mirror stands between IBIAS and the replica, so the reference path of the psr row carries no ripple of our own. The dc bench with the replica current set to 1.9, 2.0 and 2.1 µA per unit (IBIAS within 5%) gave linearity of at most 1.06% of FS and a core current of 115 to 122 µA (runs of `bench/dc.sp` with only the replica current changed, netlists as at commit 28b2509). A six-unit replica (1.67 µA) would save about 12 µA, but reached 1.82% of FS at fs with IBIAS −5%.
-- **Rail.** A flipped voltage follower drives VDDL. Its input device M1 is a PMOS unit with its source on VDDL and its gate on the squarer node N of the replica, and its drain Y is pulled down by an NMOS unit whose gate is also on N. M1 can carry exactly Iq_u only when its source-gate voltage equals that of the replica's PMOS units, that is when VDDL = REF, so the loop sets VDDL to REF without drawing current from the replica. Y drives the gate of a PMOS pass device from VDD to VDDL. M1 and its pull-down are cascoded so that the gain at Y, and with it the rejection of VDD and the output resistance, is high; the gate-source capacitance of the pass device makes Y follow VDD above the loop bandwidth, so the pass current holds at 1 MHz. A capacitor on VDDL to VSS sets the output pole.
-- **VCN.** A PMOS unit on VDDL with its gate on N sources Iq_u into a stack of one cascode-type NMOS diode (2/1 µm) over one unit NMOS diode, which gives the VCN the chains need (1.75 to 1.85 V) and tracks their devices over the corners.
-- **VBO.** The outmirror cascode only needs its input drain within about 0.1 V of the OUT level: a 0.1 V error costs about 0.4% of outmirror gain, 0.2% of FS of feedthrough and a few % of FS of offset, which the trim takes. A PMOS unit on VDDL sources Iq_u into a poly resistor to VSS, which sets VBO near 0.25 V, the middle of the 0.16 to 0.34 V that the corners want.
-
-The rail bench measures the DC droop over the full rail-current range, the output impedance up to 4 MHz and the phase margin of the loop; the startup bench ramps VDD in 10 µs; the psr bench puts 1 V at 1 MHz on VDD at the nine input points and prints each path alone.
+The rail bench measures the DC droop over the full rail-current range, the output impedance up to 4 MHz and the phase margin of the loop; the startup bench ramps VDD in 10 µs; the psr bench puts 1 V at 1 MHz on VDD at the nine input points and prints each path alone (rail, reference through the IBIAS mirror, VCN and VBO).
 
 ## Ports
 
