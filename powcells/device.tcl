@@ -294,7 +294,6 @@ proc pow::new_cell {name} {
         cellname delete $name
     }
     load $name -silent
-    tech unlock *
 }
 
 proc pow::save_cell {name ports order} {
