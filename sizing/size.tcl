@@ -99,6 +99,23 @@ proc block_bandwidth {folder corner} {
     return [tcl::mathfunc::min {*}[dict values $values]]
 }
 
+# The block's dc deck the same way; returns the current drawn from VDDL at
+# Ix = Iy = -10 uA.
+proc block_current {folder corner} {
+    global root
+    source [file join $root bench dc_figures.tcl]
+    set cells {}
+    foreach cell {sq sqc mult4q} {
+        append cells [spice::read_file [file join $root netlist $cell.spice]] \n
+    }
+    set deck [spice::read_file [file join $root bench dc.sp]]
+    set title [lindex [split $deck \n] 0]
+    set body [string map [list "\{vdd\}" 3.3] [join [lrange [split $deck \n] 1 end] \n]]
+    spice::run $folder "$title\n.include models.lib\n$cells\n$body" $corner
+    set grid [dcfig::read_grid [file join $folder grid.txt]]
+    return [lindex [dict get $grid -10e-6,-10e-6] 1]
+}
+
 # ONE CORNER
 proc corner {corner} {
     global root device_figures decks deck_figures
@@ -116,6 +133,7 @@ proc corner {corner} {
     }
     if {$corner eq "tt"} {
         dict set figures block_bandwidth [block_bandwidth [file join $base ac] $corner]
+        dict set figures block_current [block_current [file join $base dc] $corner]
     }
     spice::write [file join $base figures] $figures
 }
@@ -156,8 +174,11 @@ proc path_poles {f} {
 # SUPPLY CURRENT
 # Branch currents by the square law at Ix = Iy = -10 uA and IBIAS +5%, where
 # the PMOS branches carry most; items not built yet are estimates.
-proc budget {} {
-    set iq [expr {$design::unit_current * (1 + $design::ibias_spread)}]
+proc budget {{spread ""}} {
+    if {$spread eq ""} {
+        set spread $design::ibias_spread
+    }
+    set iq [expr {$design::unit_current * (1 + $spread)}]
     set input -$design::input_max
     set units $design::input_units
     set k $design::copy_ratio
@@ -169,15 +190,15 @@ proc budget {} {
     set copies [expr {$k * $pin + 3 * $k * $nin}]
     set unit_input [expr {$k * $input}]
     set sq_x [expr {(1 + $chain) * [size::pmos_current $iq $unit_input]}]
-    lappend rows [list "sqc_x and sqc_y: input squarers" [expr {2 * $pin}] square law]
-    lappend rows [list "sqc_x and sqc_y: copies" [expr {2 * $copies}] square law]
-    lappend rows [list "sqc_x and sqc_y: sq and chain" [expr {2 * $sq_x}] square law]
+    lappend rows [list "sqc_x and sqc_y: input squarers" [expr {2 * $pin}] {square law}]
+    lappend rows [list "sqc_x and sqc_y: copies" [expr {2 * $copies}] {square law}]
+    lappend rows [list "sqc_x and sqc_y: sq and chain" [expr {2 * $sq_x}] {square law}]
     set sum_input [expr {2 * $k * $input}]
     set sq_sum [expr {(1 + $chain) * [size::pmos_current $iq $sum_input]}]
-    lappend rows [list "sq_sum and chain" $sq_sum square law]
-    lappend rows [list "cancel and chain" [expr {(1 + $chain) * $iq}] square law]
+    lappend rows [list "sq_sum and chain" $sq_sum {square law}]
+    lappend rows [list "cancel and chain" [expr {(1 + $chain) * $iq}] {square law}]
     set outmirror [expr {2 * $chain * ([size::square $iq $sum_input] + 2 * $iq)}]
-    lappend rows [list "outmirror, input and output" $outmirror square law]
+    lappend rows [list "outmirror, input and output" $outmirror {square law}]
     lappend rows [list "IBIAS into the block" [expr {10e-6 * (1 + $design::ibias_spread)}] fixed]
     lappend rows [list "rail replica, one unit pair" $iq estimate]
     # The series-pass follower missed the psr row in the sixth review; the shunt
@@ -262,6 +283,18 @@ proc report {} {
     set predicted [size::cascade_bandwidth [path_poles $tt]]
     set simulated [dict get $tt block_bandwidth]
     lappend checks [list tt "combined poles against the block's ac bench" {*}[size::check_pole $predicted $simulated $design::pole_tolerance]]
+
+    set core 0.0
+    foreach row [budget 0] {
+        if {[lindex $row 2] eq "square law"} {
+            set core [expr {$core + [lindex $row 1]}]
+        }
+    }
+    set simulated_core [dict get $tt block_current]
+    set deviation [expr {$core / $simulated_core - 1}]
+    lappend checks [list tt "square-law core current against the dc bench, IBIAS 10 uA" \
+        [expr {abs($deviation) <= 0.15 ? "pass" : "fail"}] \
+        [format "%.1f uA by the square law, %.1f uA simulated (%+.0f%%, within 15%%)" [expr {$core * 1e6}] [expr {$simulated_core * 1e6}] [expr {100 * $deviation}]]]
 
     set rows [budget]
     set total 0.0
