@@ -13,6 +13,8 @@ magic -dnull -noconsole        # from the project root, which holds .magicrc
 
 Each call writes `NAME.mag` into `build/mag` (or `$POWCELLS_MAG`). A bad argument stops the call with a one-line error, and nothing is written. `doc/powcells.md` describes the commands and the layout of a row.
 
+mult4q exists so far as a transistor-level netlist judged on its schematic, with its rail and bias still supplied by the benches. `doc/mult4q.md` describes the design and its results, `doc/design_review.rst` the review cases and their fixes, `doc/sizing.md` the report of the sizing script, and `signoff/pending` every item not met or not built yet.
+
 ## Set-up and main job
 
 ```
