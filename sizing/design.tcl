@@ -15,6 +15,7 @@ namespace eval design {
     variable input_max 10e-6        ;# each input, both signs
     variable off_floor 0.13e-6      ;# nearly-off device of a unit pair at IBIAS -5%: 0.25 uA per 2 um of NMOS width
     variable pole_tolerance 0.35
+    variable square_law_tolerance 0.25 ;# eq. 5.13 against the simulated pair current
     variable squarer_error_used 4   ;# % of 2 Iq, largest deviation from the square law over +-5 uA
     variable squarer_error_range 12 ;# % of 2 Iq, the same over +-4 Iq_u
     variable out_voltage 1.65
