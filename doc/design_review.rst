@@ -308,3 +308,53 @@ The plan in doc/mult4q.md (Rail and bias) was reviewed in one pass before design
      - minor
      - Y counts as a VDD-following node, stays on the VDD-tub side and is shielded.
      - ring check and psr after extraction (issues 6 to 8)
+
+Seventh review: second rail and bias plan
+-----------------------------------------
+
+The second plan (doc/mult4q.md, Rail and bias) was reviewed in one pass before design work, with transistor-level runs of the core with one-unit chains and of the shunt follower with the real core as load, at every corner and IBIAS within 5%. The one-unit core met every binding row with an ideal rail (linearity at most 1.54% of FS, feedthrough at most 0.49%, bandwidth at least 49 MHz, supply 84 uA), halving the chains saved 30.7 uA as planned, VDDL stayed within 2.3 to 4.4 mV of the replica with at most 0.01 Ohm of droop, and VDDL rose to 99% of its final value 9.7 us into a 10 us VDD ramp at every corner. The one-unit chains and a halved outmirror (four units per side) are taken into the design; the rail waits for the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - tt, (-10, +10) uA: the cascoded PMOS mirror on VDD that feeds the replica puts 160 nA/V into REF at 1 MHz, and VDDL follows REF, so psr is 29.2 to 30.7 dB over the nine points against 40 dB (47 dB with an ideal feed). Drain junctions double the REF ripple, and schematic devices carry no junction area unless it is given.
+     - serious
+     - Open. REF gets its own share of at least 65 dB at 1 MHz: the replica is fed from VDDL or REF is filtered toward VDDL or VSS, and the psr bench runs with junction areas given (or after extraction).
+     - psr bench (issue 5)
+   * - R7-2
+     - The capacitor on Y sets the margin, and no value meets both rules: none gives -13 to +1 degrees, 50 fF gives 53 degrees and 66 dB, 100 fF gives 68 degrees and 61 dB with 3.8 nA/V on the rail path against a share of about 2.4 nA/V.
+     - serious
+     - Open. Raise the second pole at VDDL (more shunt gm or standing current) or add a zero (a resistor in series with the capacitor), and hold margin and rejection at (+10, +10) and (-10, +10) together.
+     - rail bench (issue 5)
+   * - R7-3
+     - The 0.42/8 um VCN diode gives 1.586 to 1.826 V, up to 164 mV below the 1.75 to 1.85 V window at ff, sf and tt; linearity still holds at 1.54% of FS.
+     - serious
+     - Open. The window is restated for one-unit chains from a VCN sweep at fs and sf, or VCN tracks the outmirror input (R5-2).
+     - dc bench with the bias built (issue 5)
+   * - R7-4
+     - Both bias generators amplify VDDL ripple because their PMOS feeds have their gates on N: VBO 5 to 6 dB and VCN 9 to 11 dB above VDDL, below the 48 and 35 dB of R5-3 while VDDL rejection stays under about 54 dB.
+     - serious
+     - Open. Feed them from a device whose gate follows VDDL, or filter them to VDDL.
+     - psr bench, each path alone (issue 5)
+   * - R7-5
+     - The VBO resistor gives 0.253 V at ss (0.17 to 0.19 V needed) and 0.187 V at ff (0.31 to 0.33 V needed).
+     - minor
+     - The outmirror is four units per side; the trim range is sized for the ff error with low resistance.
+     - trim range (issue 6)
+   * - R7-6
+     - Supply at IBIAS +5%: 125.3 uA simulated with the IBIAS route and the shunt source; about 131 to 133 uA with the DAC, TRIM buffers and cascode biases, of which about 28 uA goes on the IBIAS route.
+     - minor
+     - Run the PMOS diode of the VDD mirror at a fraction of IBIAS.
+     - sizing script (issue 5)
+   * - R7-7
+     - 10 uA at Iq_u = 1.75 uA is 5.71 unit pairs, so the IBIAS route needs a 7:10 mirror; M1 keeps only 0.11 to 0.13 V above Vdsat with its cascode 0.45 V below N.
+     - minor
+     - The ratio goes into the plan and M1's cascode offset is set per corner.
+     - rail bench (issue 5)
