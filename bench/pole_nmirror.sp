@@ -1,16 +1,13 @@
-turn mirror pole: two-unit NMOS diode and output, fed by two PMOS units
+turn mirror pole: one-unit NMOS diode and output, fed by one PMOS unit
 .include models.lib
 .include bias.inc
 
 vdl vddl 0 {vddl}
-XO5A turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
-XO5B turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
+XO5 turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
 vfeed feed 0 {vnode}
 iin 0 turn dc 0 ac 1
-XTA turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
-XTB turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
-XTOA sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
-XTOB sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XT turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XTO sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
 vsink sink 0 {vnode}
 
 .control

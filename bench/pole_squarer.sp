@@ -8,11 +8,9 @@ XN node node 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 p
 XP node node vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
 
 * CHAIN GATES
-XO1A sink node 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
-XO1B sink node 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XO1 sink node 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
 vsink sink 0 {vnode}
-XO5A turn node vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
-XO5B turn node vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
+XO5 turn node vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
 vturn turn 0 {vnode}
 
 * COPY OUTPUTS ON THE NODE

@@ -13,8 +13,8 @@ vout out 0 {vout}
 set num_threads=1
 dc iin -7u 7u 0.25u
 
-* The chain has two units per side, so it sinks 2 (I1 + I5).
-let square = -i(vout)/2
+* The chain has one unit per side, so it sinks I1 + I5.
+let square = -i(vout)
 let input = (vector(57) - 28)*0.25u
 if length(square) ne 57
   echo squarer.sp: sweep length does not match

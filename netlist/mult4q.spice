@@ -11,24 +11,12 @@ XMI1 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMI2 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMI3 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMI4 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMI5 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMI6 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMI7 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMI8 DRAIN MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMC1 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMC2 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMC3 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMC4 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMC5 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMC6 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMC7 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMC8 MIRROR VBO DRAIN VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMO1 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMO2 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMO3 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 XMO4 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMO5 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMO6 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMO7 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XMO8 OUT MIRROR VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 .ends

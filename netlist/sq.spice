@@ -1,21 +1,15 @@
-* sq: one unit pair at Iq/4 with a two-unit output chain, for sq_sum and the
-* cancellation replica. OUT sinks 2 (I1 + I5).
+* sq: one unit pair at Iq/4 with a one-unit output chain, for sq_sum and the
+* cancellation replica. OUT sinks I1 + I5.
 .subckt sq IN OUT VDDL VSS VCN
 * squarer
 XN IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
 XP IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
 * output chain, I1 side
-XO1A S1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XO1B S1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XC1A OUT VCN S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
-XC1B OUT VCN S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XO1 S1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XC1 OUT VCN S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 * output chain, I5 side through the turn
-XO5A TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XO5B TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XTA TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XTB TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XTOA S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XTOB S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XC5A OUT VCN S5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
-XC5B OUT VCN S5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XO5 TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XT TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XTO S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XC5 OUT VCN S5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 .ends

@@ -9,7 +9,8 @@ namespace eval design {
 
     variable unit_current 1.75e-6   ;# Iq_u, one unit pair at zero input
     variable input_units 4          ;# input squarer of sqc
-    variable chain_units 2          ;# output chain of sq, per side
+    variable chain_units 1          ;# output chain of sq, per side
+    variable outmirror_units 4      ;# each of input, cascode and output
     variable copy_ratio 0.25        ;# copies of Iin into the sq nodes
     variable ibias_spread 0.05      ;# IBIAS within 5%
     variable input_max 10e-6        ;# each input, both signs

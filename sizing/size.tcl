@@ -148,13 +148,21 @@ proc corner {corner} {
 # feed a diode, which put the two-unit turn mirror some 45% off.
 proc predictions {f} {
     dict with f {}
+    set chain $::design::chain_units
     set result [dict create]
-    set capacitance_sq [expr {3 * abs($cgs_n) + 3 * abs($cgs_p)}]
-    set full_sq [expr {3 * $cgg_n + 3 * $cgg_p + 2 * $capbd_n + 2 * $capbd_p}]
-    dict set result pole_squarer [list [size::pole [expr {$gm_n + $gm_p}] $capacitance_sq] \
-        [size::pole [expr {$gm_n + $gm_p}] $full_sq]]
-    dict set result pole_nmirror [list [size::pole [expr {2 * $gm_n}] [expr {4 * abs($cgs_n)}]] \
-        [size::pole [expr {2 * $gm_n}] [expr {4 * $cgg_n + 2 * $capbd_n + 2 * $capbd_p}]]]
+
+    # squarer node: the pair, the gates of its chain, the two copy drains
+    set gates [expr {1 + $chain}]
+    set bare [expr {$gates * (abs($cgs_n) + abs($cgs_p))}]
+    set full [expr {$gates * ($cgg_n + $cgg_p) + 2 * $capbd_n + 2 * $capbd_p}]
+    dict set result pole_squarer [list [size::pole [expr {$gm_n + $gm_p}] $bare] [size::pole [expr {$gm_n + $gm_p}] $full]]
+
+    # turn: diode and output of chain units each, fed by as many PMOS drains
+    set bare [expr {2 * $chain * abs($cgs_n)}]
+    set full [expr {2 * $chain * $cgg_n + $chain * ($capbd_n + $capbd_p)}]
+    dict set result pole_nmirror [list [size::pole [expr {$chain * $gm_n}] $bare] [size::pole [expr {$chain * $gm_n}] $full]]
+
+    # copy: one PMOS diode with two outputs, fed by one NMOS drain
     dict set result pole_pmirror [list [size::pole $gm_p [expr {3 * abs($cgs_p)}]] \
         [size::pole $gm_p [expr {3 * $cgg_p + $capbd_p + $capbd_n}]]]
     return $result
@@ -168,7 +176,9 @@ proc path_poles {f} {
     set units $::design::input_units
     set input_node [size::pole [expr {$units * ($gm_n + $gm_p)}] \
         [expr {($units + 1) * ($cgg_n + $cgg_p) + $units * ($capbd_n + $capbd_p)}]]
-    set outmirror [size::pole [expr {8 * $gm_p}] [expr {16 * $cgg_p + 8 * $capbd_p + 4 * $capbd_n}]]
+    set mirror $::design::outmirror_units
+    set outmirror [size::pole [expr {$mirror * $gm_p}] \
+        [expr {2 * $mirror * $cgg_p + $mirror * $capbd_p + 4 * $::design::chain_units * $capbd_n}]]
     set poles [list $input_node [lindex [dict get [predictions $f] pole_pmirror] 1] \
         [lindex [dict get [predictions $f] pole_squarer] 1] [lindex [dict get [predictions $f] pole_nmirror] 1] $outmirror]
     return $poles
