@@ -10,20 +10,20 @@ with I1 the NMOS current, I5 the PMOS current and I1 − I5 = i.
 
 ## Squarer scaling
 
-Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5 1.05/1.8 µm, pfet_g5v0d10v5 2.68/1.8 µm) at Iq_u = 1.75 µA, with an output chain of two units. Each input first meets an input squarer of four unit pairs at Iq = 7 µA, whose only job is to split the input current into its NMOS and PMOS branches (I1 − I5 = Iin). Two matched copies of Iin/4 are taken from those branches, so the cells are:
+Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5 1.05/1.8 µm, pfet_g5v0d10v5 2.68/1.8 µm) at Iq_u = 1.75 µA, with an output chain of one unit per side. Each input first meets an input squarer of four unit pairs at Iq = 7 µA, whose only job is to split the input current into its NMOS and PMOS branches (I1 − I5 = Iin). Two matched copies of Iin/4 are taken from those branches, so the cells are:
 
 | Cell | Contents | Output |
 | --- | --- | --- |
-| sqc_x, sqc_y | input squarer (4 units), copies A and B of Iin/4, sq on copy A | sinks 2·S_u(Ix/4) from OUT, copy B (+Ix/4) into the sum node |
-| sq_sum | sq on the sum node | sinks 2·S_u((Ix + Iy)/4) into the outmirror |
-| cancel | sq with no input | sinks 2·S_u(0) = 4·Iq_u into the outmirror |
-| outmirror | PMOS mirror on VDDL | sources what sq_sum and cancel sink into OUT |
+| sqc_x, sqc_y | input squarer (4 units), copies A and B of Iin/4, sq on copy A | sinks S_u(Ix/4) from OUT, copy B (+Ix/4) into the sum node |
+| sq_sum | sq on the sum node | sinks S_u((Ix + Iy)/4) into the outmirror |
+| cancel | sq with no input | sinks S_u(0) = 2·Iq_u into the outmirror |
+| outmirror | PMOS mirror on VDDL, four units per device | sources what sq_sum and cancel sink into OUT |
 
 With S_u(i) = 2·Iq_u + i²/(8·Iq_u) the output is
 
-    Iout = 2·[S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4)] = Ix·Iy/(32·Iq_u)
+    Iout = S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4) = Ix·Iy/(64·Iq_u)
 
-which is 1.79 µA at Ix = Iy = 10 µA. With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
+which is 0.89 µA at Ix = Iy = 10 µA. The chains had two units per side until the seventh review; halving them and the outmirror saved about 31 µA and left linearity, feedthrough and bandwidth as they were, at the cost of more mismatch per chain (see Schematic results). With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
 
 The copies share one diode per side: K1 (one NMOS unit on the input node) feeds a one-unit PMOS diode whose two one-unit outputs source I1/4 into the two copy nodes, and K5 (one PMOS unit on the input node) feeds a one-unit NMOS diode whose two outputs sink I5/4. At zero input every one of these devices carries Iq_u, like the units of the input squarer, so the copy diodes sit at the input node voltage and the copies have no systematic offset there.
 
@@ -39,15 +39,15 @@ The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the
 
 ## Output chains
 
-Every sq delivers its output the same way, as a sink: two NMOS units on the squarer node copy I1, and two PMOS units on the squarer node copy I5 into a two-unit NMOS turn diode whose two-unit output copies it again. Both sinks sit under NMOS cascodes (2/1 µm) whose gates share one bias VCN, so their drains stay at one voltage whatever the chain output is tied to. Because every device of a chain is a whole number of units and the current per unit is the same in every sq at the same normalised input, chain errors that depend on the current density belong to the common law and cancel like the squarer's own.
+Every sq delivers its output the same way, as a sink: one NMOS unit on the squarer node copies I1, and one PMOS unit on the squarer node copies I5 into a one-unit NMOS turn diode whose one-unit output copies it again. Both sinks sit under NMOS cascodes (2/1 µm) whose gates share one bias VCN, so their drains stay at one voltage whatever the chain output is tied to. Because every device of a chain is a whole number of units and the current per unit is the same in every sq at the same normalised input, chain errors that depend on the current density belong to the common law and cancel like the squarer's own.
 
-The sign changes once, on the summed current of sq_sum and cancel, in the outmirror. An outmirror gain error ε costs about ε/2 of FS in feedthrough at Ix = 10 µA and 4·Iq_u·2·ε of offset, which the trim takes. The outmirror runs from VDDL, not VDD: on VDD the fourth review measured 104 to 331 nA/V of VDD ripple at OUT through its cascode and the kit's substrate current, against a psr row of about 17 nA/V. On VDDL its input device is held at the output's source-drain voltage by a PMOS cascode on the diode side, whose gate bias puts its source at the OUT level of 1.65 V, so the two devices see the same voltages and VDDL ripple moves both alike.
+The sign changes once, on the summed current of sq_sum and cancel, in the outmirror. An outmirror gain error ε costs about ε/2 of FS in feedthrough at Ix = 10 µA and 4·Iq_u·ε of offset, which the trim takes. The outmirror runs from VDDL, not VDD: on VDD the fourth review measured 104 to 331 nA/V of VDD ripple at OUT through its cascode and the kit's substrate current, against a psr row of about 17 nA/V. On VDDL its input device is held at the output's source-drain voltage by a PMOS cascode on the diode side, whose gate bias puts its source at the OUT level of 1.65 V, so the two devices see the same voltages and VDDL ripple moves both alike.
 
 ## Operating point
 
 The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. These sweeps ran `bench/scaling.sp` as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
-The core study (`bench/core_study.sp`, driver `bench/core_study.sh` at commit 233b624, now `tclsh bench/study.tcl core_study CORNER FOLDER`) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
+The core study (`bench/core_study.sp` with the netlists and driver `bench/core_study.sh` of commit 233b624; today `tclsh bench/study.tcl core_study CORNER FOLDER` runs it on the current netlists) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
 
 | Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Current from VDDL, replica included (µA) |
 | --- | --- | --- | --- | --- |
@@ -57,7 +57,7 @@ The core study (`bench/core_study.sp`, driver `bench/core_study.sh` at commit 23
 | sf | 1.658 | 0.67 | 0.47 | 77.6 |
 | fs | 1.636 | 0.59 | 1.00 | 78.0 |
 
-FS lies 7 to 9% below the square-law 1.786 µA. The outmirror adds about 35 µA at Ix = Iy = −10 µA, which puts the core near 111 µA before the IBIAS current, the replica, the follower, the bias and the trim DAC. The sizing script keeps the budget branch by branch.
+FS lies 7 to 9% below the square-law value of that deck, 1.786 µA with its two-unit chains. The sizing script keeps the current budget branch by branch.
 
 The nearly-off device of sq_sum at (Ix + Iy)/4 = ±5 µA carries the current of one unit pair at the edge of its range. Its floor is stated per unit pair of these devices, at IBIAS −5%, at every corner, with the kit model that includes weak inversion (`make size` gives the figure).
 
@@ -65,17 +65,19 @@ L = 2 µm lies on the edge between two model bins of the kit. A device written t
 
 ## Schematic results
 
-The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica at Iq_u, VCN = 1.8 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`signoff sim signoff/mult4q.toml dc --schematic --samples 0`, and the same for ac, at commit 28b2509):
+The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica forced to Iq_u = 0.175·IBIAS, VCN = 1.8 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`make bench` at each corner, commit c746479):
 
 | Corner | VDDL (V) | VBO (V) | FS (µA) | Linearity (% of FS) | Feedthrough (% of FS) | Offset, no mismatch (% of FS) | Supply (µA) | Bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.257 | 0.250 | 1.630 | 0.54 | 0.33 | −0.28 | 109.8 | 48.6 |
-| ss | 2.344 | 0.181 | 1.605 | 0.75 | 0.36 | −0.26 | 109.7 | 48.3 |
-| ff | 2.171 | 0.320 | 1.652 | 0.51 | 0.29 | −0.33 | 109.8 | 48.5 |
-| sf | 2.269 | 0.159 | 1.642 | 0.43 | 0.42 | −0.40 | 109.8 | 46.6 |
-| fs | 2.245 | 0.341 | 1.606 | 0.99 | 0.28 | −0.24 | 109.7 | 49.3 |
+| tt | 2.257 | 0.250 | 0.816 | 0.54 | 0.33 | −0.28 | 79.8 | 54.2 |
+| ss | 2.344 | 0.181 | 0.803 | 0.75 | 0.36 | −0.26 | 79.8 | 53.9 |
+| ff | 2.171 | 0.320 | 0.827 | 0.51 | 0.29 | −0.33 | 79.9 | 53.9 |
+| sf | 2.269 | 0.159 | 0.822 | 0.43 | 0.42 | −0.40 | 79.8 | 51.5 |
+| fs | 2.245 | 0.341 | 0.804 | 0.99 | 0.28 | −0.24 | 79.9 | 55.0 |
 
-The supply figure holds the core and the bench's VDDL source only. The project rows at IBIAS 9.5 and 10.5 µA (the benches take IBIAS as the replica current, Iq_u = 0.175·IBIAS, until IBIAS is a port) were met on the schematic at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 112.8 µA and bandwidth at least 45.9 MHz (`signoff run` at commit ca23268). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA; at +10 µA it is near 120 MHz. The sizing script predicts 46.7 MHz at tt from the cascade of the mirror poles on that path (`doc/sizing.md`). Over 40 mismatch samples at tt the untrimmed offset reached 75% of FS at 3 sigma (`signoff run`, same commit), so the trim of the next issue must cover about ±125% of FS at 5 sigma. The same 40 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same netlists) spread the other figures widely: feedthrough from 3.3 to 54% of FS (sigma 10%), linearity from 0.94 to 4.6%, FS from 1.47 to 1.90 µA. A run over 200 samples (`make mc RUNS=200`, same netlists) gave an untrimmed offset with sigma 27.9% of FS, from −62 to +74%, and mean plus 3 sigma of 84.5%; ±5 sigma is therefore about ±140% of FS, which 8 bits with an LSB of 1.5% of FS (±192%) cover and 7 bits (±96%) do not. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims that the third review asked for, and a binding project row for mismatch feedthrough belong to the trim issue.
+The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 and 10.5 µA every binding row that has a bench was met at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 82.1 µA and bandwidth at least 51.0 MHz (same commit). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA. The sizing script predicts 50.3 MHz at tt from the cascade of the mirror poles on that path against 54.2 MHz simulated (`doc/sizing.md`).
+
+Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims of the fifth review and a binding project row for mismatch feedthrough belong to the trim issue.
 
 VCN was chosen from runs of the dc bench at fs with only its VCN source changed (netlists as at commit 28b2509): linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
 
@@ -85,7 +87,7 @@ A cascode on the output side of the outmirror as well (both drains held halfway 
 
 A first plan (a series-pass flipped voltage follower, IBIAS straight into a five-unit replica) was reviewed before design work and not accepted: its VDDL rejection reached 50 to 53 dB at 1 MHz against 60 to 65 dB, a capacitor on VDDL only lowered its 48 degrees of margin, and no pass size fitted both ss at full load and ff at light load (doc/design_review.rst, sixth review). The review found that a shunt follower met rejection and margin, but that its standing current would take the block to about 157 µA. The second plan therefore first takes current out of the core.
 
-- **Output chains of one unit.** Every sq gets a chain of one unit per side instead of two, so each squarer term, the outmirror and the cancel branch carry half the current. The output becomes Ix·Iy/(64·Iq_u), about 0.9 µA at full scale, and the psr allowance FS/100 per volt halves with it. The rail and reference paths scale with the currents, so their share in dB is unchanged; the coupling share falls to about 0.25 fF from any VDD-following node to OUT. By the square law at Ix = Iy = −10 µA, IBIAS +5%, this saves about 31 µA.
+- **Output chains of one unit** (taken into the design after the seventh review). Every sq gets a chain of one unit per side instead of two, so each squarer term, the outmirror and the cancel branch carry half the current. The output becomes Ix·Iy/(64·Iq_u), about 0.9 µA at full scale, and the psr allowance FS/100 per volt halves with it. The rail and reference paths scale with the currents, so their share in dB is unchanged; the coupling share falls to about 0.25 fF from any VDD-following node to OUT. By the square law at Ix = Iy = −10 µA, IBIAS +5%, this saves about 31 µA.
 - **Shunt follower.** A cascoded PMOS current source from VDD feeds VDDL with a little more than the largest current the core draws; an NMOS shunt from VDDL to VSS takes the rest. The shunt's gate is node Y of a follower whose input device is a PMOS unit with its source on VDDL and its gate on the replica's squarer node N, pulled down by an NMOS unit on N, both cascoded; a small capacitor from Y to VSS sets the dominant pole. VDD ripple reaches VDDL only through the cascoded source, and the loop holds VDDL at the replica voltage.
 - **IBIAS.** IBIAS flows into a cascoded NMOS mirror of our own; a cascoded PMOS mirror on VDD returns Iref into the replica, so REF no longer sits on the pin and the receiver's source sees a low-impedance node near 1.2 V. The replica is sized so that Iq_u = 1.75 µA at IBIAS = 10 µA. A start-up path keeps the replica and the follower from resting at zero.
 - **VCN and VBO.** VCN comes from one NMOS diode of 0.42/8 µm fed with Iq_u from VDDL (the sixth review found 1.63 to 1.87 V over the corners, with linearity at most 1.14% of FS); it is checked against the window at every corner and IBIAS within 5%. VBO comes from a PMOS unit on VDDL into a poly resistor set for 0.22 V, and the trim range grows by about 11% of FS for its spread.
@@ -100,8 +102,8 @@ The rail bench measures the DC droop over the full rail-current range, the outpu
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
-| OUT | current out of the block into the load is positive | Ix·Iy/(32·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM[7:0] | static digital input, not yet a port | offset binary (8 bits, after the fifth review), 0 V or VDD; a higher code makes OUT source more current |
+| OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
+| TRIM | static digital input, not yet a port | offset binary, 8 bits or more (fifth review and Schematic results), 0 V or VDD; a higher code makes OUT source more current |
 | VDDL | supply, until the rail exists | about 2.17 to 2.34 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.8 V, within 1.75 to 1.85 V |
 | VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
