@@ -79,7 +79,13 @@ The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 
 
 Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims of the fifth review and a binding project row for mismatch feedthrough belong to the trim issue.
 
-VCN was chosen from runs of the dc bench at fs with only its VCN source changed (netlists as at commit 28b2509): linearity was 3.9% of FS at 1.5 V, 1.3% at 1.7 V, 0.99% at 1.8 V and 0.84% at 1.9 V. Below about 1.7 V the sinks of the chains leave saturation at the large currents, and near 1.9 V the cascodes under the outmirror input begin to lose headroom (the offset at sf grew from −0.40% to −0.56%). The bias of the next issue must hold VCN between 1.75 and 1.85 V over the corners.
+VCN was chosen from runs of the dc bench with only its VCN source changed. With the one-unit chains (netlists as at commit c746479, fs and sf, IBIAS 9.5, 10 and 10.5 µA) the worst linearity, at fs with IBIAS 9.5 µA, was:
+
+| VCN (V) | 1.55 | 1.60 | 1.65 | 1.70 | 1.75 | 1.80 | 1.85 | 1.90 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Linearity (% of FS) | 3.18 | 2.46 | 1.99 | 1.69 | 1.50 | 1.37 | 1.28 | 1.22 |
+
+Below about 1.7 V the sinks of the chains leave saturation at the large currents; above about 1.85 V the cascodes under the outmirror input begin to lose headroom (the offset at sf moves from −0.37% at 1.75 V to −0.55% at 1.90 V). The window for the VCN generator is therefore 1.70 to 1.85 V at every corner and IBIAS within 5%, which the 0.42/8 µm diode of the second rail plan misses at tt, ff and sf (R7-3).
 
 A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
@@ -105,7 +111,7 @@ The rail bench measures the DC droop over the full rail-current range, the outpu
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM | static digital input, not yet a port | offset binary, 8 bits or more (fifth review and Schematic results), 0 V or VDD; a higher code makes OUT source more current |
 | VDDL | supply, until the rail exists | about 2.17 to 2.34 V over the corners, set by a unit-pair replica at Iq_u |
-| VCN | bias, until the bias exists | 1.8 V, within 1.75 to 1.85 V |
+| VCN | bias, until the bias exists | 1.8 V, within 1.70 to 1.85 V |
 | VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
 
 ## Open items
