@@ -1,7 +1,7 @@
 Design review of mult4q
 =======================
 
-The plan of mult4q was reviewed before design work, and again after each change of its architecture. Each review was a separate pass that took no part in the plan and was given only the requirements and the plan. The first two worked concrete cases by hand calculation; the later ones added short ngspice runs. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
+The plan of mult4q was reviewed before design work, and again after each change of its architecture. Each review was a separate pass that took no part in the plan. It was given the requirements, the plan, the earlier review rows and a list of the checks to work through, and reported only the cases it could show. The first two worked concrete cases by hand calculation; the later ones added short ngspice runs. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
 
 First review
 ------------
