@@ -9,3 +9,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | 3dd72b1 | 360 s | as above, plus the dc and ac benches of mult4q on the schematic at five corners, 40 mismatch samples and the temperature stretch rows; other simulations shared the two cores during this run |
 | 2026-12-24 | 09dc781 | 230 s | as above, plus the project rows at IBIAS 9.5 and 10.5 uA (20 more dc and ac runs); nothing else ran on the machine |
 | 2026-12-24 | 65f419b | 183 s | the same runs with one-unit chains; nothing else ran on the machine |
+| 2026-12-24 | 63dc184 | 166 s | the same runs; the last CI before the session's end |
