@@ -77,6 +77,8 @@ The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches 
 
 The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 and 10.5 µA every binding row that has a bench was met at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 82.1 µA and bandwidth at least 51.0 MHz (same commit). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA. The sizing script predicts 50.3 MHz at tt from the cascade of the mirror poles on that path against 54.2 MHz simulated (`doc/sizing.md`).
 
+Of the stretch rows, linearity misses at 125 °C (up to 4.8% of FS at ff; −40 °C stays within the row), while feedthrough (at most 1.5%) and bandwidth (at least 39.9 MHz) hold at both temperatures (CI run at commit 63dc184).
+
 Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims of the fifth review and a binding project row for mismatch feedthrough belong to the trim issue.
 
 VCN was chosen from runs of the dc bench with only its VCN source changed. With the one-unit chains (netlists as at commit c746479, fs and sf, IBIAS 9.5, 10 and 10.5 µA) the worst linearity, at fs with IBIAS 9.5 µA, was:
