@@ -358,3 +358,48 @@ The second plan (doc/mult4q.md, Rail and bias) was reviewed in one pass before d
      - minor
      - The ratio goes into the plan and M1's cascode offset is set per corner.
      - rail bench (issue 5)
+
+Eighth review: third rail and bias plan
+---------------------------------------
+
+The third plan (doc/mult4q.md, third plan) was reviewed in one pass before design work, with a transistor-level rail and bias of its own sizes around the project's core netlists, junction areas given, at every corner and IBIAS within 5% (a 40-to-7 unit IBIAS mirror, a shunt source of 110 fingers of 10/1 um, four NMOS unit diodes on N, a 40 fF and 100 kOhm network on Y, a start-up branch, VCN from a 16/2 um NMOS over a unit, VBO from an xhigh_po resistor). No binding row failed at the points run: psr was 43.8 to 45.0 dB (worst at (-10, -10), IBIAS 9.5 uA, FS from the seventh review's core table), linearity at most 1.26% of FS, feedthrough at most 0.81%, and VDDL settled about 11 us into a 10 us VDD ramp at every corner, with or without the start-up branch. N through its VDDL-fed mirror, VCN and VBO each stayed 81 dB or more below VDD at 1 MHz. The plan is taken as the starting point of the rail design with the changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - tt, IBIAS 10 uA: no network on Y gives 60 degrees and 65 dB together (40 fF with 100 kOhm gives 68 and 61 degrees with 60.8 to 61.8 dB; 20 fF with 200 kOhm gives 43 degrees with 65.8 dB); the worst rejection is at (-10, -10), where the shunt carries least, 53.9 to 58.0 dB.
+     - serious
+     - The 60 to 65 dB rejection rule is replaced by the psr row itself, met with a stated margin, and the rail bench adds (-10, -10) to the points where margin and rejection are held.
+     - rail and psr benches (issue 5)
+   * - R8-2
+     - About 0.3 pF of VDDL tub junction capacitance (p-well to deep n-well and deep n-well to substrate, by hand for a 1500 um2 tub) lowers the margin by 6 to 7 degrees, to 52.9 to 54.7 degrees.
+     - serious
+     - The rail bench carries the tub capacitance from the area estimate, and the margin is held with it before and after extraction.
+     - rail bench (issue 5), extraction (issue 8)
+   * - R8-3
+     - psr by path, worst ss at (-10, -10): 5.49 nA/V in all, 43.8 dB; the rail path dominates (53.9 to 62 dB down).
+     - none (passes)
+     - The psr bench prints each path alone.
+     - psr bench (issue 5)
+   * - R8-4
+     - No two-device stack keeps VCN within 1.70 to 1.85 V at every corner: the unit's gate voltage alone spreads from 0.957 V (sf) to 1.119 V (fs), and the best stack gave 1.708 to 1.976 V; the cascoded VCN feed from VDDL was in triode at four corners.
+     - serious
+     - The window is stated per corner from a VCN sweep at each corner (the stack moves the way each edge needs: high at fs, low at sf), checked under mismatch at ss and fs, and the VCN feed loses its cascode.
+     - dc bench at every corner with the bias built (issue 5)
+   * - R8-5
+     - VDDL sits 3.5 to 7.2 mV above the rail the squarers need, always positive; the grid still passed.
+     - minor
+     - M1's cascode is biased so that M1's source-drain voltage is near that of the diode-connected squarer PMOS; the rail bench prints the error.
+     - rail bench (issue 5)
+   * - R8-6
+     - Supply at IBIAS 10.5 uA: 130.5 to 131.7 uA with the VDD diode of the shunt source at IBIAS, 128.6 to 128.9 uA at 0.2 of IBIAS, both before the trim DAC and TRIM buffers.
+     - minor
+     - The VDD diode runs at a fraction of IBIAS, and the DAC is budgeted explicitly.
+     - dc bench and sizing script (issue 5)

@@ -102,9 +102,9 @@ A first plan (a series-pass flipped voltage follower, IBIAS straight into a five
 
 The rail bench measures the DC droop over the full rail-current range, the output impedance up to 4 MHz and the phase margin of the loop; the startup bench ramps VDD in 10 µs; the psr bench puts 1 V at 1 MHz on VDD at the nine input points and prints each path alone (rail, reference through the IBIAS mirror, VCN and VBO).
 
-## Rail and bias (third plan, under review)
+## Rail and bias (third plan, the starting point of the design)
 
-The seventh review took the one-unit chains into the design and left four serious cases for the rail (R7-1 to R7-4). The third plan answers them as follows; everything not named here stays as in the second plan.
+This plan was reviewed before design work (doc/design_review.rst, eighth review): with sizes of the review's own choosing it met the psr row at 43.8 dB and kept every DC row, and the design starts from it with the changes of R8-1 to R8-6. The seventh review took the one-unit chains into the design and left four serious cases for the rail (R7-1 to R7-4). The third plan answers them as follows; everything not named here stays as in the second plan.
 
 - **No PMOS replica on VDD.** The follower's input device M1 is a PMOS unit at exactly Iq_u (its pull-down is an NMOS unit on N), so VDDL = V(N) + Vsg of a PMOS unit at Iq_u, which is the rail every squarer needs, whatever feeds N. N therefore only has to sit at the gate voltage of an NMOS unit at Iq_u: it is the drain of an NMOS diode of unit devices, and no PMOS replica and no REF node remain.
 - **Feeding N from VDDL.** IBIAS flows into a cascoded NMOS mirror of our own (input near 1.2 V, like IX and IY), whose output sinks a fixed fraction of IBIAS from a PMOS diode on VDDL; a cascoded PMOS output on VDDL sources Iq_u times the number of diode units into N. Ripple on N then comes only through VDDL, already 65 dB down, instead of through a source on VDD (R7-1).
