@@ -10,3 +10,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | 09dc781 | 230 s | as above, plus the project rows at IBIAS 9.5 and 10.5 uA (20 more dc and ac runs); nothing else ran on the machine |
 | 2026-12-24 | 65f419b | 183 s | the same runs with one-unit chains; nothing else ran on the machine |
 | 2026-12-24 | 63dc184 | 166 s | the same runs; the last CI before the session's end |
+| 2026-12-24 | f995435 | 163 s | the same runs, after the rail reviews (documents only) |
