@@ -214,9 +214,10 @@ proc budget {{spread ""}} {
     lappend rows [list "outmirror, input and output" $outmirror {square law}]
     lappend rows [list "IBIAS into the block" [expr {10e-6 * (1 + $design::ibias_spread)}] fixed]
     lappend rows [list "rail replica, one unit pair" $iq estimate]
-    # The series-pass follower missed the psr row in the sixth review; the shunt
-    # form that met it stands about 15 uA above the core's largest draw.
-    lappend rows [list "rail follower, shunt form" 15e-6 estimate]
+    # The shunt follower of the eighth review's sketch (its source stands above
+    # the core's largest draw, plus the IBIAS mirror route) drew about 27 uA
+    # more than the core, IBIAS and the biases together.
+    lappend rows [list "rail, shunt source and IBIAS route" 27e-6 estimate]
     lappend rows [list "VCN and cascode bias" 4e-6 estimate]
     lappend rows [list "trim DAC at its largest code" 3e-6 estimate]
     return $rows
