@@ -47,64 +47,14 @@ else
 end
 
 * GRID
-save all @iix[dc] @iiy[dc]
+* The figures come from bench/dc_figures.tcl, as for the dc bench.
 dc iix -10u 10u 5u iiy -10u 10u 5u
-let ix = @iix[dc]
-let iy = @iiy[dc]
 
 * The chain outputs sink current, so their holding sources report it as
 * negative. The outmirror turns the sq_sum and cancel current around into OUT.
 let iout = i(vox) + i(voy) - i(vos) - i(voc)
 let vddl_current = -i(vdl)
-print iy iout vddl_current > grid.txt
-
-* index mapping
-let expected_ix = (vector(25) % 5 - 2)*5u
-let expected_iy = (floor(vector(25)/5) - 2)*5u
-if length(iout) = 25 & vecmax(abs(ix - expected_ix)) < 1p & vecmax(abs(iy - expected_iy)) < 1p
-else
-  echo core_study.sp: grid does not match its index
-  quit 1
-end
-
-* gain and full scale
-let change = iout - iout[12]
-let product = ix*iy
-let gain = mean(product*change)/mean(product*product)
-let gain_sign = gain/abs(gain)
-let full_scale = abs(gain)*(10u)^2
-
-* feedthrough
-define max2(a, b) (a + b + abs(a - b))/2
-let feed = max2(max2(abs(change[10]), abs(change[14])), max2(abs(change[2]), abs(change[22])))
-let feedthrough = 100*feed/full_scale
-
-* linearity
-let sweep = (vector(5) - 2)*5u
-let worst = 0
-foreach held -10 -5 5 10
-  let along_x = vector(5)
-  let along_y = vector(5)
-  let j = 0
-  while j < 5
-    let along_x[j] = change[5*($held/5 + 2) + j]
-    let along_y[j] = change[5*j + $held/5 + 2]
-    let j = j + 1
-  end
-  let worst = max2(worst, vecmax(abs(along_x - mean(along_x) - mean(sweep*along_x)/mean(sweep*sweep)*sweep)))
-  let worst = max2(worst, vecmax(abs(along_y - mean(along_y) - mean(sweep*along_y)/mean(sweep*sweep)*sweep)))
-end
-let linearity = 100*worst/full_scale
-
-* FIGURES
-let fs_ua = 1e6*full_scale
-let vddl_current_ua = 1e6*vecmax(vddl_current)
-echo gain_sign = $&gain_sign
-echo fs_ua = $&fs_ua
-echo feedthrough_pct = $&feedthrough
-echo linearity_pct = $&linearity
-echo vddl_current_ua = $&vddl_current_ua
-
+wrdata grid.txt iout vddl_current
 quit 0
 .endc
 

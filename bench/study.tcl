@@ -2,6 +2,7 @@
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname $bench]
 source [file join $root sizing spice.tcl]
+source [file join $bench dc_figures.tcl]
 
 # STUDIES
 # deck, cell netlists it includes, figures it must print
@@ -17,7 +18,8 @@ set studies {
     }
     core_study {
         cells {sq sqc}
-        figures {vddl_v gain_sign fs_ua feedthrough_pct linearity_pct vddl_current_ua}
+        figures {vddl_v}
+        grid yes
     }
 }
 
@@ -40,6 +42,12 @@ if {[catch {
     spice::write [file join $folder cells.spice] $cells
     set log [spice::run $folder [spice::read_file [file join $bench $study.sp]] $corner]
     set figures [spice::figures $log [dict get $studies $study figures]]
+    if {[dict exists $studies $study grid]} {
+        set grid [dcfig::figures [dcfig::read_grid [file join $folder grid.txt]]]
+        foreach name {gain_sign fs_ua feedthrough_pct linearity_pct idd_ua} {
+            dict set figures $name [dict get $grid $name]
+        }
+    }
 } message]} {
     puts stderr "study: $study at $corner: $message"
     exit 1

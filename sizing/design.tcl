@@ -17,6 +17,10 @@ namespace eval design {
     variable off_floor 0.13e-6      ;# nearly-off device of a unit pair at IBIAS -5%: 0.25 uA per 2 um of NMOS width
     variable pole_tolerance 0.35
     variable square_law_tolerance 0.25 ;# eq. 5.13 against the simulated pair current
+    variable budget_tolerance 0.15  ;# square-law core current against the dc bench
+
+    # The squarer bench bounds were set after its first run at tt, which gave
+    # 2.6% and 8.4%; they hold the other corners to that run with some margin.
     variable squarer_error_used 4   ;# % of 2 Iq, largest deviation from the square law over +-5 uA
     variable squarer_error_range 12 ;# % of 2 Iq, the same over +-4 Iq_u
     variable out_voltage 1.65

@@ -7,23 +7,13 @@ source [file join $sizing relations.tcl]
 source [file join $sizing design.tcl]
 
 # DEVICES
-proc device {name drain gate source body type {units 1}} {
+proc device {name drain gate source body type} {
     set dev [expr {$type eq "n" ? "nfet" : "pfet"}]
-    set size [set design::unit_$type]
-    if {$type eq "cascode"} {
-        set dev nfet
-        set size $design::cascode_n
-    }
-    set w [dict get $size w]
-    set l [dict get $size l]
+    set w [dict get [set design::unit_$type] w]
+    set l [dict get [set design::unit_$type] l]
     set area [format %.4f [expr {$w * $design::diffusion}]]
     set perimeter [format %.4f [expr {2 * ($w + $design::diffusion)}]]
-    set lines {}
-    for {set i 1} {$i <= $units} {incr i} {
-        set suffix [expr {$units > 1 ? "_$i" : ""}]
-        lappend lines "X$name$suffix $drain $gate $source $body sky130_fd_pr__${dev}_g5v0d10v5 w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
-    }
-    return [join $lines \n]
+    return "X$name $drain $gate $source $body sky130_fd_pr__${dev}_g5v0d10v5 w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 proc probe {instance type parameter} {
@@ -85,36 +75,31 @@ proc run_deck {folder deck corner bias} {
     return [spice::run $folder $text $corner]
 }
 
-# AC BENCH OF THE BLOCK
-# The block's ac deck with the cell netlists put in front, as signoff would.
-proc block_bandwidth {folder corner} {
+# BENCHES OF THE BLOCK
+# The block's deck with the cell netlists put in front, as signoff would.
+proc block_run {folder deck corner} {
     global root
     set cells {}
     foreach cell {sq sqc mult4q} {
         append cells [spice::read_file [file join $root netlist $cell.spice]] \n
     }
-    set deck [spice::read_file [file join $root bench ac.sp]]
-    set title [lindex [split $deck \n] 0]
-    set body [join [lrange [split $deck \n] 1 end] \n]
-    set body [string map [list "\{vdd\}" 3.3] $body]
-    set log [spice::run $folder "$title\n.include models.lib\n$cells\n$body" $corner]
-    set values [spice::figures $log {bandwidth_ix_at_10u bandwidth_ix_at_-10u bandwidth_iy_at_10u bandwidth_iy_at_-10u}]
-    return [tcl::mathfunc::min {*}[dict values $values]]
+    set lines [split [spice::read_file [file join $root bench $deck.sp]] \n]
+    set body [string map [list "\{vdd\}" 3.3] [join [lrange $lines 1 end] \n]]
+    return [spice::run $folder "[lindex $lines 0]\n.include models.lib\n$cells\n$body" $corner]
 }
 
-# The block's dc deck the same way; returns the current drawn from VDDL at
-# Ix = Iy = -10 uA.
+# lowest -3 dB frequency of the ac bench
+proc block_bandwidth {folder corner} {
+    global root
+    source [file join $root bench ac_figures.tcl]
+    return [lowest_bandwidth [block_run $folder ac $corner]]
+}
+
+# current drawn from VDDL at Ix = Iy = -10 uA in the dc bench
 proc block_current {folder corner} {
     global root
     source [file join $root bench dc_figures.tcl]
-    set cells {}
-    foreach cell {sq sqc mult4q} {
-        append cells [spice::read_file [file join $root netlist $cell.spice]] \n
-    }
-    set deck [spice::read_file [file join $root bench dc.sp]]
-    set title [lindex [split $deck \n] 0]
-    set body [string map [list "\{vdd\}" 3.3] [join [lrange [split $deck \n] 1 end] \n]]
-    spice::run $folder "$title\n.include models.lib\n$cells\n$body" $corner
+    block_run $folder dc $corner
     set grid [dcfig::read_grid [file join $folder grid.txt]]
     return [lindex [dict get $grid -10e-6,-10e-6] 1]
 }
@@ -145,7 +130,7 @@ proc corner {corner} {
 # Poles by the thesis' eqs. 6.52 to 6.55 with Cgs alone, and again with the
 # whole gate capacitance and the drain junctions on the node. Only the second
 # is held to the decks: eq. 6.52 leaves out the junctions of the devices that
-# feed a diode, which put the two-unit turn mirror some 45% off.
+# feed a diode, which put the turn mirror some 45% off.
 proc predictions {f} {
     dict with f {}
     set chain $::design::chain_units
@@ -250,12 +235,19 @@ proc area {} {
 
 # REPORT
 proc report {} {
-    global root decks
+    global root
     set failures 0
     set checks {}
     set corners_table {}
     set poles_table {}
     set all [dict create]
+    # ranges hold for every corner alike
+    set low [expr {$design::unit_current * (1 - $design::ibias_spread)}]
+    lappend checks [list all "sum input against 4 Iq_u at IBIAS -5%" \
+        {*}[size::check_range $low [expr {2 * $design::copy_ratio * $design::input_max}]]]
+    lappend checks [list all "input squarer range at IBIAS -5%" \
+        {*}[size::check_range [expr {$design::input_units * $low}] $design::input_max]]
+
     foreach corner $design::corners {
         set path [file join $root build sizing $corner figures]
         if {![file exists $path]} {
@@ -267,22 +259,16 @@ proc report {} {
         # K is taken at twice the current, so that eq. 5.13 predicts Iq at the
         # rail of the unit pair instead of returning its own input
         set double [expr {2 * $::design::unit_current}]
+        set excess [expr {$vddl - abs($vth_n) - abs($vth_p)}]
         set iq_pair [size::pair_current [size::transconductance_factor $double $vgs_double_n $vth_double_n] \
-            [size::transconductance_factor $double $vsg_double_p $vth_double_p] \
-            [expr {$vddl - abs($vth_n) - abs($vth_p)}]]
+            [size::transconductance_factor $double $vsg_double_p $vth_double_p] $excess]
         set error [expr {$iq_pair / $::design::unit_current - 1}]
         lappend checks [list $corner "eq. 5.13 against the simulated Iq_u" \
             [expr {abs($error) <= $::design::square_law_tolerance ? "pass" : "fail"}] \
             [format "%.2f uA predicted, %.2f uA simulated (%+.0f%%)" [expr {$iq_pair * 1e6}] [expr {$::design::unit_current * 1e6}] [expr {100 * $error}]]]
-        set excess [expr {$vddl - abs($vth_n) - abs($vth_p)}]
         set off [expr {min($pmos_at_plus, $nmos_at_minus)}]
         lappend corners_table [list $corner $vddl $vth_n [expr {abs($vth_p)}] $excess $iq_pair $off $vddl_low]
         lappend checks [list $corner "off-device current at IBIAS -5%" {*}[size::check_floor $off $design::off_floor]]
-        set low [expr {$design::unit_current * (1 - $design::ibias_spread)}]
-        lappend checks [list $corner "sum input against 4 Iq_u at IBIAS -5%" \
-            {*}[size::check_range $low [expr {2 * $design::copy_ratio * $design::input_max}]]]
-        lappend checks [list $corner "input squarer range at IBIAS -5%" \
-            {*}[size::check_range [expr {$design::input_units * $low}] $design::input_max]]
         dict for {deck predicted} [predictions $f] {
             lassign $predicted bare full
             set simulated [dict get $f $deck.pole_hz]
@@ -314,8 +300,9 @@ proc report {} {
     set simulated_core [dict get $tt block_current]
     set deviation [expr {$core / $simulated_core - 1}]
     lappend checks [list tt "square-law core current against the dc bench, IBIAS 10 uA" \
-        [expr {abs($deviation) <= 0.15 ? "pass" : "fail"}] \
-        [format "%.1f uA by the square law, %.1f uA simulated (%+.0f%%, within 15%%)" [expr {$core * 1e6}] [expr {$simulated_core * 1e6}] [expr {100 * $deviation}]]]
+        [expr {abs($deviation) <= $design::budget_tolerance ? "pass" : "fail"}] \
+        [format "%.1f uA by the square law, %.1f uA simulated (%+.0f%%, within %.0f%%)" [expr {$core * 1e6}] \
+            [expr {$simulated_core * 1e6}] [expr {100 * $deviation}] [expr {100 * $design::budget_tolerance}]]]
 
     set rows [budget]
     set total 0.0
