@@ -17,9 +17,11 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@grep '^built:' build/mag/$*.out
 
 # lvs and pex both run the signoff extraction: it matches the cell to its
-# schematic and writes build/extracted/$(CELL).spice with the cell's parasitics
+# schematic and writes build/extracted/$(CELL).spice with the cell's parasitics.
+# A mismatch prints signoff's own message and fails the target.
 lvs pex: cells
-	signoff extract $(CONFIG) $(CELL)
+	@signoff extract $(CONFIG) $(CELL) > build/extract.out 2>&1 || { cat build/extract.out; exit 1; }
+	@echo "$(CELL): layout matches schematic, $$(grep -c '^X' build/extracted/$(CELL).spice) devices, build/extracted/$(CELL).spice"
 
 # BENCHES
 # Every bench of mult4q at one corner, and the dc bench over mismatch samples,

@@ -17,12 +17,18 @@ mult4q exists so far as a transistor-level netlist judged on its schematic, with
 
 ## Set-up and main job
 
+A fresh clone needs no step beyond the tools below. Two commands cover the work:
+
 ```
-make lock     # copy the locked specification into signoff/ (needs ../shared)
-make          # draw every cell and extract it with signoff
+make          # main job: draw every cell and extract it with signoff
+make test     # the tests, as CI runs them (see Tests)
 ```
 
-`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout), `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell and match it to its netlist in `netlist/` (both call `signoff extract`, which writes `build/extracted/CELL.spice`).
+`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout). `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell with `signoff extract`, which matches it to its netlist in `netlist/` and writes `build/extracted/CELL.spice`; the target prints one line with the cell, the match and the device count, and a mismatch fails it with signoff's own message.
+
+## Locked specification
+
+The specification is locked outside the project, and `signoff/mult4q.limits.toml` is its copy. After the lock changes, `make lock` copies it again (it needs the `shared/` folder beside the checkout, and CI never runs it); `signoff run` fails its lock check until the copy is equal.
 
 ## Tests
 
