@@ -1,7 +1,7 @@
 Design review of mult4q
 =======================
 
-The plan of mult4q was reviewed before design work, and again after each change of its architecture. Each review was a separate pass that took no part in the plan. It was given the requirements, the plan, the earlier review rows and a list of the checks to work through, and reported only the cases it could show. The first two worked concrete cases by hand calculation; the later ones added short ngspice runs. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named and the case stands in ``signoff/pending``.
+The plan of mult4q was reviewed before design work, and again after each change of its architecture. Each review was a separate pass that took no part in the plan. It was given the requirements, the plan, the earlier review rows and a list of the checks to work through, and reported only the cases it could show. The first two worked concrete cases by hand calculation; the later ones added short ngspice runs. The table keeps every case that held, with the fix taken and the test or run that covers it. Where the covering part is not built yet, the case stands in ``signoff/pending`` under that part.
 
 First review
 ------------
@@ -19,32 +19,32 @@ First review
      - At sf or fs (Kn/Kp near 1.13 and 0.89), Ix = 10 uA, Iy = 0: copies that return -Iin make the odd squarer terms add at OUT, 6 to 15% of FS of feedthrough.
      - serious
      - The copy returns +Iin through one more mirror turn, and sq_sum is built like the sqc cells. See also R2-1, which found the same fault left by the half-current sqc cells.
-     - feedthrough row at sf and fs; skew case with NMOS 10% wider (issue 3)
+     - feedthrough row at sf and fs; skew case with NMOS 10% wider
    * - 2
      - A self-biased constant-gm reference spreads Iq by 1.57 to 1.63 over the corners; ff draws up to 166 uA and the off device of sq_sum enters weak inversion at ss.
      - serious
      - Iq comes from the IBIAS input (10 uA from the receiver's reference, within 5%). The sizing script checks the Iq window and the off-device current (at least 0.5 uA at abs(Ix + Iy) = 20 uA).
-     - sizing script (issue 3); project rows at IBIAS 9.5 and 10.5 uA (issue 5)
+     - sizing script; project rows at IBIAS 9.5 and 10.5 uA
    * - 3
      - At tt with Ix = Iy = 10 uA the PSR allowance of 18 nA is spent by rail, reference and coupling at about 50 nA (31 dB), and TRIM lines at VDD levels add up to 19 nA.
      - serious
      - Rail rejection of at least 60 dB at 1 MHz, Iref ripple at most 0.2%/V, at most 0.5 fF from any node that follows VDD to OUT, TRIM buffered on VDDL.
-     - psr row at every corner with each path printed alone (issues 5 and 6)
+     - psr row at every corner with each path printed alone
    * - 4
      - ``signoff sim --schematic`` does not read the pending list, so a pending row would keep CI red or go ungated.
      - serious
      - ``signoff run`` judges the schematic with the pending list until mult4q has a layout; then CI gates each bench none of whose rows is pending.
-     - own CI rule test with one bench pending and one not (issue 7)
+     - own CI rule test with one bench pending and one not
    * - 5
      - One deep n-well tub on VDDL cannot hold the follower's pass device and the IBIAS mirror, whose n-wells sit on VDD.
      - serious
      - A second tub on VDD, at least 6.3 um away, with its own ring; only VDDL-tub cells are tagged sensitive, and the ring check flags a VDD n-well in the VDDL tub.
-     - LVS of mult4q; ring check clean and under cut_ring (issues 6 to 8)
+     - LVS of mult4q; ring check clean and under cut_ring
    * - 6
      - A 6-bit trim searched on the sign of OUT leaves a residual in [0, LSB): 3.8% of FS against 3%.
      - serious
      - 7 bits with a half-LSB offset (residual centred, 0.87 LSB); range over 5 sigma of a 200-run Monte Carlo, LSB at most 1.5% of FS, DNL below 0.5 LSB.
-     - offset row over 40 samples; ``make mc RUNS=200`` recorded in doc/ (issue 6)
+     - offset row over 40 samples; ``make mc RUNS=200`` recorded in doc/
    * - 7
      - CI time measured on 8 cores grows by about 3.3 times on the 2-core CI machine, past 60 minutes.
      - serious
@@ -54,17 +54,17 @@ First review
      - 50 Ohm of rail impedance up to 30 MHz needs a 2 GHz loop or 100 pF, and no row asks for it.
      - minor
      - DC droop at most 14 Ohm over the input range, 60 degrees of phase margin with the real load, compensation returned to VDD.
-     - rail bench at every corner (issue 5)
+     - rail bench at every corner
    * - 9
      - The block's -3 dB point sits near half of each pole, and Cgs alone underestimates the load, so a 35% check of one prediction against the block would fail a sound design.
      - minor
      - Each pole is held to a one-mirror deck within 35%, and the combined prediction with Cgd and junction capacitance to the ac bench.
-     - pole decks (issue 3); ac bench (issue 4)
+     - pole decks; ac bench
    * - 10
      - The datasheet could take stale figures from spec/values.csv.
      - minor
      - The datasheet reads report.json of a whole run and names that run.
-     - datasheet generator test (issue 10)
+     - datasheet generator test (not written, ``powcells:datasheet`` in pending)
    * - 11
      - Steps were larger than three hours, and the area stretch row looks out of reach with two tubs.
      - minor
@@ -73,8 +73,8 @@ First review
    * - 12
      - Under mismatch at tt the output mirrors of each squarer leave a random linear feedthrough near 7% of FS at one sigma, and no locked row judges it.
      - minor
-     - A stretch row feedthrough_mismatch over 40 samples; every output sink held at the same drain voltage. R2-3 asks for more.
-     - stretch row (issue 6)
+     - A row feedthrough_mismatch over 40 samples, now binding in the locked specification (mean + 3 sigma, after the power-up calibration); every output sink held at the same drain voltage. R2-3 asks for more.
+     - ``mult4q:spec:feedthrough_mismatch`` in pending
 
 Second review
 -------------
@@ -92,17 +92,17 @@ Second review
      - With a 4% Kn/Kp error, Ix = 10 uA, Iy = 0: sqc at Iq/2 with ratio r/2 takes away only part of the odd term that sq_sum adds, since a half-width squarer has the same odd part per unit input as the full one. The study deck (``bench/scaling.sp`` at commit c44fa31, ideal output ratios) gave 2.28% of FS at fs and 1.93% at sf; the case holds at fs.
      - serious
      - Every squarer of the product is now the same one-unit cell sq, fed by matched copies (doc/mult4q.md, after the third and fourth reviews). The core study (``bench/core_study.sp`` at commit 233b624, ideal VDDL, VCN and outmirror) gave 0.59 to 0.67% of FS of feedthrough over the five corners.
-     - skew case ``tests/skew.test``; ``powcells:squarer_scaling`` in pending until the feedthrough row is judged at sf and fs (issue 4)
+     - skew case ``tests/skew.test``; feedthrough row at sf and fs, met on the schematic
    * - R2-2
      - At Ix = Iy = +10 uA the block sinks 1.67 uA while the port table suggests that it sources the product, and neither the TRIM coding nor the direction of its effect is stated. Every row is blind to sign.
      - serious
      - Not built yet. The port table in doc/mult4q.md now states that OUT sources current when Ix and Iy have the same sign, and that TRIM is offset binary with a higher code sourcing more current. A signed-gain row and a TRIM-slope row must hold them.
-     - project row gain_sign in signoff/mult4q.toml, met on the schematic at every corner; ``powcells:trim_slope`` in pending (issue 6)
+     - project row gain_sign in signoff/mult4q.toml, met on the schematic at every corner; ``powcells:trim_slope`` in pending
    * - R2-3
      - With devices four times the probed size, mismatch at Ix = 10 uA, Iy = 0 gives about 40 nA (2.4% of FS) at one sigma from sq_sum alone, so about 40% of parts exceed 2%, and TRIM corrects only the constant.
      - serious
      - Not built yet. A small trim current at each input (a constant on IY cancels feedthrough linear in Ix, and the reverse), set at power-up, and the mismatch feedthrough row made a binding project row.
-     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+     - ``mult4q:spec:feedthrough_mismatch`` in pending
 
 Third review: identical-law squarer scaling
 -------------------------------------------
@@ -122,37 +122,37 @@ The change that answers R2-1 was reviewed in one pass that had not taken part in
      - The 1-unit sq_sum at (Ix + Iy)/2 = 10 uA, IBIAS -5%: its nearly-off device carries 0.39 to 0.41 uA with the kit model, below the 0.5 uA floor written for a 2-unit squarer.
      - serious
      - The floor is stated per unit pair (0.25 uA at IBIAS -5%), the same current density as before.
-     - sizing script, every corner at IBIAS -5% (issue 3)
+     - sizing script, every corner at IBIAS -5%
    * - R3-2
      - Raising Iq makes linearity worse (ideal ratios, fs: 1.79% at 7.5 uA, 2.12% at 7.875 uA), so IBIAS +5% fails at fs.
      - serious
      - Iq near 6.8 uA, so that IBIAS within 5% keeps it between 6.5 and 7.1 uA, where the sweep stayed at or below 1.6%; the sweep is repeated at the unit length chosen.
-     - sizing script and squarer bench (issue 3); dc bench at IBIAS 9.5 and 10.5 uA (issue 5)
+     - sizing script and squarer bench; dc bench at IBIAS 9.5 and 10.5 uA
    * - R3-3
      - sqc cells sinking into OUT while sq_sum and cancel source into it give each side a different number of mirror turns and drain voltages; simple mirrors gave 9 to 11% of FS of feedthrough and 3.8 to 4.3% linearity.
      - serious
      - One chain type for every cell, ending in cascoded sinks with one gate bias; the sign changes once, in a cascoded PMOS outmirror on VDD that takes sq_sum and cancel.
-     - core dc bench on the transistor netlist (issue 4)
+     - core dc bench on the transistor netlist
    * - R3-4
      - The half-current sq_sum turns 50 nA of DC error at its node into 1% of FS of feedthrough, and the copies raise the mismatch feedthrough sigma from 6.5 to 9.4% of FS at tt.
      - serious
      - Copies are built from the same unit devices and chains as the outputs; the input trims of R2-3 are sized for the doubled sensitivity.
-     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+     - ``mult4q:spec:feedthrough_mismatch`` in pending
    * - R3-5
      - Four equal constants give an untrimmed offset sigma near 9 FS times the mirror sigma; with the 2/2 um unit the 40-sample mean minus 5 sigma is -170% of FS against a 7-bit range of 96%.
      - serious
      - The systematic part is removed by R3-3, and the trim range is set from a Monte Carlo run at the worst corner, with 8 bits if 7 do not cover it.
-     - ``make mc RUNS=200`` and the offset row (issue 6)
+     - ``make mc RUNS=200`` and the offset row
    * - R3-6
      - The budget lines of the first plan no longer hold: the core alone was 99.9 uA by hand and 99.4 uA simulated at Ix = Iy = -10 uA, IBIAS +5%, leaving about 13 uA under the 130 uA target before the follower.
      - minor
      - The sizing script computes the budget branch by branch for the new scaling; r is the main lever.
-     - sizing script (issue 3)
+     - sizing script
    * - R3-7
      - 1 V on VDDL moves OUT by 4.0 to 4.4 FS at full scale and by 0.7 to 1.0 FS at zero input, so 60 dB of rail rejection gives 6.1 to 6.6 nA against a 5 nA share.
      - minor
      - The rail's share is recomputed from the core once it exists, and the rejection target raised to 63 dB if the shares stay as they are.
-     - psr bench with each path alone (issue 5)
+     - psr bench with each path alone
 
 Fourth review: output chains and an outmirror on VDD
 ----------------------------------------------------
@@ -177,12 +177,12 @@ The change that answered R3-3 (one chain type ending in cascoded sinks, the sign
      - 1 V at 1 MHz on VDD moves OUT by 104 to 109 nA through the cascoded outmirror on VDD, and by 314 to 331 nA at ss through the substrate current of its output cascodes, against about 17 nA.
      - serious
      - The outmirror runs from VDDL, with a cascode on its diode side that puts the input drain at the OUT level.
-     - psr bench with each path alone (issue 5)
+     - psr bench with each path alone
    * - R4-3
      - tt with mismatch, 40 samples: the even part of the feedthrough at Iy = 0 has a sigma of 2.1 to 2.3% of FS with the plan's copies (1.4% with ideal ones), and a power-up search with both inputs muted cannot see it; input offset trims take only the odd part.
      - serious
      - Not built yet; see R5-1.
-     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+     - ``mult4q:spec:feedthrough_mismatch`` in pending
    * - R4-4
      - ff, IBIAS +5%, Ix = Iy = -10 uA: about 137 uA before the follower and the bias, by hand.
      - minor
@@ -197,7 +197,7 @@ The change that answered R3-3 (one chain type ending in cascoded sinks, the sign
      - 1 V on VDDL moves OUT by up to 4.8 FS, so 60 dB of rail rejection gives 8.8 nA against the 5 nA share.
      - minor
      - The rail needs about 65 dB at 1 MHz.
-     - psr bench (issue 5)
+     - psr bench
 
 Fifth review: matched copies and the outmirror on VDDL
 ------------------------------------------------------
@@ -217,27 +217,27 @@ The change that answers R3-1 to R3-4 and R4-1 to R4-3 (an input squarer with two
      - tt with mismatch, 40 samples, Ix = 10 uA, Iy = 0: every sample exceeds 2% of FS of feedthrough (5.2 to 42.6%). Copy A against copy B adds about 2.6% of FS of even sigma; the squarers and chains give the rest, mostly as an odd part. Ideal per-sample trims (a gain trim of copy B of about 10% and offset currents of up to 4 uA into the inputs) bring it to 1.5% at mean plus 3 sigma, but one input offset trim drove sq_sum near the end of its range.
      - serious
      - Not built yet. A copy-B gain trim per input (about 20% of range), an odd-part trim that does not shift the sum node, and a search with a known input current derived from IBIAS; or larger units. The mismatch feedthrough row becomes a binding project row.
-     - ``powcells:feedthrough_mismatch`` in pending (issue 6)
+     - ``mult4q:spec:feedthrough_mismatch`` in pending
    * - R5-2
      - sf, IBIAS -5%: with the outmirror input at 0.92 to 1.12 V, the sq_sum and cancel cascodes leave saturation for VCN above about 1.85 V, while linearity at fs rises as VCN falls (2.05% of FS at 1.80 V, IBIAS -5%, in that review's deck). The window is about 20 mV wide.
      - serious
      - Not built yet. VCN follows the outmirror input through a replica of the sink stack instead of a fixed value, and the window is checked at IBIAS within 5%.
-     - dc bench at IBIAS 9.5 and 10.5 uA once IBIAS is a port (issue 5)
+     - dc bench at IBIAS 9.5 and 10.5 uA once IBIAS is a port
    * - R5-3
      - 1 V at 1 MHz on the ideal VBO moves OUT by 0.89 to 1.21 uA, and on VCN by 185 to 286 nA, against FS/100 of about 16 nA. Neither bias has a share in the psr budget or a generator.
      - serious
      - Both biases are generated from VDDL and VSS inside the VDDL tub, take a share of the psr budget (VBO at least 48 dB and VCN at least 35 dB below VDD at 1 MHz), and the psr bench prints each path alone.
-     - psr bench (issue 5)
+     - psr bench
    * - R5-4
      - Over 40 samples the untrimmed offset has a mean of -4.6% and a sigma of 23.9% of FS, so mean plus 5 sigma is 124% of FS, beyond the 96% that 7 bits with an LSB of 1.5% of FS reach.
      - serious
      - 8 bits, sized from the 200-run Monte Carlo at the worst corner (as R3-5).
-     - offset row and ``make mc RUNS=200`` (issue 6)
+     - offset row and ``make mc RUNS=200``
    * - R5-5
      - ff, IBIAS +5%, Ix = Iy = -10 uA: core and outmirror 113 uA simulated; with IBIAS, the bias branches and an 8-bit DAC about 133 uA before the follower, over the 130 uA target.
      - minor
      - The budget is set again once the trim scheme of R5-1 is chosen; the sizing script keeps it branch by branch.
-     - sizing script (issue 5)
+     - sizing script
    * - R5-6
      - The output formula in doc/mult4q.md read Ix Iy / (16 Iq_u), twice the 1.79 uA that the same page quotes and the simulation gives.
      - minor
@@ -247,7 +247,7 @@ The change that answers R3-1 to R3-4 and R4-1 to R4-3 (an input squarer with two
      - The least off-device current of sq_sum is 0.18 uA (sf, IBIAS -5%), and the page gave no floor for the new unit; the Iref ripple share is 3.6 to 4.1 nA at 0.2%/V against 4 nA.
      - minor
      - The floor is stated per unit in sizing/design.tcl (0.13 uA, scaled from 0.25 uA per 2 um of NMOS width) and checked by ``make size`` (least 0.159 uA, sf). IBIAS feeds the replica directly in the rail plan, so no ripple of our own reaches Iref.
-     - sizing script; psr bench (issue 5)
+     - sizing script; psr bench
 
 Sixth review: rail and bias plan
 --------------------------------
@@ -267,47 +267,47 @@ The plan in doc/mult4q.md (Rail and bias) was reviewed in one pass before design
      - Rail path alone, worst at Ix = -10, Iy = +10 uA: psr 38.6 to 39.7 dB with ideal VCN and VBO, 36.4 to 38.6 dB with the planned generators; VDDL rejection 49.7 to 52.6 dB at 1 MHz against 60 to 65 dB. The pass device's gds at ss allows only about 52 dB. At Iq_u = 2.0 uA FS is 1.37 uA, so the allowance is 13.7 nA/V.
      - serious
      - Open. The series-pass follower is dropped; a shunt form (cascoded PMOS source from VDD, NMOS shunt from VDDL driven by Y) reached 59.8 to 68.7 dB and 57 to 76 degrees in a sketch, but needs a source sized for the largest load and draws about 157 uA in all. The core must lose about 15 uA first, or the rail changes architecture.
-     - ``mult4q:spec:psr`` and ``powcells:rail_bias`` in pending (issue 5)
+     - ``mult4q:spec:psr`` and ``powcells:rail_bias`` in pending
    * - R6-2
      - The cascoded node Y is the dominant pole and VDDL the second: 48 to 49 degrees without any capacitor, 24, 7 and 3 degrees with 0.5, 5 and 20 pF on VDDL. A capacitor from Y to VDD buys margin only by giving up rejection.
      - serious
      - Open, with R6-1; the shunt form puts the dominant pole where the margin and the rejection agree.
-     - rail bench (issue 5)
+     - rail bench
    * - R6-3
      - No pass size fits both ends: 6/1 um has 0.06 V of margin at ss, IBIAS +5%, full load; 12/2 and 24/4 are in triode there; 12/1 puts M1's cascode 0.17 V into triode at ff, IBIAS -5%, light load.
      - serious
      - Open, with R6-1.
-     - rail bench (issue 5)
+     - rail bench
    * - R6-4
      - The planned VCN stack gives 2.07 to 2.28 V with its PMOS source in triode; linearity rises to 1.43% of FS and the offset moves by up to -2.4% of FS.
      - serious
      - One NMOS diode of 0.42/8 um gave 1.63 to 1.87 V and linearity of at most 1.14% at the points run; with R5-2 the window is stated per corner.
-     - dc bench with the bias built (issue 5)
+     - dc bench with the bias built
    * - R6-5
      - REF is a high-impedance node (about 23 kOhm) on the IBIAS pin: a plain PMOS mirror on VDD as the receiver's source gives 72 to 83 nA/V at OUT (psr 24 to 26 dB), and REF near 2.2 to 2.4 V leaves that source about 1 V.
      - serious
      - Open. Either the port table states the admittance the source must have (at most about 20 nS, 3 fF at 1 MHz) and psr.sp models it, or IBIAS is sunk into a cascoded mirror of our own on VDDL, with a start-up path.
-     - psr bench (issue 5)
+     - psr bench
    * - R6-6
      - Supply at IBIAS +5%, worst corner and input: 139.9 uA simulated with the planned rail and bias, about 145 uA with the trim DAC and two cascode biases; core and IBIAS alone 132.8 uA.
      - minor
      - Open; any rejection fix that adds current needs a cut in the core.
-     - sizing script and dc bench (issue 5)
+     - sizing script and dc bench
    * - R6-7
      - VBO from a resistor set for 0.25 V: at Iq_u = 2.0 uA the corners want 0.12 to 0.32 V, the outmirror input drain lands 0.13 V high (ss) or 0.08 V low (ff), and the offset moves by +10.6% and -6.3% of FS.
      - minor
      - Centre the resistor for 0.22 V and add about 11% of FS to the trim range.
-     - dc bench and trim range (issues 5 and 6)
+     - dc bench and trim range
    * - R6-8
      - The two cascode biases of the follower were not named; with M1's cascode gate on N, VDDL sits about 0.1 V above REF.
      - minor
      - M1's cascode 0.4 to 0.5 V below N from a tracked branch; VCN for the NMOS cascode.
-     - rail bench (issue 5)
+     - rail bench
    * - R6-9
      - Y carries 1.07 to 1.23 V per volt of VDD at 1 MHz through the loop, so 0.5 fF from Y to OUT gives 3.9 nA/V, more than the coupling share.
      - minor
      - Y counts as a VDD-following node, stays on the VDD-tub side and is shielded.
-     - ring check and psr after extraction (issues 6 to 8)
+     - ring check and psr after extraction
 
 Seventh review: second rail and bias plan
 -----------------------------------------
@@ -327,37 +327,37 @@ The second plan (doc/mult4q.md, Rail and bias) was reviewed in one pass before d
      - tt, (-10, +10) uA: the cascoded PMOS mirror on VDD that feeds the replica puts 160 nA/V into REF at 1 MHz, and VDDL follows REF, so psr is 29.2 to 30.7 dB over the nine points against 40 dB (47 dB with an ideal feed). Drain junctions double the REF ripple, and schematic devices carry no junction area unless it is given.
      - serious
      - Open. REF gets its own share of at least 65 dB at 1 MHz: the replica is fed from VDDL or REF is filtered toward VDDL or VSS, and the psr bench runs with junction areas given (or after extraction).
-     - psr bench (issue 5)
+     - psr bench
    * - R7-2
      - The capacitor on Y sets the margin, and no value meets both rules: none gives -13 to +1 degrees, 50 fF gives 53 degrees and 66 dB, 100 fF gives 68 degrees and 61 dB with 3.8 nA/V on the rail path against a share of about 2.4 nA/V.
      - serious
      - Open. Raise the second pole at VDDL (more shunt gm or standing current) or add a zero (a resistor in series with the capacitor), and hold margin and rejection at (+10, +10) and (-10, +10) together.
-     - rail bench (issue 5)
+     - rail bench
    * - R7-3
      - The 0.42/8 um VCN diode gives 1.586 to 1.826 V, up to 164 mV below the 1.75 to 1.85 V window at ff, sf and tt; linearity still holds at 1.54% of FS.
      - serious
      - Open. The window is restated for one-unit chains from a VCN sweep at fs and sf, or VCN tracks the outmirror input (R5-2).
-     - dc bench with the bias built (issue 5)
+     - dc bench with the bias built
    * - R7-4
      - Both bias generators amplify VDDL ripple because their PMOS feeds have their gates on N: VBO 5 to 6 dB and VCN 9 to 11 dB above VDDL, below the 48 and 35 dB of R5-3 while VDDL rejection stays under about 54 dB.
      - serious
      - Open. Feed them from a device whose gate follows VDDL, or filter them to VDDL.
-     - psr bench, each path alone (issue 5)
+     - psr bench, each path alone
    * - R7-5
      - The VBO resistor gives 0.253 V at ss (0.17 to 0.19 V needed) and 0.187 V at ff (0.31 to 0.33 V needed).
      - minor
      - The outmirror is four units per side; the trim range is sized for the ff error with low resistance.
-     - trim range (issue 6)
+     - trim range
    * - R7-6
      - Supply at IBIAS +5%: 125.3 uA simulated with the IBIAS route and the shunt source; about 131 to 133 uA with the DAC, TRIM buffers and cascode biases, of which about 28 uA goes on the IBIAS route.
      - minor
      - Run the PMOS diode of the VDD mirror at a fraction of IBIAS.
-     - sizing script (issue 5)
+     - sizing script
    * - R7-7
      - 10 uA at Iq_u = 1.75 uA is 5.71 unit pairs, so the IBIAS route needs a 7:10 mirror; M1 keeps only 0.11 to 0.13 V above Vdsat with its cascode 0.45 V below N.
      - minor
      - The ratio goes into the plan and M1's cascode offset is set per corner.
-     - rail bench (issue 5)
+     - rail bench
 
 Eighth review: third rail and bias plan
 ---------------------------------------
@@ -377,29 +377,134 @@ The third plan (doc/mult4q.md, third plan) was reviewed in one pass before desig
      - tt, IBIAS 10 uA: no network on Y gives 60 degrees and 65 dB together (40 fF with 100 kOhm gives 68 and 61 degrees with 60.8 to 61.8 dB; 20 fF with 200 kOhm gives 43 degrees with 65.8 dB); the worst rejection is at (-10, -10), where the shunt carries least, 53.9 to 58.0 dB.
      - serious
      - The 60 to 65 dB rejection rule is replaced by the psr row itself, met with a stated margin, and the rail bench adds (-10, -10) to the points where margin and rejection are held.
-     - rail and psr benches (issue 5)
+     - rail and psr benches
    * - R8-2
      - About 0.3 pF of VDDL tub junction capacitance (p-well to deep n-well and deep n-well to substrate, by hand for a 1500 um2 tub) lowers the margin by 6 to 7 degrees, to 52.9 to 54.7 degrees.
      - serious
      - The rail bench carries the tub capacitance from the area estimate, and the margin is held with it before and after extraction.
-     - rail bench (issue 5), extraction (issue 8)
+     - rail bench, extraction
    * - R8-3
      - psr by path, worst ss at (-10, -10): 5.49 nA/V in all, 43.8 dB; the rail path dominates (53.9 to 62 dB down).
      - none (passes)
      - The psr bench prints each path alone.
-     - psr bench (issue 5)
+     - psr bench
    * - R8-4
      - No two-device stack keeps VCN within 1.70 to 1.85 V at every corner: the unit's gate voltage alone spreads from 0.957 V (sf) to 1.119 V (fs), and the best stack gave 1.708 to 1.976 V; the cascoded VCN feed from VDDL was in triode at four corners.
      - serious
      - The window is stated per corner from a VCN sweep at each corner (the stack moves the way each edge needs: high at fs, low at sf), checked under mismatch at ss and fs, and the VCN feed loses its cascode.
-     - dc bench at every corner with the bias built (issue 5)
+     - dc bench at every corner with the bias built
    * - R8-5
      - VDDL sits 3.5 to 7.2 mV above the rail the squarers need, always positive; the grid still passed.
      - minor
      - M1's cascode is biased so that M1's source-drain voltage is near that of the diode-connected squarer PMOS; the rail bench prints the error.
-     - rail bench (issue 5)
+     - rail bench
    * - R8-6
      - Supply at IBIAS 10.5 uA: 130.5 to 131.7 uA with the VDD diode of the shunt source at IBIAS, 128.6 to 128.9 uA at 0.2 of IBIAS, both before the trim DAC and TRIM buffers.
      - minor
      - The VDD diode runs at a fraction of IBIAS, and the DAC is budgeted explicitly.
-     - dc bench and sizing script (issue 5)
+     - dc bench and sizing script
+
+Review of the first landing
+---------------------------
+
+The first landing (the library with pair and mirror, the squarer cells, the sizing script and the core with its dc and ac benches) was read again together with a lock that had gained two rows. The pass also halved the width of six device lines of the netlists drawn at random and ran the dc and ac benches on the schematic at tt and fs; four failed a row. The runs below that name commit 7addd52 used ``signoff sim dc ac --schematic`` at the five corners on copies of that commit with one patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The locked specification gained linearity_mismatch and feedthrough_mismatch (40 samples at tt, mean + 3 sigma, at most 2% of FS after the power-up calibration), and the project's copy was stale, so the lock check failed CI. Untrimmed, the schematic gives 5.45% and 50.2% of FS (commit 7addd52).
+     - serious
+     - Lock copied with ``make lock``. Both rows and their schematic items stand in pending with those figures, and the own key ``powcells:feedthrough_mismatch`` is retired.
+     - lock check and both rows in every signoff run
+   * - L2
+     - Halving XO1 of the Ix squarer's own sq gives an error that the planned trims take out (R9-4), so that halved_mirror fault would pass once the calibration runs in the dc bench.
+     - serious
+     - The patch halves XUA, copy A's output in sqc_x, in a copy of sqc that sqc_x alone uses. Untrimmed, linearity reads 9.5 to 10.0% of FS over the five corners (commit 7addd52).
+     - ``[[fault]]`` halved_mirror, caught by spec:linearity on the schematic in every signoff run; the run with quantized trims belongs to the calibration plan
+   * - L3
+     - Pending rows were stale: ``powcells:squarer_scaling`` named a part that is built and judged, reasons named issue numbers that no longer hold, the temperature row said the stretch rows were not measured, and the open_cancel row waited for a cancellation branch that exists.
+     - minor
+     - Every row read again against what is built. Parts replace issue numbers, and open_cancel now waits for the calibration, because the offset row misses untrimmed and the fault can turn nothing from pass to fail.
+     - ``signoff/pending``
+   * - L4
+     - The README's set-up ran ``make lock``, which needs the shared folder beside the checkout and is no step of a fresh clone.
+     - minor
+     - The set-up is ``make`` and ``make test``; the lock copy is described apart.
+     - README
+   * - L5
+     - ``make lvs CELL=cpy`` printed only the path of the extracted netlist.
+     - minor
+     - The target prints the cell, the match and the device count on one line, and a mismatch prints signoff's message and fails the target. A run with one width of ``netlist/cpy.spice`` changed failed with that message.
+     - Makefile
+   * - L6
+     - XC5 in sq halved (the I5-path cascode): the sink's drain drops as with about 0.1 V less VCN, linearity rises to 1.72% of FS at fs and 2.07% at fs with IBIAS 9.5 uA, and feedthrough moves from 0.42 to 0.51% at sf (commit 7addd52). Only linearity_ibias catches it, by 0.07% of FS.
+     - minor
+     - None in the design. The case is kept as ``tests/faults/survivor_xc5.patch``. A saturation margin of every chain sink and cascode at the grid's extremes, in the sizing script, would catch it with room.
+     - ``powcells:survivor_xc5`` in pending
+   * - L7
+     - XMC4 halved (one of four outmirror cascode units): the bench's VBO search moves VBO down by 13 to 14 mV and every row holds. With VBO held at the clean run's value, as a fixed generator holds it, the offset moves by +0.6 to +0.7% of FS at every corner and linearity and feedthrough improve slightly (the dc deck that signoff wrote at commit 7addd52, its VBO search replaced by that value).
+     - none
+     - None: the power-up trim takes the offset, and the cascode's width is no precision parameter. The case is kept as ``tests/faults/survivor_xmc4.patch`` and runs again with the real VBO generator.
+     - ``powcells:survivor_xmc4`` in pending
+
+Ninth review: mismatch rows and the calibration plan
+----------------------------------------------------
+
+The plan for the two mismatch rows and the power-up calibration was reviewed in one pass that took no part in it. It was given the requirements, the locked limits with the new rows, the plan, the design note of mult4q, the core netlists and the dc bench, and it ran the dc bench on the schematic with signoff's 40 samples and ideal trims applied to each sample's grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9-1
+     - After the offset search the receiver sees O + E at +10 uA and -O + E at -10 uA. An odd trim searched on the sign of OUT at +10 uA nulls O + E, and the even search at -10 uA then swings between -2E and 0 and never settles: feedthrough 20% and linearity 6.4% of FS at mean + 3 sigma on the CI samples.
+     - serious
+     - The even part is searched on the sum of the two points (the receiver alternates its input DAC between them in equal halves of one integration), then the odd part at one point. The review's run gave 1.15% of FS of feedthrough on the same samples.
+     - calibration plan study and the trimmed dc bench, not built (``mult4q:spec:feedthrough_mismatch`` in pending)
+   * - R9-2
+     - Ratio trims move OUT at zero input by 1.4 (odd) and 7.8 (even) times their correction, so searching the offset first leaves 58% of the odd and 89% of the even part, and the offset reads 31% of FS at mean + 3 sigma.
+     - serious
+     - Every odd and even trim is net zero at zero input, and the offset search runs again last, moving at most one step.
+     - calibration plan study, not built (``mult4q:spec:offset`` in pending)
+   * - R9-3
+     - Ideal trims on the CI samples leave linearity at 2.22% (fitted to the grid) to 2.49% (nulled at points) of FS at mean + 3 sigma. The 1.3 to 1.9% of the plan came from another seed.
+     - serious
+     - The core is resized first, so that the CI samples reach 1.6% after quantized trims (1.4% with ideal trims in the study).
+     - mismatch contribution study and resized core, not built (``mult4q:spec:linearity_mismatch`` in pending)
+   * - R9-4
+     - Halving XO1 of the Ix squarer's own sq gives offset 77 to 105%, odd 60 to 70% and even 11 to 12% of FS, all within the planned trim ranges; ideal trims bring linearity back to 0.46 to 0.85%.
+     - serious
+     - halved_mirror patches copy A's output of sqc_x (an even part near 17.5% of FS against a planned even range near 12%). The quantized trims must still fail it, or it is listed as a miss; no trim range is narrowed to catch it.
+     - ``[[fault]]`` halved_mirror (L2); the calibration plan runs it with trims
+   * - R9-5
+     - With the narrower unit everywhere, the VBO search finds no crossing at ss and sf at -40 C (0.033 and 0.057 V with today's unit), and a failed search voids the run.
+     - serious
+     - The outmirror cascode is sized apart from the unit, and VBO stays at or above 0.1 V at every corner from -40 to 125 C, a bound of the sizing script.
+     - sizing script with the resized core, not built
+   * - R9-6
+     - A 2 by 2 array of sqA cannot put the A halves on one diagonal, because every sqA instance holds both devices.
+     - minor
+     - The common centroid comes from flipped instances; the work item states the goal, not the arrangement.
+     - pow::array (``powcells:array`` in pending)
+   * - R9-7
+     - The rail work feeds IBIAS with an output admittance that no port table states.
+     - minor
+     - The port table states the admittance and ripple assumed for the receiver's IBIAS source, and the psr bench feeds IBIAS that way.
+     - psr bench, not built (``mult4q:spec:psr`` in pending)
+   * - R9-8
+     - Start-up settling of OUT to 1% of its final value is a 20 pA band at zero input.
+     - minor
+     - OUT is held within 1% of FS.
+     - startup bench, not built (``powcells:benches`` in pending)

@@ -79,7 +79,7 @@ The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 
 
 Of the stretch rows, linearity misses at 125 °C (up to 4.8% of FS at ff; −40 °C stays within the row), while feedthrough (at most 1.5%) and bandwidth (at least 39.9 MHz) hold at both temperatures (CI run at commit 63dc184).
 
-Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. No locked row judges feedthrough or linearity under mismatch, but a part that ships with 10% of FS of feedthrough at one sigma does not serve the adaptation loop. The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; larger units, the copy gain trims of the fifth review and a binding project row for mismatch feedthrough belong to the trim issue.
+Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. The locked specification now judges linearity and feedthrough over the same 40 samples (mean + 3 sigma, after the power-up calibration), and untrimmed they read 5.45% and 50.2% of FS (commit 7addd52). The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; a resized core and the calibration with odd and even trims (ninth review) answer it.
 
 VCN was chosen from runs of the dc bench with only its VCN source changed. With the one-unit chains (netlists as at commit c746479, fs and sf, IBIAS 9.5, 10 and 10.5 µA) the worst linearity, at fs with IBIAS 9.5 µA, was:
 
@@ -126,6 +126,17 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | VCN | bias, until the bias exists | 1.8 V, within 1.70 to 1.85 V |
 | VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
 
+## Faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and it must turn a passing item into a failing one.
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| finger_spacing | poly fingers of every row 0.20 um apart | drc (poly.2) |
+| halved_mirror | W of XUA, copy A's output in sqc_x, halved in a copy of sqc that sqc_x alone uses | linearity on the schematic, 9.5 to 10.0% of FS over the five corners (commit 7addd52) |
+
+halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. open_cancel waits for the calibration, because the offset row misses untrimmed, and cut_ring for pow::ring and the ring check. Two width faults of a random draw survive and are kept as patches with their pending rows (design review L6 and L7).
+
 ## Open items
 
-The rail, the bias, the trim DAC, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the issue that builds it. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
+The rail, the bias, the trim DAC, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the part that is missing. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
