@@ -11,4 +11,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | 65f419b | 183 s | the same runs with one-unit chains; nothing else ran on the machine |
 | 2026-12-24 | 63dc184 | 166 s | the same runs; the last CI before the session's end |
 | 2026-12-24 | f995435 | 163 s | the same runs, after the rail reviews (documents only) |
-| 2026-12-24 | eb9695d | 149 s | as above, with the two locked mismatch rows and the halved_mirror fault; nothing else ran on the two cores |
+| 2026-12-24 | eb9695d | 149 s | as above, with the two locked mismatch rows and the halved_mirror fault; only light commands ran beside it |
