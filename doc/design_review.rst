@@ -444,7 +444,7 @@ The first landing (the library with pair and mirror, the squarer cells, the sizi
      - The target prints the cell, the match and the device count on one line, and a mismatch prints signoff's message and fails the target. A run with one width of ``netlist/cpy.spice`` changed failed with that message.
      - Makefile
    * - L6
-     - XC5 in sq halved (the I5-path cascode): the sink's drain drops as with about 0.1 V less VCN, linearity rises to 1.72% of FS at fs and 2.07% at fs with IBIAS 9.5 uA, and feedthrough moves from 0.42 to 0.51% at sf (commit 7addd52). Only linearity_ibias catches it, by 0.07% of FS.
+     - XC5 in sq halved (the I5-path cascode): the sink's drain drops by the rise of the cascode's gate-source voltage, as with a lower VCN, linearity rises to 1.72% of FS at fs and 2.07% at fs with IBIAS 9.5 uA, and feedthrough moves from 0.42 to 0.51% at sf (commit 7addd52). Only linearity_ibias catches it, by 0.07% of FS.
      - minor
      - None in the design. The case is kept as ``tests/faults/survivor_xc5.patch``. A saturation margin of every chain sink and cascode at the grid's extremes, in the sizing script, would catch it with room.
      - ``powcells:survivor_xc5`` in pending
