@@ -296,7 +296,12 @@ proc pow::new_cell {name} {
     load $name -silent
 }
 
-proc pow::save_cell {name ports order} {
+# properties is a list of key and value pairs stored on the cell, which
+# pow::array reads back from the .mag.
+proc pow::save_cell {name ports order {properties {}}} {
+    foreach {key value} $properties {
+        property $key $value
+    }
     set index 1
     foreach net $order {
         set entry [lsearch -inline -index 0 $ports $net]

@@ -53,8 +53,10 @@ proc pow::mirror {args} {
     set regions [region_nets $drains S]
     set gates [lrepeat [llength $drains] IN]
     lassign [add_dummies $gates $regions $dummies] fingers regions
+    set order [lindex [add_dummies $drains {} $dummies] 0]
 
     new_cell $name
     set ports [draw_row $dev $w $l $fingers $regions {IN} [list S {*}$nets] B]
-    return [save_cell $name $ports [list {*}$nets S B]]
+    return [save_cell $name $ports [list {*}$nets S B] \
+        [list powcells_kind mirror powcells_device $dev powcells_fingers $order]]
 }

@@ -37,8 +37,10 @@ proc pow::pair {args} {
         error "$command: pattern $pattern with $per_letter finger(s) per letter cannot share one source (use twice the -nf)"
     }
     lassign [add_dummies $gates $regions $dummies] fingers regions
+    set order [lindex [add_dummies $drains {} $dummies] 0]
 
     new_cell $name
     set ports [draw_row $dev $w $l $fingers $regions {GA GB} {S DA DB} B]
-    return [save_cell $name $ports {DA DB GA GB S B}]
+    return [save_cell $name $ports {DA DB GA GB S B} \
+        [list powcells_kind pair powcells_device $dev powcells_fingers $order]]
 }
