@@ -290,10 +290,20 @@ proc pow::output_dir {} {
 # Start an empty cell of the given name in memory, replacing any earlier one.
 proc pow::new_cell {name} {
     load pow_scratch -silent
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
-    }
+    drop_cell $name
     load $name -silent
+}
+
+# Magic keeps a cell that another cell in memory uses, so the users (arrays
+# already saved) go first.
+proc pow::drop_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        return
+    }
+    foreach parent [cellname list parents $name] {
+        drop_cell $parent
+    }
+    cellname delete $name
 }
 
 # properties is a list of key and value pairs stored on the cell, which
@@ -310,13 +320,18 @@ proc pow::save_cell {name ports order {properties {}}} {
     }
     set dir [output_dir]
     file mkdir $dir
+
+    # Saving to a path would rename the cell in memory to that path, and a
+    # second call of the same name could then no longer save. Setting the
+    # folder keeps the plain name.
+    cellname filepath $name $dir
     select top cell
-    save [file join $dir $name]
+    save
     return [file join $dir $name.mag]
 }
 
-proc pow::port_label {name index x1 y1 x2 y2} {
+proc pow::port_label {name index x1 y1 x2 y2 {layer metal1}} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $name center metal1
+    label $name center $layer
     port make $index
 }
