@@ -28,6 +28,9 @@ namespace eval pow {
         m1_mcon_enc         0.06
         m1_width            0.14
         m1_space            0.14
+        lambda              0.01
+        via1                0.26
+        via1_extra          0.03
         bus_width           0.30
         bus_pitch           0.60
         tap_height          0.41
@@ -63,8 +66,11 @@ namespace eval pow {
         m1_mcon_enc         "ct.4 (0.03), met1.5 one direction (0.06)"
         m1_width            "met1.1"
         m1_space            "met1.2"
-        bus_width           "met1.1, margin"
-        bus_pitch           "met1.2, margin"
+        lambda              "unit of a .mag file without magscale, in Magic's sky130A technology"
+        via1                "via.1a + 2 * via.4a, Magic's via1 area"
+        via1_extra          "via.5a - via.4a and met2.5 - met2.4, in one direction"
+        bus_width           "met1.1 and met2.1, margin"
+        bus_pitch           "met1.2 and met2.2, margin"
         tap_height          "licon.1 + 2 * licon.7"
         diff_tap_space      "diff/tap.15b (0.37), margin"
         nwell_diff_enc      "diff/tap.17"
