@@ -1,6 +1,6 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC sqA_2x2
+CELLS   = sqA cpy prB mnC sqA_2x2 prB_2x2
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
@@ -17,6 +17,7 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@grep '^built:' build/mag/$*.out
 
 build/mag/sqA_2x2.mag: build/mag/sqA.mag
+build/mag/prB_2x2.mag: build/mag/prB.mag
 
 # lvs and pex both run the signoff extraction: it matches the cell to its
 # schematic and writes build/extracted/$(CELL).spice with the cell's parasitics.
