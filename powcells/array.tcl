@@ -198,12 +198,14 @@ proc pow::read_mag {command path} {
     set uses {}
     set xs {}
     set ys {}
+    set number 0
     foreach line $lines {
+        incr number
         set fields [regexp -all -inline {\S+} $line]
         switch -glob -- $line {
             "magscale *" {
-                lassign $fields - numerator denominator
-                set unit [expr {$rule(lambda) * double($numerator) / $denominator}]
+                lassign [mag_numbers $command $path $number [lrange $fields 1 2] 2 1] numerator denominator
+                set unit [expr {$rule(lambda) * $numerator / $denominator}]
             }
             "<< * >>" {
                 set section [lindex $fields 1]
@@ -212,13 +214,13 @@ proc pow::read_mag {command path} {
                 if {$section eq "checkpaint"} {
                     continue
                 }
-                set rect [lmap value [lrange $fields 1 4] {expr {$value * $unit}}]
+                set rect [mag_numbers $command $path $number [lrange $fields 1 4] 4 $unit]
                 dict lappend layers $section $rect
                 lappend xs [lindex $rect 0] [lindex $rect 2]
                 lappend ys [lindex $rect 1] [lindex $rect 3]
             }
             "rlabel *" {
-                set rect [lmap value [lrange $fields 2 5] {expr {$value * $unit}}]
+                set rect [mag_numbers $command $path $number [lrange $fields 2 5] 4 $unit]
                 lappend labels [list [lindex $fields end] 0 {*}$rect]
             }
             "port *" {
@@ -236,10 +238,8 @@ proc pow::read_mag {command path} {
                 lappend uses [list [lindex $fields 1] [lindex $fields 2] {}]
             }
             "transform *" {
-                set transform [lrange $fields 1 6]
-                lset transform 2 [expr {[lindex $transform 2] * $unit}]
-                lset transform 5 [expr {[lindex $transform 5] * $unit}]
-                lset uses end 2 $transform
+                lassign [mag_numbers $command $path $number [lrange $fields 1 6] 6 1] a b c d e f
+                lset uses end 2 [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]
             }
         }
     }
@@ -252,6 +252,20 @@ proc pow::read_mag {command path} {
         set bbox {0 0 0 0}
     }
     return [dict create bbox $bbox layers $layers ports $ports properties $properties uses $uses]
+}
+
+# The count values of line number of a .mag, each times unit. A line short of
+# values or with text where a number belongs is an error.
+proc pow::mag_numbers {command path number values count unit} {
+    if {[llength $values] < $count} {
+        error "$command: $path line $number is garbled (too few values)"
+    }
+    lmap value $values {
+        if {![string is double -strict $value]} {
+            error "$command: $path line $number is garbled ('$value' is no number)"
+        }
+        expr {$value * $unit}
+    }
 }
 
 # CENTROIDS

@@ -207,6 +207,18 @@ test array-centroids-garbled "centroids fail when the recorded fingers do not fi
     set message
 } -result {pow::centroids: cell t_short has 6 gates but records 4 fingers}
 
+test array-centroids-garbled-number "centroids fail on a rectangle with text for a number" -body {
+    copy_with t_abba t_text_number {"rect 74 0 274 800" "rect 74 0 27x 800"}
+    catch {pow::centroids [file join $array_scratch t_text_number.mag]} message
+    set message
+} -match glob -result {pow::centroids: *t_text_number.mag line * is garbled ('27x' is no number)}
+
+test array-centroids-short-line "centroids fail on a rectangle short of values" -body {
+    copy_with t_abba t_short_line {"rect 74 0 274 800" "rect 74 0 274"}
+    catch {pow::centroids [file join $array_scratch t_short_line.mag]} message
+    set message
+} -match glob -result {pow::centroids: *t_short_line.mag line * is garbled (too few values)}
+
 test array-centroids-not-mag "centroids fail on a file that is not a Magic cell" -body {
     set path [file join $array_scratch t_text.mag]
     set channel [open $path w]
