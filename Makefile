@@ -1,6 +1,6 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC
+CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
@@ -15,6 +15,9 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@mkdir -p build/mag
 	POWCELLS_SCRIPTS=$< $(MAGIC) cells/make.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 	@grep '^built:' build/mag/$*.out
+
+# a ringed cell holds the cell inside it as an instance
+build/mag/%_ring.mag: build/mag/%.mag
 
 # lvs and pex both run the signoff extraction: it matches the cell to its
 # schematic and writes build/extracted/$(CELL).spice with the cell's parasitics.

@@ -2,7 +2,7 @@ namespace eval pow {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules device pair mirror} {
+foreach part {rules device pair mirror ring} {
     source [file join $pow::home $part.tcl]
 }
 

@@ -34,6 +34,14 @@ namespace eval pow {
         diff_tap_space      0.50
         nwell_diff_enc      0.33
         nwell_tap_enc       0.33
+        ring_gap            1.10
+        ring_width          0.41
+        ring_metal          0.40
+        collar_gap          1.00
+        dnwell_inside       1.10
+        dnwell_outside      0.45
+        via1                0.26
+        shield_margin       0.20
     }
 
     # rule names behind each value
@@ -69,6 +77,14 @@ namespace eval pow {
         diff_tap_space      "diff/tap.15b (0.37), margin"
         nwell_diff_enc      "diff/tap.17"
         nwell_tap_enc       "diff/tap.19"
+        ring_gap            "hvi.2a (0.7) between the HVI that Magic grows 0.185 um past the cell and past the ring, margin"
+        ring_width          "licon.1 + 2 * licon.7"
+        ring_metal          "ct.4 one direction, margin for via1"
+        collar_gap          "nwell.8 HV nwell spacing (2.0) less ring_gap and ring_width"
+        dnwell_inside       "nwell.6 nwell hole in deep n-well (1.03), margin"
+        dnwell_outside      "nwell.5a nwell over deep n-well edge (0.40), margin"
+        via1                "via.1a + 2 * via.4a"
+        shield_margin       "margin"
     }
 
     # device table: diffusion, contact, tap and well types of Magic's sky130A technology

@@ -1,0 +1,2 @@
+package require powcells
+pow::ring -around mnC -type ptap -dnw yes -shield vss

@@ -1,0 +1,276 @@
+# A closed tap ring around a written cell C, as a new cell that holds C as
+# instance C_0. With -dnw yes the cell and its ring sit in deep n-well inside an
+# n-well collar; with -shield vss a metal2 plate tied to the ring covers the
+# output nets of C.
+proc pow::ring {args} {
+    variable rule
+    set command pow::ring
+    set o [options $command {around {} type ptap dnw yes shield vss name -} $args]
+    dict with o {}
+    if {$name eq "-"} {
+        set name ${around}_ring
+    }
+    check_name $command $name
+    check_choice $command -type $type {ptap ntap}
+    check_choice $command -dnw $dnw {yes no}
+    check_choice $command -shield $shield {vss none}
+    if {$type eq "ntap" && $dnw eq "yes"} {
+        error "$command: -type ntap with -dnw yes is refused, because the collar is already an n-tap ring around the tub (use -type ptap)"
+    }
+    if {$type eq "ntap" && $shield eq "vss"} {
+        error "$command: -shield vss ties the shield to the ring, so it needs -type ptap"
+    }
+    set path [file join [output_dir] $around.mag]
+    if {![file readable $path]} {
+        error "$command: no cell '$around' in [output_dir]"
+    }
+    if {$name eq $around} {
+        error "$command: -name $name must differ from the cell inside it"
+    }
+    set inner [mag_shapes $path]
+
+    # body of the cell
+    set bodies {}
+    foreach shape [dict get $inner rects] {
+        switch -- [lindex $shape 0] {
+            mvpsubdiff - psubdiff { lappend bodies p }
+            mvnsubdiff - nsubdiff { lappend bodies n }
+        }
+    }
+    set bodies [lsort -unique $bodies]
+    if {[llength $bodies] != 1} {
+        error "$command: cell '$around' must hold body taps of one type, found '[join $bodies ,]'"
+    }
+    set ports [dict get $inner ports]
+    set outputs {}
+    foreach port $ports {
+        if {[regexp {^(OUT\d+|D[AB])$} [lindex $port 0]]} {
+            lappend outputs [lindex $port 0]
+        }
+    }
+    if {$shield eq "vss" && ![llength $outputs]} {
+        error "$command: cell '$around' has no output port (OUT1 ... or DA, DB) to shield"
+    }
+    lassign [dict get $inner bbox] x1 y1 x2 y2
+
+    # ring and collar outlines
+    set gap $rule(ring_gap)
+    if {$type eq "ntap"} {
+        set gap [expr {$gap + $rule(nwell_tap_enc)}]
+    }
+    set ring_out [grow [list $x1 $y1 $x2 $y2] [expr {$gap + $rule(ring_width)}]]
+    set collar_in [grow $ring_out $rule(collar_gap)]
+    set dnwell [grow $collar_in $rule(dnwell_inside)]
+    set collar_out [grow $dnwell $rule(dnwell_outside)]
+
+    new_cell $name
+    addpath [file dirname $path]
+    box values [snap $x1]um [snap $y1]um [snap $x1]um [snap $y1]um
+    getcell $around
+    if {[lsearch -exact [cellname list children $name] $around] < 0} {
+        error "$command: Magic could not place cell '$around'"
+    }
+    identify ${around}_0
+
+    # tap ring
+    if {$type eq "ptap"} {
+        set layers {mvpsubdiff mvpsubdiffcont}
+    } else {
+        set layers {mvnsubdiff mvnsubdiffcont}
+        loop nwell [grow $ring_out $rule(nwell_tap_enc)] [expr {$rule(ring_width) + 2 * $rule(nwell_tap_enc)}]
+    }
+    set ring_metal [tap_loop {*}$layers $ring_out]
+
+    # deep n-well and collar
+    if {$dnw eq "yes"} {
+        rect dnwell {*}$dnwell
+        loop nwell $collar_out [expr {[lindex $collar_in 0] - [lindex $collar_out 0]}]
+        set collar_tap [grow $collar_in [expr {$rule(nwell_tap_enc) + $rule(ring_width)}]]
+        set collar_metal [tap_loop mvnsubdiff mvnsubdiffcont $collar_tap]
+    }
+
+    # shield plate over the output nets, tied to the ring's metal1 by via1 on both sides
+    if {$shield eq "vss"} {
+        set bottom Inf
+        foreach port $ports {
+            if {[lsearch -exact $outputs [lindex $port 0]] >= 0} {
+                set bottom [expr {min($bottom, [lindex $port 3])}]
+            }
+        }
+        set top -Inf
+        foreach shape [dict get $inner rects] {
+            if {[regexp {^mv[np](diff|diffc|mos)$} [lindex $shape 0]]} {
+                set top [expr {max($top, [lindex $shape 4])}]
+            }
+        }
+        set py1 [expr {$bottom - $rule(shield_margin)}]
+        set py2 [expr {$top + $rule(shield_margin)}]
+        lassign $ring_metal mx1 my1 mx2 my2 mw
+        rect metal2 $mx1 $py1 $mx2 $py2
+        set inset [expr {($mw - $rule(via1)) / 2.0}]
+        rect via1 [expr {$mx1 + $inset}] $py1 [expr {$mx1 + $inset + $rule(via1)}] $py2
+        rect via1 [expr {$mx2 - $inset - $rule(via1)}] $py1 [expr {$mx2 - $inset}] $py2
+    }
+
+    # ports: those of the cell, with B joined to the ring or the collar
+    set order {}
+    set labels {}
+    foreach port $ports {
+        lassign $port net px1 py1 px2 py2 layer
+        if {$net eq "B" && (($type eq "ptap" && $bodies eq "p") || ($dnw eq "yes" && $bodies eq "n"))} {
+            continue
+        }
+        rect $layer $px1 $py1 $px2 $py2
+        lappend labels [list $net $px1 $py1 $px2 $py2]
+        lappend order $net
+    }
+    lassign $ring_metal mx1 my1 mx2 my2 mw
+    lappend labels [list RING $mx1 $my1 [expr {$mx1 + $mw}] [expr {$my1 + $mw}]]
+    lappend order RING
+    if {$dnw eq "yes"} {
+        lassign $collar_metal cx1 cy1 cx2 cy2 cw
+        lappend labels [list COLLAR $cx1 $cy1 [expr {$cx1 + $cw}] [expr {$cy1 + $cw}]]
+        lappend order COLLAR
+    }
+    if {$shield eq "vss"} {
+        property pow_sensitive [list ${around}_0 $outputs]
+    }
+    return [save_cell $name $labels $order]
+}
+
+proc pow::check_choice {command option value choices} {
+    if {[lsearch -exact $choices $value] < 0} {
+        error "$command: $option must be one of [join $choices {, }], got '$value'"
+    }
+}
+
+# Grow a box {x1 y1 x2 y2} by d on every side (shrink for d < 0).
+proc pow::grow {box d} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+# A closed band of the given width just inside the outline.
+proc pow::loop {layer outline width} {
+    lassign $outline x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# A tap ring of ring_width just inside the outline, contacted all the way
+# round, with li, mcon and metal1 loops over the contact. Returns the metal1
+# loop as {x1 y1 x2 y2 width}.
+proc pow::tap_loop {tap contact outline} {
+    variable rule
+    loop $tap $outline $rule(ring_width)
+    set inset $rule(tap_contact_enc)
+    set cut [grow $outline [expr {-$inset}]]
+    loop $contact $cut $rule(contact)
+    loop locali [grow $cut $rule(li_contact_enc)] [expr {$rule(contact) + 2 * $rule(li_contact_enc)}]
+    loop mcon $cut $rule(contact)
+    set side [expr {($rule(ring_metal) - $rule(contact)) / 2.0}]
+    set metal [grow $cut $side]
+    loop metal1 $metal $rule(ring_metal)
+    return [list {*}$metal $rule(ring_metal)]
+}
+
+# LAYOUT READING
+
+# Shapes of a written cell in um: its bounding box, the rectangles of every
+# layer with those of its subcells (transformed), and its ports as
+# {name x1 y1 x2 y2 layer} in port order.
+proc pow::mag_shapes {path} {
+    set rects {}
+    foreach shape [mag_rects $path {1 0 0 0 1 0}] {
+        lappend rects $shape
+    }
+    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
+    foreach shape $rects {
+        lassign $shape layer a b c d
+        if {$layer eq "checkpaint"} {
+            continue
+        }
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    if {$x1 == Inf} {
+        error "pow: $path holds no shapes"
+    }
+    set ports [mag_ports $path]
+    return [dict create bbox [list $x1 $y1 $x2 $y2] rects $rects ports $ports]
+}
+
+proc pow::mag_text {path} {
+    if {[catch {open $path} channel]} {
+        error "pow: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp {^magic\n} $text]} {
+        error "pow: $path is not a Magic cell"
+    }
+    set scale 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    return [list $text $scale]
+}
+
+proc pow::mag_rects {path transform} {
+    lassign [mag_text $path] text scale
+    lassign $transform ta tb tc td te tf
+    set result {}
+    set layer ""
+    set use ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^use (\S+)} $line -> use]} {
+            continue
+        }
+        if {$use ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f]} {
+            # compose: parent transform after the subcell's own, offsets in um
+            set c [expr {$c * $scale}]
+            set f [expr {$f * $scale}]
+            set composed [list [expr {$ta * $a + $tb * $d}] [expr {$ta * $b + $tb * $e}] \
+                [expr {$ta * $c + $tb * $f + $tc}] [expr {$td * $a + $te * $d}] \
+                [expr {$td * $b + $te * $e}] [expr {$td * $c + $te * $f + $tf}]]
+            set sub [file join [file dirname $path] $use.mag]
+            lappend result {*}[mag_rects $sub $composed]
+            set use ""
+            continue
+        }
+        if {$layer ne "labels" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            set xa [expr {$a * $scale}]; set ya [expr {$b * $scale}]
+            set xb [expr {$c * $scale}]; set yb [expr {$d * $scale}]
+            set p1x [expr {$ta * $xa + $tb * $ya + $tc}]; set p1y [expr {$td * $xa + $te * $ya + $tf}]
+            set p2x [expr {$ta * $xb + $tb * $yb + $tc}]; set p2y [expr {$td * $xb + $te * $yb + $tf}]
+            lappend result [list $layer [expr {min($p1x, $p2x)}] [expr {min($p1y, $p2y)}] \
+                [expr {max($p1x, $p2x)}] [expr {max($p1y, $p2y)}]]
+        }
+    }
+    return $result
+}
+
+proc pow::mag_ports {path} {
+    lassign [mag_text $path] text scale
+    set ports {}
+    set label ""
+    foreach line [split $text \n] {
+        if {[regexp {^[rf]label (\S+) .*?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
+            set label [list $name [expr {$a * $scale}] [expr {$b * $scale}] \
+                [expr {$c * $scale}] [expr {$d * $scale}] $layer]
+        } elseif {$label ne "" && [regexp {^port (\d+)} $line -> index]} {
+            lappend ports [list $index $label]
+            set label ""
+        }
+    }
+    set ordered {}
+    foreach entry [lsort -integer -index 0 $ports] {
+        lappend ordered [lindex $entry 1]
+    }
+    return $ordered
+}
