@@ -28,6 +28,9 @@ proc pow::ring {args} {
         error "$command: -name $name must differ from the cell inside it"
     }
     set inner [mag_shapes $path]
+    if {$shield eq "vss" && [lsearch -regexp -index 0 [dict get $inner rects] {^(metal2|via1|via2|metal3)$}] >= 0} {
+        error "$command: cell '$around' has its own metal2, where the shield plate would go"
+    }
 
     # body of the cell
     set bodies {}
@@ -132,7 +135,7 @@ proc pow::ring {args} {
         lappend labels [list COLLAR $cx1 $cy1 [expr {$cx1 + $cw}] [expr {$cy1 + $cw}]]
         lappend order COLLAR
     }
-    if {$shield eq "vss"} {
+    if {$shield eq "vss" && $dnw eq "yes"} {
         property pow_sensitive [list ${around}_0 $outputs]
     }
     return [save_cell $name $labels $order]
