@@ -1,7 +1,7 @@
 # A closed tap ring around a written cell C, as a new cell that holds C as
 # instance C_0. With -dnw yes the cell and its ring sit in deep n-well inside an
-# n-well collar; with -shield vss a metal2 plate tied to the ring covers the
-# output nets of C.
+# n-well collar; with -shield vss a metal2 plate (metal3 over a cell with its
+# own metal2) tied to the ring covers the output nets of C.
 proc pow::ring {args} {
     variable rule
     set command pow::ring
@@ -28,8 +28,12 @@ proc pow::ring {args} {
         error "$command: -name $name must differ from the cell inside it"
     }
     set inner [mag_shapes $path]
-    if {$shield eq "vss" && [lsearch -regexp -index 0 [dict get $inner rects] {^(metal2|via1|via2|metal3)$}] >= 0} {
-        error "$command: cell '$around' has its own metal2, where the shield plate would go"
+    set plate metal2
+    if {[lsearch -regexp -index 0 [dict get $inner rects] {^(metal2|via1)$}] >= 0} {
+        set plate metal3
+    }
+    if {$shield eq "vss" && [lsearch -regexp -index 0 [dict get $inner rects] {^(metal3|via2|metal4|via3)$}] >= 0} {
+        error "$command: cell '$around' has its own metal3, where the shield plate would go"
     }
 
     # body of the cell
@@ -109,10 +113,20 @@ proc pow::ring {args} {
         set py1 [expr {$bottom - $rule(shield_margin)}]
         set py2 [expr {$top + $rule(shield_margin)}]
         lassign $ring_metal mx1 my1 mx2 my2 mw
-        rect metal2 $mx1 $py1 $mx2 $py2
-        set inset [expr {($mw - $rule(via1)) / 2.0}]
-        rect via1 [expr {$mx1 + $inset}] $py1 [expr {$mx1 + $inset + $rule(via1)}] $py2
-        rect via1 [expr {$mx2 - $inset - $rule(via1)}] $py1 [expr {$mx2 - $inset}] $py2
+        rect $plate $mx1 $py1 $mx2 $py2
+        foreach x [list $mx1 [expr {$mx2 - $mw}]] {
+            set center [expr {$x + $mw / 2.0}]
+            if {$plate eq "metal2"} {
+                via_strip via1 $center $py1 $py2
+                continue
+            }
+            # metal3 plate over a cell with its own metal2: via1 and via2 share
+            # the metal2 plane, so they sit one above the other on the side
+            set middle [expr {($py1 + $py2) / 2.0}]
+            rect metal2 $x $py1 [expr {$x + $mw}] $py2
+            via_strip via1 $center $py1 [expr {$middle - $rule(via_gap)}]
+            via_strip via2 $center [expr {$middle + $rule(via_gap)}] $py2
+        }
     }
 
     # ports: those of the cell, with B joined to the ring or the collar
@@ -151,6 +165,13 @@ proc pow::check_choice {command option value choices} {
 proc pow::grow {box d} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+# A vertical via strip of the via's drawn width, centred on x.
+proc pow::via_strip {layer center y1 y2} {
+    variable rule
+    set half [expr {$rule($layer) / 2.0}]
+    rect $layer [expr {$center - $half}] $y1 [expr {$center + $half}] $y2
 }
 
 # A closed band of the given width just inside the outline.

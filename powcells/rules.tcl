@@ -41,6 +41,8 @@ namespace eval pow {
         dnwell_inside       1.10
         dnwell_outside      0.45
         via1                0.26
+        via2                0.28
+        via_gap             0.20
         shield_margin       0.20
     }
 
@@ -84,6 +86,8 @@ namespace eval pow {
         dnwell_inside       "nwell.6 nwell hole in deep n-well (1.03), margin"
         dnwell_outside      "nwell.5a nwell over deep n-well edge (0.40), margin"
         via1                "via.1a + 2 * via.4a"
+        via2                "via2.1a + 2 * via2.4"
+        via_gap             "margin"
         shield_margin       "margin"
     }
 

@@ -6,6 +6,8 @@ set pow::outdir $ring_dir
 pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name r_pair
 pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name r_mirror
 pow::ring -around r_mirror -name r_ringed
+pow::ring -around r_pair -dnw no -name r_shielded
+pow::ring -around r_shielded -name r_double
 set pow::outdir ""
 
 proc ring_call {arguments} {
@@ -29,7 +31,7 @@ set cases {
     own_name          {-around r_pair -name r_pair}                   {must differ from the cell inside it}
     unknown_option    {-around r_pair -collar yes}                    {unknown option '-collar'}
     odd_arguments     {-around r_pair -dnw}                           {options come in pairs}
-    own_metal2        {-around r_ringed -name r_twice}                {has its own metal2}
+    own_metal3        {-around r_double -name r_twice}                {has its own metal3}
     two_bodies        {-around r_ringed -shield none -name r_twice}   {body taps of one type}
 }
 
@@ -76,6 +78,13 @@ foreach {name around options ports tag} $ring_cases {
         list [mag_ports_of r_$name] [mag_tag_of r_$name]
     } -result [list $ports $tag]
 }
+
+test ring-metal3-plate "a cell with its own metal2 gets a metal3 plate" -body {
+    set channel [open [file join $ring_dir r_double.mag]]
+    set text [read $channel]
+    close $channel
+    list [regexp {<< metal3 >>} $text] [regexp {<< via2 >>} $text] [mag_tag_of r_double]
+} -result {1 1 {r_shielded_0 {DA DB}}}
 
 test ring-default-name "the default name adds _ring" -body {
     set pow::outdir $ring_dir
