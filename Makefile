@@ -1,6 +1,6 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring
+CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 

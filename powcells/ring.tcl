@@ -84,7 +84,13 @@ proc pow::ring {args} {
         set layers {mvpsubdiff mvpsubdiffcont}
     } else {
         set layers {mvnsubdiff mvnsubdiffcont}
-        loop nwell [grow $ring_out $rule(nwell_tap_enc)] [expr {$rule(ring_width) + 2 * $rule(nwell_tap_enc)}]
+        set well [grow $ring_out $rule(nwell_tap_enc)]
+        if {$bodies eq "n"} {
+            # one n-well from the ring to the cell, so that the ring ties the body
+            rect nwell {*}$well
+        } else {
+            loop nwell $well [expr {$rule(ring_width) + 2 * $rule(nwell_tap_enc)}]
+        }
     }
     set ring_metal [tap_loop {*}$layers $ring_out]
 
@@ -130,11 +136,17 @@ proc pow::ring {args} {
     }
 
     # ports: those of the cell, with B joined to the ring or the collar
+    set joined ""
+    if {$type eq "ptap" && $bodies eq "p" || $type eq "ntap" && $bodies eq "n"} {
+        set joined RING
+    } elseif {$dnw eq "yes" && $bodies eq "n"} {
+        set joined COLLAR
+    }
     set order {}
     set labels {}
     foreach port $ports {
         lassign $port net px1 py1 px2 py2 layer
-        if {$net eq "B" && (($type eq "ptap" && $bodies eq "p") || ($dnw eq "yes" && $bodies eq "n"))} {
+        if {$net eq "B" && $joined ne ""} {
             continue
         }
         rect $layer $px1 $py1 $px2 $py2

@@ -68,6 +68,7 @@ set ring_cases {
     pmos_ptap  r_mirror {-type ptap -dnw no -shield vss}   {IN OUT1 OUT2 S B RING}      none
     nmos_ntap  r_pair   {-type ntap -dnw no -shield none}  {DA DB GA GB S B RING}       none
     nmos_plain r_pair   {-type ptap -dnw no -shield none}  {DA DB GA GB S RING}         none
+    pmos_ntap  r_mirror {-type ntap -dnw no -shield none}  {IN OUT1 OUT2 S RING}        none
 }
 
 foreach {name around options ports tag} $ring_cases {

@@ -8,6 +8,7 @@ Every powcells device sits in a row: one strip of thick-oxide diffusion crossed 
 | --- | --- |
 | `pow::pair -dev D -w W -l L -nf N -pattern P -dummies K -name C` | devices A and B with a shared source S, interdigitated in pattern P |
 | `pow::mirror -dev D -w W -l L -ratio {R0 R1 ...} -dummies K -name C` | a diode-connected input of R0 units and outputs of R1, R2 ... units |
+| `pow::ring -around C -type ptap -dnw yes -shield vss` | cell C inside a closed tap ring, in deep n-well with its n-well collar, its output nets under a plate tied to the ring |
 
 `-w` is the width of one finger, and every finger has length `-l`. In `pow::pair`, each device has `-nf` fingers, so its total width is `N·W`; the pattern letters share them out equally (ABBA with `-nf 2` gives one finger per letter). In `pow::mirror`, one unit is one finger of W by L, so an entry of 2 is two fingers in parallel. The hand-written netlists in `netlist/` list one device per finger with the same W and L, and LVS holds the layout to them.
 
@@ -30,6 +31,7 @@ A bad argument ends the call with one line that names the command and the proble
 | --- | --- |
 | pair | DA, DB (drains), GA, GB (gates), S (shared source), B (body) |
 | mirror | IN (diode drain and common gate), OUT1, OUT2 ..., S (source), B (body) |
+| ring | the ports of C, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
 
 Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
 
@@ -43,6 +45,35 @@ For `-pattern ABBA` with one finger per letter the regions are DA, S, DB, S, DA,
 
 In a mirror, an entry with an odd count needs a row end of its own, so the odd entries go to the ends and the pairs fill the middle; a ratio with three or more odd entries is refused. For cpy (`-ratio {1 1 2}`) the order is IN, OUT2, OUT2, OUT1.
 
+## Rings and deep n-well
+
+`pow::ring` writes a new cell (C_ring by default) that holds C as the instance C_0 and draws around it, from the inside out:
+
+- a tap ring 1.10 um outside the cell's bounding box (so that the HVI of the ring and of the cell stay 0.7 um apart), 0.41 um wide, contacted all the way round, with local interconnect, mcon and a 0.40 um metal1 loop over it;
+- with `-dnw yes`, deep n-well under the cell and its ring, and the collar: an n-well band over the deep n-well's edge (1.10 um inside and 0.45 um outside it) with its own contacted n-tap loop and metal1 loop, 1.0 um outside the tap ring;
+- with `-shield vss`, a metal2 plate from 0.2 um below the lowest output bus to 0.2 um above the diffusion, across the whole ring, joined to the ring's metal1 by via1 strips on both sides. Over a cell that has its own metal2 (an array) the plate goes to metal3, with metal2 and via2 added on the ring's sides.
+
+The wells decide which net is which:
+
+- The NMOS of a pair or mirror sit in the isolated p-well, the p region over the deep n-well inside the collar. The cell's own p-tap row and the ring both contact it, so B of the cell is the ring's net and is brought out as RING.
+- The n-well of a PMOS cell lies over the deep n-well and joins it, so B of the cell is the collar's net and is brought out as COLLAR. The p-tap ring then contacts a ring of isolated p-well between the cell's n-well and the collar.
+- In mult4q, RING and the shield go to VSS and COLLAR to VDDL, which reverse-biases every junction of the tub.
+- Outside the collar the ringed cell has no substrate tap. Its substrate capacitance (38 fF from COLLAR in cpy_ring) extracts to a node named untied_substrate, which the block's own substrate taps tie.
+
+An n-tap ring sits in an n-well 0.33 um wider than the tap on each side. Around a PMOS cell that n-well is filled in up to the cell's own, so the ring ties the body and B is brought out as RING. Where the ring is not the body's own silicon (a p-tap ring without deep n-well around a PMOS cell, or an n-tap ring around an NMOS cell), B stays a port of its own beside RING.
+
+| Option | Default | Range |
+| --- | --- | --- |
+| -around | required | a cell already written to the output folder, with body taps of one type |
+| -type | ptap | ptap, ntap |
+| -dnw | yes | yes, no |
+| -shield | vss | vss, none |
+| -name | C_ring | a cell name |
+
+`-type ntap` is refused with `-dnw yes`, because the collar is already an n-tap ring around the tub, and with `-shield vss`, which needs the ring on VSS. A cell with its own metal3 cannot take a shield. The output nets are the ports named OUT1, OUT2 ... or DA and DB.
+
+With `-dnw yes -shield vss` the ringed cell carries the property `pow_sensitive`, a list of instance and output nets (`cpy_0 {OUT1 OUT2}`), which tags the instance for the ring check.
+
 ## Library test cells
 
 | Cell | Call |
@@ -51,8 +82,12 @@ In a mirror, an entry with an odd count needs a row end of its own, so the odd e
 | cpy | `pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy` |
 | prB | `pow::pair -dev pfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -pattern ABAB -dummies 2 -name prB` |
 | mnC | `pow::mirror -dev nfet_g5v0d10v5 -w 3 -l 0.8 -ratio {2 1 3} -dummies 1 -name mnC` |
+| sqA_ring | `pow::ring -around sqA -type ptap -dnw yes -shield vss` |
+| cpy_ring | `pow::ring -around cpy -type ptap -dnw yes -shield vss` |
+| mnC_ring | `pow::ring -around mnC -type ptap -dnw yes -shield vss` |
+| prB_ring | `pow::ring -around prB -type ntap -dnw no -shield none` |
 
-sqA and cpy are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. Each passes signoff's DRC, LVS and extraction in every CI run.
+sqA and cpy are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. Each passes signoff's DRC, LVS and extraction in every CI run.
 
 ## Rule values
 
