@@ -107,7 +107,7 @@ proc pow::ring {args} {
         set bottom Inf
         foreach port $ports {
             if {[lsearch -exact $outputs [lindex $port 0]] >= 0} {
-                set bottom [expr {min($bottom, [lindex $port 3])}]
+                set bottom [expr {min($bottom, [lindex $port 2])}]
             }
         }
         set top -Inf
