@@ -23,6 +23,15 @@ lvs pex: cells
 	@signoff extract $(CONFIG) $(CELL) > build/extract.out 2>&1 || { cat build/extract.out; exit 1; }
 	@echo "$(CELL): layout matches schematic, $$(grep -c '^X' build/extracted/$(CELL).spice) devices, build/extracted/$(CELL).spice"
 
+# RING CHECK
+# Exits non-zero on a failed cell, and also when the check ends without its
+# count line.
+.PHONY: ring
+ring: cells
+	@POWCELLS_RING=build/mag/$(CELL).mag $(MAGIC) powcells/ring_check_run.tcl < /dev/null > build/ring.out 2>&1; status=$$?; \
+	sed '1,/^Loading "powcells\/ring_check_run.tcl"/d' build/ring.out; \
+	grep -q '^ring check: ' build/ring.out || status=2; exit $$status
+
 # BENCHES
 # Every bench of mult4q at one corner, and the dc bench over mismatch samples,
 # on the schematic until mult4q has a layout.

@@ -6,4 +6,9 @@ foreach part {rules device pair mirror} {
     source [file join $pow::home $part.tcl]
 }
 
+# layout reader and ring check
+foreach part {layout ring_check} {
+    source [file join $pow::home $part.tcl]
+}
+
 package provide powcells 0.1
