@@ -25,6 +25,8 @@ proc ::tcltest::test {name args} {
         lappend ::failures $name
     }
 }
+# The import above still points at the renamed command, so take the wrapper in its place.
+namespace import -force ::tcltest::test
 
 foreach file [lsort [glob tests/*.test]] {
     if {[catch {source $file} message]} {
