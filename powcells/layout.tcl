@@ -1,6 +1,3 @@
-# Coordinates read here are integers in 0.005 um, whatever the magscale of
-# the file they come from.
-
 namespace eval pow {
     variable mag_cache
     array set mag_cache {}
@@ -8,6 +5,7 @@ namespace eval pow {
 
 # READING ONE FILE
 
+# Coordinates come back as integers in 0.005 um, whatever the file's magscale.
 proc pow::mag_read {path} {
     if {[catch {open $path} channel]} {
         error "cannot read $path"
