@@ -278,6 +278,24 @@ test ring-entry-pass "the entry script exits 0 on a clean cell" -body {
     run_entry $clean
 } -result {0 {ring check: 1 cells, 0 failed}}
 
+# READER
+
+# rc_cpy spans 1850 by 2182 steps of 0.005 um.
+test ring-reader-array "a 2 by 3 array in a file without magscale reads in 0.005 um" -body {
+    pow::new_cell rc_array
+    addpath $ring_dir
+    box values 0 0 0 0
+    getcell rc_cpy
+    select cell rc_cpy_0
+    array 0 1 0 2
+    set path [saved rc_array]
+    set channel [open $path]
+    set scaled [regexp -line {^magscale} [read $channel]]
+    close $channel
+    pow::mag_forget
+    list $scaled [pow::mag_bbox [pow::mag_flatten $path]]
+} -result [list 0 [list 0 0 [expr {2 * 1850}] [expr {3 * 2182}]]]
+
 # UNREADABLE FILES
 
 test ring-missing-file "a missing file fails" -body {
