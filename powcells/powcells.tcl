@@ -2,12 +2,7 @@ namespace eval pow {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules device pair mirror ring} {
-    source [file join $pow::home $part.tcl]
-}
-
-# layout reader and ring check
-foreach part {layout ring_check} {
+foreach part {rules device pair mirror ring layout ring_check} {
     source [file join $pow::home $part.tcl]
 }
 

@@ -5,8 +5,9 @@ namespace eval pow {
     # rules, and a transistor is gate poly.
     variable conductor
     array set conductor {
+        metal3          m3
+        via2            {m2 m3}
         metal2          m2
-        via2            m2
         via1            {m1 m2}
         metal1          m1
         viali           {li m1}
@@ -255,14 +256,21 @@ proc pow::ring_check_instance {cell id nets} {
             break
         }
     }
+    # The plate is metal2, or metal3 over a cell with its own metal2, whose
+    # metal2 wires of the output nets must then lie under it too.
     set shield {}
+    set wire_layers {li m1}
     foreach shape $shapes group $groups {
-        if {$group eq $ring_group && "m2" in $conductor([lindex $shape 4])} {
+        set layers $conductor([lindex $shape 4])
+        if {$group eq $ring_group && ("m2" in $layers || "m3" in $layers)} {
             lappend shield [lrange $shape 0 3]
+            if {"m3" in $layers} {
+                set wire_layers {li m1 m2}
+            }
         }
     }
     if {![llength $shield]} {
-        lappend failures "[join $nets] not shielded, no metal2 tied to the ring"
+        lappend failures "[join $nets] not shielded, no metal2 or metal3 tied to the ring"
         return $failures
     }
     set inner_shapes [ring_shapes $inner [array names conductor]]
@@ -294,7 +302,7 @@ proc pow::ring_check_instance {cell id nets} {
         }
         set wires {}
         foreach shape $inner_shapes group $inner_groups {
-            if {[dict exists $seeds $group] && [ring_share {li m1} $conductor([lindex $shape 4])]} {
+            if {[dict exists $seeds $group] && [ring_share $wire_layers $conductor([lindex $shape 4])]} {
                 lappend wires [lrange $shape 0 3]
             }
         }

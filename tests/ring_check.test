@@ -224,7 +224,7 @@ test ring-shield-untied "a shield cut off from its via1 fails" -body {
     set path [erased_copy $clean rc_shield_untied metal2 [list [expr {$rx1 - 1}] [expr {$ry1 - 1}] [expr {$rx1 + 0.5}] [expr {$ry2 + 1}]]]
     set path [erased_copy $path rc_shield_untied metal2 [list [expr {$rx2 - 0.5}] [expr {$ry1 - 1}] [expr {$rx2 + 1}] [expr {$ry2 + 1}]]]
     lindex [check $path] 0
-} -result {rc_shield_untied/rc_cpy_0: FAIL OUT1 OUT2 not shielded, no metal2 tied to the ring}
+} -result {rc_shield_untied/rc_cpy_0: FAIL OUT1 OUT2 not shielded, no metal2 or metal3 tied to the ring}
 
 # DEEP N-WELL AND COLLAR
 

@@ -88,7 +88,7 @@ For each tagged instance we prove:
 - The ring is closed. Tap, licon, li, mcon and metal1 each form one connected piece that encloses the instance's bounding box. A flood fill over the grid of the shapes' own edges must find no path from the instance to the outside, so a gap of one step is found. A layer includes every Magic type that carries it, so li includes the tap contact and metal1 includes mcon and via1.
 - The ring is a p-tap outside the instance, on a net that holds no n-tap. The n-tap around a tub is the collar, not the ring.
 - Deep n-well lies under the instance's bounding box and under every ring layer. The collar's n-well encloses the instance, and n-well lies on both sides of the tub's outline all the way round.
-- Every li and metal1 shape of each tagged output net lies under metal2 that is connected to the ring's metal1. The net is traced inside the instance from its port label through contacts, diffusion and poly.
+- Every li and metal1 shape of each tagged output net lies under metal2 or metal3 that is connected to the ring's metal1. Under a metal3 plate the net's own metal2 must lie under it too. The net is traced inside the instance from its port label through contacts, diffusion and poly.
 
 One line is printed for each tagged instance, and a count line at the end. The check exits 1 when any line fails. `make ring` also fails when the count line is missing.
 
@@ -98,7 +98,7 @@ One line is printed for each tagged instance, and a count line at the end. The c
 | `cpy_ring/cpy_0: FAIL ring gap on tap, licon, li, mcon, metal1 near (9.47, 1.095) um` | the ring is open on these layers, near a point of the first one's gap |
 | `cpy_ring/cpy_0: FAIL collar gap near (x, y) um` | the collar's n-well is open, or leaves the tub's edge bare |
 | `cpy_ring/cpy_0: FAIL instance outside deep n-well near (x, y) um` | likewise `ring outside deep n-well` |
-| `cpy_ring/cpy_0: FAIL OUT2 not shielded near (x, y) um` | a point of the net that no tied metal2 covers |
+| `cpy_ring/cpy_0: FAIL OUT2 not shielded near (x, y) um` | a point of the net that no tied plate covers |
 | `cpy: FAIL no sensitive instance (no pow_sensitive property)` | the cell cannot be checked (also an unreadable file, a line that does not parse, or a tag naming a missing instance or port) |
 | `ring check: 2 cells, 1 failed` | the count of tagged instances, and of cells that could not be checked |
 
@@ -107,7 +107,6 @@ Note what the check does not see:
 - The substrate itself. No resistance, capacitance or noise is computed, only the drawn enclosure.
 - Which supply the ring, collar and shield reach in the block. LVS and the block's netlist hold RING and the shield to VSS and COLLAR to VDDL.
 - A tag is followed only in the cell that holds it, and the ring must be drawn in that cell around the tagged instance.
-- A metal3 plate (pow::ring over a cell with its own metal2) is not taken as a shield, so such a cell fails.
 - Non-Manhattan shapes stop the check with an error.
 
 A cell holding 9,600 rectangles beside cpy_ring takes 1.5 s in tclsh, and a ring around a flat 8 by 8 array of cpy (9,600 rectangles) takes 1.2 s. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes.
