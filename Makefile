@@ -1,6 +1,7 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
 CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring
+RINGED  = sqA_ring cpy_ring mnC_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
@@ -31,7 +32,7 @@ lvs pex: cells
 # count line.
 .PHONY: ring
 ring: cells
-	@POWCELLS_RING=build/mag/$(CELL).mag $(MAGIC) powcells/ring_check_run.tcl < /dev/null > build/ring.out 2>&1; status=$$?; \
+	@POWCELLS_RING="$(CELL:%=build/mag/%.mag)" $(MAGIC) powcells/ring_check_run.tcl < /dev/null > build/ring.out 2>&1; status=$$?; \
 	sed '1,/^Loading "powcells\/ring_check_run.tcl"/d' build/ring.out; \
 	grep -q '^ring check: ' build/ring.out || status=2; exit $$status
 
@@ -68,6 +69,7 @@ test-own:
 
 test: cells
 	$(MAKE) test-own
+	$(MAKE) -s ring CELL="$(RINGED)"
 	$(MAKE) -j$$(nproc) size
 	signoff run $(CONFIG)
 

@@ -212,101 +212,36 @@ proc pow::tap_loop {tap contact outline} {
     return [list {*}$metal $rule(ring_metal)]
 }
 
-# LAYOUT READING
+# CELL INSIDE THE RING
 
-# Shapes of a written cell in um: its bounding box, the rectangles of every
-# layer with those of its subcells (transformed), and its ports as
-# {name x1 y1 x2 y2 layer} in port order.
+# The cell's bounding box, its paint with that of its subcells as
+# {layer x1 y1 x2 y2}, and its ports as {name x1 y1 x2 y2 layer} in port order,
+# all in um.
 proc pow::mag_shapes {path} {
-    set rects {}
-    foreach shape [mag_rects $path {1 0 0 0 1 0}] {
-        lappend rects $shape
-    }
-    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
-    foreach shape $rects {
-        lassign $shape layer a b c d
-        if {$layer eq "checkpaint"} {
-            continue
-        }
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    if {$x1 == Inf} {
+    set unit 0.005
+    mag_forget
+    set cell [mag_cell $path]
+    set paint [mag_flatten $path]
+    set box [mag_bbox $paint]
+    if {$box eq ""} {
         error "pow: $path holds no shapes"
     }
-    set ports [mag_ports $path]
-    return [dict create bbox [list $x1 $y1 $x2 $y2] rects $rects ports $ports]
-}
-
-proc pow::mag_text {path} {
-    if {[catch {open $path} channel]} {
-        error "pow: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp {^magic\n} $text]} {
-        error "pow: $path is not a Magic cell"
-    }
-    set scale 0.01
-    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
-    return [list $text $scale]
-}
-
-proc pow::mag_rects {path transform} {
-    lassign [mag_text $path] text scale
-    lassign $transform ta tb tc td te tf
-    set result {}
-    set layer ""
-    set use ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^use (\S+)} $line -> use]} {
-            continue
-        }
-        if {$use ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f]} {
-            # compose: parent transform after the subcell's own, offsets in um
-            set c [expr {$c * $scale}]
-            set f [expr {$f * $scale}]
-            set composed [list [expr {$ta * $a + $tb * $d}] [expr {$ta * $b + $tb * $e}] \
-                [expr {$ta * $c + $tb * $f + $tc}] [expr {$td * $a + $te * $d}] \
-                [expr {$td * $b + $te * $e}] [expr {$td * $c + $te * $f + $tf}]]
-            set sub [file join [file dirname $path] $use.mag]
-            lappend result {*}[mag_rects $sub $composed]
-            set use ""
-            continue
-        }
-        if {$layer ne "labels" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
-            set xa [expr {$a * $scale}]; set ya [expr {$b * $scale}]
-            set xb [expr {$c * $scale}]; set yb [expr {$d * $scale}]
-            set p1x [expr {$ta * $xa + $tb * $ya + $tc}]; set p1y [expr {$td * $xa + $te * $ya + $tf}]
-            set p2x [expr {$ta * $xb + $tb * $yb + $tc}]; set p2y [expr {$td * $xb + $te * $yb + $tf}]
-            lappend result [list $layer [expr {min($p1x, $p2x)}] [expr {min($p1y, $p2y)}] \
-                [expr {max($p1x, $p2x)}] [expr {max($p1y, $p2y)}]]
+    set rects {}
+    dict for {layer list} $paint {
+        foreach rect $list {
+            lappend rects [list $layer {*}[lmap value $rect {expr {$value * $unit}}]]
         }
     }
-    return $result
-}
-
-proc pow::mag_ports {path} {
-    lassign [mag_text $path] text scale
     set ports {}
-    set label ""
-    foreach line [split $text \n] {
-        if {[regexp {^[rf]label (\S+) .*?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
-            set label [list $name [expr {$a * $scale}] [expr {$b * $scale}] \
-                [expr {$c * $scale}] [expr {$d * $scale}] $layer]
-        } elseif {$label ne "" && [regexp {^port (\d+)} $line -> index]} {
-            lappend ports [list $index $label]
-            set label ""
+    foreach label [dict get $cell labels] {
+        if {[dict get $label port] ne ""} {
+            set rect [lmap value [dict get $label rect] {expr {$value * $unit}}]
+            lappend ports [list [dict get $label port] [list [dict get $label text] {*}$rect [dict get $label layer]]]
         }
     }
     set ordered {}
     foreach entry [lsort -integer -index 0 $ports] {
         lappend ordered [lindex $entry 1]
     }
-    return $ordered
+    return [dict create bbox [lmap value $box {expr {$value * $unit}}] rects $rects ports $ordered]
 }

@@ -46,7 +46,7 @@ foreach {name arguments expected} $cases {
 
 proc mag_ports_of {name} {
     set ports {}
-    foreach port [pow::mag_ports [file join $::ring_dir $name.mag]] {
+    foreach port [dict get [pow::mag_shapes [file join $::ring_dir $name.mag]] ports] {
         lappend ports [lindex $port 0]
     }
     return $ports
