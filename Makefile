@@ -1,6 +1,7 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC sqA_2x2 prB_2x2
+CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring sqA_2x2 prB_2x2
+RINGED  = sqA_ring cpy_ring mnC_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
@@ -16,6 +17,10 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	POWCELLS_SCRIPTS=$< $(MAGIC) cells/make.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 	@grep '^built:' build/mag/$*.out
 
+# a ringed cell holds the cell inside it as an instance
+build/mag/%_ring.mag: build/mag/%.mag
+
+# an array holds copies of its cell as instances
 build/mag/sqA_2x2.mag: build/mag/sqA.mag
 build/mag/prB_2x2.mag: build/mag/prB.mag
 
@@ -25,6 +30,15 @@ build/mag/prB_2x2.mag: build/mag/prB.mag
 lvs pex: cells
 	@signoff extract $(CONFIG) $(CELL) > build/extract.out 2>&1 || { cat build/extract.out; exit 1; }
 	@echo "$(CELL): layout matches schematic, $$(grep -c '^X' build/extracted/$(CELL).spice) devices, build/extracted/$(CELL).spice"
+
+# RING CHECK
+# Exits non-zero on a failed cell, and also when the check ends without its
+# count line.
+.PHONY: ring
+ring: cells
+	@POWCELLS_RING="$(CELL:%=build/mag/%.mag)" $(MAGIC) powcells/ring_check_run.tcl < /dev/null > build/ring.out 2>&1; status=$$?; \
+	sed '1,/^Loading "powcells\/ring_check_run.tcl"/d' build/ring.out; \
+	grep -q '^ring check: ' build/ring.out || status=2; exit $$status
 
 # BENCHES
 # Every bench of mult4q at one corner, and the dc bench over mismatch samples,
@@ -59,6 +73,7 @@ test-own:
 
 test: cells
 	$(MAKE) test-own
+	$(MAKE) -s ring CELL="$(RINGED)"
 	$(MAKE) -j$$(nproc) size
 	signoff run $(CONFIG)
 

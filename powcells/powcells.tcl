@@ -2,7 +2,7 @@ namespace eval pow {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules device pair mirror array} {
+foreach part {rules device pair mirror array ring layout ring_check} {
     source [file join $pow::home $part.tcl]
 }
 

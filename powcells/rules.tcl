@@ -29,7 +29,6 @@ namespace eval pow {
         m1_width            0.14
         m1_space            0.14
         lambda              0.01
-        via1                0.26
         via1_extra          0.03
         bus_width           0.30
         bus_pitch           0.60
@@ -37,6 +36,16 @@ namespace eval pow {
         diff_tap_space      0.50
         nwell_diff_enc      0.33
         nwell_tap_enc       0.33
+        ring_gap            1.10
+        ring_width          0.41
+        ring_metal          0.40
+        collar_gap          1.00
+        dnwell_inside       1.10
+        dnwell_outside      0.45
+        via1                0.26
+        via2                0.28
+        via_gap             0.20
+        shield_margin       0.20
     }
 
     # rule names behind each value
@@ -67,7 +76,6 @@ namespace eval pow {
         m1_width            "met1.1"
         m1_space            "met1.2"
         lambda              "unit of a .mag file without magscale, in Magic's sky130A technology"
-        via1                "via.1a + 2 * via.4a, Magic's via1 area"
         via1_extra          "via.5a - via.4a and met2.5 - met2.4, in one direction"
         bus_width           "met1.1 and met2.1, margin"
         bus_pitch           "met1.2 and met2.2, margin"
@@ -75,6 +83,16 @@ namespace eval pow {
         diff_tap_space      "diff/tap.15b (0.37), margin"
         nwell_diff_enc      "diff/tap.17"
         nwell_tap_enc       "diff/tap.19"
+        ring_gap            "hvi.2a (0.7) between the HVI that Magic grows 0.185 um past the cell and past the ring, margin"
+        ring_width          "licon.1 + 2 * licon.7"
+        ring_metal          "ct.4 one direction, margin for via1"
+        collar_gap          "nwell.8 HV nwell spacing (2.0) less ring_gap and ring_width"
+        dnwell_inside       "nwell.6 nwell hole in deep n-well (1.03), margin"
+        dnwell_outside      "nwell.5a nwell over deep n-well edge (0.40), margin"
+        via1                "via.1a + 2 * via.4a"
+        via2                "via2.1a + 2 * via2.4"
+        via_gap             "margin"
+        shield_margin       "margin"
     }
 
     # device table: diffusion, contact, tap and well types of Magic's sky130A technology

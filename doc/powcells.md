@@ -9,6 +9,7 @@ Every powcells device sits in a row: one strip of thick-oxide diffusion crossed 
 | `pow::pair -dev D -w W -l L -nf N -pattern P -dummies K -name C` | devices A and B with a shared source S, interdigitated in pattern P |
 | `pow::mirror -dev D -w W -l L -ratio {R0 R1 ...} -dummies K -name C` | a diode-connected input of R0 units and outputs of R1, R2 ... units |
 | `pow::array -cell C -rows R -cols K -centroid yes -name N` | R rows of K copies of the pair or mirror C, in parallel, placed for a common centroid |
+| `pow::ring -around C -type ptap -dnw yes -shield vss` | cell C inside a closed tap ring, in deep n-well with its n-well collar, its output nets under a plate tied to the ring |
 
 `-w` is the width of one finger, and every finger has length `-l`. In `pow::pair`, each device has `-nf` fingers, so its total width is `N·W`; the pattern letters share them out equally (ABBA with `-nf 2` gives one finger per letter). In `pow::mirror`, one unit is one finger of W by L, so an entry of 2 is two fingers in parallel. The hand-written netlists in `netlist/` list one device per finger with the same W and L, and LVS holds the layout to them.
 
@@ -35,6 +36,7 @@ A bad argument ends the call with one line that names the command and the proble
 | pair | DA, DB (drains), GA, GB (gates), S (shared source), B (body) |
 | mirror | IN (diode drain and common gate), OUT1, OUT2 ..., S (source), B (body) |
 | array | the ports of its cell, in the same order |
+| ring | the ports of C, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
 
 Ports are labelled on metal1, and those of an array on metal2. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
 
@@ -58,6 +60,72 @@ pow::array reads the finger order from the cell itself. pow::pair and pow::mirro
 
 The netlist of an array is typed out by `tclsh netlist/array.tcl CELL ROWS COLS`, which writes `netlist/CELL_RxK.spice` with one instance of the cell's subcircuit per copy. The cell's own subcircuit stays in its own file.
 
+## Rings and deep n-well
+
+`pow::ring` writes a new cell (C_ring by default) that holds C as the instance C_0 and draws around it, from the inside out:
+
+- a tap ring 1.10 um outside the cell's bounding box (so that the HVI of the ring and of the cell stay 0.7 um apart), 0.41 um wide, contacted all the way round, with local interconnect, mcon and a 0.40 um metal1 loop over it;
+- with `-dnw yes`, deep n-well under the cell and its ring, and the collar: an n-well band over the deep n-well's edge (1.10 um inside and 0.45 um outside it) with its own contacted n-tap loop and metal1 loop, 1.0 um outside the tap ring;
+- with `-shield vss`, a metal2 plate from 0.2 um below the lowest output bus to 0.2 um above the diffusion, across the whole ring, joined to the ring's metal1 by via1 strips on both sides. Over a cell that has its own metal2 (an array) the plate goes to metal3, with metal2 and via2 added on the ring's sides.
+
+The wells decide which net is which:
+
+- The NMOS of a pair or mirror sit in the isolated p-well, the p region over the deep n-well inside the collar. The cell's own p-tap row and the ring both contact it, so B of the cell is the ring's net and is brought out as RING.
+- The n-well of a PMOS cell lies over the deep n-well and joins it, so B of the cell is the collar's net and is brought out as COLLAR. The p-tap ring then contacts a ring of isolated p-well between the cell's n-well and the collar.
+- In mult4q, RING and the shield go to VSS and COLLAR to VDDL, which reverse-biases every junction of the tub.
+- Outside the collar the ringed cell has no substrate tap. Its substrate capacitance (38 fF from COLLAR in cpy_ring) extracts to a node named untied_substrate, which the block's own substrate taps tie.
+
+An n-tap ring sits in an n-well 0.33 um wider than the tap on each side. Around a PMOS cell that n-well is filled in up to the cell's own, so the ring ties the body and B is brought out as RING. Where the ring is not the body's own silicon (a p-tap ring without deep n-well around a PMOS cell, or an n-tap ring around an NMOS cell), B stays a port of its own beside RING.
+
+| Option | Default | Range |
+| --- | --- | --- |
+| -around | required | a cell already written to the output folder, with body taps of one type |
+| -type | ptap | ptap, ntap |
+| -dnw | yes | yes, no |
+| -shield | vss | vss, none |
+| -name | C_ring | a cell name |
+
+`-type ntap` is refused with `-dnw yes`, because the collar is already an n-tap ring around the tub, and with `-shield vss`, which needs the ring on VSS. A cell with its own metal3 cannot take a shield. The output nets are the ports named OUT1, OUT2 ... or DA and DB.
+
+With `-dnw yes -shield vss` the ringed cell carries the property `pow_sensitive`, a list of instance and output nets (`cpy_0 {OUT1 OUT2}`), which tags the instance for the ring check.
+
+## Ring check
+
+Extraction cannot see the substrate, so a layout check stands in for substrate coupling. The ring check reads a written cell and, for every instance named in its `pow_sensitive` property, proves that the instance is shut in by its ring, its tub and its shield. It reads the .mag text itself (`powcells/layout.tcl`), subcells included, and works in 0.005 um steps whatever the file's magscale.
+
+```
+make ring CELL=cpy_ring                        # checks build/mag/cpy_ring.mag
+% pow::ring_check build/mag/cpy_ring.mag ...   # in Magic or tclsh, returns the printed lines
+```
+
+For each tagged instance we prove:
+
+- The ring is closed. Tap, licon, li, mcon and metal1 each form one connected piece that encloses the instance's bounding box. A flood fill over the grid of the shapes' own edges must find no path from the instance to the outside, so a gap of one step is found. A layer includes every Magic type that carries it, so li includes the tap contact and metal1 includes mcon and via1.
+- The ring is a p-tap outside the instance, on a net that holds no n-tap. The n-tap around a tub is the collar, not the ring.
+- Deep n-well lies under the instance's bounding box and under every ring layer. The collar's n-well encloses the instance, and n-well lies on both sides of the tub's outline all the way round.
+- Every li and metal1 shape of each tagged output net lies under metal2 or metal3 that is connected to the ring's metal1. Under a metal3 plate the net's own metal2 must lie under it too. The net is traced inside the instance from its port label through contacts, diffusion and poly.
+
+One line is printed for each tagged instance, and a count line at the end. The check exits 1 when any line fails. `make ring` also fails when the count line is missing.
+
+| Line | Meaning |
+| --- | --- |
+| `cpy_ring/cpy_0: ring closed, dnw and collar closed, OUT1 OUT2 shielded` | the instance passes |
+| `cpy_ring/cpy_0: FAIL ring gap on tap, licon, li, mcon, metal1 near (9.47, 1.095) um` | the ring is open on these layers, near a point of the first one's gap |
+| `cpy_ring/cpy_0: FAIL collar gap near (x, y) um` | the collar's n-well is open, or leaves the tub's edge bare |
+| `cpy_ring/cpy_0: FAIL instance outside deep n-well near (x, y) um` | likewise `ring outside deep n-well` |
+| `cpy_ring/cpy_0: FAIL OUT2 not shielded near (x, y) um` | a point of the net that no tied plate covers |
+| `cpy: FAIL no sensitive instance (no pow_sensitive property)` | the cell cannot be checked (also an unreadable file, a line that does not parse, or a tag naming a missing instance or port) |
+| `ring check: 2 cells, 1 failed` | the count of tagged instances, and of cells that could not be checked |
+
+Note what the check does not see:
+
+- The substrate itself. No resistance, capacitance or noise is computed, only the drawn enclosure.
+- Which supply the ring, collar and shield reach in the block. LVS and the block's netlist hold RING and the shield to VSS and COLLAR to VDDL.
+- A tag is followed only in the cell that holds it, and the ring must be drawn in that cell around the tagged instance.
+- Non-Manhattan shapes stop the check with an error.
+
+A cell holding 9,600 rectangles beside cpy_ring takes 1.5 s in tclsh, and a ring around a flat 8 by 8 array of cpy (9,600 rectangles) takes 1.2 s. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes.
+
 ## Library test cells
 
 | Cell | Call |
@@ -66,10 +134,14 @@ The netlist of an array is typed out by `tclsh netlist/array.tcl CELL ROWS COLS`
 | cpy | `pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy` |
 | prB | `pow::pair -dev pfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -pattern ABAB -dummies 2 -name prB` |
 | mnC | `pow::mirror -dev nfet_g5v0d10v5 -w 3 -l 0.8 -ratio {2 1 3} -dummies 1 -name mnC` |
+| sqA_ring | `pow::ring -around sqA -type ptap -dnw yes -shield vss` |
+| cpy_ring | `pow::ring -around cpy -type ptap -dnw yes -shield vss` |
+| mnC_ring | `pow::ring -around mnC -type ptap -dnw yes -shield vss` |
+| prB_ring | `pow::ring -around prB -type ntap -dnw no -shield none` |
 | sqA_2x2 | `pow::array -cell sqA -rows 2 -cols 2 -centroid yes` |
 | prB_2x2 | `pow::array -cell prB -rows 2 -cols 2 -centroid yes` |
 
-sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, but they are not in the sign-off.
+sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, but they are not in the sign-off.
 
 ## Rule values
 
