@@ -130,7 +130,10 @@ proc pow::array {args} {
     set strip_x2 [expr {max(($cols - 1) * $pitch_x + $diffusion_length, [lindex $verticals end] + $r(bus_pitch) / 2.0)}]
 
     # metal1 strips along each row, via1 onto the vertical of the net
+    # Ports are labelled on the first row's metal1 under the via, as in a pair
+    # or mirror, because pow::ring copies port labels onto metal1.
     set half_via [expr {$r(via1) / 2.0}]
+    set half_bus [expr {$r(bus_width) / 2.0}]
     set labels {}
     foreach port $ports xc $verticals {
         lassign $port net number px1 py1 px2 py2
@@ -143,13 +146,12 @@ proc pow::array {args} {
             rect via1 [expr {$xc - $half_via}] [expr {$yc - $half_via}] \
                 [expr {$xc + $half_via}] [expr {$yc + $half_via}]
             lappend centres $yc
+            if {$row == 0} {
+                lappend labels [list $net [expr {$xc - $half_bus}] $y1 [expr {$xc + $half_bus}] $y2]
+            }
         }
-        set vertical [list [expr {$xc - $r(bus_width) / 2.0}] \
-            [expr {[lindex $centres 0] - $half_via - $r(via1_extra)}] \
-            [expr {$xc + $r(bus_width) / 2.0}] \
-            [expr {[lindex $centres end] + $half_via + $r(via1_extra)}]]
-        rect metal2 {*}$vertical
-        lappend labels [list $net {*}$vertical metal2]
+        rect metal2 [expr {$xc - $half_bus}] [expr {[lindex $centres 0] - $half_via - $r(via1_extra)}] \
+            [expr {$xc + $half_bus}] [expr {[lindex $centres end] + $half_via + $r(via1_extra)}]
     }
 
     return [save_cell $name $labels $nets]
@@ -177,95 +179,54 @@ proc pow::symmetric_order {fingers} {
 
 # READING A .MAG
 
-# Read the parts of a .mag that powcells needs, in um: bbox, paint rectangles
-# by layer, port labels in port order, string properties and instances.
+# The parts of a .mag that pow::array needs, in um, from the layout reader:
+# bbox, paint by layer, port labels in port order, string properties and
+# instances.
 proc pow::read_mag {command path} {
     variable rule
-    if {[catch {open $path} channel]} {
-        error "$command: cannot read $path"
+    if {[catch {mag_read $path} cell]} {
+        error "$command: $cell"
     }
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines 0] ne "magic"} {
-        error "$command: $path is not a Magic cell"
-    }
+    set unit $rule(grid)
 
-    set unit $rule(lambda)
-    set section ""
     set layers [dict create]
-    set labels {}
-    set properties [dict create]
-    set uses {}
     set xs {}
     set ys {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        switch -glob -- $line {
-            "magscale *" {
-                lassign [mag_numbers $command $path $number [lrange $fields 1 2] 2 1] numerator denominator
-                set unit [expr {$rule(lambda) * $numerator / $denominator}]
-            }
-            "<< * >>" {
-                set section [lindex $fields 1]
-            }
-            "rect *" {
-                if {$section eq "checkpaint"} {
-                    continue
-                }
-                set rect [mag_numbers $command $path $number [lrange $fields 1 4] 4 $unit]
-                dict lappend layers $section $rect
-                lappend xs [lindex $rect 0] [lindex $rect 2]
-                lappend ys [lindex $rect 1] [lindex $rect 3]
-            }
-            "rlabel *" {
-                set rect [mag_numbers $command $path $number [lrange $fields 2 5] 4 $unit]
-                lappend labels [list [lindex $fields end] 0 {*}$rect]
-            }
-            "port *" {
-                if {[llength $labels]} {
-                    lset labels end 1 [lindex $fields 1]
-                }
-            }
-            "string *" {
-                if {$section eq "properties"} {
-                    regexp {^string\s+(\S+)\s+(.*)$} $line -> key value
-                    dict set properties $key $value
-                }
-            }
-            "use *" {
-                lappend uses [list [lindex $fields 1] [lindex $fields 2] {}]
-            }
-            "transform *" {
-                lassign [mag_numbers $command $path $number [lrange $fields 1 6] 6 1] a b c d e f
-                lset uses end 2 [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]
-            }
+    dict for {layer rects} [dict get $cell paint] {
+        if {$layer eq "checkpaint"} {
+            continue
+        }
+        foreach rect $rects {
+            lassign [lmap value $rect {expr {$value * $unit}}] x1 y1 x2 y2
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
         }
     }
-
-    set ports [lsort -integer -index 1 [lsearch -all -inline -not -index 1 $labels 0]]
     if {[llength $xs]} {
         set bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
             [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     } else {
         set bbox {0 0 0 0}
     }
-    return [dict create bbox $bbox layers $layers ports $ports properties $properties uses $uses]
-}
 
-# The count values of line number of a .mag, each times unit. A line short of
-# values or with text where a number belongs is an error.
-proc pow::mag_numbers {command path number values count unit} {
-    if {[llength $values] < $count} {
-        error "$command: $path line $number is garbled (too few values)"
-    }
-    lmap value $values {
-        if {![string is double -strict $value]} {
-            error "$command: $path line $number is garbled ('$value' is no number)"
+    set ports {}
+    foreach label [dict get $cell labels] {
+        if {[dict get $label port] ne ""} {
+            lappend ports [list [dict get $label text] [dict get $label port] \
+                {*}[lmap value [dict get $label rect] {expr {$value * $unit}}]]
         }
-        expr {$value * $unit}
     }
+    set ports [lsort -integer -index 1 $ports]
+
+    set uses {}
+    foreach use [dict get $cell uses] {
+        lassign [dict get $use transform] a b c d e f
+        lappend uses [list [dict get $use cell] [dict get $use id] \
+            [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]]
+    }
+    return [dict create bbox $bbox layers $layers ports $ports \
+        properties [dict get $cell properties] uses $uses]
 }
 
 # CENTROIDS

@@ -294,8 +294,8 @@ proc pow::new_cell {name} {
     load $name -silent
 }
 
-# Magic keeps a cell that another cell in memory uses, so the users (arrays
-# already saved) go first.
+# Magic keeps a cell that another cell in memory uses, so the cells that use
+# it (arrays and rings already saved) go first.
 proc pow::drop_cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         return
@@ -330,8 +330,8 @@ proc pow::save_cell {name ports order {properties {}}} {
     return [file join $dir $name.mag]
 }
 
-proc pow::port_label {name index x1 y1 x2 y2 {layer metal1}} {
+proc pow::port_label {name index x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $name center $layer
+    label $name center metal1
     port make $index
 }

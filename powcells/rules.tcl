@@ -28,7 +28,6 @@ namespace eval pow {
         m1_mcon_enc         0.06
         m1_width            0.14
         m1_space            0.14
-        lambda              0.01
         via1_extra          0.03
         bus_width           0.30
         bus_pitch           0.60
@@ -75,7 +74,6 @@ namespace eval pow {
         m1_mcon_enc         "ct.4 (0.03), met1.5 one direction (0.06)"
         m1_width            "met1.1"
         m1_space            "met1.2"
-        lambda              "unit of a .mag file without magscale, in Magic's sky130A technology"
         via1_extra          "via.5a - via.4a and met2.5 - met2.4, in one direction"
         bus_width           "met1.1 and met2.1, margin"
         bus_pitch           "met1.2 and met2.2, margin"

@@ -211,13 +211,13 @@ test array-centroids-garbled-number "centroids fail on a rectangle with text for
     copy_with t_abba t_text_number {"rect 74 0 274 800" "rect 74 0 27x 800"}
     catch {pow::centroids [file join $array_scratch t_text_number.mag]} message
     set message
-} -match glob -result {pow::centroids: *t_text_number.mag line * is garbled ('27x' is no number)}
+} -match glob -result {pow::centroids: *t_text_number.mag:*: cannot parse 'rect 74 0 27x 800'}
 
 test array-centroids-short-line "centroids fail on a rectangle short of values" -body {
     copy_with t_abba t_short_line {"rect 74 0 274 800" "rect 74 0 274"}
     catch {pow::centroids [file join $array_scratch t_short_line.mag]} message
     set message
-} -match glob -result {pow::centroids: *t_short_line.mag line * is garbled (too few values)}
+} -match glob -result {pow::centroids: *t_short_line.mag:*: cannot parse 'rect 74 0 274'}
 
 test array-centroids-not-mag "centroids fail on a file that is not a Magic cell" -body {
     set path [file join $array_scratch t_text.mag]
@@ -226,6 +226,6 @@ test array-centroids-not-mag "centroids fail on a file that is not a Magic cell"
     close $channel
     catch {pow::centroids $path} message
     set message
-} -match glob -result {pow::centroids: *t_text.mag is not a Magic cell}
+} -match glob -result {pow::centroids: *t_text.mag is not a Magic cell*}
 
 file delete -force $array_scratch

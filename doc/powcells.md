@@ -38,7 +38,7 @@ A bad argument ends the call with one line that names the command and the proble
 | array | the ports of its cell, in the same order |
 | ring | the ports of C, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
 
-Ports are labelled on metal1, and those of an array on metal2. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
+Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
 
 ## Dummies
 
@@ -52,7 +52,7 @@ In a mirror, an entry with an odd count needs a row end of its own, so the odd e
 
 ## Arrays
 
-pow::array places R rows of K copies of a pair or mirror cell and wires them in parallel, so the array is one pair or mirror with R·K times the fingers of its cell. In a row the diffusions of neighbouring copies are one mv_diff_space (0.30 um) apart. Rows are one diff_tap_space (0.50 um) apart, from the outline of one row to that of the next. Every port net gets a metal1 strip over its bus or gate row across the whole row, and one metal2 vertical per net near the middle of the array joins the rows through via1. The ports are labelled on these verticals. A pfet array is covered by one n-well, so the wells of all copies merge.
+pow::array places R rows of K copies of a pair or mirror cell and wires them in parallel, so the array is one pair or mirror with R·K times the fingers of its cell. In a row the diffusions of neighbouring copies are one mv_diff_space (0.30 um) apart. Rows are one diff_tap_space (0.50 um) apart, from the outline of one row to that of the next. Every port net gets a metal1 strip over its bus or gate row across the whole row, and one metal2 vertical per net near the middle of the array joins the rows through via1. The ports are labelled on the first row's metal1 strips, under the verticals. A pfet array is covered by one n-well, so the wells of all copies merge.
 
 Every finger of a cell sits at the same height, so the devices of an array always share one centroid in y. Along the row, a finger order that is symmetric about the middle of the cell (ABBA) needs no flip. Any other order, such as ABAB or cpy's IN, OUT2, OUT2, OUT1, puts each device's centroid off the middle, and a copy flipped in x moves it off by the same distance to the other side. With `-centroid yes` such a cell is flipped in a checkerboard: the copy in row r and column c is flipped when r + c is odd. This balances every row of even length and every column of even height, and needs an even count of copies, so an odd count is refused. `-centroid no` places every copy unflipped.
 
@@ -141,7 +141,7 @@ A cell holding 9,600 rectangles beside cpy_ring takes 1.5 s in tclsh, and a ring
 | sqA_2x2 | `pow::array -cell sqA -rows 2 -cols 2 -centroid yes` |
 | prB_2x2 | `pow::array -cell prB -rows 2 -cols 2 -centroid yes` |
 
-sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, but they are not in the sign-off.
+sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, and so were sqA_2x2 and a 2x2 array of cpy inside `pow::ring -type ptap -dnw yes -shield vss`, which also passed the ring check. None of these is in the sign-off.
 
 ## Rule values
 
