@@ -24,6 +24,7 @@ proc copy_with {from to map} {
 }
 copy_with t_abba t_old {"string powcells_kind pair\n" "" "string powcells_fingers" "string old_fingers"}
 copy_with t_abba t_wrong_net {"dummy DA DB DB DA dummy" "dummy DA DC DC DA dummy"}
+copy_with t_abba t_wrong_kind {"string powcells_kind pair" "string powcells_kind mirror"}
 set pow::outdir ""
 
 proc scratch_files {} {
@@ -55,6 +56,7 @@ set cases {
     plain_ports       {-cell t_plain}               {cell t_plain has no pair or mirror ports (found: X)}
     no_finger_order   {-cell t_old}                 {cell t_old records no powcells_kind}
     finger_not_port   {-cell t_wrong_net}           {records a finger on 'DC'}
+    kind_not_ports    {-cell t_wrong_kind}          {records kind 'mirror', which does not fit its ports DA DB GA GB S B}
     zero_rows         {-rows 0}                     {-rows must be an integer of at least 1, got '0'}
     negative_cols     {-cols -2}                    {-cols must be an integer of at least 1, got '-2'}
     fraction_cols     {-cols 1.5}                   {-cols must be an integer of at least 1, got '1.5'}
