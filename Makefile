@@ -1,7 +1,7 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring sqA_2x2 prB_2x2
-RINGED  = sqA_ring cpy_ring mnC_ring
+CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring sqA_2x2 prB_2x2 sqA_2x2_ring
+RINGED  = sqA_ring cpy_ring mnC_ring sqA_2x2_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 

@@ -1,11 +1,6 @@
 # Copies of one pair or mirror cell on a grid, wired in parallel into one
 # larger pair or mirror.
 proc pow::array {args} {
-    # Inside namespace pow this command hides Tcl's own array, so calls such as
-    # "array set" from the other pow procs are passed on to it.
-    if {[lindex $args 0] in {anymore donesearch exists get names nextelement set size startsearch statistics unset}} {
-        return [uplevel 1 [list ::array {*}$args]]
-    }
     set command pow::array
     variable rule
     variable device

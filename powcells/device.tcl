@@ -50,7 +50,7 @@ proc pow::check_device {command dev w l} {
     variable device
     variable rule
     if {![info exists device($dev)]} {
-        error "$command: unknown device '$dev' (known: [join [lsort [array names device]] {, }])"
+        error "$command: unknown device '$dev' (known: [join [lsort [::array names device]] {, }])"
     }
     if {![string is double -strict $w] || $w < $rule(device_width_min)} {
         error "$command: -w $w is below the minimum width of $rule(device_width_min) um for $dev"
@@ -125,8 +125,8 @@ proc pow::add_dummies {fingers regions count} {
 proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
     variable rule
     variable device
-    array set type [set device($dev)]
-    array set r [array get rule]
+    ::array set type [set device($dev)]
+    ::array set r [::array get rule]
 
     set sd [expr {$r(contact) + 2 * $r(contact_gate_space)}]
     set pitch [expr {$sd + $l}]

@@ -1,6 +1,6 @@
 namespace eval pow {
     variable mag_cache
-    array set mag_cache {}
+    ::array set mag_cache {}
 }
 
 # READING ONE FILE
@@ -207,8 +207,8 @@ proc pow::mag_cell {path} {
 
 proc pow::mag_forget {} {
     variable mag_cache
-    array unset mag_cache
-    array set mag_cache {}
+    ::array unset mag_cache
+    ::array set mag_cache {}
 }
 
 # A subcell is looked up beside its parent, then in the folder its use record

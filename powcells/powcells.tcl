@@ -1,3 +1,5 @@
+# pow::array hides Tcl's own array inside namespace pow, so the package
+# calls that one as ::array.
 namespace eval pow {
     variable home [file dirname [file normalize [info script]]]
 }

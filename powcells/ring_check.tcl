@@ -4,7 +4,7 @@ namespace eval pow {
     # type is also the layers above and below it, as in Magic's own connect
     # rules, and a transistor is gate poly.
     variable conductor
-    array set conductor {
+    ::array set conductor {
         metal3          m3
         via2            {m2 m3}
         metal2          m2
@@ -158,7 +158,7 @@ proc pow::ring_check_instance {cell id nets} {
 
     # nets of everything around the instance
     set around [mag_flatten [dict get $cell path] [list $id]]
-    set shapes [ring_shapes $around [array names conductor]]
+    set shapes [ring_shapes $around [::array names conductor]]
     set groups [ring_groups $shapes conductor]
     set ring_nets {}
     set ptap [dict get $ring_layers tap]
@@ -273,7 +273,7 @@ proc pow::ring_check_instance {cell id nets} {
         lappend failures "[join $nets] not shielded, no metal2 or metal3 tied to the ring"
         return $failures
     }
-    set inner_shapes [ring_shapes $inner [array names conductor]]
+    set inner_shapes [ring_shapes $inner [::array names conductor]]
     set inner_groups [ring_groups $inner_shapes conductor]
     foreach net $nets {
         set seeds {}
@@ -376,7 +376,7 @@ proc pow::ring_groups {shapes {tableName ""}} {
         incr index
     }
 
-    foreach key [array names bin] {
+    foreach key [::array names bin] {
         set members $bin($key)
         set length [llength $members]
         for {set m 0} {$m < $length} {incr m} {

@@ -3,7 +3,7 @@
 
 namespace eval pow {
     variable rule
-    array set rule {
+    ::array set rule {
         grid                0.005
         gate_length_min     0.50
         device_width_min    0.42
@@ -49,7 +49,7 @@ namespace eval pow {
 
     # rule names behind each value
     variable rule_source
-    array set rule_source {
+    ::array set rule_source {
         grid                "manufacturing grid"
         gate_length_min     "poly.13"
         device_width_min    "diff/tap.14 and the model's W bin"
@@ -95,7 +95,7 @@ namespace eval pow {
 
     # device table: diffusion, contact, tap and well types of Magic's sky130A technology
     variable device
-    array set device {
+    ::array set device {
         nfet_g5v0d10v5 {diff mvndiff contact mvndc tap mvpsd tap_contact mvpsc well {} model sky130_fd_pr__nfet_g5v0d10v5}
         pfet_g5v0d10v5 {diff mvpdiff contact mvpdc tap mvnsd tap_contact mvnsc well nwell model sky130_fd_pr__pfet_g5v0d10v5}
     }

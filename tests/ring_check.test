@@ -154,7 +154,7 @@ test ring-synthetic "a synthetic ring around a mirror passes" -body {
     check $clean
 } -result [list "rc_ring/rc_cpy_0: ring closed, dnw and collar closed, OUT1 OUT2 shielded" "ring check: 1 cells, 0 failed"]
 
-foreach cell {cpy sqA mnC} nets {{OUT1 OUT2} {DA DB} {OUT1 OUT2}} {
+foreach cell {cpy sqA mnC sqA_2x2} nets {{OUT1 OUT2} {DA DB} {OUT1 OUT2} {DA DB}} {
     test ring-clean-$cell "${cell}_ring from pow::ring passes" -body {
         check build/mag/${cell}_ring.mag
     } -result [list "${cell}_ring/${cell}_0: ring closed, dnw and collar closed, $nets shielded" "ring check: 1 cells, 0 failed"]
@@ -225,6 +225,34 @@ test ring-shield-untied "a shield cut off from its via1 fails" -body {
     set path [erased_copy $path rc_shield_untied metal2 [list [expr {$rx2 - 0.5}] [expr {$ry1 - 1}] [expr {$rx2 + 1}] [expr {$ry2 + 1}]]]
     lindex [check $path] 0
 } -result {rc_shield_untied/rc_cpy_0: FAIL OUT1 OUT2 not shielded, no metal2 or metal3 tied to the ring}
+
+# The ringed array has a metal3 plate. Its DA vertical on metal2 crosses the
+# space between the two rows of sqA, where no li or metal1 of DA lies under it.
+proc array_gap_over_da {} {
+    pow::mag_forget
+    set array [pow::mag_cell build/mag/sqA_2x2.mag]
+    foreach label [dict get $array labels] {
+        if {[dict get $label text] eq "DA"} {
+            lassign [dict get $label rect] x1 - x2 -
+        }
+    }
+    set tops {}
+    set bottoms {}
+    foreach use [dict get $array uses] {
+        lassign [pow::mag_transform [dict get $use transform] [list [dict get $use box]]] placed
+        lappend tops [lindex $placed 3]
+        lappend bottoms [lindex $placed 1]
+    }
+    set low_top [tcl::mathfunc::min {*}$tops]
+    set high_bottom [tcl::mathfunc::max {*}$bottoms]
+    lmap value [list [expr {$x1 - 10}] [expr {$low_top + 10}] [expr {$x2 + 10}] [expr {$high_bottom - 10}]] {expr {$value * 0.005}}
+}
+
+test ring-metal3-hole "a hole in the metal3 plate over the array's own metal2 of DA fails there" -body {
+    set hole [array_gap_over_da]
+    set lines [check [erased_copy build/mag/sqA_2x2_ring.mag rc_metal3_hole metal3 $hole]]
+    list [regexp {^rc_metal3_hole/sqA_2x2_0: FAIL DA not shielded near } [lindex $lines 0]] [near $lines $hole]
+} -result {1 1}
 
 # DEEP N-WELL AND COLLAR
 
