@@ -496,8 +496,8 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
    * - R9-6
      - A 2 by 2 array of sqA cannot put the A halves on one diagonal, because every sqA instance holds both devices.
      - minor
-     - The common centroid comes from flipped instances; the work item states the goal, not the arrangement.
-     - pow::array (``powcells:array`` in pending)
+     - The common centroid comes from flipped instances; the work item states the goal, not the arrangement. ABBA is symmetric in itself, so sqA_2x2 flips no copy; ABAB and the mirrors are flipped in a checkerboard.
+     - the centroid tests of ``tests/array.test``, and sqA_2x2 and prB_2x2 in signoff's DRC and LVS
    * - R9-7
      - The rail work feeds IBIAS with an output admittance that no port table states.
      - minor
@@ -508,3 +508,49 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - minor
      - OUT is held within 1% of FS.
      - startup bench, not built (``powcells:benches`` in pending)
+
+Cases of the array and ring landing
+-----------------------------------
+
+These cases came up while pow::array, pow::ring and the ring check were drawn and run. Each DRC or LVS case below was run with ``signoff run --only drc,lvs`` on the library cells or on a scratch configuration of ring variants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A p-tap ring 0.6 or 0.8 um from an NMOS cell leaves its HVI and the cell's 0.69 to 0.7 um apart near the cell's tap row, which Magic's grow and shrink of 0.345 um does not close, and KLayout reports hvi.2a.
+     - serious
+     - ``ring_gap`` of 1.10 um, so that the two HVI regions stay apart by more than the rule. An n-tap ring keeps the same gap from its n-well.
+     - signoff DRC of sqA_ring, mnC_ring and sqA_2x2_ring
+   * - G2
+     - An n-tap ring around a PMOS cell in its own n-well band puts two HV n-wells 1.43 um apart, under the 2.0 um of nwell.8.
+     - serious
+     - The ring's n-well is filled in up to the cell's, so the ring ties the body and B is brought out as RING.
+     - prB_ring in signoff's DRC and LVS
+   * - G3
+     - The shield plate began at the x of the lowest output label instead of its y, so the output buses of every ringed cell lay outside it.
+     - serious
+     - Fixed before landing. The ring check found it on all three ringed cells.
+     - ``ring-clean-*`` in ``tests/ring_check.test`` and the ring check in ``make test``
+   * - G4
+     - A shielded output must leave the ring to reach the rest of mult4q. The tap ring closes on li and metal1, and the plate covers the net on metal2 (metal3 over an array), so the net can only rise through a hole in the plate, where the ring check will find it bare.
+     - serious
+     - None yet. pow::block must choose the exit (a via stack through the plate with a patch of the layer above tied to the ring, say) and the ring check must accept exactly that exit.
+     - ``powcells:block`` in pending
+   * - G5
+     - The ring check follows a tag only in the cell that holds it, with the ring drawn in that cell. A tag that mult4q sets on an instance of a ringed cell finds no ring around that instance.
+     - serious
+     - None yet. pow::block either draws the rings itself around the tagged instances or tags through the hierarchy, and the ring check follows it.
+     - ``powcells:block`` in pending
+   * - G6
+     - pow::array hides Tcl's own array command inside namespace pow, so every ``array set`` of the package called pow::array.
+     - minor
+     - The package calls Tcl's array as ``::array``.
+     - every own test, which loads the whole package
+

@@ -231,3 +231,20 @@ test array-centroids-not-mag "centroids fail on a file that is not a Magic cell"
 } -match glob -result {pow::centroids: *t_text.mag is not a Magic cell*}
 
 file delete -force $array_scratch
+
+# GENERATED NETLISTS
+
+foreach {cell rows cols} {sqA 2 2 prB 2 2} {
+    test array-netlist-$cell "netlist/${cell}_${rows}x${cols}.spice is what netlist/array.tcl types out now" -body {
+        set folder [file join [::tcltest::temporaryDirectory] array_netlist]
+        file delete -force $folder
+        file mkdir $folder
+        file copy netlist/array.tcl netlist/$cell.spice $folder
+        exec tclsh [file join $folder array.tcl] $cell $rows $cols
+        set fresh [read [set channel [open [file join $folder ${cell}_${rows}x${cols}.spice]]]]
+        close $channel
+        set committed [read [set channel [open netlist/${cell}_${rows}x${cols}.spice]]]
+        close $channel
+        expr {$fresh eq $committed}
+    } -result 1
+}

@@ -9,9 +9,11 @@ magic -dnull -noconsole        # from the project root, which holds .magicrc
 % package require powcells
 % pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name sqA
 % pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name cpy
+% pow::array -cell sqA -rows 2 -cols 2 -centroid yes
+% pow::ring -around cpy -type ptap -dnw yes -shield vss
 ```
 
-Each call writes `NAME.mag` into `build/mag` (or `$POWCELLS_MAG`). A bad argument stops the call with a one-line error, and nothing is written. `doc/powcells.md` describes the commands and the layout of a row.
+Each call writes `NAME.mag` into `build/mag` (or `$POWCELLS_MAG`); the array and the ring hold the cell they are given as instances, so it must be written first. A bad argument stops the call with a one-line error, and nothing is written. `doc/powcells.md` describes the commands, the layout of a row, the array, the ring with its deep n-well and the ring check. pow::block, which places and routes a block from its spec file, is not written yet.
 
 mult4q exists so far as a transistor-level netlist judged on its schematic, with its rail and bias still supplied by the benches. `doc/mult4q.md` describes the design and its results, `doc/design_review.rst` the review cases and their fixes, `doc/sizing.md` the report of the sizing script, and `signoff/pending` every item not met or not built yet.
 
@@ -24,7 +26,7 @@ make          # main job: draw every cell and extract it with signoff
 make test     # the tests, as CI runs them (see Tests)
 ```
 
-`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout). `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell with `signoff extract`, which matches it to its netlist in `netlist/` and writes `build/extracted/CELL.spice`; the target prints one line with the cell, the match and the device count, and a mismatch fails it with signoff's own message.
+`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout). `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell with `signoff extract`, which matches it to its netlist in `netlist/` and writes `build/extracted/CELL.spice`; the target prints one line with the cell, the match and the device count, and a mismatch fails it with signoff's own message. `make ring CELL=cpy_ring` runs the ring check on one or more written cells (`CELL="sqA_ring cpy_ring"`), which proves that every instance tagged sensitive sits in a closed p-tap ring in deep n-well with its collar closed and its output nets under the shield.
 
 ## Locked specification
 
@@ -36,7 +38,7 @@ The specification is locked outside the project, and `signoff/mult4q.limits.toml
 make test
 ```
 
-This runs the own tests in Magic (`tests/run.tcl`, ending with a line `N passed, N failed`), the sizing script at the five corners (`make size`, which rewrites `doc/sizing.md` and fails when a check fails) and then the whole sign-off, `signoff run signoff/mult4q.toml`. CI runs `.ci/run`, which installs the Debian packages it uses, prints `signoff/pending` and runs `make test`.
+This runs the own tests in Magic (`tests/run.tcl`, ending with a line `N passed, N failed`, where a failing test listed in `tests/misses` is reported but does not fail the run), the ring check on the tagged library cells, the sizing script at the five corners (`make size`, which rewrites `doc/sizing.md` and fails when a check fails) and then the whole sign-off, `signoff run signoff/mult4q.toml`. CI runs `.ci/run`, which installs the Debian packages it uses, prints `signoff/pending` and runs `make test`.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, and no release is cut while it holds a row.
 
@@ -57,9 +59,9 @@ Magic, netgen, ngspice, KLayout and signoff are part of the machine image and ar
 
 | Folder | Contents |
 | --- | --- |
-| powcells/ | the Tcl package: rules, device rows, pair, mirror |
+| powcells/ | the Tcl package: rules, device rows, pair, mirror, array, ring, the .mag reader and the ring check |
 | cells/ | one script per library test cell, and the build driver |
-| netlist/ | hand-written SPICE subcircuits that LVS holds the layouts to |
+| netlist/ | SPICE subcircuits that LVS holds the layouts to, hand-written but for the arrays, which `netlist/array.tcl` types out |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | tests/ | own tests, fault patches (tests/faults), inputs (tests/cases, tests/fixtures) |
 | doc/ | design notes, design review table, CI time record |
