@@ -524,9 +524,9 @@ These cases came up while pow::array, pow::ring and the ring check were drawn an
      - Fix
      - Covered by
    * - G1
-     - A p-tap ring 0.6 or 0.8 um from an NMOS cell leaves its HVI and the cell's 0.69 to 0.7 um apart near the cell's tap row, which Magic's grow and shrink of 0.345 um does not close, and KLayout reports hvi.2a.
+     - A p-tap ring 0.45, 0.6 or 0.8 um from an NMOS cell fails KLayout's hvi.2a (0.7 um) at both ends of the cell's tap row, where the HVI that Magic writes around the ring and around the cell come close. The cause was not traced further.
      - serious
-     - ``ring_gap`` of 1.10 um, so that the two HVI regions stay apart by more than the rule. An n-tap ring keeps the same gap from its n-well.
+     - ``ring_gap`` of 1.10 um, which passed both decks. An n-tap ring keeps the same gap from its n-well.
      - signoff DRC of sqA_ring, mnC_ring and sqA_2x2_ring
    * - G2
      - An n-tap ring around a PMOS cell in its own n-well band puts two HV n-wells 1.43 um apart, under the 2.0 um of nwell.8.

@@ -81,7 +81,7 @@ namespace eval pow {
         diff_tap_space      "diff/tap.15b (0.37), margin"
         nwell_diff_enc      "diff/tap.17"
         nwell_tap_enc       "diff/tap.19"
-        ring_gap            "hvi.2a (0.7) between the HVI that Magic grows 0.185 um past the cell and past the ring, margin"
+        ring_gap            "hvi.2a (0.7): 0.45 to 0.8 failed it beside an NMOS cell's tap row"
         ring_width          "licon.1 + 2 * licon.7"
         ring_metal          "ct.4 one direction, margin for via1"
         collar_gap          "nwell.8 HV nwell spacing (2.0) less ring_gap and ring_width"

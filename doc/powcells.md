@@ -64,7 +64,7 @@ The netlist of an array is typed out by `tclsh netlist/array.tcl CELL ROWS COLS`
 
 `pow::ring` writes a new cell (C_ring by default) that holds C as the instance C_0 and draws around it, from the inside out:
 
-- a tap ring 1.10 um outside the cell's bounding box (so that the HVI of the ring and of the cell stay 0.7 um apart), 0.41 um wide, contacted all the way round, with local interconnect, mcon and a 0.40 um metal1 loop over it;
+- a tap ring 1.10 um outside the cell's bounding box (closer rings failed hvi.2a beside an NMOS cell's tap row), 0.41 um wide, contacted all the way round, with local interconnect, mcon and a 0.40 um metal1 loop over it;
 - with `-dnw yes`, deep n-well under the cell and its ring, and the collar: an n-well band over the deep n-well's edge (1.10 um inside and 0.45 um outside it) with its own contacted n-tap loop and metal1 loop, 1.0 um outside the tap ring;
 - with `-shield vss`, a metal2 plate from 0.2 um below the lowest output bus to 0.2 um above the diffusion, across the whole ring, joined to the ring's metal1 by via1 strips on both sides. Over a cell that has its own metal2 (an array) the plate goes to metal3, with metal2 and via2 added on the ring's sides.
 
