@@ -362,18 +362,9 @@ proc pow::ring_groups {shapes {tableName ""}} {
     if {$count == 0} {
         return {}
     }
-    lassign [ring_extent $shapes] x1 y1 x2 y2
-    set size [expr {max(1, int(sqrt(double($x2 - $x1) * ($y2 - $y1) / $count)) * 2)}]
-    set index 0
-    foreach shape $shapes {
-        lassign $shape a b c d
-        for {set i [expr {$a / $size}]} {$i <= $c / $size} {incr i} {
-            for {set j [expr {$b / $size}]} {$j <= $d / $size} {incr j} {
-                lappend bin($i,$j) $index
-            }
-        }
+    ring_bin $shapes bin
+    for {set index 0} {$index < $count} {incr index} {
         set parent($index) $index
-        incr index
     }
 
     foreach key [::array names bin] {
@@ -416,16 +407,27 @@ proc pow::ring_groups {shapes {tableName ""}} {
     return $groups
 }
 
-proc pow::ring_extent {shapes} {
-    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
-    foreach shape $shapes {
-        lassign $shape a b c d
-        if {$a < $x1} { set x1 $a }
-        if {$b < $y1} { set y1 $b }
-        if {$c > $x2} { set x2 $c }
-        if {$d > $y2} { set y2 $d }
+# Index of every rectangle in each square bin that it reaches, with bins sized
+# for a few rectangles each. Returns the bin size.
+proc pow::ring_bin {rects binName} {
+    upvar 1 $binName bin
+    lassign [ring_extent $rects] x1 y1 x2 y2
+    set size [expr {max(1, int(sqrt(double($x2 - $x1) * ($y2 - $y1) / [llength $rects])) * 2)}]
+    set index 0
+    foreach rect $rects {
+        lassign $rect a b c d
+        for {set i [expr {$a / $size}]} {$i <= $c / $size} {incr i} {
+            for {set j [expr {$b / $size}]} {$j <= $d / $size} {incr j} {
+                lappend bin($i,$j) $index
+            }
+        }
+        incr index
     }
-    return [list $x1 $y1 $x2 $y2]
+    return $size
+}
+
+proc pow::ring_extent {shapes} {
+    return [mag_bbox [dict create shapes $shapes]]
 }
 
 proc pow::ring_inside {inner outer} {
@@ -522,37 +524,15 @@ proc pow::ring_escape {rects box {hull ""}} {
     } else {
         set hull [ring_extent [list $hull $box]]
     }
-    lassign [ring_extent [list {*}$rects $box]] x1 y1 x2 y2
-    set xs [list [expr {$x1 - 1}] [expr {$x2 + 1}]]
-    set ys [list [expr {$y1 - 1}] [expr {$y2 + 1}]]
-    foreach rect [list {*}$rects $box] {
-        lassign $rect a b c d
-        lappend xs $a $c
-        lappend ys $b $d
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set i 0
-    foreach x $xs { set column($x) $i; incr i }
-    set j 0
-    foreach y $ys { set row($y) $j; incr j }
+    lassign [ring_grid [list {*}$rects $box] 1] xs ys
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
-
-    set blocked [lrepeat [expr {$nx * $ny}] 0]
-    foreach rect $rects {
-        lassign $rect a b c d
-        for {set i $column($a)} {$i < $column($c)} {incr i} {
-            for {set j $row($b)} {$j < $row($d)} {incr j} {
-                lset blocked [expr {$j * $nx + $i}] 1
-            }
-        }
-    }
+    set blocked [ring_mark $xs $ys $rects]
 
     lassign $box a b c d
     set queue {}
-    for {set i $column($a)} {$i < $column($c)} {incr i} {
-        for {set j $row($b)} {$j < $row($d)} {incr j} {
+    for {set i [lsearch -sorted -integer $xs $a]} {$i < [lsearch -sorted -integer $xs $c]} {incr i} {
+        for {set j [lsearch -sorted -integer $ys $b]} {$j < [lsearch -sorted -integer $ys $d]} {incr j} {
             set cell [expr {$j * $nx + $i}]
             if {![lindex $blocked $cell]} {
                 lset blocked $cell 1
@@ -601,6 +581,46 @@ proc pow::ring_escape {rects box {hull ""}} {
     return [ring_center $last]
 }
 
+# GRID
+
+# Sorted x and y edges of rects, with one more line beyond their extent on
+# each side when margin is set, so that the outermost cells are free.
+proc pow::ring_grid {rects margin} {
+    set xs {}
+    set ys {}
+    if {$margin} {
+        lassign [ring_extent $rects] x1 y1 x2 y2
+        lappend xs [expr {$x1 - 1}] [expr {$x2 + 1}]
+        lappend ys [expr {$y1 - 1}] [expr {$y2 + 1}]
+    }
+    foreach rect $rects {
+        lassign $rect a b c d
+        lappend xs $a $c
+        lappend ys $b $d
+    }
+    return [list [lsort -integer -unique $xs] [lsort -integer -unique $ys]]
+}
+
+# One flag per cell of the grid, row by row, set where one of rects lies.
+# Every edge of rects must be a line of the grid.
+proc pow::ring_mark {xs ys rects} {
+    set i 0
+    foreach x $xs { set column($x) $i; incr i }
+    set j 0
+    foreach y $ys { set row($y) $j; incr j }
+    set nx [expr {[llength $xs] - 1}]
+    set flags [lrepeat [expr {$nx * ([llength $ys] - 1)}] 0]
+    foreach rect $rects {
+        lassign $rect a b c d
+        for {set i $column($a)} {$i < $column($c)} {incr i} {
+            for {set j $row($b)} {$j < $row($d)} {incr j} {
+                lset flags [expr {$j * $nx + $i}] 1
+            }
+        }
+    }
+    return $flags
+}
+
 # COVER
 
 # A point of rects that no rectangle of cover lies over, or "".
@@ -611,18 +631,7 @@ proc pow::ring_uncovered {rects cover} {
     if {![llength $cover]} {
         return [ring_center [lindex $rects 0]]
     }
-    lassign [ring_extent $cover] x1 y1 x2 y2
-    set size [expr {max(1, int(sqrt(double($x2 - $x1) * ($y2 - $y1) / [llength $cover])) * 2)}]
-    set index 0
-    foreach rect $cover {
-        lassign $rect a b c d
-        for {set i [expr {$a / $size}]} {$i <= $c / $size} {incr i} {
-            for {set j [expr {$b / $size}]} {$j <= $d / $size} {incr j} {
-                lappend bin($i,$j) $index
-            }
-        }
-        incr index
-    }
+    set size [ring_bin $cover bin]
 
     foreach rect $rects {
         lassign $rect a b c d
@@ -678,22 +687,12 @@ proc pow::ring_bare_point {rect pieces} {
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
     set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    set i 0
-    foreach x $xs { set column($x) $i; incr i }
-    set j 0
-    foreach y $ys { set row($y) $j; incr j }
-    set covered [lrepeat [expr {$nx * $ny}] 0]
+    set clipped {}
     foreach piece $pieces {
         lassign $piece p q r s
-        set p [expr {max($a, $p)}]; set q [expr {max($b, $q)}]
-        set r [expr {min($c, $r)}]; set s [expr {min($d, $s)}]
-        for {set i $column($p)} {$i < $column($r)} {incr i} {
-            for {set j $row($q)} {$j < $row($s)} {incr j} {
-                lset covered [expr {$j * $nx + $i}] 1
-            }
-        }
+        lappend clipped [list [expr {max($a, $p)}] [expr {max($b, $q)}] [expr {min($c, $r)}] [expr {min($d, $s)}]]
     }
+    set covered [ring_mark $xs $ys $clipped]
     set cell [lsearch -exact $covered 0]
     if {$cell < 0} {
         return ""
@@ -730,34 +729,11 @@ proc pow::ring_tub {dnwell box} {
 # A point on the outline of the tub where n-well does not lie on both sides,
 # or "".
 proc pow::ring_bare_edge {tub nwell} {
-    lassign [ring_extent [list {*}$tub {*}$nwell]] x1 y1 x2 y2
-    set xs [list [expr {$x1 - 1}] [expr {$x2 + 1}]]
-    set ys [list [expr {$y1 - 1}] [expr {$y2 + 1}]]
-    foreach rect [list {*}$tub {*}$nwell] {
-        lassign $rect a b c d
-        lappend xs $a $c
-        lappend ys $b $d
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    lassign [ring_grid [list {*}$tub {*}$nwell] 1] xs ys
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
-    set i 0
-    foreach x $xs { set column($x) $i; incr i }
-    set j 0
-    foreach y $ys { set row($y) $j; incr j }
-    set inside [lrepeat [expr {$nx * $ny}] 0]
-    set well [lrepeat [expr {$nx * $ny}] 0]
-    foreach name {inside well} rects [list $tub $nwell] {
-        foreach rect $rects {
-            lassign $rect a b c d
-            for {set i $column($a)} {$i < $column($c)} {incr i} {
-                for {set j $row($b)} {$j < $row($d)} {incr j} {
-                    lset $name [expr {$j * $nx + $i}] 1
-                }
-            }
-        }
-    }
+    set inside [ring_mark $xs $ys $tub]
+    set well [ring_mark $xs $ys $nwell]
 
     for {set j 0} {$j < $ny} {incr j} {
         for {set i 0} {$i < $nx} {incr i} {
