@@ -36,7 +36,7 @@ A bad argument ends the call with one line that names the command and the proble
 | pair | DA, DB (drains), GA, GB (gates), S (shared source), B (body) |
 | mirror | IN (diode drain and common gate), OUT1, OUT2 ..., S (source), B (body) |
 | array | the ports of its cell, in the same order |
-| ring | the ports of C, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
+| ring | the ports of C without a B that the ring or collar ties, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
 
 Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
 
