@@ -18,7 +18,8 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@grep '^built:' build/mag/$*.out
 
 # a ringed cell holds the cell inside it as an instance
-build/mag/%_ring.mag: build/mag/%.mag
+RINGS   = $(filter %_ring,$(CELLS))
+$(RINGS:%=build/mag/%.mag): build/mag/%_ring.mag: build/mag/%.mag
 
 # an array holds copies of its cell as instances
 build/mag/sqA_2x2.mag: build/mag/sqA.mag
