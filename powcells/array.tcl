@@ -172,58 +172,6 @@ proc pow::symmetric_order {fingers} {
     return 1
 }
 
-# READING A .MAG
-
-# The parts of a .mag that pow::array needs, in um, from the layout reader:
-# bbox, paint by layer, port labels in port order, string properties and
-# instances.
-proc pow::read_mag {command path} {
-    variable rule
-    if {[catch {mag_read $path} cell]} {
-        error "$command: $cell"
-    }
-    set unit $rule(grid)
-
-    set layers [dict create]
-    set xs {}
-    set ys {}
-    dict for {layer rects} [dict get $cell paint] {
-        if {$layer eq "checkpaint"} {
-            continue
-        }
-        foreach rect $rects {
-            lassign [lmap value $rect {expr {$value * $unit}}] x1 y1 x2 y2
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
-        }
-    }
-    if {[llength $xs]} {
-        set bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    } else {
-        set bbox {0 0 0 0}
-    }
-
-    set ports {}
-    foreach label [dict get $cell labels] {
-        if {[dict get $label port] ne ""} {
-            lappend ports [list [dict get $label text] [dict get $label port] \
-                {*}[lmap value [dict get $label rect] {expr {$value * $unit}}]]
-        }
-    }
-    set ports [lsort -integer -index 1 $ports]
-
-    set uses {}
-    foreach use [dict get $cell uses] {
-        lassign [dict get $use transform] a b c d e f
-        lappend uses [list [dict get $use cell] [dict get $use id] \
-            [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]]
-    }
-    return [dict create bbox $bbox layers $layers ports $ports \
-        properties [dict get $cell properties] uses $uses]
-}
-
 # CENTROIDS
 
 # Centroid in um of every device of a pair, mirror or array cell, from the

@@ -324,3 +324,49 @@ proc pow::mag_bbox {paint} {
     }
     return [list $x1 $y1 $x2 $y2]
 }
+
+# VIEW IN UM
+
+# A written cell as the primitives use it, in um: the bounding box and the
+# paint by layer of the cell with its subcells, the port labels in port order
+# as {name index x1 y1 x2 y2 layer}, the string properties, and the instances
+# as {cell id transform}. Errors name the calling command.
+proc pow::read_mag {command path} {
+    variable rule
+    mag_forget
+    if {[catch {mag_cell $path} cell]} {
+        error "$command: $cell"
+    }
+    if {[catch {mag_flatten $path} paint]} {
+        error "$command: $paint"
+    }
+    set unit $rule(grid)
+
+    set layers [dict create]
+    dict for {layer rects} $paint {
+        dict set layers $layer [lmap rect $rects {lmap value $rect {expr {$value * $unit}}}]
+    }
+    set bbox [mag_bbox $paint]
+    if {$bbox eq ""} {
+        set bbox {0 0 0 0}
+    }
+    set bbox [lmap value $bbox {expr {$value * $unit}}]
+
+    set ports {}
+    foreach label [dict get $cell labels] {
+        if {[dict get $label port] ne ""} {
+            lappend ports [list [dict get $label text] [dict get $label port] \
+                {*}[lmap value [dict get $label rect] {expr {$value * $unit}}] [dict get $label layer]]
+        }
+    }
+    set ports [lsort -integer -index 1 $ports]
+
+    set uses {}
+    foreach use [dict get $cell uses] {
+        lassign [dict get $use transform] a b c d e f
+        lappend uses [list [dict get $use cell] [dict get $use id] \
+            [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]]
+    }
+    return [dict create bbox $bbox layers $layers ports $ports \
+        properties [dict get $cell properties] uses $uses]
+}

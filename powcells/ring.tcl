@@ -27,19 +27,20 @@ proc pow::ring {args} {
     if {$name eq $around} {
         error "$command: -name $name must differ from the cell inside it"
     }
-    set inner [mag_shapes $path]
+    set inner [read_mag $command $path]
+    set layers [dict keys [dict get $inner layers]]
     set plate metal2
-    if {[lsearch -regexp -index 0 [dict get $inner rects] {^(metal2|via1)$}] >= 0} {
+    if {[lsearch -regexp $layers {^(metal2|via1)$}] >= 0} {
         set plate metal3
     }
-    if {$shield eq "vss" && [lsearch -regexp -index 0 [dict get $inner rects] {^(metal3|via2|metal4|via3)$}] >= 0} {
+    if {$shield eq "vss" && [lsearch -regexp $layers {^(metal3|via2|metal4|via3)$}] >= 0} {
         error "$command: cell '$around' has its own metal3, where the shield plate would go"
     }
 
     # body of the cell
     set bodies {}
-    foreach shape [dict get $inner rects] {
-        switch -- [lindex $shape 0] {
+    foreach layer $layers {
+        switch -- $layer {
             mvpsubdiff - psubdiff { lappend bodies p }
             mvnsubdiff - nsubdiff { lappend bodies n }
         }
@@ -107,13 +108,15 @@ proc pow::ring {args} {
         set bottom Inf
         foreach port $ports {
             if {[lsearch -exact $outputs [lindex $port 0]] >= 0} {
-                set bottom [expr {min($bottom, [lindex $port 2])}]
+                set bottom [expr {min($bottom, [lindex $port 3])}]
             }
         }
         set top -Inf
-        foreach shape [dict get $inner rects] {
-            if {[regexp {^mv[np](diff|diffc|mos)$} [lindex $shape 0]]} {
-                set top [expr {max($top, [lindex $shape 4])}]
+        dict for {layer rects} [dict get $inner layers] {
+            if {[regexp {^mv[np](diff|diffc|mos)$} $layer]} {
+                foreach rect $rects {
+                    set top [expr {max($top, [lindex $rect 3])}]
+                }
             }
         }
         set py1 [expr {$bottom - $rule(shield_margin)}]
@@ -145,7 +148,7 @@ proc pow::ring {args} {
     set order {}
     set labels {}
     foreach port $ports {
-        lassign $port net px1 py1 px2 py2 layer
+        lassign $port net - px1 py1 px2 py2 layer
         if {$net eq "B" && $joined ne ""} {
             continue
         }
@@ -210,38 +213,4 @@ proc pow::tap_loop {tap contact outline} {
     set metal [grow $cut $side]
     loop metal1 $metal $rule(ring_metal)
     return [list {*}$metal $rule(ring_metal)]
-}
-
-# CELL INSIDE THE RING
-
-# The cell's bounding box, its paint with that of its subcells as
-# {layer x1 y1 x2 y2}, and its ports as {name x1 y1 x2 y2 layer} in port order,
-# all in um.
-proc pow::mag_shapes {path} {
-    set unit 0.005
-    mag_forget
-    set cell [mag_cell $path]
-    set paint [mag_flatten $path]
-    set box [mag_bbox $paint]
-    if {$box eq ""} {
-        error "pow: $path holds no shapes"
-    }
-    set rects {}
-    dict for {layer list} $paint {
-        foreach rect $list {
-            lappend rects [list $layer {*}[lmap value $rect {expr {$value * $unit}}]]
-        }
-    }
-    set ports {}
-    foreach label [dict get $cell labels] {
-        if {[dict get $label port] ne ""} {
-            set rect [lmap value [dict get $label rect] {expr {$value * $unit}}]
-            lappend ports [list [dict get $label port] [list [dict get $label text] {*}$rect [dict get $label layer]]]
-        }
-    }
-    set ordered {}
-    foreach entry [lsort -integer -index 0 $ports] {
-        lappend ordered [lindex $entry 1]
-    }
-    return [dict create bbox [lmap value $box {expr {$value * $unit}}] rects $rects ports $ordered]
 }

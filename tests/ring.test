@@ -46,7 +46,7 @@ foreach {name arguments expected} $cases {
 
 proc mag_ports_of {name} {
     set ports {}
-    foreach port [dict get [pow::mag_shapes [file join $::ring_dir $name.mag]] ports] {
+    foreach port [dict get [pow::read_mag test [file join $::ring_dir $name.mag]] ports] {
         lappend ports [lindex $port 0]
     }
     return $ports
