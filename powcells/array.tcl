@@ -14,9 +14,7 @@ proc pow::array {args} {
     }
     check_count $command -rows $rows 1
     check_count $command -cols $cols 1
-    if {$centroid ni {yes no}} {
-        error "$command: -centroid must be yes or no, got '$centroid'"
-    }
+    check_choice $command -centroid $centroid {yes no}
     if {$name eq "."} {
         set name ${cell}_${rows}x${cols}
     }

@@ -69,6 +69,12 @@ proc pow::check_count {command option value minimum} {
     }
 }
 
+proc pow::check_choice {command option value choices} {
+    if {[lsearch -exact $choices $value] < 0} {
+        error "$command: $option must be one of [join $choices {, }], got '$value'"
+    }
+}
+
 proc pow::check_name {command name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "$command: -name '$name' is not a valid cell name"

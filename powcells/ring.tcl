@@ -170,12 +170,6 @@ proc pow::ring {args} {
     return [save_cell $name $labels $order]
 }
 
-proc pow::check_choice {command option value choices} {
-    if {[lsearch -exact $choices $value] < 0} {
-        error "$command: $option must be one of [join $choices {, }], got '$value'"
-    }
-}
-
 # Grow a box {x1 y1 x2 y2} by d on every side (shrink for d < 0).
 proc pow::grow {box d} {
     lassign $box x1 y1 x2 y2

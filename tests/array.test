@@ -61,7 +61,7 @@ set cases {
     negative_cols     {-cols -2}                    {-cols must be an integer of at least 1, got '-2'}
     fraction_cols     {-cols 1.5}                   {-cols must be an integer of at least 1, got '1.5'}
     text_rows         {-rows two}                   {-rows must be an integer of at least 1, got 'two'}
-    bad_centroid      {-centroid maybe}             {-centroid must be yes or no, got 'maybe'}
+    bad_centroid      {-centroid maybe}             {-centroid must be one of yes, no, got 'maybe'}
     unknown_option    {-size 4}                     {unknown option '-size'}
     odd_arguments     {-rows}                       {options come in pairs}
     bad_name          {-name 9x}                    {-name '9x' is not a valid cell name}

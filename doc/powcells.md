@@ -73,7 +73,7 @@ The wells decide which net is which:
 - The NMOS of a pair or mirror sit in the isolated p-well, the p region over the deep n-well inside the collar. The cell's own p-tap row and the ring both contact it, so B of the cell is the ring's net and is brought out as RING.
 - The n-well of a PMOS cell lies over the deep n-well and joins it, so B of the cell is the collar's net and is brought out as COLLAR. The p-tap ring then contacts a ring of isolated p-well between the cell's n-well and the collar.
 - In mult4q, RING and the shield go to VSS and COLLAR to VDDL, which reverse-biases every junction of the tub.
-- Outside the collar the ringed cell has no substrate tap. Its substrate capacitance (38 fF from COLLAR in cpy_ring) extracts to a node named untied_substrate, which the block's own substrate taps tie.
+- Outside the collar the ringed cell has no substrate tap. Its substrate capacitance (43 fF from COLLAR in cpy_ring, `make pex CELL=cpy_ring` at commit 45bcbd6) extracts to a node named untied_substrate, which the block's own substrate taps tie.
 
 An n-tap ring sits in an n-well 0.33 um wider than the tap on each side. Around a PMOS cell that n-well is filled in up to the cell's own, so the ring ties the body and B is brought out as RING. Where the ring is not the body's own silicon (a p-tap ring without deep n-well around a PMOS cell, or an n-tap ring around an NMOS cell), B stays a port of its own beside RING.
 
@@ -124,7 +124,7 @@ Note what the check does not see:
 - A tag is followed only in the cell that holds it, and the ring must be drawn in that cell around the tagged instance.
 - Non-Manhattan shapes stop the check with an error.
 
-A cell holding 9,600 rectangles beside cpy_ring takes 1.5 s in tclsh, and a ring around a flat 8 by 8 array of cpy (9,600 rectangles) takes 1.2 s. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes.
+The ringed 8 by 8 array of cpy (`pow::array -cell cpy -rows 8 -cols 8` inside `pow::ring`, 10,093 rectangles when flattened) took 1.3 s in Magic at commit 45bcbd6. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes.
 
 ## Library test cells
 
