@@ -14,3 +14,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | eb9695d | 149 s | as above, with the two locked mismatch rows and the halved_mirror fault; only light commands ran beside it |
 | 2026-12-24 | c7b00e6 | 183 s | as above, plus pow::array and pow::ring with seven more library cells in DRC, LVS and extraction, the ring check on four tagged cells, and the cut_ring fault; only light commands ran beside it |
 | 2026-12-24 | 724a5f1 | 166 s | the same runs (180 own tests); nothing else ran on the machine |
+| 2026-12-24 | 9c1d6df | 187 s | the same runs, after the second read (one shared option check, doc figures with their runs); only light commands ran beside it |
