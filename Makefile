@@ -56,7 +56,7 @@ mc:
 
 # SIZING
 CORNERS = tt ss ff sf fs
-SIZING  = $(wildcard sizing/*.tcl) $(wildcard netlist/sq*.spice) netlist/mult4q.spice bench/pole_squarer.sp bench/pole_nmirror.sp bench/pole_pmirror.sp bench/squarer.sp bench/ac.sp bench/dc.sp bench/dc_figures.tcl
+SIZING  = $(wildcard sizing/*.tcl) $(wildcard netlist/sq*.spice) netlist/mult4q.spice bench/ac.sp bench/dc.sp bench/dc_figures.tcl
 
 size: $(CORNERS:%=build/sizing/%/figures)
 	tclsh sizing/size.tcl report

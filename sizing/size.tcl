@@ -71,7 +71,7 @@ proc run_deck {folder deck corner bias} {
     file mkdir $folder
     spice::write [file join $folder bias.inc] $bias
     file copy -force [file join $root netlist sq.spice] [file join $folder sq.spice]
-    set text [spice::read_file [file join $root bench $deck.sp]]
+    set text [spice::read_file [file join $root sizing $deck.sp]]
     return [spice::run $folder $text $corner]
 }
 

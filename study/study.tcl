@@ -1,8 +1,8 @@
-# Runs a study deck at one corner: tclsh bench/study.tcl STUDY CORNER RUN_FOLDER
-set bench [file dirname [file normalize [info script]]]
-set root [file dirname $bench]
+# Runs a study deck at one corner: tclsh study/study.tcl STUDY CORNER RUN_FOLDER
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $root sizing spice.tcl]
-source [file join $bench dc_figures.tcl]
+source [file join $root bench dc_figures.tcl]
 
 # STUDIES
 # deck, cell netlists it includes, figures it must print
@@ -25,7 +25,7 @@ set studies {
 
 lassign $argv study corner folder
 if {[llength $argv] != 3 || ![dict exists $studies $study]} {
-    puts stderr "usage: tclsh bench/study.tcl [join [dict keys $studies] |] CORNER RUN_FOLDER"
+    puts stderr "usage: tclsh study/study.tcl [join [dict keys $studies] |] CORNER RUN_FOLDER"
     exit 2
 }
 if {$corner ni {tt ss ff sf fs}} {
@@ -40,7 +40,7 @@ if {[catch {
         append cells [spice::read_file [file join $root netlist $cell.spice]] \n
     }
     spice::write [file join $folder cells.spice] $cells
-    set log [spice::run $folder [spice::read_file [file join $bench $study.sp]] $corner]
+    set log [spice::run $folder [spice::read_file [file join $here $study.sp]] $corner]
     set figures [spice::figures $log [dict get $studies $study figures]]
     if {[dict exists $studies $study grid]} {
         set grid [dcfig::figures [dcfig::read_grid [file join $folder grid.txt]]]

@@ -1,7 +1,7 @@
 mult4q squarer scaling study, plan against fix
 
 * MODELS
-* models.lib holds the corner's .lib line. bench/study.tcl writes it into the run
+* models.lib holds the corner's .lib line. study/study.tcl writes it into the run
 * folder, because ngspice does not expand PDK_ROOT in a .lib path.
 .include models.lib
 

@@ -1,7 +1,7 @@
 mult4q core study with ideal VDDL, VCN and outmirror
 
 * MODELS AND CELLS
-* bench/study.tcl writes both files into the run folder: ngspice does not
+* study/study.tcl writes both files into the run folder: ngspice does not
 * expand PDK_ROOT in a .lib path, and cells.spice holds the repository's netlists.
 .include models.lib
 .include cells.spice

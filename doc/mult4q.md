@@ -27,7 +27,7 @@ which is 0.89 µA at Ix = Iy = 10 µA. The chains had two units per side until t
 
 The copies share one diode per side: K1 (one NMOS unit on the input node) feeds a one-unit PMOS diode whose two one-unit outputs source I1/4 into the two copy nodes, and K5 (one PMOS unit on the input node) feeds a one-unit NMOS diode whose two outputs sink I5/4. At zero input every one of these devices carries Iq_u, like the units of the input squarer, so the copy diodes sit at the input node voltage and the copies have no systematic offset there.
 
-The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the square terms only: a half-width squarer has the same odd part per unit of input as the full one, so the sqc cells take away only part of the odd term of sq_sum. The study deck `bench/scaling.sp` (driver `bench/scaling.sh` at commit c44fa31, now `tclsh bench/study.tcl scaling CORNER FOLDER`; ideal output ratios, L = 2 µm, Wp/Wn = 2.6, Iq = 7.5 µA, r = 0.5) gave:
+The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the square terms only: a half-width squarer has the same odd part per unit of input as the full one, so the sqc cells take away only part of the odd term of sq_sum. The study deck `study/scaling.sp` (driver `bench/scaling.sh` at commit c44fa31, now `tclsh study/study.tcl scaling CORNER FOLDER`; ideal output ratios, L = 2 µm, Wp/Wn = 2.6, Iq = 7.5 µA, r = 0.5) gave:
 
 | Corner | VDDL (V) | First plan: feedthrough (% of FS) | First plan: linearity | Identical law: feedthrough | Identical law: linearity |
 | --- | --- | --- | --- | --- | --- |
@@ -45,9 +45,9 @@ The sign changes once, on the summed current of sq_sum and cancel, in the outmir
 
 ## Operating point
 
-The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. These sweeps ran `bench/scaling.sp` as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
+The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. These sweeps ran the scaling deck (then `bench/scaling.sp`) as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
-The core study (`bench/core_study.sp` with the netlists and driver `bench/core_study.sh` of commit 233b624; today `tclsh bench/study.tcl core_study CORNER FOLDER` runs it on the current netlists) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
+The core study (`bench/core_study.sp` with the netlists and driver `bench/core_study.sh` of commit 233b624; today `tclsh study/study.tcl core_study CORNER FOLDER` runs it on the current netlists) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
 
 | Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Current from VDDL, replica included (µA) |
 | --- | --- | --- | --- | --- |
