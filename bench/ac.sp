@@ -5,7 +5,7 @@ mult4q small-signal bandwidth from IX and IY
 
 vdd vdd 0 {vdd}
 vddl vddl 0 2.3
-vcn vcn 0 1.8
+vcn vcn 0 1.75
 vbo vbo 0 0.45
 iix 0 ix dc 0 ac 0
 iiy 0 iy dc 0 ac 0
@@ -19,8 +19,8 @@ cload out 0 0.5p
 * VDDL REPLICA
 .param ibias=10u
 ireplica 0 rail {0.175*ibias}
-xreplican rin rin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-xreplicap rin rin rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+xreplican rin rin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+xreplicap rin rin rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 
 .control
 set num_threads=1

@@ -2,14 +2,14 @@
 * cancellation replica. OUT sinks I1 + I5.
 .subckt sq IN OUT VDDL VSS VCN
 * squarer
-XN IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XP IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XN IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XP IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 * output chain, I1 side
-XO1 S1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XO1 S1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XC1 OUT VCN S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 * output chain, I5 side through the turn
-XO5 TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XT TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XTO S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XO5 TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XT TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XTO S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XC5 OUT VCN S5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 .ends

@@ -3,24 +3,24 @@
 * current; CPY returns the second copy, +Iin/4, to the sum squarer.
 .subckt sqc IN OUT CPY VDDL VSS VCN
 * input squarer
-XN1 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XN2 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XN3 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XN4 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XP1 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XP2 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XP3 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XP4 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XN1 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XN2 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XN3 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XN4 IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XP1 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XP2 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XP3 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XP4 IN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 * copies of I1/4, sourced
-XK1 UP IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XU UP UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XUA SQ UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XUB CPY UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
+XK1 UP IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XU UP UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XUA SQ UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XUB CPY UP VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 * copies of I5/4, sunk
-XK5 DOWN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8
-XV DOWN DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XVA SQ DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
-XVB CPY DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8
+XK5 DOWN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XV DOWN DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XVA SQ DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XVB CPY DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 * squarer on the first copy
 XSQ SQ OUT VDDL VSS VCN sq
 .ends

@@ -2,8 +2,8 @@
 # Unit pair of every squarer, chain and copy. L = 1.8 um keeps clear of the
 # model bin edges at 1 and 2 um, and both widths sit inside their W bins.
 namespace eval design {
-    variable unit_n {w 1.05 l 1.8}
-    variable unit_p {w 2.68 l 1.8}
+    variable unit_n {w 0.85 l 2.5}
+    variable unit_p {w 2.2 l 2.5}
     variable cascode_n {w 2 l 1}
     variable diffusion 0.37         ;# source or drain region length of a powcells row, um
 

@@ -3,11 +3,11 @@ turn mirror pole: one-unit NMOS diode and output, fed by one PMOS unit
 .include bias.inc
 
 vdl vddl 0 {vddl}
-XO5 turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.68 l=1.8 ad=0.9916 as=0.9916 pd=6.1 ps=6.1
+XO5 turn feed vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5 ad=0.814 as=0.814 pd=5.14 ps=5.14
 vfeed feed 0 {vnode}
 iin 0 turn dc 0 ac 1
-XT turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
-XTO sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1.8 ad=0.3885 as=0.3885 pd=2.84 ps=2.84
+XT turn turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5 ad=0.3145 as=0.3145 pd=2.44 ps=2.44
+XTO sink turn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5 ad=0.3145 as=0.3145 pd=2.44 ps=2.44
 vsink sink 0 {vnode}
 
 .control
