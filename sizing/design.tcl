@@ -1,6 +1,6 @@
 # DESIGN VALUES
-# Unit pair of every squarer, chain and copy. L = 1.8 um keeps clear of the
-# model bin edges at 1 and 2 um, and both widths sit inside their W bins.
+# Unit pair of every squarer, chain and copy. L = 2.5 um and both widths sit
+# inside their model bins (L 2 to 4 um, W 0.75 to 1 and 1 to 3 um).
 namespace eval design {
     variable unit_n {w 0.85 l 2.5}
     variable unit_p {w 2.2 l 2.5}
@@ -14,19 +14,23 @@ namespace eval design {
     variable copy_ratio 0.25        ;# copies of Iin into the sq nodes
     variable ibias_spread 0.05      ;# IBIAS within 5%
     variable input_max 10e-6        ;# each input, both signs
-    variable off_floor 0.13e-6      ;# nearly-off device of a unit pair at IBIAS -5%: 0.25 uA per 2 um of NMOS width
+    variable off_floor [expr {0.25e-6 * [dict get $unit_n w] / 2}] ;# nearly-off device of a unit pair at IBIAS -5%: 0.25 uA per 2 um of NMOS width
     variable pole_tolerance 0.35
     variable square_law_tolerance 0.25 ;# eq. 5.13 against the simulated pair current
     variable budget_tolerance 0.15  ;# square-law core current against the dc bench
 
-    # The squarer bench bounds were set after its first run at tt, which gave
-    # 2.6% and 8.4%; they hold the other corners to that run with some margin.
-    variable squarer_error_used 4   ;# % of 2 Iq, largest deviation from the square law over +-5 uA
-    variable squarer_error_range 12 ;# % of 2 Iq, the same over +-4 Iq_u
+    # The squarer bench bounds are about 1.5 times its tt run with the unit in
+    # use: 4.2% and 9.2% for 0.85/2.5 um (2.6% and 8.4% for the 1.05/1.8 um
+    # unit before it, with bounds of 4% and 12%).
+    variable squarer_error_used 6.5 ;# % of 2 Iq, largest deviation from the square law over +-5 uA
+    variable squarer_error_range 13 ;# % of 2 Iq, the same over +-4 Iq_u
     variable out_voltage 1.65
     variable vcn 1.95
     variable supply_target 130e-6
     variable supply_limit 150e-6
+
+    variable vbo_floor 0.1          ;# V, VBO of the dc bench's search
+    variable vbo_temps {-40 27 125}
 
     variable corners {tt ss ff sf fs}
 }

@@ -60,6 +60,29 @@ proc size::check_max {value limit} {
     return [list $verdict [format "%.1f uA against %.1f uA" [expr {$value * 1e6}] [expr {$limit * 1e6}]]]
 }
 
+# VBO of the dc bench's search at each temperature, a dict temp -> volts, or
+# "none" where the search found no crossing
+proc size::check_vbo {values floor} {
+    if {[dict size $values] == 0} {
+        error "size: no VBO values"
+    }
+    set least ""
+    dict for {temp value} $values {
+        if {$value eq "none"} {
+            return [list fail "no VBO crossing at $temp C"]
+        }
+        if {![string is double -strict $value]} {
+            error "size: VBO at $temp C is '$value', not a number"
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+            set least_temp $temp
+        }
+    }
+    set verdict [expr {$least >= $floor ? "pass" : "fail"}]
+    return [list $verdict [format "least %.3f V at %s C against %.2f V" $least $least_temp $floor]]
+}
+
 proc size::pole {gm capacitance} {
     return [expr {$gm / (2.0 * acos(-1) * $capacitance)}]
 }

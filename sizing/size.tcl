@@ -77,7 +77,7 @@ proc run_deck {folder deck corner bias} {
 
 # BENCHES OF THE BLOCK
 # The block's deck with the cell netlists put in front, as signoff would.
-proc block_run {folder deck corner} {
+proc block_run {folder deck corner {temp 27}} {
     global root
     set cells {}
     foreach cell {sq sqc mult4q} {
@@ -85,7 +85,29 @@ proc block_run {folder deck corner} {
     }
     set lines [split [spice::read_file [file join $root bench $deck.sp]] \n]
     set body [string map [list "\{vdd\}" 3.3] [join [lrange $lines 1 end] \n]]
-    return [spice::run $folder "[lindex $lines 0]\n.include models.lib\n$cells\n$body" $corner]
+    return [spice::run $folder "[lindex $lines 0]\n.include models.lib\n.temp $temp\n$cells\n$body" $corner]
+}
+
+# VBO that the dc bench's search finds, or "none" when it finds no crossing
+proc block_vbo {folder corner temp} {
+    if {[catch {block_run $folder dc $corner $temp} log]} {
+        if {[regexp {measure\s+vbo_v\s.*out of interval} $log]} {
+            return none
+        }
+        error $log
+    }
+    # meas prints vbo_v once and the deck echoes it again
+    set found {}
+    foreach {line value} [regexp -all -inline -line {^vbo_v\s*=\s*(\S+)\s*$} $log] {
+        if {![string is double -strict $value]} {
+            error "vbo_v = $value is not a number"
+        }
+        lappend found $value
+    }
+    if {[llength $found] == 0 || abs([tcl::mathfunc::max {*}$found] - [tcl::mathfunc::min {*}$found]) > 1e-5} {
+        error "no single vbo_v in the dc bench's log ($found)"
+    }
+    return [lindex $found 0]
 }
 
 # lowest -3 dB frequency of the ac bench
@@ -118,6 +140,9 @@ proc corner {corner} {
         dict for {name value} [spice::figures $log [dict get $deck_figures $deck]] {
             dict set figures $deck.$name $value
         }
+    }
+    foreach temp $design::vbo_temps {
+        dict set figures vbo_$temp [block_vbo [file join $base vbo_$temp] $corner $temp]
     }
     if {$corner eq "tt"} {
         dict set figures block_bandwidth [block_bandwidth [file join $base ac] $corner]
@@ -278,6 +303,11 @@ proc report {} {
             lappend checks [list $corner "$deck, Cgs only" info $text_bare]
             lappend checks [list $corner "$deck, with Cgd and junctions" $verdict_full $text_full]
         }
+        set vbo [dict create]
+        foreach temp $::design::vbo_temps {
+            dict set vbo $temp [dict get $f vbo_$temp]
+        }
+        lappend checks [list $corner "VBO of the dc bench's search, -40 to 125 C" {*}[size::check_vbo $vbo $::design::vbo_floor]]
         foreach {figure limit span} [list error_used_pct $design::squarer_error_used "the range in use" \
                 error_range_pct $design::squarer_error_range "4 Iq_u"] {
             set value [dict get $f squarer.$figure]

@@ -101,3 +101,32 @@ test sizing-cascade-two "two equal poles by hand" -body {
 test sizing-cascade-order "the order of the poles does not matter" -body {
     expr {abs([size::cascade_bandwidth {80e6 200e6}] - [size::cascade_bandwidth {200e6 80e6}]) < 2e3}
 } -result 1
+
+# VBO BOUND
+test sizing-vbo-at-floor "VBO at the floor passes" -body {
+    size::check_vbo {-40 0.1 27 0.25 125 0.45} 0.1
+} -result {pass {least 0.100 V at -40 C against 0.10 V}}
+
+test sizing-vbo-past "VBO just below the floor fails" -body {
+    lindex [size::check_vbo {-40 0.0999 27 0.25 125 0.45} 0.1] 0
+} -result fail
+
+test sizing-vbo-least-first "least VBO, smaller one first" -body {
+    size::check_vbo {-40 0.12 125 0.3} 0.1
+} -result {pass {least 0.120 V at -40 C against 0.10 V}}
+
+test sizing-vbo-least-second "least VBO, smaller one second" -body {
+    size::check_vbo {-40 0.3 125 0.12} 0.1
+} -result {pass {least 0.120 V at 125 C against 0.10 V}}
+
+test sizing-vbo-no-crossing "a search without a crossing fails" -body {
+    size::check_vbo {-40 none 27 0.25} 0.1
+} -result {fail {no VBO crossing at -40 C}}
+
+test sizing-vbo-garbled "a garbled VBO is an error" -body {
+    size::check_vbo {-40 0.2x} 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test sizing-vbo-empty "no VBO values is an error" -body {
+    size::check_vbo {} 0.1
+} -returnCodes error -result {size: no VBO values}
