@@ -79,6 +79,26 @@ proc split::trimmed {grid} {
     return $result
 }
 
+# The grid with ideal trims nulled at the points that the calibration uses:
+# the offset at (0, 0), the even part of each input from the sum of its
+# +-10 uA points and the odd part from their difference. Feedthrough is then
+# zero by construction, and linearity is what is left.
+proc split::nulled {grid} {
+    set parts [parts $grid]
+    set fs [expr {[dict get $parts fs_ua] * 1e-6}]
+    set top 100e-12
+    set scale [expr {$fs / 100.0}]
+    set result [dict create]
+    dict for {point values} $grid {
+        lassign [::split $point ,] x y
+        lassign $values iout idd
+        set trim [expr {[dict get $parts offset] + [dict get $parts odd_x] * $x / 10e-6 + [dict get $parts odd_y] * $y / 10e-6
+            + [dict get $parts even_x] * $x * $x / $top + [dict get $parts even_y] * $y * $y / $top}]
+        dict set result $point [list [expr {$iout - $trim * $scale}] $idd]
+    }
+    return $result
+}
+
 # parts, untrimmed figures and trimmed figures of one grid
 proc split::sample {grid} {
     set result [parts $grid]
@@ -88,6 +108,7 @@ proc split::sample {grid} {
     set trimmed [dcfig::figures [trimmed $grid]]
     dict set result trimmed_linearity [dict get $trimmed linearity_pct]
     dict set result trimmed_feedthrough [dict get $trimmed feedthrough_pct]
+    dict set result nulled_linearity [dict get [dcfig::figures [nulled $grid]] linearity_pct]
     return $result
 }
 
@@ -124,7 +145,7 @@ proc split::sample_grids {folder corner} {
     return [lsort -integer -index 0 $found]
 }
 
-set split::names {fs_ua offset odd_x odd_y even_x even_y linearity feedthrough trimmed_linearity trimmed_feedthrough}
+set split::names {fs_ua offset odd_x odd_y even_x even_y linearity feedthrough trimmed_linearity trimmed_feedthrough nulled_linearity}
 
 # one line per sample, then mean, sigma and mean + 3 sigma of each figure
 proc split::report {folder corner} {

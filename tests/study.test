@@ -56,6 +56,21 @@ test split-trims-cross "a cross term is left to the trimmed figures" -body {
     list [format %.3f [dict get $sample feedthrough]] [format %.3f [dict get $sample trimmed_feedthrough]]
 } -result {0.000 5.000}
 
+# The same term is zero on both axes, so trims nulled at the axis points
+# leave it whole: along Ix at Iy = 10 uA it is 1000 Ix^2, which stands off its
+# line by 50 uA^2 * 1000 = 50 nA, 5% of FS.
+test split-nulled-cross "trims nulled at points leave a cross term whole" -body {
+    set sample [split::sample [dcfig::read_grid $split_file]]
+    list [format %.3f [dict get $sample nulled_linearity]] [format %.3f [dict get $sample linearity]]
+} -result {5.000 5.000}
+
+test split-nulled-clean "trims nulled at points take every trimmable part away" -body {
+    split_grid $split_file 10000 20e-9 -3e-3 100 5e-3 -200
+    set nulled [split::nulled [dcfig::read_grid $split_file]]
+    set figures [dcfig::figures $nulled]
+    list [format %.6f [dict get $figures linearity_pct]] [format %.6f [dict get $figures feedthrough_pct]] [format %.6f [dict get $figures offset_pct]]
+} -result {0.000000 0.000000 0.000000}
+
 test split-spread "mean and sample sigma by hand" -body {
     split::spread {1.0 2.0 3.0 6.0}
 } -result {3.0 2.160246899469287}
