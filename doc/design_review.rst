@@ -554,3 +554,53 @@ These cases came up while pow::array, pow::ring and the ring check were drawn an
      - The package calls Tcl's array as ``::array``.
      - every own test, which loads the whole package
 
+
+Cases of the mismatch study and resize
+--------------------------------------
+
+These cases came up while the core was resized against mismatch. The runs named below used ``signoff sim`` on the schematic (40 samples at tt are the samples that CI judges) and ``tclsh study/split.tcl`` on their run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - R9-3: ideal trims left linearity at 2.24% (grid fit) and 2.51% (nulled at the calibration's points) of FS at mean + 3 sigma on the CI samples, with feedthrough 1.66% after the grid fit (commit ac0fde9, which has the netlists of 7addd52).
+     - serious
+     - Unit 0.85/2.5 and 2.2/2.5 um in place of 1.05/1.8 and 2.68/1.8 um, Wp/Wn and VCN set again. The same samples now give 0.95% and 1.29% of linearity and 1.27% of feedthrough after the grid fit (commit a7bdf00), with bandwidth of at least 32.4 MHz at every corner and IBIAS within 5%.
+     - doc/mult4q.md (Mismatch) with its runs; ``mult4q:spec:linearity_mismatch`` and ``feedthrough_mismatch`` stay in pending until the calibration
+   * - M2
+     - R9-5: a higher unit overdrive leaves the VBO search without a crossing at ss and sf when cold. With the new unit at the outmirror cascode, VBO was 0.048 V at ss and 0.028 V at sf at 27 C, and the search failed at -40 C at both.
+     - serious
+     - The outmirror cascode is four devices of 14/1.5 um, sized apart from the unit. VBO is at least 0.116 V (sf, -40 C) over the five corners from -40 to 125 C, and the sizing script fails below 0.1 V or where the search finds no crossing.
+     - ``make size`` (VBO check per corner) and its tests in ``tests/sizing.test``
+   * - M3
+     - Ideal trims fitted to the whole grid take the part of a cross term Ix^2 Iy^2 that is even in one input into that input's x^2 trim, so the grid fit reports feedthrough that is not there: the resized core without mismatch reads 1.01% of FS after the grid fit against 0.42% untrimmed.
+     - minor
+     - The study prints the linearity left by trims nulled at the calibration's points beside the grid fit, and doc/mult4q.md gives both. The calibration nulls at points.
+     - ``split-trims-cross`` and ``split-nulled-cross`` in ``tests/study.test``
+   * - M4
+     - The unit's squarer law bends more at the higher overdrive: the squarer bench deviates from 2 Iq + i^2/(8 Iq) by 4.2% of 2 Iq at tt over the range in use (2.6% with the old unit), past the sizing bound of 4%. Linearity of the block stays within its rows.
+     - minor
+     - The bounds are set again by their rule, about 1.5 times the tt run of the unit in use (6.5% and 13%); the largest deviation is 4.9% and 11.5%, at fs.
+     - ``make size``
+   * - M5
+     - L6 again: XC5 halved now gives linearity of 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 uA, commit 0aac541), where the old core reached 1.72%.
+     - none
+     - The patch is the fault halved_cascode, caught by spec:linearity. Whether the calibration takes it out is for the calibration plan to run.
+     - ``[[fault]]`` halved_cascode in every signoff run
+   * - M6
+     - L7 again: XMC4 halved moves the searched VBO by 8 mV. With VBO held at the clean value the offset moves by +0.25 to +0.27% of FS at every corner and linearity and feedthrough by 0.02% or less (commit 0aac541).
+     - none
+     - None: the trim takes the offset. The case runs again with the real VBO generator.
+     - ``powcells:survivor_xmc4`` in pending
+   * - M7
+     - After the resize most of what ideal trims leave is the law without mismatch: linearity after point nulls has a mean of 1.09% and a sigma of 0.07% of FS on the CI samples. More unit area buys little, and a 3.0 um unit of the same widths falls to 23.4 to 24.5 MHz. The stretch row linearity_temp now also misses at -40 C (2.74% of FS at sf).
+     - minor
+     - None in the sizes. The margin of the calibration against 1.6% rests on the nominal law; the temperature misses stay in ``powcells:temperature``.
+     - doc/mult4q.md (Mismatch), pending

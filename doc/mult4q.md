@@ -10,7 +10,7 @@ with I1 the NMOS current, I5 the PMOS current and I1 − I5 = i.
 
 ## Squarer scaling
 
-Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5 1.05/1.8 µm, pfet_g5v0d10v5 2.68/1.8 µm) at Iq_u = 1.75 µA, with an output chain of one unit per side. Each input first meets an input squarer of four unit pairs at Iq = 7 µA, whose only job is to split the input current into its NMOS and PMOS branches (I1 − I5 = Iin). Two matched copies of Iin/4 are taken from those branches, so the cells are:
+Every squarer of the product is the same cell, sq: one unit pair (nfet_g5v0d10v5 0.85/2.5 µm, pfet_g5v0d10v5 2.2/2.5 µm) at Iq_u = 1.75 µA, with an output chain of one unit per side. Each input first meets an input squarer of four unit pairs at Iq = 7 µA, whose only job is to split the input current into its NMOS and PMOS branches (I1 − I5 = Iin). Two matched copies of Iin/4 are taken from those branches, so the cells are:
 
 | Cell | Contents | Output |
 | --- | --- | --- |
@@ -23,7 +23,7 @@ With S_u(i) = 2·Iq_u + i²/(8·Iq_u) the output is
 
     Iout = S_u((Ix + Iy)/4) + S_u(0) − S_u(Ix/4) − S_u(Iy/4) = Ix·Iy/(64·Iq_u)
 
-which is 0.89 µA at Ix = Iy = 10 µA. The chains had two units per side until the seventh review; halving them and the outmirror saved about 31 µA and left linearity, feedthrough and bandwidth as they were, at the cost of more mismatch per chain (see Schematic results). With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
+which is 0.89 µA at Ix = Iy = 10 µA by the square law and 0.74 to 0.79 µA in simulation. The chains had two units per side until the seventh review; halving them and the outmirror saved about 31 µA and left linearity, feedthrough and bandwidth as they were, at the cost of more mismatch per chain (see Schematic results). With Iy = 0 the sum node and the copy-A node of sqc_x carry the same current from two matched copies of the same input, so their squarers, chains and copy errors are equal and cancel at OUT, for any squarer law and any common gain error of the copies. A gain error of the copies scales both inputs alike and only changes FS. The identical-law argument thus covers the copies too, which is what the third and fourth reviews found missing when the copies fed sq_sum alone.
 
 The copies share one diode per side: K1 (one NMOS unit on the input node) feeds a one-unit PMOS diode whose two one-unit outputs source I1/4 into the two copy nodes, and K5 (one PMOS unit on the input node) feeds a one-unit NMOS diode whose two outputs sink I5/4. At zero input every one of these devices carries Iq_u, like the units of the input squarer, so the copy diodes sit at the input node voltage and the copies have no systematic offset there.
 
@@ -41,13 +41,22 @@ The first plan ran sqc_x and sqc_y at Iq/2 with outputs at r/2. That matches the
 
 Every sq delivers its output the same way, as a sink: one NMOS unit on the squarer node copies I1, and one PMOS unit on the squarer node copies I5 into a one-unit NMOS turn diode whose one-unit output copies it again. Both sinks sit under NMOS cascodes (2/1 µm) whose gates share one bias VCN, so their drains stay at one voltage whatever the chain output is tied to. Because every device of a chain is a whole number of units and the current per unit is the same in every sq at the same normalised input, chain errors that depend on the current density belong to the common law and cancel like the squarer's own.
 
-The sign changes once, on the summed current of sq_sum and cancel, in the outmirror. An outmirror gain error ε costs about ε/2 of FS in feedthrough at Ix = 10 µA and 4·Iq_u·ε of offset, which the trim takes. The outmirror runs from VDDL, not VDD: on VDD the fourth review measured 104 to 331 nA/V of VDD ripple at OUT through its cascode and the kit's substrate current, against a psr row of about 17 nA/V. On VDDL its input device is held at the output's source-drain voltage by a PMOS cascode on the diode side, whose gate bias puts its source at the OUT level of 1.65 V, so the two devices see the same voltages and VDDL ripple moves both alike.
+The sign changes once, on the summed current of sq_sum and cancel, in the outmirror. An outmirror gain error ε costs about ε/2 of FS in feedthrough at Ix = 10 µA and 4·Iq_u·ε of offset, which the trim takes. The outmirror runs from VDDL, not VDD: on VDD the fourth review measured 104 to 331 nA/V of VDD ripple at OUT through its cascode and the kit's substrate current, against a psr row of about 17 nA/V. On VDDL its input device is held at the output's source-drain voltage by a PMOS cascode on the diode side, whose gate bias puts its source at the OUT level of 1.65 V, so the two devices see the same voltages and VDDL ripple moves both alike. The cascode is four devices of 14/1.5 µm, sized apart from the unit: its source sits near 1.65 V with its body on VDDL, and a unit-sized cascode needs so much gate-source voltage there that VBO has no solution at ss and sf when cold.
 
 ## Operating point
 
-The unit length is 1.8 µm, clear of the model bin edges at 1 and 2 µm, and Wp/Wn = 2.55 was chosen from a sweep at tt. These sweeps ran the scaling deck (then `bench/scaling.sp`) as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
+The unit is 0.85/2.5 µm (NMOS) and 2.2/2.5 µm (PMOS) since the mismatch resize (see Mismatch below), inside the kit's model bins for L of 2 to 4 µm and W of 0.75 to 1 and 1 to 3 µm. It runs at about 1.35 times the overdrive of the 1.05/1.8 µm unit before it, with 2.5 times its gate area per unit of W/L. Wp/Wn = 2.59 was chosen from a sweep of Wp at Wn = 0.85 µm over the five corners (copies of the project at commit ac0fde9 with the unit lines edited, VCN 1.8 V and the outmirror cascode at the unit's size; the copies were not kept):
 
-The core study (`bench/core_study.sp` with the netlists and driver `bench/core_study.sh` of commit 233b624; today `tclsh study/study.tcl core_study CORNER FOLDER` runs it on the current netlists) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
+| Wp (µm) | 1.95 | 2.05 | 2.17 | 2.22 | 2.30 | 2.45 | 2.60 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Linearity at tt (% of FS) | 3.39 | 2.41 | 1.34 | 1.37 | 1.96 | 3.03 | 4.04 |
+| Worst of sf and fs | 3.94 | 2.97 | 1.91 | 1.50 | 2.09 | 3.20 | 4.25 |
+
+The null is sharp: 0.1 µm of Wp moves linearity by about 0.5% of FS, as far as the sf and fs corners do. With VCN at 1.75 V and the outmirror cascode of its own size the chosen 2.2 µm gives at most 1.44% (Schematic results).
+
+The 1.05/1.8 µm unit came from sweeps of the scaling deck (then `bench/scaling.sp`) as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
+
+The core study (`bench/core_study.sp` with the netlists and driver `bench/core_study.sh` of commit 233b624, the two-unit chains and the 1.05/1.8 µm unit; today `tclsh study/study.tcl core_study CORNER FOLDER` runs it on the current netlists) runs sqc_x, sqc_y, sq_sum and cancel with an ideal VDDL (set by a unit replica at 1.75 µA), an ideal VCN of 1.95 V and an ideal outmirror (the sq_sum and cancel chains held at 2.0 V). Over the DC grid of the specification it gave:
 
 | Corner | FS (µA) | Feedthrough (% of FS) | Linearity (% of FS) | Current from VDDL, replica included (µA) |
 | --- | --- | --- | --- | --- |
@@ -61,35 +70,68 @@ FS lies 7 to 9% below the square-law value of that deck, 1.786 µA with its two-
 
 The nearly-off device of sq_sum at (Ix + Iy)/4 = ±5 µA carries the current of one unit pair at the edge of its range. Its floor is stated per unit pair of these devices, at IBIAS −5%, at every corner, with the kit model that includes weak inversion (`make size` gives the figure).
 
-L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our unit devices stay clear of every bin edge.
+L = 2 µm lies on the edge between two model bins of the kit. A device written there lands in either bin depending on how its size is passed, so our devices stay clear of every bin edge.
 
 ## Schematic results
 
-The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica forced to Iq_u = 0.175·IBIAS, VCN = 1.8 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`make bench` at each corner, commit c746479):
+The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica forced to Iq_u = 0.175·IBIAS, VCN = 1.75 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`signoff sim signoff/mult4q.toml dc` and `ac --schematic` at every corner, commit a7bdf00):
 
 | Corner | VDDL (V) | VBO (V) | FS (µA) | Linearity (% of FS) | Feedthrough (% of FS) | Offset, no mismatch (% of FS) | Supply (µA) | Bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.257 | 0.250 | 0.816 | 0.54 | 0.33 | −0.28 | 79.8 | 54.2 |
-| ss | 2.344 | 0.181 | 0.803 | 0.75 | 0.36 | −0.26 | 79.8 | 53.9 |
-| ff | 2.171 | 0.320 | 0.827 | 0.51 | 0.29 | −0.33 | 79.9 | 53.9 |
-| sf | 2.269 | 0.159 | 0.822 | 0.43 | 0.42 | −0.40 | 79.8 | 51.5 |
-| fs | 2.245 | 0.341 | 0.804 | 0.99 | 0.28 | −0.24 | 79.9 | 55.0 |
+| tt | 2.426 | 0.348 | 0.772 | 0.87 | 0.42 | −0.17 | 79.4 | 33.2 |
+| ss | 2.513 | 0.281 | 0.761 | 0.56 | 0.40 | −0.15 | 79.4 | 32.5 |
+| ff | 2.340 | 0.414 | 0.780 | 1.00 | 0.45 | −0.19 | 79.4 | 33.8 |
+| sf | 2.440 | 0.258 | 0.789 | 1.44 | 0.43 | −0.19 | 79.4 | 32.7 |
+| fs | 2.412 | 0.437 | 0.744 | 0.78 | 0.44 | −0.16 | 79.4 | 33.3 |
 
-The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 and 10.5 µA every binding row that has a bench was met at every corner: linearity at most 1.37% of FS (fs, 9.5 µA), feedthrough at most 0.43% (sf, 10.5 µA), supply at most 82.1 µA and bandwidth at least 51.0 MHz (same commit). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA. The sizing script predicts 50.3 MHz at tt from the cascade of the mirror poles on that path against 54.2 MHz simulated (`doc/sizing.md`).
+The supply figure holds the core and the bench's VDDL source only. At IBIAS 9.5 and 10.5 µA every binding row that has a bench was met at every corner: linearity at most 1.44% of FS (sf, 10.5 µA), feedthrough at most 0.46% (ff, 10.5 µA), supply at most 81.7 µA and bandwidth at least 32.4 MHz (same runs). The lowest bandwidth is always the one from IX or IY with the other input at −10 µA. Before the resize the same benches gave linearity up to 0.99% of FS, feedthrough up to 0.42% and bandwidth of at least 51.5 MHz (commit c746479).
 
-Of the stretch rows, linearity misses at 125 °C (up to 4.8% of FS at ff; −40 °C stays within the row), while feedthrough (at most 1.5%) and bandwidth (at least 39.9 MHz) hold at both temperatures (CI run at commit 63dc184).
+Of the stretch rows, linearity misses at 125 °C (up to 4.26% of FS at ff) and now also at −40 °C (up to 2.74% at sf), while feedthrough (at most 0.60%) and bandwidth (at least 26.7 MHz) hold at both temperatures (same runs).
 
-Mismatch is the weak point. Over 40 samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples 40 --corner tt`, same commit) the untrimmed offset has a sigma of 43.6% of FS (3 sigma 131%), feedthrough spreads from 3.0 to 47% of FS (sigma 10.2%), linearity from 0.78 to 4.8% and FS from 0.70 to 0.91 µA. With two-unit chains the offset sigma was 23.9 to 27.9% of FS and the feedthrough sigma 10% (40 and 200 samples at commit 28b2509), so halving the chains cost most of a factor of √2 in offset. ±5 sigma now needs about ±220% of FS of trim range, beyond the ±192% of 8 bits at an LSB of 1.5% of FS. The locked specification now judges linearity and feedthrough over the same 40 samples (mean + 3 sigma, after the power-up calibration), and untrimmed they read 5.45% and 50.2% of FS (commit 7addd52). The unit devices are small (1.05 by 1.8 µm for the NMOS) and run at about 0.2 V of overdrive, so each carries several percent of current mismatch; a resized core and the calibration with odd and even trims (ninth review) answer it.
+VCN was set again for the resized unit from runs of the dc bench with only its VCN source changed (copies of commit 0aac541, five corners, IBIAS 9.5, 10 and 10.5 µA). The worst linearity was:
 
-VCN was chosen from runs of the dc bench with only its VCN source changed. With the one-unit chains (netlists as at commit c746479, fs and sf, IBIAS 9.5, 10 and 10.5 µA) the worst linearity, at fs with IBIAS 9.5 µA, was:
+| VCN (V) | 1.60 | 1.65 | 1.70 | 1.75 | 1.80 | 1.85 | 1.90 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Linearity (% of FS) | 3.25 | 2.16 | 1.30 | 1.44 | 1.54 | 1.62 | 1.68 |
+| Worst at | fs, 9.5 µA | fs, 9.5 µA | sf | sf | sf, 10.5 µA | sf, 10.5 µA | fs, 9.5 µA |
 
-| VCN (V) | 1.55 | 1.60 | 1.65 | 1.70 | 1.75 | 1.80 | 1.85 | 1.90 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Linearity (% of FS) | 3.18 | 2.46 | 1.99 | 1.69 | 1.50 | 1.37 | 1.28 | 1.22 |
+Below about 1.7 V the chain sinks leave saturation at the large currents, as before the resize. Above it linearity rises slowly. The bandwidth stays at 31.9 MHz or more at 1.70 and at 1.90 V over the five corners (the ac bench on the same copies). The window for the VCN generator is 1.70 to 1.90 V at every corner and IBIAS within 5%; above 1.90 V it was not run.
 
-Below about 1.7 V the sinks of the chains leave saturation at the large currents; above about 1.85 V the cascodes under the outmirror input begin to lose headroom (the offset at sf moves from −0.37% at 1.75 V to −0.55% at 1.90 V). The window for the VCN generator is therefore 1.70 to 1.85 V at every corner and IBIAS within 5%, which the 0.42/8 µm diode of the second rail plan misses at tt, ff and sf (R7-3).
+A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried before the resize and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
 
-A cascode on the output side of the outmirror as well (both drains held halfway between VDDL and 1.65 V) was tried in the same way and dropped: at ff the output devices were left with too little voltage, and linearity at fs rose to 2.6% of FS.
+## Mismatch
+
+Linearity, feedthrough and offset are judged over 40 mismatch samples at tt after the power-up calibration. The kit models mismatch of nfet_g5v0d10v5 and pfet_g5v0d10v5 as a threshold shift alone, of 8.2 and 12 mV·µm over √(W·L), and no current-factor term. For a device at a given current in strong inversion the current error then goes as 1/L whatever its width, while its mirror pole goes as the overdrive over L², so a longer unit buys matching with bandwidth and a higher overdrive buys the bandwidth back.
+
+We split each sample's grid into the parts that the calibration trims (`study/split.tcl`, all in % of FS):
+
+- offset, Iout at (0, 0);
+- the odd part of Ix, half the difference of the (+10, 0) and (−10, 0) points, and of Iy alike;
+- the even part of Ix, the mean of those two points less the offset, and of Iy alike.
+
+The feedthrough at one input's full scale is the sum of its odd and even parts. The script also gives what ideal trims leave, in two ways. The grid fit takes the offset, the odd (x, y) and even (x², y²) terms of a least-squares fit of the 25 points away. The point null trims the offset at (0, 0) and each input's even and odd parts at its ±10 µA points, as the calibration will, so feedthrough is zero by construction and linearity is what is left. The grid fit also moves the part of a cross term Ix²·Iy² that is even in one input into that input's x² trim, so it reads a feedthrough even where there is none: on the resized core without mismatch the grid fit leaves 1.01% of FS against 0.42% untrimmed.
+
+@@CONTRIB@@
+
+### Resized core
+
+The resize took the unit from 1.05/1.8 and 2.68/1.8 µm to 0.85/2.5 and 2.2/2.5 µm, set Wp/Wn and VCN again, and gave the outmirror cascode its own size (four devices of 14/1.5 µm, so that VBO stays at 0.1 V or more from −40 to 125 °C at every corner; `make size` gives at least 0.116 V, at sf and −40 °C). A 3.0 µm unit of the same widths gave 23.4 to 24.5 MHz over the five corners (a copy of commit a7bdf00 with the unit lines edited, not kept), so 2.5 µm is near the longest that keeps 30 MHz. The outmirror input and output stay at the unit's size, because a wider outmirror loaded the MIRROR node and cost bandwidth.
+
+Over the mismatch samples at tt (`signoff sim signoff/mult4q.toml dc --schematic --samples N --corner tt`, then `tclsh study/split.tcl`):
+
+| Figure (% of FS) | Before, 40 samples (ac0fde9) | Resized, 40 samples (a7bdf00) | Resized, 200 samples (e976918) |
+| --- | --- | --- | --- |
+| Offset, sigma | 43.6 | 33.3 | 34.4 |
+| Odd part of Ix, sigma | 15.8 | 11.3 | 11.0 |
+| Even part of Ix, sigma | 3.03 | 2.09 | 2.35 |
+| Linearity untrimmed, mean + 3 sigma | 5.45 | 4.03 | 4.16 |
+| Feedthrough untrimmed, mean + 3 sigma | 50.2 | 35.9 | 34.0 |
+| Linearity, grid fit, mean + 3 sigma | 2.24 | 0.95 | 0.85 |
+| Feedthrough, grid fit, mean + 3 sigma | 1.66 | 1.27 | 1.28 |
+| Linearity, point null, mean + 3 sigma | 2.51 | 1.29 | 1.32 |
+
+The netlists of e976918 and a7bdf00 are the same. The untrimmed spread fell by about 1.3 to 1.45 times, a little short of the 1.39 that L alone predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the nominal grid at tt gives 0.59% (grid fit) and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range.
+
 
 ## Rail and bias (second plan, under review)
 
@@ -119,12 +161,12 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | VDD | supply | 3.3 V |
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
-| IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.87 and 1.25 V |
+| IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM | static digital input, not yet a port | offset binary, 8 bits or more (fifth review and Schematic results), 0 V or VDD; a higher code makes OUT source more current |
-| VDDL | supply, until the rail exists | about 2.17 to 2.34 V over the corners, set by a unit-pair replica at Iq_u |
-| VCN | bias, until the bias exists | 1.8 V, within 1.70 to 1.85 V |
-| VBO | bias, until the bias exists | 0.16 to 0.34 V over the corners, so that the outmirror input drain sits at 1.65 V |
+| VDDL | supply, until the rail exists | about 2.34 to 2.51 V over the corners, set by a unit-pair replica at Iq_u |
+| VCN | bias, until the bias exists | 1.75 V, within 1.70 to 1.90 V |
+| VBO | bias, until the bias exists | 0.26 to 0.44 V over the corners at 27 °C, and at least 0.116 V from −40 to 125 °C, so that the outmirror input drain sits at 1.65 V |
 
 ## Faults
 
@@ -133,9 +175,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | finger_spacing | poly fingers of every row 0.20 um apart | drc (poly.2) |
-| halved_mirror | W of XUA, copy A's output in sqc_x, halved in a copy of sqc that sqc_x alone uses | linearity on the schematic, 9.5 to 10.0% of FS over the five corners (commit 7addd52) |
+| halved_mirror | W of XUA, copy A's output in sqc_x, halved in a copy of sqc that sqc_x alone uses | linearity on the schematic, 10.2 to 10.9% of FS over the five corners and IBIAS within 5% (commit 0aac541) |
+| halved_cascode | W of XC5, the I5-path cascode of the shared sq, halved | linearity on the schematic, 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 µA, commit 0aac541) |
+| cut_ring | the right side of the tap ring that pow::ring draws erased on every layer | the ring check (`make ring CELL=cpy_ring`) |
 
-halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. open_cancel waits for the calibration, because the offset row misses untrimmed, and cut_ring for pow::ring and the ring check. Two width faults of a random draw survive and are kept as patches with their pending rows (design review L6 and L7).
+halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
 
 ## Open items
 
