@@ -130,7 +130,7 @@ Over the mismatch samples at tt (`signoff sim signoff/mult4q.toml dc --schematic
 | Feedthrough, grid fit, mean + 3 sigma | 1.66 | 1.27 | 1.28 |
 | Linearity, point null, mean + 3 sigma | 2.51 | 1.29 | 1.32 |
 
-The netlists of e976918 and a7bdf00 are the same. The untrimmed spread fell by about 1.3 to 1.45 times, a little short of the 1.39 that L alone predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the nominal grid at tt gives 0.59% (grid fit) and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range.
+The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`) gave 0.82% and 1.27% after the grid fit and 1.31% after point nulls. The untrimmed spread fell by about 1.3 to 1.45 times, a little short of the 1.39 that L alone predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the nominal grid at tt gives 0.59% (grid fit) and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range.
 
 
 ## Rail and bias (second plan, under review)
