@@ -1,0 +1,1091 @@
+# Mismatch contribution of each device group of mult4q to the parts of the dc
+# grid: tclsh study/contrib.tcl CORNER RUN_FOLDER MC_FOLDER [JOBS]
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] sizing spice.tcl]
+source [file join $here split.tcl]
+
+namespace eval contrib {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit {sky130_fd_pr__nfet_g5v0d10v5 n sky130_fd_pr__pfet_g5v0d10v5 p}
+    variable copies 200
+    variable seed 1             ;# of the first size, the next sizes count on
+    variable beta_floor 0.01    ;# smallest current-factor step applied
+    variable tolerance 0.25     ;# predicted against measured sigma
+    variable reference_tolerance 5e-4
+
+    # Devices of the cancellation replica form their own group, ahead of the
+    # groups that would take them by cell and name.
+    variable cancel xcan
+    variable groups {
+        "input squarer"     {sqc {xn* xp*}}
+        "copy diodes"       {sqc {xk1 xu xk5 xv}}
+        "copy A outputs"    {sqc {xua xva}}
+        "copy B outputs"    {sqc {xub xvb}}
+        "sq pairs"          {sq {xn xp}}
+        "I1 chain"          {sq {xo1}}
+        "I5 chain"          {sq {xo5}}
+        "turn mirrors"      {sq {xt xto}}
+        "chain cascodes"    {sq {xc1 xc5}}
+        "outmirror"         {mult4q {xmi* xmo*}}
+        "outmirror cascode" {mult4q {xmc*}}
+        "bench replica"     {bench {*}}
+    }
+    variable parts {offset odd_x odd_y even_x even_y}
+    variable measures {offset {offset} odd {odd_x odd_y} even {even_x even_y} linearity {}}
+}
+
+# READING SPICE
+# SPICE is not case sensitive, so every name is taken in lower case.
+proc contrib::logical_lines {text} {
+    set lines {}
+    foreach raw [split $text \n] {
+        set line [string tolower [string trim [lindex [split $raw ";"] 0]]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "contrib: continuation with no line before it: $raw"
+            }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc contrib::instance {line} {
+    regsub -all {\s*=\s*} $line = line
+    set words {}
+    set params {}
+    foreach token [regexp -all -inline {\S+} $line] {
+        if {[string first = $token] >= 0} {
+            if {![regexp {^[a-z_]\w*=\S+$} $token]} {
+                error "contrib: unparsed line '$line'"
+            }
+            lappend params $token
+        } elseif {[llength $params]} {
+            error "contrib: unparsed line '$line'"
+        } else {
+            lappend words $token
+        }
+    }
+    if {[llength $words] < 3 || [string index [lindex $words 0] 0] ne "x"} {
+        error "contrib: unparsed line '$line'"
+    }
+    return [dict create name [lindex $words 0] nodes [lrange $words 1 end-1] \
+        cell [lindex $words end] params $params]
+}
+
+# subcircuits of one file: name -> ports, instances
+proc contrib::read_cells {path} {
+    if {![file exists $path]} {
+        error "contrib: no netlist $path"
+    }
+    set cells [dict create]
+    set open ""
+    foreach line [logical_lines [spice::read_file $path]] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$open ne "" || [llength $words] < 2 || [string first = $line] >= 0} {
+                    error "contrib: unparsed line in [file tail $path]: '$line'"
+                }
+                set open [lindex $words 1]
+                dict set cells $open [dict create ports [lrange $words 2 end] instances {}]
+            }
+            .ends {
+                if {$open eq ""} {
+                    error "contrib: .ends with no .subckt in [file tail $path]"
+                }
+                set open ""
+            }
+            x* {
+                if {$open eq ""} {
+                    error "contrib: instance outside a subcircuit in [file tail $path]: '$line'"
+                }
+                set instances [dict get $cells $open instances]
+                lappend instances [instance $line]
+                dict set cells $open instances $instances
+            }
+            default {
+                error "contrib: unparsed line in [file tail $path]: '$line'"
+            }
+        }
+    }
+    if {$open ne ""} {
+        error "contrib: $open in [file tail $path] has no .ends"
+    }
+    return $cells
+}
+
+# A cell that is not yet known is read from FOLDER/CELL.spice, the
+# project's naming of schematics.
+proc contrib::load_cells {folder top} {
+    variable kit
+    set cells [dict create]
+    set wanted [list $top ""]
+    while {[llength $wanted]} {
+        set wanted [lassign $wanted cell parent]
+        if {[dict exists $cells $cell]} {
+            continue
+        }
+        set path [file join $folder $cell.spice]
+        if {$parent ne "" && ![file exists $path]} {
+            error "contrib: $cell in $parent is no kit device and has no netlist $path"
+        }
+        set found [read_cells $path]
+        if {![dict exists $found $cell]} {
+            error "contrib: $cell.spice does not define $cell"
+        }
+        set cells [dict merge $cells $found]
+        dict for {name body} $found {
+            foreach instance [dict get $body instances] {
+                set model [dict get $instance cell]
+                if {![dict exists $kit $model]} {
+                    lappend wanted $model $name
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+# FLATTENING
+# Devices are named by their instance path (xsqx.xsq.xo1); a node inside a
+# cell takes the path of its instance (xsqx.xsq.s1) and a port takes the
+# node that it is connected to. Node 0 stays global.
+proc contrib::flatten {cells top} {
+    set map [dict create]
+    foreach port [dict get $cells $top ports] {
+        dict set map $port $port
+    }
+    set devices {}
+    flatten_cell $cells $top "" $map [list $top] devices
+    return $devices
+}
+
+proc contrib::flatten_cell {cells cell prefix map stack devicesVar} {
+    variable kit
+    upvar 1 $devicesVar devices
+    foreach instance [dict get $cells $cell instances] {
+        set name $prefix[dict get $instance name]
+        set nodes {}
+        foreach node [dict get $instance nodes] {
+            if {$node eq "0"} {
+                lappend nodes 0
+            } elseif {[dict exists $map $node]} {
+                lappend nodes [dict get $map $node]
+            } else {
+                lappend nodes $prefix$node
+            }
+        }
+        set model [dict get $instance cell]
+        if {[dict exists $kit $model]} {
+            if {[llength $nodes] != 4} {
+                error "contrib: $name has [llength $nodes] nodes, a MOSFET has 4"
+            }
+            lappend devices [dict create name $name cell $cell leaf [dict get $instance name] \
+                model $model nodes $nodes params [dict get $instance params]]
+        } elseif {[dict exists $cells $model]} {
+            if {$model in $stack} {
+                error "contrib: $model instantiates itself"
+            }
+            if {[llength [dict get $instance params]]} {
+                error "contrib: $name passes parameters to $model"
+            }
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $nodes]} {
+                error "contrib: $name has [llength $nodes] nodes, $model has [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports node $nodes {
+                dict set inner $port $node
+            }
+            flatten_cell $cells $model $name. $inner [linsert $stack end $model] devices
+        } else {
+            error "contrib: $name is an instance of $model, which is neither a cell nor a kit device"
+        }
+    }
+}
+
+# GROUPS
+proc contrib::group {device} {
+    variable groups
+    variable cancel
+    set name [dict get $device name]
+    if {[lindex [::split $name .] 0] eq $cancel} {
+        return cancel
+    }
+    dict for {group rule} $groups {
+        lassign $rule cell patterns
+        if {[dict get $device cell] ne $cell} {
+            continue
+        }
+        foreach pattern $patterns {
+            if {[string match $pattern [dict get $device leaf]]} {
+                return $group
+            }
+        }
+    }
+    error "contrib: no group takes $name (in [dict get $device cell])"
+}
+
+proc contrib::group_names {} {
+    variable groups
+    return [list {*}[lrange [dict keys $groups] 0 end-1] cancel [lindex [dict keys $groups] end]]
+}
+
+# DEVICE LINES
+# A Vth shift is a source in series with the gate that raises |Vth| for a
+# positive value. A current-factor shift is a current-controlled source
+# across the channel that adds the given fraction of the drain current.
+proc contrib::device_lines {device {kind ""} {value 0.0}} {
+    variable kit
+    lassign [dict get $device nodes] drain gate source bulk
+    set name [dict get $device name]
+    set params [join [dict get $device params]]
+    switch -- $kind {
+        "" {
+            return [list "$name $drain $gate $source $bulk [dict get $device model] $params"]
+        }
+        vth {
+            set volts [expr {[dict get $kit [dict get $device model]] eq "n" ? $value : -$value}]
+            return [list "vth_$name $gate ${name}_gate [format %.9g $volts]" \
+                "$name $drain ${name}_gate $source $bulk [dict get $device model] $params"]
+        }
+        beta {
+            return [list "vbeta_$name $drain ${name}_drain 0" \
+                "fbeta_$name $drain $source vbeta_$name [format %.9g $value]" \
+                "$name ${name}_drain $gate $source $bulk [dict get $device model] $params"]
+        }
+    }
+    error "contrib: unknown shift $kind"
+}
+
+# flat mult4q with one device shifted
+proc contrib::flat_cell {cells top devices {shifted ""} {kind ""} {value 0.0}} {
+    set lines [list ".subckt $top [join [dict get $cells $top ports]]"]
+    foreach device $devices {
+        if {[dict get $device name] eq $shifted} {
+            lappend lines {*}[device_lines $device $kind $value]
+        } else {
+            lappend lines {*}[device_lines $device]
+        }
+    }
+    lappend lines .ends
+    return [join $lines \n]\n
+}
+
+# DC BENCH
+# The bench deck is taken as it stands; only its kit devices (the VDDL
+# replica) are written again, so that they can be shifted too.
+proc contrib::read_bench {path} {
+    variable kit
+    if {![file exists $path]} {
+        error "contrib: no bench $path"
+    }
+    set raw [split [spice::read_file $path] \n]
+    set lines [list [lindex $raw 0]]
+    set devices {}
+    foreach line [lrange $raw 1 end] {
+        if {[string index [string trim $line] 0] eq "+"} {
+            error "contrib: continuation lines in [file tail $path] are not read"
+        }
+        if {[regexp -nocase {^\s*x} $line]} {
+            set instance [instance [string tolower [string trim $line]]]
+            if {[dict exists $kit [dict get $instance cell]]} {
+                if {[llength [dict get $instance nodes]] != 4} {
+                    error "contrib: [dict get $instance name] has [llength [dict get $instance nodes]] nodes, a MOSFET has 4"
+                }
+                lappend devices [dict create name [dict get $instance name] cell bench \
+                    leaf [dict get $instance name] model [dict get $instance cell] \
+                    nodes [dict get $instance nodes] params [dict get $instance params]]
+                lappend lines "@DEVICE [dict get $instance name]"
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    return [dict create lines $lines devices $devices]
+}
+
+# The figures that signoff supplies for the corner: vdd, temp and the model
+# section, from the corner table of the limits file.
+proc contrib::corner_settings {path corner} {
+    if {![file exists $path]} {
+        error "contrib: no limits file $path"
+    }
+    set blocks {}
+    set inside 0
+    foreach line [split [spice::read_file $path] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            set inside [expr {$table eq "corner"}]
+            if {$inside} {
+                lappend blocks {}
+            }
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            lset blocks end [dict replace [lindex $blocks end] $key $value]
+        }
+    }
+    foreach block $blocks {
+        if {[dict exists $block name] && [dict get $block name] eq $corner} {
+            foreach key {process vdd temp} {
+                if {![dict exists $block $key]} {
+                    error "contrib: corner $corner in [file tail $path] has no $key"
+                }
+            }
+            return $block
+        }
+    }
+    error "contrib: no corner $corner in [file tail $path]"
+}
+
+# Device currents are printed after the grid, at Ix = Iy = 0 with the
+# searched VBO, when probe lists devices.
+proc contrib::dc_deck {bench settings {shifted ""} {kind ""} {value 0.0} {probe {}}} {
+    set lines [list [lindex [dict get $bench lines] 0]]
+    lappend lines ".include models.lib" ".include cells.spice" \
+        ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
+    set devices [dict create]
+    foreach device [dict get $bench devices] {
+        dict set devices [dict get $device name] $device
+    }
+    set quit 0
+    foreach line [lrange [dict get $bench lines] 1 end] {
+        if {[regexp {^@DEVICE (\S+)$} $line -> name]} {
+            if {$name eq $shifted} {
+                lappend lines {*}[device_lines [dict get $devices $name] $kind $value]
+            } else {
+                lappend lines {*}[device_lines [dict get $devices $name]]
+            }
+            continue
+        }
+        if {[llength $probe] && !$quit && [regexp {^\s*quit\M} $line]} {
+            lappend lines op
+            set index 0
+            foreach {name path} $probe {
+                lappend lines "let current = $path" "echo current_$index = \$&current"
+                incr index
+            }
+            set quit 1
+        }
+        lappend lines $line
+    }
+    if {[llength $probe] && !$quit} {
+        error "contrib: the bench has no quit line to put the current probes before"
+    }
+    return [join $lines \n]\n
+}
+
+proc contrib::probe_path {device inside} {
+    set path [dict get $device name]
+    if {$inside ne ""} {
+        set path $inside.$path
+    }
+    return "@m.$path.m[dict get $device model]\[id\]"
+}
+
+# PARALLEL RUNS
+# A job is a folder and a command started in it. ngspice jobs get their
+# deck, models line and .spiceinit as spice::run writes them.
+namespace eval contrib {
+    variable running 0
+    variable failures {}
+    variable output
+    variable event 0
+}
+
+proc contrib::spice_job {folder deck models {cells ""}} {
+    file delete -force $folder
+    file mkdir $folder
+    spice::write [file join $folder models.lib] $models
+    spice::write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spice::write [file join $folder deck.sp] $deck
+    if {$cells ne ""} {
+        spice::write [file join $folder cells.spice] $cells
+    }
+    return [dict create folder $folder kind ngspice log [file join $folder run.log] \
+        command [list env OMP_NUM_THREADS=1 ngspice -b deck.sp]]
+}
+
+# MODELS
+# The corner's section of the kit library is written out with whole paths,
+# as signoff does, because ngspice reads the same models far more slowly
+# through .lib (4.8 s against 1.4 s for one shifted dc deck of this script,
+# ngspice -b deck.sp on 996c130).
+proc contrib::models {section {library ""}} {
+    if {$library eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "contrib: PDK_ROOT is not set"
+        }
+        set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    }
+    if {![file exists $library]} {
+        error "contrib: no model library $library"
+    }
+    set text [spice::read_file $library]
+    if {![regexp -line -indices "^\\.lib\[ \t\]+$section\[ \t\]*\$" $text found]} {
+        error "contrib: no section $section in [file tail $library]"
+    }
+    set folder [file dirname $library]
+    set lines {}
+    foreach line [split [string range $text [lindex $found 1]+1 end] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .endl {
+                return [join $lines \n]\n
+            }
+            .include {
+                lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]"
+            }
+            .lib {
+                lappend lines [string trim [models [lindex $words 2] \
+                    [file join $folder [string trim [lindex $words 1] {"'}]]]]
+            }
+            default {
+                if {[string index [lindex $words 0] 0] eq "."} {
+                    lappend lines [string trim $line]
+                }
+            }
+        }
+    }
+    error "contrib: section $section of [file tail $library] has no .endl"
+}
+
+proc contrib::run_jobs {jobs limit} {
+    variable running
+    variable failures
+    set failures {}
+    set queue $jobs
+    while {[llength $queue] || $running} {
+        while {$running < $limit && [llength $queue] && [llength $failures] == 0} {
+            set queue [lassign $queue job]
+            start $job
+        }
+        if {$running} {
+            vwait contrib::event
+        } elseif {[llength $failures]} {
+            break
+        }
+    }
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
+}
+
+proc contrib::start {job} {
+    variable running
+    variable output
+    set here [pwd]
+    cd [dict get $job folder]
+    set failed [catch {open |[list {*}[dict get $job command] 2>@1] r} channel]
+    cd $here
+    if {$failed} {
+        error "contrib: cannot start [lindex [dict get $job command] end-2] in [dict get $job folder]: $channel"
+    }
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list contrib::collect $channel $job]
+    incr running
+}
+
+proc contrib::collect {channel job} {
+    variable running
+    variable failures
+    variable output
+    variable event
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    set log $output($channel)
+    unset output($channel)
+    set folder [dict get $job folder]
+    spice::write [dict get $job log] $log
+    if {$failed} {
+        lappend failures "contrib: [dict get $job kind] failed in $folder: [spice::first_error $log [lindex [::split $message \n] 0]]"
+    } elseif {[dict get $job kind] eq "ngspice"} {
+        set problem [spice::first_error $log ""]
+        if {$problem ne ""} {
+            lappend failures "contrib: ngspice reported a problem in $folder: $problem"
+        }
+    }
+    incr running -1
+    set event 1
+}
+
+proc contrib::log {folder} {
+    return [spice::read_file [file join $folder run.log]]
+}
+
+# device currents printed by a probed deck
+proc contrib::currents {log devices} {
+    set result [dict create]
+    set index 0
+    foreach device $devices {
+        set value [dict get [spice::figures $log [list current_$index]] current_$index]
+        dict set result [dict get $device name] [expr {abs($value)}]
+        incr index
+    }
+    return $result
+}
+
+# ONE-DEVICE MISMATCH
+# Each copy gives dVgs = dVth - (I/gm) dbeta/beta at two currents, the
+# relation that a change of current factor at fixed current implies in any
+# region; in strong inversion I/gm = Vov/2. Vgs is taken as |V(drain)|, so a
+# positive dVth is a larger |Vth| for NMOS and PMOS alike.
+proc contrib::extract {shift_low shift_high ratio_low ratio_high} {
+    set denominator [expr {double($ratio_high - $ratio_low)}]
+    if {$denominator == 0} {
+        error "contrib: I/gm is the same at both currents"
+    }
+    set beta [expr {($shift_low - $shift_high) / $denominator}]
+    set vth [expr {($ratio_high * $shift_low - $ratio_low * $shift_high) / $denominator}]
+    return [list $vth $beta]
+}
+
+proc contrib::size_key {device} {
+    return [list [dict get $device model] {*}[lsort [dict get $device params]]]
+}
+
+proc contrib::size_label {key} {
+    set label [regsub {^sky130_fd_pr__} [lindex $key 0] ""]
+    foreach param [lrange $key 1 end] {
+        append label _[string map {= ""} $param]
+    }
+    return $label
+}
+
+proc contrib::device_deck {key current seed} {
+    variable kit
+    variable copies
+    variable root
+    set model [lindex $key 0]
+    set params [join [lrange $key 1 end]]
+    set lines {}
+    set vectors {}
+    for {set index 1} {$index <= $copies} {incr index} {
+        if {[dict get $kit $model] eq "n"} {
+            lappend lines "g$index 0 d$index bias 0 1e-6"
+        } else {
+            lappend lines "g$index d$index 0 bias 0 1e-6"
+        }
+        lappend lines "x$index d$index d$index 0 0 $model $params"
+        lappend vectors v(d$index)
+    }
+    set low [format %.6g [expr {$current * 1e6}]]
+    set high [format %.6g [expr {4 * $current * 1e6}]]
+    return [string map [list @SEED@ $seed @LOW@ $low @HIGH@ $high \
+        @STEP@ [format %.6g [expr {$high - $low}]] @COPIES@ [join $lines \n] \
+        @VECTORS@ [join $vectors] @GM@ "@m.x1.m$model\[gm\]"] \
+        [spice::read_file [file join $root study contrib_device.sp]]]
+}
+
+# gate voltages and gm of copy 1 at the two currents
+proc contrib::read_gates {path} {
+    variable copies
+    if {![file exists $path]} {
+        error "contrib: no gate file $path"
+    }
+    set rows {}
+    foreach line [::split [spice::read_file $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * ($copies + 1)} {
+            error "contrib: unparsed line in $path"
+        }
+        set values {}
+        foreach {scale value} $fields {
+            if {![string is double -strict $value]} {
+                error "contrib: '$value' in $path is not a number"
+            }
+            lappend values $value
+        }
+        lappend rows [list [lrange $values 0 end-1] [lindex $values end]]
+    }
+    if {[llength $rows] != 2} {
+        error "contrib: $path has [llength $rows] currents, not 2"
+    }
+    return $rows
+}
+
+# sigma of dVth (V) and dbeta/beta from the nominal and the mismatch run
+proc contrib::size_sigma {nominal_path mismatch_path current} {
+    lassign [read_gates $nominal_path] nominal_low nominal_high
+    lassign [read_gates $mismatch_path] mismatch_low mismatch_high
+    set ratio_low [expr {$current / [lindex $nominal_low 1]}]
+    set ratio_high [expr {4 * $current / [lindex $nominal_high 1]}]
+    set gate_low [expr {abs([lindex $nominal_low 0 0])}]
+    set gate_high [expr {abs([lindex $nominal_high 0 0])}]
+    set vths {}
+    set betas {}
+    foreach low [lindex $mismatch_low 0] high [lindex $mismatch_high 0] {
+        lassign [extract [expr {abs($low) - $gate_low}] [expr {abs($high) - $gate_high}] \
+            $ratio_low $ratio_high] vth beta
+        lappend vths $vth
+        lappend betas $beta
+    }
+    return [dict create vth [lindex [split::spread $vths] 1] beta [lindex [split::spread $betas] 1] \
+        ratio_low $ratio_low ratio_high $ratio_high]
+}
+
+# SENSITIVITIES
+# A grid as split reads it, from iout values by point
+proc contrib::grid_of {values} {
+    set grid [dict create]
+    dict for {point value} $values {
+        dict set grid $point [list $value 0.0]
+    }
+    return $grid
+}
+
+# what is left of a grid change after ideal trims and the product term
+proc contrib::residual {change} {
+    set trimmed [split::trimmed $change]
+    set product [split::project $trimmed {$x * $y}]
+    set result [dict create]
+    dict for {point values} $trimmed {
+        lassign [::split $point ,] x y
+        dict set result $point [expr {[lindex $values 0] - $product * $x * $y}]
+    }
+    return $result
+}
+
+# parts and residual per sigma from the grids at +step and -step; scale is
+# sigma / step
+proc contrib::sensitivity {nominal plus minus scale} {
+    variable parts
+    set high [split::parts $plus]
+    set low [split::parts $minus]
+    set fs [expr {[dict get [split::parts $nominal] fs_ua] * 1e-6}]
+    set result [dict create]
+    foreach part $parts {
+        dict set result $part [expr {([dict get $high $part] - [dict get $low $part]) / 2 * $scale}]
+    }
+    set change [dict create]
+    dict for {point values} $nominal {
+        set difference [expr {([dcfig::out $plus {*}[::split $point ,]] \
+            - [dcfig::out $minus {*}[::split $point ,]]) / 2 * $scale}]
+        dict set change $point $difference
+    }
+    set residual {}
+    dict for {point value} [residual [grid_of $change]] {
+        lappend residual [expr {100.0 * $value / $fs}]
+    }
+    dict set result residual $residual
+    return $result
+}
+
+# SHARES
+# table: device -> kind -> sensitivity per sigma (parts and residual);
+# groups: device -> group. A group's share of a measure is its part of the
+# summed variance, over its devices and both kinds of shift.
+proc contrib::variances {table groups} {
+    variable measures
+    set result [dict create]
+    dict for {device kinds} $table {
+        if {![dict exists $groups $device]} {
+            error "contrib: $device has no group"
+        }
+        set group [dict get $groups $device]
+        dict for {kind sensitivity} $kinds {
+            dict for {measure names} $measures {
+                if {$measure eq "linearity"} {
+                    set values [dict get $sensitivity residual]
+                } else {
+                    set values {}
+                    foreach name $names {
+                        lappend values [dict get $sensitivity $name]
+                    }
+                }
+                set sum 0.0
+                foreach value $values {
+                    set sum [expr {$sum + $value * $value}]
+                }
+                dict set result $group $measure [expr {[dict_value $result $group $measure] + $sum}]
+            }
+        }
+    }
+    return $result
+}
+
+proc contrib::dict_value {dictionary args} {
+    if {[dict exists $dictionary {*}$args]} {
+        return [dict get $dictionary {*}$args]
+    }
+    return 0.0
+}
+
+proc contrib::shares {table groups} {
+    variable measures
+    set variances [variances $table $groups]
+    set result [dict create]
+    foreach measure [dict keys $measures] {
+        set total 0.0
+        dict for {group values} $variances {
+            set total [expr {$total + [dict get $values $measure]}]
+        }
+        if {$total <= 0} {
+            error "contrib: no device moves the $measure, so it has no shares"
+        }
+        dict for {group values} $variances {
+            dict set result $group $measure [expr {100.0 * [dict get $values $measure] / $total}]
+        }
+    }
+    return $result
+}
+
+proc contrib::largest {shares measure} {
+    set best ""
+    set most -1.0
+    dict for {group values} $shares {
+        if {[dict get $values $measure] > $most} {
+            set most [dict get $values $measure]
+            set best $group
+        }
+    }
+    return $best
+}
+
+# sigma of each part and the RMS of the residual, % of FS
+proc contrib::predicted {table} {
+    variable parts
+    set sums [dict create]
+    set residual 0.0
+    set points 0
+    dict for {device kinds} $table {
+        dict for {kind sensitivity} $kinds {
+            foreach part $parts {
+                dict set sums $part [expr {[dict_value $sums $part] + [dict get $sensitivity $part] ** 2}]
+            }
+            set points [llength [dict get $sensitivity residual]]
+            foreach value [dict get $sensitivity residual] {
+                set residual [expr {$residual + $value * $value}]
+            }
+        }
+    }
+    if {$points == 0} {
+        error "contrib: no sensitivities"
+    }
+    set result [dict create]
+    foreach part $parts {
+        dict set result $part [expr {sqrt([dict get $sums $part])}]
+    }
+    dict set result residual_rms [expr {sqrt($residual / $points)}]
+    return $result
+}
+
+# MISMATCH SAMPLES
+# sigma of each part over the samples, and the RMS over samples and points
+# of each sample's change from the nominal grid after ideal trims
+proc contrib::measured {folder corner nominal} {
+    variable parts
+    set columns [dict create]
+    set residual 0.0
+    set count 0
+    foreach entry [split::sample_grids $folder $corner] {
+        if {[catch {
+            set grid [dcfig::read_grid [lindex $entry 1]]
+            set figures [split::sample $grid]
+        } message]} {
+            error "contrib: sample [lindex $entry 0] of $folder: $message"
+        }
+        foreach part $parts {
+            dict lappend columns $part [dict get $figures $part]
+        }
+        set fs [expr {[dict get $figures fs_ua] * 1e-6}]
+        set change [dict create]
+        dict for {point values} $grid {
+            dict set change $point [expr {[lindex $values 0] - [dcfig::out $nominal {*}[::split $point ,]]}]
+        }
+        dict for {point value} [residual [grid_of $change]] {
+            set residual [expr {$residual + (100.0 * $value / $fs) ** 2}]
+            incr count
+        }
+    }
+    set result [dict create samples [llength [dict get $columns offset]]]
+    foreach part $parts {
+        dict set result $part [lindex [split::spread [dict get $columns $part]] 1]
+    }
+    dict set result residual_rms [expr {sqrt($residual / $count)}]
+    return $result
+}
+
+# REPORT
+proc contrib::number {value {digits 4}} {
+    return [format %.${digits}g $value]
+}
+
+proc contrib::main {arguments} {
+    variable root
+    variable copies
+    variable beta_floor
+    variable tolerance
+    variable reference_tolerance
+    variable parts
+    variable measures
+    variable cancel
+    variable seed
+
+    if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+        puts stderr "usage: tclsh study/contrib.tcl CORNER RUN_FOLDER MC_FOLDER \[JOBS\]"
+        exit 2
+    }
+    lassign $arguments corner folder mc jobs
+    if {$jobs eq ""} {
+        set jobs 3
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "contrib: JOBS must be a whole number of 1 or more, not '$jobs'"
+    }
+    set folder [file normalize $folder]
+    set mc [file normalize $mc]
+    set started [clock milliseconds]
+
+    # netlists, bench and samples
+    split::sample_grids $mc $corner
+    set settings [corner_settings [file join $root signoff mult4q.limits.toml] $corner]
+    set cells [load_cells [file join $root netlist] mult4q]
+    set core [flatten $cells mult4q]
+    set bench [read_bench [file join $root bench dc.sp]]
+    set devices [concat $core [dict get $bench devices]]
+    set groups [dict create]
+    foreach device $devices {
+        dict set groups [dict get $device name] [group $device]
+    }
+    set probe {}
+    foreach device $core {
+        lappend probe [dict get $device name] [probe_path $device xdut]
+    }
+    foreach device [dict get $bench devices] {
+        lappend probe [dict get $device name] [probe_path $device ""]
+    }
+    file mkdir $folder
+
+    # NOMINAL
+    set flat [flat_cell $cells mult4q $core]
+    set reference [file join $folder signoff]
+    set nominal_folder [file join $folder nominal]
+    set section [dict get $settings process]
+    set nominal_models [models $section]
+    set mismatch_models [models ${section}_mm]
+    run_jobs [list \
+        [dict create folder $root kind signoff log [file join $folder signoff.log] \
+            command [list signoff sim signoff/mult4q.toml dc --schematic --samples 0 \
+            --corner $corner -j 1 --out $reference]] \
+        [spice_job $nominal_folder [dc_deck $bench $settings "" "" 0.0 $probe] $nominal_models $flat]] $jobs
+    set nominal [dcfig::read_grid [file join $nominal_folder grid.txt]]
+    set signoff_grid [dcfig::read_grid [file join $reference spec dc $corner grid.txt]]
+    set flat_figures [dcfig::figures $nominal]
+    set signoff_figures [dcfig::figures $signoff_grid]
+    puts "## Flat deck against the dc bench at $corner\n"
+    puts "| figure | dc bench | flat deck | relative |"
+    puts "| --- | ---: | ---: | ---: |"
+    set mismatch {}
+    foreach name {fs_ua offset_pct linearity_pct feedthrough_pct idd_ua} {
+        set expected [dict get $signoff_figures $name]
+        set got [dict get $flat_figures $name]
+        if {$expected == 0} {
+            error "contrib: the dc bench gives $name = 0"
+        }
+        set relative [expr {abs($got - $expected) / abs($expected)}]
+        puts "| $name | [number $expected 6] | [number $got 6] | [number $relative 2] |"
+        if {$name in {fs_ua offset_pct} && $relative > $reference_tolerance} {
+            lappend mismatch "$name $got against $expected"
+        }
+    }
+    puts ""
+    if {[llength $mismatch]} {
+        error "contrib: the flat deck does not reproduce the dc bench: [join $mismatch {, }]"
+    }
+    set operating [currents [log $nominal_folder] $devices]
+    set samples [measured $mc $corner $nominal]
+    set times [dict create nominal [clock milliseconds]]
+
+    # ONE-DEVICE MISMATCH
+    set sizes [dict create]
+    foreach device $devices {
+        dict lappend sizes [size_key $device] [dict get $operating [dict get $device name]]
+    }
+    set size_jobs {}
+    set size_currents [dict create]
+    set size_seed $seed
+    dict for {key values} $sizes {
+        set values [lsort -real $values]
+        set current [lindex $values [expr {[llength $values] / 2}]]
+        if {$current < 1e-9} {
+            error "contrib: [size_label $key] carries no current at the nominal point"
+        }
+        dict set size_currents $key $current
+        set deck [device_deck $key $current $size_seed]
+        incr size_seed
+        set base [file join $folder device [size_label $key]]
+        lappend size_jobs [spice_job $base.nominal $deck $nominal_models] \
+            [spice_job $base.mismatch $deck $mismatch_models]
+    }
+    run_jobs $size_jobs $jobs
+    dict set times devices [clock milliseconds]
+    set sigmas [dict create]
+    puts "## Kit mismatch by size, $copies copies\n"
+    puts "| size | devices | current (uA) | I/gm low (mV) | sigma Vth (mV) | sigma beta (%) |"
+    puts "| --- | ---: | ---: | ---: | ---: | ---: |"
+    dict for {key current} $size_currents {
+        set base [file join $folder device [size_label $key]]
+        set sigma [size_sigma [file join $base.nominal gate.txt] [file join $base.mismatch gate.txt] $current]
+        dict set sigmas $key $sigma
+        puts "| [size_label $key] | [llength [dict get $sizes $key]] | [number [expr {$current * 1e6}]] |\
+            [number [expr {[dict get $sigma ratio_low] * 1e3}]] | [number [expr {[dict get $sigma vth] * 1e3}]] |\
+            [number [expr {[dict get $sigma beta] * 100}] 3] |"
+    }
+    puts "\nEach copy's dVth and dbeta/beta solve dVgs = dVth - (I/gm) dbeta/beta at I and 4 I\
+        (I/gm = Vov/2 in strong inversion), with I/gm from the nominal run. A current-factor\
+        sigma under [expr {$beta_floor * 100}]% is applied as a step of [expr {$beta_floor * 100}]%\
+        (a current-controlled source across the channel) and its change scaled to the sigma.\n"
+    dict for {key sigma} $sigmas {
+        puts "sigma_vth_mv_[size_label $key] = [number [expr {[dict get $sigma vth] * 1e3}]]"
+        puts "sigma_beta_pct_[size_label $key] = [number [expr {[dict get $sigma beta] * 100}]]"
+    }
+    puts ""
+
+    # SHIFTED DECKS
+    # A current-factor sigma under beta_floor is applied as a step of
+    # beta_floor and the change scaled down, to keep it clear of the
+    # simulator's tolerances.
+    set shift_jobs {}
+    set steps [dict create]
+    set index 0
+    foreach device $devices {
+        set sigma [dict get $sigmas [size_key $device]]
+        set name [dict get $device name]
+        dict set steps $name vth [list [dict get $sigma vth] 1.0]
+        set beta [dict get $sigma beta]
+        if {$beta < $beta_floor} {
+            dict set steps $name beta [list $beta_floor [expr {$beta / $beta_floor}]]
+        } else {
+            dict set steps $name beta [list $beta 1.0]
+        }
+        foreach kind {vth beta} {
+            set step [lindex [dict get $steps $name $kind] 0]
+            foreach sign {plus minus} factor {1 -1} {
+                set value [expr {$factor * $step}]
+                if {[dict get $device cell] eq "bench"} {
+                    set deck [dc_deck $bench $settings $name $kind $value]
+                    set text $flat
+                } else {
+                    set deck [dc_deck $bench $settings]
+                    set text [flat_cell $cells mult4q $core $name $kind $value]
+                }
+                lappend shift_jobs [spice_job [file join $folder shift [format %03d $index]_${kind}_$sign] \
+                    $deck $nominal_models $text]
+            }
+        }
+        incr index
+    }
+    run_jobs $shift_jobs $jobs
+    dict set times shifts [clock milliseconds]
+
+    set table [dict create]
+    set index 0
+    foreach device $devices {
+        set name [dict get $device name]
+        foreach kind {vth beta} {
+            set grids {}
+            foreach sign {plus minus} {
+                set run [file join $folder shift [format %03d $index]_${kind}_$sign]
+                spice::figures [log $run] {vddl_v}
+                lappend grids [dcfig::read_grid [file join $run grid.txt]]
+            }
+            set scale [lindex [dict get $steps $name $kind] 1]
+            dict set table $name $kind [sensitivity $nominal {*}$grids $scale]
+        }
+        incr index
+    }
+
+    # SHARES
+    set shares [shares $table $groups]
+    set prediction [predicted $table]
+    set counts [dict create]
+    foreach device $devices {
+        dict incr counts [dict get $groups [dict get $device name]]
+    }
+    puts "## Shares of the mismatch variance at $corner (%)\n"
+    puts "| group | devices | offset | odd | even | linearity |"
+    puts "| --- | ---: | ---: | ---: | ---: | ---: |"
+    foreach group [group_names] {
+        if {![dict exists $shares $group]} {
+            continue
+        }
+        set row "| $group | [dict get $counts $group] |"
+        foreach measure [dict keys $measures] {
+            append row " [format %.1f [dict get $shares $group $measure]] |"
+        }
+        puts $row
+    }
+    puts "\nThe devices of $cancel (cancel) are a group of their own.\
+        Linearity is the residual of each grid change after a fit on 1, x, y, x^2, y^2 and x*y.\n"
+    foreach measure [dict keys $measures] {
+        puts "largest_$measure = [largest $shares $measure]"
+    }
+    foreach group [group_names] {
+        if {![dict exists $shares $group]} {
+            continue
+        }
+        foreach measure [dict keys $measures] {
+            puts "share_${measure}_[string map {" " _} [string tolower $group]] = [format %.2f [dict get $shares $group $measure]]"
+        }
+    }
+    foreach part $parts {
+        puts "predicted_sigma_${part}_pct = [number [dict get $prediction $part]]"
+    }
+    puts "predicted_residual_rms_pct = [number [dict get $prediction residual_rms]]"
+    puts ""
+
+    # MISMATCH RUN
+    puts "## Against [dict get $samples samples] mismatch samples in $mc\n"
+    puts "| part | predicted sigma (% of FS) | measured sigma (% of FS) | ratio |"
+    puts "| --- | ---: | ---: | ---: |"
+    set outside {}
+    foreach part [list {*}$parts residual_rms] {
+        set measured [dict get $samples $part]
+        if {$measured <= 0} {
+            error "contrib: the samples give no spread of $part"
+        }
+        set ratio [expr {[dict get $prediction $part] / $measured}]
+        puts "| $part | [number [dict get $prediction $part]] | [number $measured] | [format %.3f $ratio] |"
+        if {$part in {offset odd_x odd_y} && abs($ratio - 1) > $tolerance} {
+            lappend outside $part
+        }
+    }
+    puts ""
+    foreach part [list {*}$parts residual_rms] {
+        puts "measured_sigma_${part}_pct = [number [dict get $samples $part]]"
+    }
+    set last $started
+    dict for {stage time} $times {
+        puts "seconds_$stage = [format %.0f [expr {($time - $last) / 1000.0}]]"
+        set last $time
+    }
+    puts "shifted_decks = [llength $shift_jobs]"
+    puts "seconds = [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]"
+    if {[llength $outside]} {
+        puts "verdict: FAIL, the prediction of [join $outside {, }] is more than [expr {round($tolerance * 100)}]% from the samples"
+        exit 1
+    }
+    puts "verdict: PASS, offset, odd_x and odd_y are predicted within [expr {round($tolerance * 100)}]% of the samples"
+}
+
+# MAIN
+if {[info exists argv0] && [file tail $argv0] eq "contrib.tcl"} {
+    if {[catch {contrib::main $argv} message]} {
+        puts stderr [lindex [::split $message \n] 0]
+        exit 1
+    }
+}
