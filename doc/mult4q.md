@@ -111,7 +111,44 @@ We split each sample's grid into the parts that the calibration trims (`study/sp
 
 The feedthrough at one input's full scale is the sum of its odd and even parts. The script also gives what ideal trims leave, in two ways. The grid fit takes the offset, the odd (x, y) and even (x², y²) terms of a least-squares fit of the 25 points away. The point null trims the offset at (0, 0) and each input's even and odd parts at its ±10 µA points, as the calibration will, so feedthrough is zero by construction and linearity is what is left. The grid fit also moves the part of a cross term Ix²·Iy² that is even in one input into that input's x² trim, so it reads a feedthrough even where there is none: on the resized core without mismatch the grid fit leaves 1.01% of FS against 0.42% untrimmed.
 
-@@CONTRIB@@
+`study/contrib.tcl` gives each device group's share of the spread. It runs the kit's own mismatch on 200 diode-connected copies of each device size in one deck (the `tt_mm` section of the kit) and takes the sigma of the threshold and of the current factor from each copy's gate voltage at two currents. It then runs the dc bench's sequence on a flattened netlist once for each device, shift and sign (threshold by ±1 sigma through a source in series with the gate, current factor by ±1% through a current source across the channel, scaled to its sigma), and sums the squares of the changes of each part. Linearity here is the RMS over the grid of what the grid fit of ideal trims leaves. The extraction reads a current-factor sigma of 0.01 to 0.13% although the kit's mismatch is a threshold term alone, and the analysis carries it as measured. The bench's replica of VDDL takes part in the mismatch run as well, so it is a group of its own.
+
+Shares of the summed variance, in % (`tclsh study/contrib.tcl tt RUN MC` at commit fbe03be, the resized core; the last column is the linearity share before the resize, at commit b319181 with the netlists of 996c130):
+
+| Group | Devices | Offset | Odd | Even | Linearity | Linearity before |
+| --- | --- | --- | --- | --- | --- | --- |
+| input squarer (XN1 to XN4, XP1 to XP4 of sqc) | 16 | 0.0 | 2.1 | 0.0 | 4.3 | 4.4 |
+| copy diodes (XK1, XU, XK5, XV) | 8 | 0.0 | 17.2 | 0.0 | 34.1 | 33.7 |
+| copy A outputs (XUA, XVA) | 4 | 0.0 | 8.5 | 22.6 | 0.3 | 0.3 |
+| copy B outputs (XUB, XVB) | 4 | 0.0 | 17.1 | 22.4 | 17.1 | 17.9 |
+| sq pairs (XN, XP of sq) | 6 | 0.0 | 17.1 | 45.7 | 12.0 | 12.5 |
+| I1 chain (XO1) | 3 | 13.7 | 10.6 | 1.1 | 5.5 | 3.7 |
+| I5 chain (XO5) | 3 | 11.2 | 7.2 | 1.6 | 2.4 | 5.1 |
+| turn mirrors (XT, XTO) | 6 | 27.1 | 20.1 | 2.1 | 10.1 | 7.8 |
+| chain cascodes (XC1, XC5) | 6 | 0.0 | 0.0 | 0.1 | 6.4 | 0.1 |
+| outmirror (XMI, XMO) | 8 | 30.7 | 0.0 | 4.4 | 0.4 | 0.6 |
+| outmirror cascode (XMC) | 4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| cancel (all of XCAN) | 8 | 17.3 | 0.0 | 0.0 | 0.0 | 0.0 |
+| bench replica of VDDL | 2 | 0.0 | 0.0 | 0.0 | 7.3 | 14.0 |
+
+The summed sigma of each part against the 200-sample run of the dc bench (`--samples 200`, the same netlists), in % of FS:
+
+| Part | Before: summed | Before: 200 samples | Resized: summed | Resized: 200 samples |
+| --- | --- | --- | --- | --- |
+| Offset | 45.5 | 45.1 | 34.6 | 34.4 |
+| Odd part of Ix | 15.2 | 15.4 | 10.8 | 11.0 |
+| Odd part of Iy | 15.2 | 14.7 | 10.8 | 10.6 |
+| Even part of Ix | 3.43 | 3.43 | 2.32 | 2.35 |
+| Residual after the grid fit, RMS | 0.247 | 0.280 | 0.118 | 0.130 |
+
+The script fails when the offset or either odd part lies more than 25% from the samples; both runs agree within 4%. The shares read as the architecture says they should:
+
+- Offset comes only from the standing currents that meet at OUT: the outmirror, the chains and turn mirrors of every sq, and cancel. Every squarer's output is even in its input, so the input squarer, the copies and the sq pairs add none to first order.
+- The odd part comes from the I1 and I5 paths of each sq (chains and turn mirrors, 38%), from the copy diodes and copy B outputs (34%) and from the sq pairs (17%).
+- The even part comes from the sq pairs (46%) and the copy outputs (45%), whose errors scale one squarer's input against another's.
+- What ideal trims cannot take is led by the copy diodes and copy B outputs (51%), which move the sum squarer's input against the sqc squarers', then the sq pairs, the turn mirrors and the chain cascodes.
+
+The offset, odd and even shares hardly moved, because the resize changed every unit device the same way. The chain cascodes, which kept their 2/1 µm, now hold 6.4% of the linearity share, and the bench replica half its earlier share. The random residual after the grid fit halved (0.28 to 0.13% RMS), more than the 1.39 that L alone gives for the threshold terms; the higher overdrive is the likely reason, which was not traced further.
 
 ### Resized core
 
