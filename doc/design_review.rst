@@ -482,7 +482,7 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - Ideal trims on the CI samples leave linearity at 2.22% (fitted to the grid) to 2.49% (nulled at points) of FS at mean + 3 sigma. The 1.3 to 1.9% of the plan came from another seed.
      - serious
      - The core is resized first, so that the CI samples reach 1.6% after quantized trims (1.4% with ideal trims in the study).
-     - mismatch contribution study and resized core, not built (``mult4q:spec:linearity_mismatch`` in pending)
+     - the contribution study and the resized core (M1); ``mult4q:spec:linearity_mismatch`` stays in pending until the calibration
    * - R9-4
      - Halving XO1 of the Ix squarer's own sq gives offset 77 to 105%, odd 60 to 70% and even 11 to 12% of FS, all within the planned trim ranges; ideal trims bring linearity back to 0.46 to 0.85%.
      - serious
@@ -492,7 +492,7 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - With the narrower unit everywhere, the VBO search finds no crossing at ss and sf at -40 C (0.033 and 0.057 V with today's unit), and a failed search voids the run.
      - serious
      - The outmirror cascode is sized apart from the unit, and VBO stays at or above 0.1 V at every corner from -40 to 125 C, a bound of the sizing script.
-     - sizing script with the resized core, not built
+     - the VBO check of the sizing script (M2)
    * - R9-6
      - A 2 by 2 array of sqA cannot put the A halves on one diagonal, because every sqA instance holds both devices.
      - minor
