@@ -45,14 +45,14 @@ The sign changes once, on the summed current of sq_sum and cancel, in the outmir
 
 ## Operating point
 
-The unit is 0.85/2.5 µm (NMOS) and 2.2/2.5 µm (PMOS) since the mismatch resize (see Mismatch below), inside the kit's model bins for L of 2 to 4 µm and W of 0.75 to 1 and 1 to 3 µm. It runs at about 1.35 times the overdrive of the 1.05/1.8 µm unit before it, with 2.5 times its gate area per unit of W/L. Wp/Wn = 2.59 was chosen from a sweep of Wp at Wn = 0.85 µm over the five corners (copies of the project at commit ac0fde9 with the unit lines edited, VCN 1.8 V and the outmirror cascode at the unit's size; the copies were not kept):
+The unit is 0.85/2.5 µm (NMOS) and 2.2/2.5 µm (PMOS) since the mismatch resize (see Mismatch below), inside the kit's model bins for L of 2 to 4 µm and W of 0.75 to 1 and 1 to 3 µm. Its W/L is 1.7 times smaller than that of the 1.05/1.8 µm unit before it, so by the square law it runs at about 1.3 times the overdrive, with 1.1 times the gate area. Wp/Wn = 2.59 was chosen from a sweep of Wp at Wn = 0.85 µm over the five corners (copies of the project at commit ac0fde9 with the unit lines edited, VCN 1.8 V and the outmirror cascode at the unit's size; the copies were not kept):
 
 | Wp (µm) | 1.95 | 2.05 | 2.17 | 2.22 | 2.30 | 2.45 | 2.60 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Linearity at tt (% of FS) | 3.39 | 2.41 | 1.34 | 1.37 | 1.96 | 3.03 | 4.04 |
 | Worst of sf and fs | 3.94 | 2.97 | 1.91 | 1.50 | 2.09 | 3.20 | 4.25 |
 
-The null is sharp: 0.1 µm of Wp moves linearity by about 0.5% of FS, as far as the sf and fs corners do. With VCN at 1.75 V and the outmirror cascode of its own size the chosen 2.2 µm gives at most 1.44% (Schematic results).
+The null is sharp: 0.1 µm of Wp moves linearity at tt by about 0.5% of FS. With VCN at 1.75 V and the outmirror cascode of its own size the chosen 2.2 µm gives at most 1.44% (Schematic results).
 
 The 1.05/1.8 µm unit came from sweeps of the scaling deck (then `bench/scaling.sp`) as of commit c44fa31 with its device lines edited (nfet w=1.05 l=1.8, pfet w=2.68 l=1.8, m=4 for the full squarer and m=2 for the half one, the Iq target in place of 7.5u); the edited copies were not kept. With ideal ratios they gave linearity of at most 1.24% of FS over the five corners for Iq from 6.65 to 7.35 µA (IBIAS within 5% of 10 µA at Iq = 7 µA), the worst at ff with IBIAS −5%. Linearity gets worse above that range, where mobility degradation enters, and below it, where the nearly-off device nears weak inversion.
 
@@ -167,7 +167,7 @@ Over the mismatch samples at tt (`signoff sim signoff/mult4q.toml dc --schematic
 | Feedthrough, grid fit, mean + 3 sigma | 1.66 | 1.27 | 1.28 |
 | Linearity, point null, mean + 3 sigma | 2.51 | 1.29 | 1.32 |
 
-The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`) gave 0.82% and 1.27% after the grid fit and 1.31% after point nulls. The untrimmed spread fell by about 1.3 to 1.45 times, a little short of the 1.39 that L alone predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the nominal grid at tt gives 0.59% (grid fit) and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range.
+The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`) gave 0.82% and 1.27% after the grid fit and 1.31% after point nulls. The untrimmed spread fell by 1.31 (offset) to 1.45 (even part) times, about the 1.39 that the ratio of the lengths predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the grid at tt without mismatch gives 0.59% of linearity and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range (200 samples).
 
 
 ## Rail and bias (second plan, under review)
