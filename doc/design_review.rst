@@ -587,7 +587,7 @@ These cases came up while the core was resized against mismatch. The runs named 
    * - M4
      - The unit's squarer law bends more at the higher overdrive: the squarer bench deviates from 2 Iq + i^2/(8 Iq) by 4.2% of 2 Iq at tt over the range in use (2.6% with the old unit), past the sizing bound of 4%. Linearity of the block stays within its rows.
      - minor
-     - The bounds are set again by their rule, about 1.5 times the tt run of the unit in use (6.5% and 13%); the largest deviation is 4.9% and 11.5%, at fs.
+     - The bounds are set again by their rule, about 1.5 times the tt run of the unit in use (6.5% and 13%, from 4% and 12%); the largest deviation is 4.9% and 11.5%, at fs. This raises a bound of the sizing script, so it is named here. A unit of 1.0/2.5 and 2.59/2.5 um would have stayed under 4% at tt (3.4%) but not at fs (4.0%), with 30.9 MHz at tt.
      - ``make size``
    * - M5
      - L6 again: XC5 halved now gives linearity of 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 uA, commit 0aac541), where the old core reached 1.72%.
@@ -604,3 +604,8 @@ These cases came up while the core was resized against mismatch. The runs named 
      - minor
      - None in the sizes. The margin of the calibration against 1.6% rests on the nominal law; the temperature misses stay in ``powcells:temperature``.
      - doc/mult4q.md (Mismatch), pending
+   * - M8
+     - The off-device floor of the sizing script was a number, 0.13 uA, taken from its rule of 0.25 uA per 2 um of NMOS width for the 1.05 um unit. The new unit's nearly-off device carries 0.119 to 0.127 uA at IBIAS -5%.
+     - minor
+     - The floor is written as its rule, 0.106 uA for 0.85 um. Per unit of W/L the new device carries more current than the old one did (0.35 against 0.27 uA at sf), so it sits further from weak inversion.
+     - ``make size``
