@@ -577,7 +577,7 @@ These cases came up while the core was resized against mismatch. The runs named 
    * - M2
      - R9-5: a higher unit overdrive leaves the VBO search without a crossing at ss and sf when cold. With the new unit at the outmirror cascode, VBO was 0.048 V at ss and 0.028 V at sf at 27 C, and the search failed at -40 C at both.
      - serious
-     - The outmirror cascode is four devices of 14/1.5 um, sized apart from the unit. VBO is at least 0.116 V (sf, -40 C) over the five corners from -40 to 125 C, and the sizing script fails below 0.1 V or where the search finds no crossing.
+     - The outmirror cascode is four devices of 14/1.5 um, sized apart from the unit. VBO is at least 0.116 V (sf, -40 C) over the five corners from -40 to 125 C, and the sizing script fails below 0.1 V or where the search finds no crossing. ``signoff sim`` of the dc bench gives the same 0.116 V at sf and -40 C (commit a7bdf00).
      - ``make size`` (VBO check per corner) and its tests in ``tests/sizing.test``
    * - M3
      - Ideal trims fitted to the whole grid take the part of a cross term Ix^2 Iy^2 that is even in one input into that input's x^2 trim, so the grid fit reports feedthrough that is not there: the resized core without mismatch reads 1.01% of FS after the grid fit against 0.42% untrimmed.
