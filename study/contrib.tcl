@@ -819,6 +819,39 @@ proc contrib::measured {folder corner nominal} {
     return $result
 }
 
+# parts whose prediction lies more than the tolerance from the samples
+proc contrib::outside {prediction samples names} {
+    variable tolerance
+    set result {}
+    foreach part $names {
+        set measured [dict get $samples $part]
+        if {$measured <= 0} {
+            error "contrib: the samples give no spread of $part"
+        }
+        if {abs([dict get $prediction $part] / $measured - 1) > $tolerance} {
+            lappend result $part
+        }
+    }
+    return $result
+}
+
+# figures of the flat deck that stray from the dc bench by more than the
+# reference tolerance
+proc contrib::stray {expected got names} {
+    variable reference_tolerance
+    set result {}
+    foreach name $names {
+        set value [dict get $expected $name]
+        if {$value == 0} {
+            error "contrib: the dc bench gives $name = 0"
+        }
+        if {abs([dict get $got $name] - $value) / abs($value) > $reference_tolerance} {
+            lappend result "$name [dict get $got $name] against $value"
+        }
+    }
+    return $result
+}
+
 # REPORT
 proc contrib::number {value {digits 4}} {
     return [format %.${digits}g $value]
@@ -829,7 +862,6 @@ proc contrib::main {arguments} {
     variable copies
     variable beta_floor
     variable tolerance
-    variable reference_tolerance
     variable parts
     variable measures
     variable cancel
@@ -889,7 +921,6 @@ proc contrib::main {arguments} {
     puts "## Flat deck against the dc bench at $corner\n"
     puts "| figure | dc bench | flat deck | relative |"
     puts "| --- | ---: | ---: | ---: |"
-    set mismatch {}
     foreach name {fs_ua offset_pct linearity_pct feedthrough_pct idd_ua} {
         set expected [dict get $signoff_figures $name]
         set got [dict get $flat_figures $name]
@@ -898,11 +929,9 @@ proc contrib::main {arguments} {
         }
         set relative [expr {abs($got - $expected) / abs($expected)}]
         puts "| $name | [number $expected 6] | [number $got 6] | [number $relative 2] |"
-        if {$name in {fs_ua offset_pct} && $relative > $reference_tolerance} {
-            lappend mismatch "$name $got against $expected"
-        }
     }
     puts ""
+    set mismatch [stray $signoff_figures $flat_figures {fs_ua offset_pct}]
     if {[llength $mismatch]} {
         error "contrib: the flat deck does not reproduce the dc bench: [join $mismatch {, }]"
     }
@@ -1052,7 +1081,6 @@ proc contrib::main {arguments} {
     puts "## Against [dict get $samples samples] mismatch samples in $mc\n"
     puts "| part | predicted sigma (% of FS) | measured sigma (% of FS) | ratio |"
     puts "| --- | ---: | ---: | ---: |"
-    set outside {}
     foreach part [list {*}$parts residual_rms] {
         set measured [dict get $samples $part]
         if {$measured <= 0} {
@@ -1060,10 +1088,8 @@ proc contrib::main {arguments} {
         }
         set ratio [expr {[dict get $prediction $part] / $measured}]
         puts "| $part | [number [dict get $prediction $part]] | [number $measured] | [format %.3f $ratio] |"
-        if {$part in {offset odd_x odd_y} && abs($ratio - 1) > $tolerance} {
-            lappend outside $part
-        }
     }
+    set outside [outside $prediction $samples {offset odd_x odd_y}]
     puts ""
     foreach part [list {*}$parts residual_rms] {
         puts "measured_sigma_${part}_pct = [number [dict get $samples $part]]"

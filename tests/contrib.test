@@ -255,3 +255,29 @@ test contrib-kit-nmos "one-device sigma Vth of the unit NMOS against the kit" -b
 } -result within
 
 file delete -force $scratch
+
+# LIMITS
+test contrib-outside-inside "predictions 24.9% over and under the samples pass" -body {
+    contrib::outside {offset 12.49 odd_x 7.51} {offset 10.0 odd_x 10.0} {offset odd_x}
+} -result {}
+
+test contrib-outside-over "a prediction 25.1% over the samples fails" -body {
+    contrib::outside {offset 10.0 odd_x 12.51} {offset 10.0 odd_x 10.0} {offset odd_x}
+} -result odd_x
+
+test contrib-outside-under "a prediction 25.1% under the samples fails" -body {
+    contrib::outside {offset 7.49 odd_x 10.0} {offset 10.0 odd_x 10.0} {offset odd_x}
+} -result offset
+
+test contrib-outside-zero "samples without spread fail" -body {
+    contrib::outside {offset 1.0} {offset 0.0} {offset}
+} -returnCodes error -result {contrib: the samples give no spread of offset}
+
+test contrib-stray-inside "a flat deck 4.9e-4 off the bench passes" -body {
+    contrib::stray {fs_ua 1.0 offset_pct -2.0} {fs_ua 1.00049 offset_pct -2.00098} {fs_ua offset_pct}
+} -result {}
+
+test contrib-stray-past "a flat deck 5.1e-4 off the bench fails, in either figure" -body {
+    list [llength [contrib::stray {fs_ua 1.0 offset_pct -2.0} {fs_ua 1.00051 offset_pct -2.0} {fs_ua offset_pct}]] \
+        [llength [contrib::stray {fs_ua 1.0 offset_pct -2.0} {fs_ua 1.0 offset_pct -2.00102} {fs_ua offset_pct}]]
+} -result {1 1}
