@@ -32,5 +32,14 @@ namespace eval design {
     variable vbo_floor 0.1          ;# V, VBO of the dc bench's search
     variable vbo_temps {-40 27 125}
 
+    # Trims of the power-up calibration: offset binary words, the offset step
+    # in units of Iq_u, the odd and even steps as gains on a copy of Iin/4.
+    variable trims {
+        offset {bits 10 step 0.00166}
+        odd {bits 9 step 0.000765}
+        even {bits 7 step 0.00237}
+    }
+    variable even_bias 2            ;# offset steps added during the even searches
+
     variable corners {tt ss ff sf fs}
 }

@@ -129,3 +129,42 @@ proc size::cascade_bandwidth {poles} {
     }
     return $low
 }
+
+# TRIMS
+# The largest trim of a word is its most negative level, 2^(bits - 1) steps.
+proc size::trim_span {bits step} {
+    if {$bits < 2 || $step <= 0} {
+        error "size: a trim word of $bits bits and step $step"
+    }
+    return [expr {(1 << ($bits - 1)) * $step}]
+}
+
+# Offset word: its reference branch at Iq_u, and the largest code sunk from
+# MIRROR, which the outmirror draws from VDDL once more for OUT.
+proc size::trim_offset_current {bits step iq} {
+    return [expr {$iq + 2 * [trim_span $bits $step] * $iq}]
+}
+
+# Odd or even word of one input: taps of I1/4 and I5/4 of its input squarer,
+# both counted, scaled by the largest code.
+proc size::trim_tap_current {bits step i1 i5} {
+    return [expr {[trim_span $bits $step] * ($i1 + $i5) / 4}]
+}
+
+# Device area of a powcells row finger: (L + 0.37 um) along the row, about
+# W + 4.6 um across it, and 0.66 um more of n-well for a pfet.
+proc size::footprint {w l type} {
+    return [expr {($l + 0.37) * ($w + 4.6 + ($type eq "p" ? 0.66 : 0))}]
+}
+
+# Segmented word: the top three magnitude bits as seven unary cells, the rest
+# as MOS-ladder sections of three devices, and two steering switches for each
+# cell or section. cell is the area of one unary cell or ladder device.
+proc size::trim_area {bits cell switch} {
+    set magnitude [expr {$bits - 1}]
+    if {$magnitude < 3} {
+        error "size: a segmented word needs 3 magnitude bits or more, not $magnitude"
+    }
+    set sections [expr {$magnitude - 3}]
+    return [expr {(7 + 3 * $sections) * $cell + 2 * (7 + $sections) * $switch}]
+}

@@ -229,7 +229,17 @@ proc budget {{spread ""}} {
     # more than the core, IBIAS and the biases together.
     lappend rows [list "rail, shunt source and IBIAS route" 27e-6 estimate]
     lappend rows [list "VCN and cascode bias" 4e-6 estimate]
-    lappend rows [list "trim DAC at its largest code" 3e-6 estimate]
+
+    # trim words at their largest codes (doc/mult4q.md, Calibration)
+    set trims $design::trims
+    lappend rows [list "offset trim, reference and largest code" \
+        [size::trim_offset_current [dict get $trims offset bits] [dict get $trims offset step] $iq] plan]
+    set taps 0.0
+    foreach word {odd even} {
+        set taps [expr {$taps + 2 * [size::trim_tap_current [dict get $trims $word bits] \
+            [dict get $trims $word step] $nin $pin]}]
+    }
+    lappend rows [list "odd and even trims of both inputs, largest codes" $taps plan]
     return $rows
 }
 
@@ -255,7 +265,18 @@ proc area {} {
         dict set per_cell $cell $sum
         set total [expr {$total + [dict get $counts $cell] * $sum}]
     }
-    return [list $per_cell [expr {2 * $total}]]
+    # trim words: unit nfet cells (with a 2/1 um cascode in the offset word)
+    # and 0.5/0.5 um switches; a tap word holds an I1 side and an I5 side
+    set switch [size::footprint 0.5 0.5 n]
+    set unit_n [size::footprint [dict get $design::unit_n w] [dict get $design::unit_n l] n]
+    set unit_p [size::footprint [dict get $design::unit_p w] [dict get $design::unit_p l] p]
+    set cascode [size::footprint [dict get $design::cascode_n w] [dict get $design::cascode_n l] n]
+    set trims [dict create offset [size::trim_area [dict get $design::trims offset bits] [expr {$unit_n + $cascode}] $switch]]
+    foreach word {odd even} {
+        set one [size::trim_area [dict get $design::trims $word bits] [expr {$unit_n + $unit_p}] $switch]
+        dict set trims $word [expr {2 * $one}]
+    }
+    return [list $per_cell [expr {2 * $total}] $trims]
 }
 
 # REPORT
@@ -390,9 +411,15 @@ proc write_report {corners_table poles_table checks rows total off_corner off_va
         lappend out [format "| %s | %.1f | %s |" $name [expr {$value * 1e6}] $basis]
     }
     lappend out [format "| total | %.1f | against %.0f uA (target %.0f uA) |" [expr {$total * 1e6}] [expr {$design::supply_limit * 1e6}] [expr {$design::supply_target * 1e6}]]
-    lassign $area per_cell block
+    lassign $area per_cell block trims
     lappend out "" "## Area estimate" ""
-    lappend out [format "Device rows of sq %.0f um2 and sqc %.0f um2, two of each; with routing, rings and tubs taken as doubling the rows, the core comes to about %.0f um2 before the outmirror, rail, bias and trim DAC. The area stretch row allows 2500 um2." [dict get $per_cell sq] [dict get $per_cell sqc] $block]
+    lappend out [format "Device rows of sq %.0f um2 and sqc %.0f um2, two of each; with routing, rings and tubs taken as doubling the rows, the core comes to about %.0f um2 before the outmirror, rail, bias and trims. The area stretch row allows 2500 um2." [dict get $per_cell sq] [dict get $per_cell sqc] $block]
+    set words 0.0
+    dict for {word value} $trims {
+        set words [expr {$words + $value}]
+    }
+    lappend out "" [format "The device rows of the trim words, segmented as in doc/mult4q.md (Calibration), come to about %.0f um2 for the offset word and %.0f and %.0f um2 for the odd and even words of both inputs, %.0f um2 in all before routing." \
+        [dict get $trims offset] [dict get $trims odd] [dict get $trims even] $words]
     lappend out "" "## Checks" "" "Cgs-only poles are printed for reference and not judged (see sizing/size.tcl)." "" "| Corner | Check | Verdict | Figure |" "| --- | --- | --- | --- |"
     foreach check $checks {
         lassign $check corner name verdict text

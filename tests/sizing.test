@@ -130,3 +130,37 @@ test sizing-vbo-garbled "a garbled VBO is an error" -body {
 test sizing-vbo-empty "no VBO values is an error" -body {
     size::check_vbo {} 0.1
 } -returnCodes error -result {size: no VBO values}
+
+# TRIM BUDGET
+# By hand: 10 bits of 0.002 Iq_u reach 512 * 0.002 = 1.024 Iq_u; at Iq_u =
+# 1.75 uA the offset word draws 1.75 + 2 * 1.792 = 5.334 uA.
+test sizing-trim-offset "offset word current by hand" -body {
+    format %.3f [expr {[size::trim_offset_current 10 0.002 1.75e-6] * 1e6}]
+} -result 5.334
+
+# 8 bits of 0.001 reach 0.128; taps of 12 and 4 uA give 0.128 * 16 / 4 uA.
+test sizing-trim-tap "tap word current by hand" -body {
+    format %.3f [expr {[size::trim_tap_current 8 0.001 12e-6 4e-6] * 1e6}]
+} -result 0.512
+
+test sizing-trim-tap-order "the two taps count alike in either order" -body {
+    expr {[size::trim_tap_current 8 0.001 12e-6 4e-6] == [size::trim_tap_current 8 0.001 4e-6 12e-6]}
+} -result 1
+
+test sizing-trim-bad-step "a word without a step is an error" -body {
+    size::trim_span 8 0
+} -returnCodes error -result "size: a trim word of 8 bits and step 0"
+
+# 7 bits: 6 magnitude bits, 7 unary cells and 3 sections of 3 devices, and
+# 2 * 10 switches: 16 * 10 + 20 * 1 = 180.
+test sizing-trim-area "segmented word area by hand" -body {
+    size::trim_area 7 10.0 1.0
+} -result 180.0
+
+test sizing-trim-area-short "a word of 3 bits has too few magnitude bits" -body {
+    size::trim_area 3 10.0 1.0
+} -returnCodes error -result "size: a segmented word needs 3 magnitude bits or more, not 2"
+
+test sizing-footprint "unit footprints by hand" -body {
+    list [format %.2f [size::footprint 0.85 2.5 n]] [format %.2f [size::footprint 2.2 2.5 p]]
+} -result {15.64 21.41}
