@@ -609,3 +609,58 @@ These cases came up while the core was resized against mismatch. The runs named 
      - minor
      - The floor is written as its rule, 0.106 uA for 0.85 um. Per unit of W/L the new device carries more current than the old one did (0.35 against 0.27 uA at sf), so it sits further from weak inversion.
      - ``make size``
+
+Cases of the calibration study
+------------------------------
+
+These cases came up while the calibration plan was proved with quantized ideal trims (``signoff sim study/calibration.toml cal --schematic``, 40 samples per corner unless named, commit cfc35f1). The first three rows are cases of the ninth review that the study now covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - R9-1: a search on one point nulls odd plus even and never settles.
+     - serious
+     - The even part of each input is searched on the sum of its +10 and -10 uA points, then the odd part at +10 uA. Every search of 200 samples at tt and 40 at each other corner ended inside its word, with trimmed feedthrough of 1.16 to 1.27% of FS at mean + 3 sigma.
+     - the calibration study, ``cal-even-small``, ``cal-even-large`` and ``cal-y-alone`` in ``tests/calibrate.test``
+   * - K2
+     - R9-2: trims that move the standing current spoil the offset found before them.
+     - serious
+     - The odd and even trims are copies of Iin/4, zero at zero input; the last offset search found the first search's code on every sample of those runs. Drawn taps do not keep this exactly (K7).
+     - the calibration study (row offset_move), ``cal-offset-move``
+   * - K3
+     - R9-4: halved_mirror must stay caught with quantized trims.
+     - serious
+     - The even word of Ix ends at its low end at every corner, and linearity stays at 3.78 to 4.36% of FS at IBIAS within 5%. The ranges come from the 200-sample rule, not from the fault.
+     - the study on a patched copy at every corner (doc/mult4q.md, Faults under calibration)
+   * - K4
+     - The positive half of the even trim first went into the sum node. That grew copy B, and with it FS, by up to 11%, so the positive range read 10% of FS where the negative one read 12%.
+     - minor
+     - Both halves act on copy A of their input (taken from it, or added to it), which leaves FS alone: +14.0 and -16.7% of FS with 7 bits.
+     - the range table of doc/mult4q.md (Calibration)
+   * - K5
+     - An even part nulled at Iy = 0 removes the small negative even part that the law leaves and that eased the sweeps at Iy = +-10 uA. Trimmed linearity without mismatch rose from 1.44 to 1.68% of FS at sf, and to 2.03% at mean + 3 sigma.
+     - serious
+     - The offset word stands two steps above its code during the even searches, so each input keeps about -0.75% of FS of even part: 1.64% at sf, with feedthrough 1.23%. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too.
+     - ``cal-even-bias`` and ``cal-even-bias-top``; the study at five corners
+   * - K6
+     - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches: linearity 1.79% of FS at mean + 3 sigma, and sample 26 at 2.43%. At sf the law itself leaves 1.26 to 1.32%, so 1.64%. Both miss the plan's 1.6%; tt (1.11%) does not.
+     - serious
+     - None in this plan. The copy diodes and copy B outputs, which set the standing error at the sum node, lead the linearity share of the contribution study; their area is the lever.
+     - ``powcells:calibration_skew`` in pending
+   * - K7
+     - Drawn odd taps carry alpha Iq_u at zero input, so by the kit's mismatch they move the offset by about one step at a 1 sigma code and two to three steps at 3 sigma. The last offset search takes it, but the rule of one step would not hold.
+     - serious
+     - None yet. The drawn odd word must bring its zero-input error within one step or the rule changes with a reason.
+     - ``powcells:odd_tap_offset`` in pending
+   * - K8
+     - The trim words, segmented with unit-sized cells, come to about 3900 um2 of device rows, more than the core.
+     - minor
+     - None yet; the area row is a stretch row.
+     - ``powcells:trim_area`` in pending, ``make size``

@@ -26,7 +26,7 @@ make          # main job: draw every cell and extract it with signoff
 make test     # the tests, as CI runs them (see Tests)
 ```
 
-`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout). `tclsh study/split.tcl build/signoff/mult4q` then splits each sample's grid into offset, odd and even parts and prints what ideal trims would leave (doc/mult4q.md, Mismatch). `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell with `signoff extract`, which matches it to its netlist in `netlist/` and writes `build/extracted/CELL.spice`; the target prints one line with the cell, the match and the device count, and a mismatch fails it with signoff's own message. `make ring CELL=cpy_ring` runs the ring check on one or more written cells (`CELL="sqA_ring cpy_ring"`), which proves that every instance tagged sensitive sits in a closed p-tap ring in deep n-well with its collar closed and its output nets under the shield.
+`make cells` draws the cells only, `make size` runs the sizing script at the five corners, `make bench CORNER=ss` runs every bench of mult4q at one corner and `make mc RUNS=200` the dc bench over that many mismatch samples (both on the schematic until mult4q has a layout). `tclsh study/split.tcl build/signoff/mult4q` then splits each sample's grid into offset, odd and even parts and prints what ideal trims would leave (doc/mult4q.md, Mismatch). `signoff sim study/calibration.toml cal --schematic --samples 40 --corner tt --out DIR` runs the power-up calibration with quantized ideal trims on each sample and prints the figures before and after it (doc/mult4q.md, Calibration). `make lvs CELL=cpy` and `make pex CELL=cpy` extract one cell with `signoff extract`, which matches it to its netlist in `netlist/` and writes `build/extracted/CELL.spice`; the target prints one line with the cell, the match and the device count, and a mismatch fails it with signoff's own message. `make ring CELL=cpy_ring` runs the ring check on one or more written cells (`CELL="sqA_ring cpy_ring"`), which proves that every instance tagged sensitive sits in a closed p-tap ring in deep n-well with its collar closed and its output nets under the shield.
 
 ## Locked specification
 
@@ -49,7 +49,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | signoff | the project's sign-off: DRC (Magic and KLayout decks), LVS, extraction, specification rows and faults |
 | Magic 8.3 | drawing the cells (`.magicrc` in the project root loads the sky130A technology and the package) |
 | netgen, KLayout | called by signoff for LVS and DRC |
-| ngspice | the sizing decks, pole decks and benches |
+| ngspice | the sizing decks, pole decks, benches and studies (the calibration study drives it in pipe mode through `stdbuf`, from coreutils) |
 | sky130A in `$PDK_ROOT` | technology files and device models |
 | make, Tcl 8.6 (tclsh, tcltest), rsync, patch, git | build, sizing script, tests and lock copy (Debian packages, installed by `.ci/run`) |
 
@@ -66,5 +66,5 @@ Magic, netgen, ngspice, KLayout and signoff are part of the machine image and ar
 | tests/ | own tests, fault patches (tests/faults), inputs (tests/cases, tests/fixtures) |
 | doc/ | design notes, design review table, CI time record |
 | bench/ | the dc and ac benches of mult4q that signoff runs, with their figure scripts |
-| study/ | study decks and scripts that signoff does not judge: the scaling and core studies, the split of a dc grid and the mismatch contribution analysis |
+| study/ | study decks and scripts that signoff does not judge: the scaling and core studies, the split of a dc grid, the mismatch contribution analysis and the calibration study with its own signoff configuration |
 | sizing/ | the sizing script (`make size`), its ngspice runner, design values, pole decks and squarer bench |

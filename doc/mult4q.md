@@ -170,6 +170,102 @@ Over the mismatch samples at tt (`signoff sim signoff/mult4q.toml dc --schematic
 The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`) gave 0.82% and 1.27% after the grid fit and 1.31% after point nulls. The untrimmed spread fell by 1.31 (offset) to 1.45 (even part) times, about the 1.39 that the ratio of the lengths predicts for the threshold terms, and the target of the resize, at most 1.4% of FS for linearity and feedthrough after ideal trims on the 40 samples that CI judges, is met both ways. Most of what the trims leave is now the mismatch-free law: the point-null linearity has a mean of 1.09% and a sigma of only 0.07% over the 40 samples, and the grid at tt without mismatch gives 0.59% of linearity and 1.01% of feedthrough after the grid fit. More unit area would therefore buy little; the margin against the 1.6% that the calibration plan allows after quantization comes from the nominal law. Untrimmed, ±5 sigma of offset now needs about ±170% of FS of trim range (200 samples).
 
 
+## Calibration
+
+At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header, commit cfc35f1).
+
+### Trims
+
+Every odd and even trim is a copy of Iin/4, taken by taps on the copy diodes of its input or on the input node itself, so it is zero at zero input and leaves the standing currents, and with them the offset found before it, alone.
+
+| Word | Bits | Taken from | Step | Range at tt, nominal |
+| --- | --- | --- | --- | --- |
+| offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00166 Iq_u, 2.9 nA (0.38% of FS) | +192.4 and −192.5% of FS |
+| odd, each input | 9 | a copy of Iin/4 (PMOS tap on UP for I1/4, NMOS tap on DOWN for I5/4) into OUT (positive) or MIRROR (negative) | 0.000765 of Iin/4 (0.25% of FS) | +63.1 and −63.5% of FS |
+| even, each input | 7 | a copy of Iin/4 into the node of the input's own squarer, taken from copy A (taps on IN, positive) or added to it (taps on UP and DOWN, negative) | 0.00237 of Iin/4 (0.24% of FS near zero) | +14.0 and −16.7% of FS |
+
+The words are offset binary: code 2^(bits − 1) is level zero, and a higher code makes OUT source more current at the point where its word is searched. The offset step follows Iq_u, so its share of FS follows Iq_u² like the offset it trims; the odd step follows the input and so tracks the odd error per unit of input, and the even step changes the gain of copy A, so neither depends on Iq_u.
+
+The even trim works on copy A, not on the output. Scaling copy A by (1 − γ) scales the quadratic term of the input's own squarer by (1 − γ)² and leaves copy B, the sum squarer and so FS alone. The mismatch of its taps at zero input only moves that squarer's input by a few nA, which changes OUT by the square of that shift and adds an odd part that the odd search, which comes after, takes out. A first version put the positive half into the sum node instead; it grew copy B, and with it FS, by up to 11%, so the positive range read 10% of FS where the negative one read 12%.
+
+Three ways of taking the odd part were weighed:
+
+- **A copy of I1 − I5 into OUT or MIRROR** (chosen). I1 − I5 is the input itself, so the trim is linear in the input whatever the squarer law, and it is zero at zero input to the match of its two taps. It loads only the gates of the copy diodes.
+- **A trimmed ratio of one side of an output chain.** The odd part comes from the difference between the I1 and I5 path gains of each sq, so trimming, say, the turn mirror's output would take it where it arises. But that ratio also scales the standing current of its side: a 1% change moves OUT at zero input by about 1% of Iq_u, 2.3% of FS, so the offset found first would be spoiled (design review R9-2).
+- **Offset currents at the inputs.** A current δ added to IX gives a term δ·Iy in the product and so trims the odd part of Iy. Covering 63% of FS needs δ near 6.3 µA, which puts the sum squarer's input at up to 8.2 µA against 4·Iq_u = 6.65 µA at IBIAS −5%, out of its square-law range. The product δx·δy is also an offset that moves with each code.
+
+### Sequence
+
+1. Offset, with both inputs at zero.
+2. Even part of Ix, on the sum of Iout at Ix = +10 and −10 µA with Iy at zero, which the odd part does not reach. The receiver alternates its input DAC between the two points in equal halves of one integration. Then the even part of Iy alike.
+3. Odd part of Ix at Ix = +10 µA, then of Iy at Iy = +10 µA.
+4. Offset once more, which with net-zero trims stays within one step of the first search.
+
+During steps 2 and 3 the offset word stands two steps above the code of step 1. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
+
+### Ranges and steps
+
+Each range covers the largest need over the five corners with 10% to spare, the need being |mean| + 5 sigma of the part over 200 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 200 --corner C`, then `tclsh study/split.tcl`, netlists of commit 6593a0a). Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of the five corners and IBIAS +5%: 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough).
+
+| Corner | FS, mean (µA) | Offset | Odd, Ix | Odd, Iy | Even, Ix | Even, Iy |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.776 | 173.4 | 55.6 | 53.1 | 12.1 | 12.4 |
+| ss | 0.764 | 172.7 | 54.7 | 52.2 | 12.0 | 12.3 |
+| ff | 0.783 | 175.2 | 56.6 | 54.1 | 12.3 | 12.6 |
+| sf | 0.793 | 169.6 | 55.1 | 52.7 | 12.0 | 12.2 |
+| fs | 0.747 | 180.0 | 56.3 | 53.7 | 12.4 | 12.7 |
+
+The needs above are in % of FS. The offset word reaches ±200% of FS at fs against 1.1 × 180 = 198, the odd word ±62.5% at ff against 62.2, and the even word +14.0% against 14.0 (its negative half, −16.7%, is longer because copy A grows on that side). One bit fewer would break the quarter rule in every word: 0.86% for the offset at fs and IBIAS +5%, 0.54% for the odd part, and 0.55% at the long end of a 6-bit even word. The offset step follows Iq_u and the offset follows Iq_u squared in % of FS, so both grow by the same 10% at IBIAS +5%; the odd step and error both follow the input, and the even word does not depend on IBIAS, so the 200 samples were run at 10 µA only.
+
+### Results
+
+Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 --corner C` (commit cfc35f1) is run twice on one ngspice: the untrimmed grid with every word at level zero, and the grid after the search. The untrimmed grids of tt samples 1 and 2 agree with those of the dc bench's samples 1 and 2 to within 1e-8 of FS, so the study and the dc bench draw the same mismatch. On the 40 samples that CI uses, in % of FS at mean + 3 sigma (|mean| + 3 sigma for the offset):
+
+| Corner | Linearity, untrimmed | Linearity, trimmed | Feedthrough, untrimmed | Feedthrough, trimmed | Offset, untrimmed | Offset, trimmed |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.03 | 1.11 | 35.9 | 1.27 | 100.2 | 0.53 |
+| ss | 3.81 | 1.18 | 35.3 | 1.27 | 99.8 | 0.51 |
+| ff | 4.22 | 1.21 | 36.5 | 1.16 | 101.3 | 0.50 |
+| sf | 4.54 | 1.64 | 35.6 | 1.23 | 98.2 | 0.48 |
+| fs | 4.29 | 1.79 | 36.3 | 1.23 | 103.9 | 0.55 |
+| tt, 200 samples | 4.16 | 1.08 | 34.0 | 1.23 | 104.6 | 0.53 |
+
+The 200 samples at tt are those of the range study. Every search ended inside its word, and the last offset search found the code of the first on every sample, as it must with ideal trims. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.35 to 1.32% of FS (largest at sf) and the trimmed feedthrough 0.63 to 0.91% (largest at ss, 10.5 µA).
+
+At tt, ss and ff each figure is within 80% of its limit (1.6% of FS for linearity and feedthrough, 2.4% for the offset). At sf and fs linearity is not: 1.64% at sf and 1.79% at fs, the best of the two attempts below. At sf it is the law without mismatch, 1.26 to 1.32% of FS after trimming, plus a spread of 0.11%. At fs the law gives only 0.55 to 0.73%, but a few samples bend far more: sample 26 ends at 2.43% of FS, more than the row allows, and its trimmed grid holds −7.3% of FS at (−10, −10) µA against +3.2% at (+10, +10). That is a term in Ix·Iy·(Ix + Iy), which no trim reaches. A standing error of the copies at the sum node, acting on the higher-order part of the sum squarer's law, gives such terms, and the copy diodes and copy B outputs lead the linearity share of the contribution study; more area there is the lever, which this plan does not spend. The linearity rows are judged on the 40 samples at tt, where 1.11% leaves 0.49% of margin.
+
+| Attempt (40 samples) | tt: linearity, feedthrough | sf: linearity, feedthrough | fs: linearity, feedthrough |
+| --- | --- | --- | --- |
+| 1: even part nulled, offset word left at its code | 1.43, 0.61 | 2.03, 0.54 | 1.73, 0.60 |
+| 2: offset word two steps up during the even and odd searches (the plan) | 1.11, 1.27 | 1.64, 1.23 | 1.79, 1.23 |
+
+Attempt 1 ran the same samples with the search of commit cfc35f1 less the raised offset word. A raise of the offset word during the even searches alone left the odd search to take the kept even part for an odd one, and feedthrough rose to 2.06% of FS at tt; the odd search therefore sees the same raise.
+
+One code by hand: tt sample 2 has an untrimmed offset of +24.30% of FS with FS 0.7764 µA, that is +188.68 nA. A negative level sinks 2.905 nA a step from OUT (0.00166 × 0.175 × 10 µA), so level −64 leaves +2.76 nA and level −65 leaves −0.15 nA. The search must end at level −65, code 447, and it did.
+
+### Faults under calibration
+
+With the quantized search (`signoff sim study/calibration.toml cal --schematic --samples 0 --corner C` on a copy with the fault's patch applied, commit cfc35f1, IBIAS 9.5, 10 and 10.5 µA):
+
+| Fault | Untrimmed linearity (% of FS) | Trimmed linearity | Trimmed feedthrough | Words at an end |
+| --- | --- | --- | --- | --- |
+| halved_mirror (XUA of sqc_x halved) | 10.2 to 10.9 | 3.78 to 4.36, every corner | 9.4 to 11.3 | even word of Ix at its low end, every corner |
+| halved_cascode (XC5 halved) | 0.81 to 3.29 | 2.42 to 2.51 at ss, 3.33 to 3.41 at fs, 0.69 to 1.06 elsewhere | 0.73 to 0.85 | none |
+
+halved_mirror stays caught at every corner: its even part lies beyond the even word, which ends at its low end, and what is left bends every sweep of Ix. No range was set with the fault in view; the ranges come from the rule above. halved_cascode is caught at ss and fs as before, so the calibration leaves it where it was (design review M5).
+
+### What the drawn trims must keep
+
+- The two taps of an odd word carry α·Iq_u each at zero input, so their mismatch moves the offset after it was found. With a tap of one unit divided down by a ladder, the kit's threshold mismatch (5.6 and 5.1 mV for the unit nfet and pfet) at the gm/Id of the unit at Iq_u (5.7 /V for both, from an operating point at tt) gives about 75 nA for the pair, so α·75 nA: about one offset step at the odd code of a 1 sigma sample (α = 0.034) and between two and three at 3 sigma (α = 0.10). The last offset search takes it, and the offset word has about 50 steps to spare, but the rule of one step would not hold. The even taps only shift their squarer's input.
+- Each word must be monotonic. The first division of a 10-bit MOS ladder at 3% of device mismatch errs by several steps, so each word is segmented: the top three bits of its magnitude as seven unary cells and the rest as ladder sections. This is the basis of the area estimate below, not a design.
+- A quantized search leaves each part within one step below zero, not about it.
+
+### Budget
+
+`make size` (doc/sizing.md, commit cfc35f1) counts each word at its largest code, at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.0 µA. The odd and even words of both inputs draw their I1 and I5 taps at their largest codes, 2.8 µA in all. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 134.3 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
+
+The device rows of the five words, segmented as above with unit-sized cells and ladder devices and 0.5/0.5 µm switches, come to about 3900 µm² before routing (offset 730, odd 1840 and even 1360 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will therefore be missed by a wide margin unless the drawn words use fewer devices than this estimate.
+
 ## Rail and bias (second plan, under review)
 
 A first plan (a series-pass flipped voltage follower, IBIAS straight into a five-unit replica) was reviewed before design work and not accepted: its VDDL rejection reached 50 to 53 dB at 1 MHz against 60 to 65 dB, a capacitor on VDDL only lowered its 48 degrees of margin, and no pass size fitted both ss at full load and ff at light load (doc/design_review.rst, sixth review). The review found that a shunt follower met rejection and margin, but that its standing current would take the block to about 157 µA. The second plan therefore first takes current out of the core.
@@ -200,7 +296,7 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM | static digital input, not yet a port | offset binary, 8 bits or more (fifth review and Schematic results), 0 V or VDD; a higher code makes OUT source more current |
+| TRIM words | static digital inputs, not yet ports | offset (10 bits), and odd (9 bits) and even (7 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
 | VDDL | supply, until the rail exists | about 2.34 to 2.51 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.75 V, within 1.70 to 1.90 V |
 | VBO | bias, until the bias exists | 0.26 to 0.44 V over the corners at 27 °C, and at least 0.116 V from −40 to 125 °C, so that the outmirror input drain sits at 1.65 V |
@@ -216,8 +312,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | halved_cascode | W of XC5, the I5-path cascode of the shared sq, halved | linearity on the schematic, 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 µA, commit 0aac541) |
 | cut_ring | the right side of the tap ring that pow::ring draws erased on every layer | the ring check (`make ring CELL=cpy_ring`) |
 
-halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
+halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.78 to 4.36% of FS of linearity and halved_cascode 2.42 to 3.41% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
 
 ## Open items
 
-The rail, the bias, the trim DAC, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the part that is missing. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
+The rail, the bias, the trim words, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the part that is missing. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
