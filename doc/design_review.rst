@@ -472,12 +472,12 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - After the offset search the receiver sees O + E at +10 uA and -O + E at -10 uA. An odd trim searched on the sign of OUT at +10 uA nulls O + E, and the even search at -10 uA then swings between -2E and 0 and never settles: feedthrough 20% and linearity 6.4% of FS at mean + 3 sigma on the CI samples.
      - serious
      - The even part is searched on the sum of the two points (the receiver alternates its input DAC between them in equal halves of one integration), then the odd part at one point. The review's run gave 1.15% of FS of feedthrough on the same samples.
-     - calibration plan study and the trimmed dc bench, not built (``mult4q:spec:feedthrough_mismatch`` in pending)
+     - the calibration study (K1); the trimmed dc bench is not built (``mult4q:spec:feedthrough_mismatch`` and ``powcells:trims`` in pending)
    * - R9-2
      - Ratio trims move OUT at zero input by 1.4 (odd) and 7.8 (even) times their correction, so searching the offset first leaves 58% of the odd and 89% of the even part, and the offset reads 31% of FS at mean + 3 sigma.
      - serious
      - Every odd and even trim is net zero at zero input, and the offset search runs again last, moving at most one step.
-     - calibration plan study, not built (``mult4q:spec:offset`` in pending)
+     - the calibration study (K2); drawn taps are not (K7, ``powcells:odd_tap_offset`` in pending)
    * - R9-3
      - Ideal trims on the CI samples leave linearity at 2.22% (fitted to the grid) to 2.49% (nulled at points) of FS at mean + 3 sigma. The 1.3 to 1.9% of the plan came from another seed.
      - serious
@@ -487,7 +487,7 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - Halving XO1 of the Ix squarer's own sq gives offset 77 to 105%, odd 60 to 70% and even 11 to 12% of FS, all within the planned trim ranges; ideal trims bring linearity back to 0.46 to 0.85%.
      - serious
      - halved_mirror patches copy A's output of sqc_x (an even part near 17.5% of FS against a planned even range near 12%). The quantized trims must still fail it, or it is listed as a miss; no trim range is narrowed to catch it.
-     - ``[[fault]]`` halved_mirror (L2); the calibration plan runs it with trims
+     - ``[[fault]]`` halved_mirror (L2); with quantized trims in the calibration study (K3)
    * - R9-5
      - With the narrower unit everywhere, the VBO search finds no crossing at ss and sf at -40 C (0.033 and 0.057 V with today's unit), and a failed search voids the run.
      - serious
