@@ -1,7 +1,5 @@
-# Power-up calibration of mult4q with quantized ideal trims, one mismatch
-# sample per run. signoff runs it as the command of the study bench in
-# study/calibration.toml, and it drives one ngspice in pipe mode so that the
-# sample is kept across every alterparam and reset of the searches.
+# One ngspice in pipe mode runs every search of a sample, so that the kit's
+# mismatch draw is kept across each alterparam and reset.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root bench dc_figures.tcl]
@@ -64,9 +62,9 @@ proc cal::trial {probe codes trim point code} {
 # odd part at +10 uA; the offset once more. During the even and odd searches
 # the offset word stands bias steps above its code, so that each input keeps
 # an even part of about -bias offset steps and the odd search does not take it
-# for an odd part. probe is called with the codes and a
-# point (zero, x_sum, y_sum, x_plus, y_plus) and returns Iout, or the sum of
-# the two Iout of a sum point.
+# for an odd part. probe is called with the codes and a point (zero, x_sum,
+# y_sum, x_plus, y_plus) and returns Iout, or the sum of the two Iout of a sum
+# point.
 proc cal::calibrate {plan probe {bias 0}} {
     variable trims
     set codes [dict create]
