@@ -35,11 +35,13 @@ namespace eval design {
     # Trims of the power-up calibration: offset binary words, the offset step
     # in units of Iq_u, the odd and even steps as gains on a copy of Iin/4.
     variable trims {
-        offset {bits 10 step 0.00166}
-        odd {bits 9 step 0.000765}
-        even {bits 7 step 0.00237}
+        offset {bits 10 step 0.00174}
+        odd {bits 9 step 0.00081}
+        even {bits 7 step 0.00244}
     }
-    variable even_bias 2            ;# offset steps added during the even searches
+    variable even_bias 2            ;# offset steps added during the even and odd searches
+    variable tap_fraction 0.25      ;# trim taps of the unit's width at L = 10 um
+    variable tap_sets {odd 1 even 2} ;# per input; the even word takes from IN and from UP and DOWN
 
     variable corners {tt ss ff sf fs}
 }

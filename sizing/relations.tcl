@@ -145,10 +145,14 @@ proc size::trim_offset_current {bits step iq} {
     return [expr {$iq + 2 * [trim_span $bits $step] * $iq}]
 }
 
-# Odd or even word of one input: taps of I1/4 and I5/4 of its input squarer,
-# both counted, scaled by the largest code.
-proc size::trim_tap_current {bits step i1 i5} {
-    return [expr {[trim_span $bits $step] * ($i1 + $i5) / 4}]
+# Odd or even word of one input: each tap set copies I1/4 and I5/4 of the
+# input squarer at fraction of a unit's current, and a steered ladder passes
+# that current at every code.
+proc size::trim_tap_current {fraction sets i1 i5} {
+    if {$fraction <= 0 || $sets < 1} {
+        error "size: a tap word of $sets sets at fraction $fraction"
+    }
+    return [expr {$sets * $fraction * ($i1 + $i5) / 4}]
 }
 
 # Device area of a powcells row finger: (L + 0.37 um) along the row, about

@@ -236,10 +236,10 @@ proc budget {{spread ""}} {
         [size::trim_offset_current [dict get $trims offset bits] [dict get $trims offset step] $iq] plan]
     set taps 0.0
     foreach word {odd even} {
-        set taps [expr {$taps + 2 * [size::trim_tap_current [dict get $trims $word bits] \
-            [dict get $trims $word step] $nin $pin]}]
+        set taps [expr {$taps + 2 * [size::trim_tap_current $design::tap_fraction \
+            [dict get $design::tap_sets $word] $nin $pin]}]
     }
-    lappend rows [list "odd and even trims of both inputs, largest codes" $taps plan]
+    lappend rows [list "odd and even trim taps of both inputs, every code" $taps plan]
     return $rows
 }
 
@@ -266,15 +266,17 @@ proc area {} {
         set total [expr {$total + [dict get $counts $cell] * $sum}]
     }
     # trim words: unit nfet cells (with a 2/1 um cascode in the offset word)
-    # and 0.5/0.5 um switches; a tap word holds an I1 side and an I5 side
+    # and 0.5/0.5 um switches; a tap word holds an I1 side and an I5 side, and
+    # its tap sets are an nfet and a pfet of the unit's width at L = 10 um
     set switch [size::footprint 0.5 0.5 n]
     set unit_n [size::footprint [dict get $design::unit_n w] [dict get $design::unit_n l] n]
     set unit_p [size::footprint [dict get $design::unit_p w] [dict get $design::unit_p l] p]
     set cascode [size::footprint [dict get $design::cascode_n w] [dict get $design::cascode_n l] n]
+    set tap [expr {[size::footprint [dict get $design::unit_n w] 10 n] + [size::footprint [dict get $design::unit_p w] 10 p]}]
     set trims [dict create offset [size::trim_area [dict get $design::trims offset bits] [expr {$unit_n + $cascode}] $switch]]
     foreach word {odd even} {
         set one [size::trim_area [dict get $design::trims $word bits] [expr {$unit_n + $unit_p}] $switch]
-        dict set trims $word [expr {2 * $one}]
+        dict set trims $word [expr {2 * ($one + [dict get $design::tap_sets $word] * $tap)}]
     }
     return [list $per_cell [expr {2 * $total}] $trims]
 }

@@ -59,12 +59,15 @@ proc cal::trial {probe codes trim point code} {
 
 # The receiver's order: offset at zero input; the even part of each input from
 # the sum of its +10 and -10 uA points, which the odd part does not move; the
-# odd part at +10 uA; the offset once more. During the even and odd searches
-# the offset word stands bias steps above its code, so that each input keeps
-# an even part of about -bias offset steps and the odd search does not take it
-# for an odd part. probe is called with the codes and a point (zero, x_sum,
-# y_sum, x_plus, y_plus) and returns Iout, or the sum of the two Iout of a sum
-# point.
+# odd part at +10 uA; then the offset, the odd parts and the offset once more.
+# The odd taps carry current at zero input, and their error moves OUT there as
+# well; the first odd search takes that error for an odd part, so the second
+# pass searches the odd parts again with the offset found after them. During
+# the even and odd searches the offset word stands bias steps above its code,
+# so that each input keeps an even part of about -bias offset steps and the odd
+# search does not take it for an odd part. probe is called with the codes and
+# a point (zero, x_sum, y_sum, x_plus, y_plus) and returns Iout, or the sum of
+# the two Iout of a sum point.
 proc cal::calibrate {plan probe {bias 0}} {
     variable trims
     set codes [dict create]
@@ -73,8 +76,9 @@ proc cal::calibrate {plan probe {bias 0}} {
     }
     set top [expr {(1 << [bits $plan offset]) - 1}]
     set ends [dict create]
-    set first ""
-    foreach {trim point} {offset zero even_x x_sum even_y y_sum odd_x x_plus odd_y y_plus offset zero} {
+    set offsets {}
+    foreach {trim point} {offset zero even_x x_sum even_y y_sum odd_x x_plus odd_y y_plus offset zero
+            odd_x x_plus odd_y y_plus offset zero} {
         set held $codes
         if {$trim ne "offset"} {
             dict set held offset [expr {min([dict get $codes offset] + $bias, $top)}]
@@ -82,12 +86,13 @@ proc cal::calibrate {plan probe {bias 0}} {
         lassign [search [bits $plan $trim] [list cal::trial $probe $held $trim $point]] code end
         dict set codes $trim $code
         dict set ends $trim $end
-        if {$first eq ""} {
-            set first $code
+        if {$trim eq "offset"} {
+            lappend offsets $code
         }
     }
-    return [dict create codes $codes ends $ends first_offset $first \
-        offset_move [expr {[dict get $codes offset] - $first}]]
+    lassign $offsets first second third
+    return [dict create codes $codes ends $ends offsets $offsets \
+        offset_move [expr {$third - $second}] tap_move [expr {$second - $first}]]
 }
 
 proc cal::bits {plan trim} {
@@ -255,8 +260,10 @@ proc cal::run {} {
             incr at_end
         }
     }
-    lappend lines "offset_first_code = [dict get $result first_offset]"
+    lassign [dict get $result offsets] first second
+    lappend lines "offset_first_code = $first" "offset_second_code = $second"
     lappend lines "offset_move_steps = [expr {abs([dict get $result offset_move])}]"
+    lappend lines "tap_move_steps = [expr {abs([dict get $result tap_move])}]"
     lappend lines "trims_at_end = $at_end"
     return [join $lines \n]
 }

@@ -11,15 +11,16 @@ proc cal_text {text code} {
 }
 
 # A made-up block, in nA: each part and its trim add, and the odd part of an
-# input cancels in the sum of its +10 and -10 uA points. leak is what each even
-# level adds at zero input, as a trim that moves the standing current would.
+# input cancels in the sum of its +10 and -10 uA points. leak and tap are what
+# each even and odd level add at zero input, as a trim that moves the standing
+# current would.
 proc cal_block {parts codes point} {
     set plan {offset {bits 6} odd {bits 7} even {bits 6}}
     dict with parts {}
     foreach trim {offset odd_x odd_y even_x even_y} {
         set $trim [cal::level [cal::bits $plan $trim] [dict get $codes $trim]]
     }
-    set zero [expr {$offset_part + $offset + $leak * ($even_x + $even_y)}]
+    set zero [expr {$offset_part + $offset + $leak * ($even_x + $even_y) + $tap * ($odd_x + $odd_y)}]
     set even_x_total [expr {$even_x_part + 4 * $even_x}]
     set even_y_total [expr {$even_y_part + 4 * $even_y}]
     switch -- $point {
@@ -64,11 +65,11 @@ test cal-bottom-outside "a crossing below code 0 is at the end" -body {
 } -result {0 low}
 
 test cal-offset-negative "a negative offset takes a code above the middle" -body {
-    lindex [cal_codes {offset_part -10.5 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0}] 0
+    lindex [cal_codes {offset_part -10.5 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0 tap 0}] 0
 } -result 42
 
 test cal-offset-positive "a positive offset takes a code below the middle" -body {
-    lindex [cal_codes {offset_part 10.5 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0}] 0
+    lindex [cal_codes {offset_part 10.5 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0 tap 0}] 0
 } -result 21
 
 # By hand, offset -10.5 with 1 nA steps leaves -0.5 (code 42).
@@ -78,15 +79,15 @@ test cal-offset-positive "a positive offset takes a code below the middle" -body
 #     gives L = -14 (code 50).
 # Iy carries nothing and takes the middle codes less what -0.5 leaves.
 test cal-even-small "even part smaller than the odd part" -body {
-    cal_codes {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0}
+    cal_codes {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0}
 } -result {42 24 100 32 64 0}
 
 test cal-even-large "even part larger than the odd part" -body {
-    cal_codes {offset_part -10.5 even_x_part -70 odd_x_part 30 even_y_part 0 odd_y_part 0 leak 0}
+    cal_codes {offset_part -10.5 even_x_part -70 odd_x_part 30 even_y_part 0 odd_y_part 0 leak 0 tap 0}
 } -result {42 49 50 32 64 0}
 
 test cal-y-alone "the same parts on Iy leave Ix at the middle" -body {
-    cal_codes {offset_part -10.5 even_x_part 0 odd_x_part 0 even_y_part 30 odd_y_part -70 leak 0}
+    cal_codes {offset_part -10.5 even_x_part 0 odd_x_part 0 even_y_part 30 odd_y_part -70 leak 0 tap 0}
 } -result {42 32 64 24 100 0}
 
 # By hand, even 31 and odd -70 with the offset word 2 steps up (+1.5 nA):
@@ -94,7 +95,7 @@ test cal-y-alone "the same parts on Iy leave Ix at the middle" -body {
 # gives L = 36 (code 100), an odd part of +2 nA. Without the raise: L = -8
 # (code 24) leaves -1, and -0.5 - 1 - 70 + 2 L < 0 gives L = 35 (code 99).
 test cal-even-bias "the even and odd searches with the offset word raised" -body {
-    set parts {offset_part -10.5 even_x_part 31 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0}
+    set parts {offset_part -10.5 even_x_part 31 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0}
     list [lrange [cal_codes $parts] 1 2] [lrange [cal_codes $parts 2] 1 2]
 } -result {{24 99} {23 100}}
 
@@ -102,16 +103,33 @@ test cal-even-bias "the even and odd searches with the offset word raised" -body
 # leaving -9 nA), so the raised word stays there and -9 + 4 L < 0 gives L = 2
 # (code 34); an unclamped word would have left 0 nA and code 31.
 test cal-even-bias-top "the raised offset word stops at its top code" -body {
-    lindex [cal_codes {offset_part -40 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0} 9] 1
+    lindex [cal_codes {offset_part -40 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0 tap 0} 9] 1
 } -result 34
+
+proc cal_moves {parts} {
+    set result [cal::calibrate $::cal_plan [list cal_block $parts]]
+    list [dict get $result tap_move] [dict get $result offset_move]
+}
 
 # Each even level adds 0.5 nA at zero input, in the searches as well. By hand:
 # -0.5 + 30 + 4.5 L < 0 gives even_x L = -7, which leaves -4 nA at zero input;
-# -4 + 4.5 L < 0 gives even_y L = 0; the last offset search then takes 3 more
-# levels (-10.5 - 3.5 + L < 0, L = 13).
-test cal-offset-move "a trim that moves the standing current moves the last offset" -body {
-    lindex [cal_codes {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0.5}] end
-} -result 3
+# -4 + 4.5 L < 0 gives even_y L = 0; the second offset search then takes 3
+# more levels (-10.5 - 3.5 + L < 0, L = 13) and the third none.
+test cal-offset-move "a trim that moves the standing current moves the second offset" -body {
+    cal_moves {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0.5 tap 0}
+} -result {3 0}
+
+# Each odd level adds 0.2 nA at zero input. By hand, first pass: offset L = 10
+# (-0.5 left), both even L = 0; odd_x -0.5 + 2.2 L - 70 < 0 gives L = 32,
+# leaving -6 nA of odd part; odd_y 5.9 + 2.2 L < 0 gives L = -3. Second
+# offset: -10.5 + 5.8 + L < 0 gives L = 4 (code 36). Second pass: odd_x
+# -7.1 + 2.2 L - 70 < 0 gives L = 35 (code 99), no odd part left; odd_y
+# 0.5 + 2.2 L < 0 gives L = -1 (code 63). Third offset: -3.7 + L < 0 gives
+# L = 3 (code 35), one step from the second.
+test cal-odd-tap "the second odd pass takes out what the odd taps add at zero input" -body {
+    set parts {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.2}
+    list [cal_codes $parts] [cal_moves $parts]
+} -result {{35 32 99 32 63 -1} {-6 -1}}
 
 test cal-garbled "a garbled operating point fails" -body {
     cal::search 4 {cal_text 1.2e-0x}

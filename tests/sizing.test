@@ -138,14 +138,19 @@ test sizing-trim-offset "offset word current by hand" -body {
     format %.3f [expr {[size::trim_offset_current 10 0.002 1.75e-6] * 1e6}]
 } -result 5.334
 
-# 8 bits of 0.001 reach 0.128; taps of 12 and 4 uA give 0.128 * 16 / 4 uA.
+# Two tap sets at a quarter of the unit's current, taps of 12 and 4 uA:
+# 2 * 0.25 * 16 / 4 = 2 uA.
 test sizing-trim-tap "tap word current by hand" -body {
-    format %.3f [expr {[size::trim_tap_current 8 0.001 12e-6 4e-6] * 1e6}]
-} -result 0.512
+    format %.3f [expr {[size::trim_tap_current 0.25 2 12e-6 4e-6] * 1e6}]
+} -result 2.000
 
 test sizing-trim-tap-order "the two taps count alike in either order" -body {
-    expr {[size::trim_tap_current 8 0.001 12e-6 4e-6] == [size::trim_tap_current 8 0.001 4e-6 12e-6]}
+    expr {[size::trim_tap_current 0.25 2 12e-6 4e-6] == [size::trim_tap_current 0.25 2 4e-6 12e-6]}
 } -result 1
+
+test sizing-trim-tap-none "a tap word without sets is an error" -body {
+    size::trim_tap_current 0.25 0 12e-6 4e-6
+} -returnCodes error -result "size: a tap word of 0 sets at fraction 0.25"
 
 test sizing-trim-bad-step "a word without a step is an error" -body {
     size::trim_span 8 0

@@ -199,9 +199,13 @@ Three ways of taking the odd part were weighed:
 1. Offset, with both inputs at zero.
 2. Even part of Ix, on the sum of Iout at Ix = +10 and −10 µA with Iy at zero, which the odd part does not reach. The receiver alternates its input DAC between the two points in equal halves of one integration. Then the even part of Iy alike.
 3. Odd part of Ix at Ix = +10 µA, then of Iy at Iy = +10 µA.
-4. Offset once more, which with net-zero trims stays within one step of the first search.
+4. Offset again.
+5. Odd parts of Ix and Iy again, as in step 3.
+6. Offset once more, which must stay within one step of step 4.
 
-During steps 2 and 3 the offset word stands two steps above the code of step 1. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
+The taps of an odd word carry current at zero input, and the mismatch of their two halves, scaled by the word's level, moves OUT there (the drawn taps also see OUT's 1.65 V or MIRROR's 1.12 V on their drains, which the copy diodes do not). The search of step 3 takes that error for an odd part. Step 4 moves the offset word to take it out at zero input, and step 5 then finds the odd part with that offset in place, so the taps' error leaves the feedthrough. Step 6 should then move by at most one step, because the odd levels of step 5 differ from those of step 3 by only a few steps.
+
+During the even and odd searches the offset word stands two steps above its code of step 1 or step 4. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
 
 ### Ranges and steps
 
