@@ -40,8 +40,8 @@ namespace eval design {
         even {bits 7 step 0.00244}
     }
     variable even_bias 2            ;# offset steps added during the even and odd searches
-    variable tap_fraction 0.25      ;# trim taps of the unit's width at L = 10 um
-    variable tap_sets {odd 1 even 2} ;# per input; the even word takes from IN and from UP and DOWN
+    variable tap_fraction 0.5       ;# trim taps of half the unit's width at its length
+    variable tap_sets {odd 2 even 2} ;# per input, one on IN and one on UP and DOWN for each sign
 
     variable corners {tt ss ff sf fs}
 }

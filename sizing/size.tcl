@@ -267,12 +267,13 @@ proc area {} {
     }
     # trim words: unit nfet cells (with a 2/1 um cascode in the offset word)
     # and 0.5/0.5 um switches; a tap word holds an I1 side and an I5 side, and
-    # its tap sets are an nfet and a pfet of the unit's width at L = 10 um
+    # its tap sets are an nfet and a pfet of half the unit's width
     set switch [size::footprint 0.5 0.5 n]
     set unit_n [size::footprint [dict get $design::unit_n w] [dict get $design::unit_n l] n]
     set unit_p [size::footprint [dict get $design::unit_p w] [dict get $design::unit_p l] p]
     set cascode [size::footprint [dict get $design::cascode_n w] [dict get $design::cascode_n l] n]
-    set tap [expr {[size::footprint [dict get $design::unit_n w] 10 n] + [size::footprint [dict get $design::unit_p w] 10 p]}]
+    set tap [expr {[size::footprint [expr {$design::tap_fraction * [dict get $design::unit_n w]}] [dict get $design::unit_n l] n]
+        + [size::footprint [expr {$design::tap_fraction * [dict get $design::unit_p w]}] [dict get $design::unit_p l] p]}]
     set trims [dict create offset [size::trim_area [dict get $design::trims offset bits] [expr {$unit_n + $cascode}] $switch]]
     foreach word {odd even} {
         set one [size::trim_area [dict get $design::trims $word bits] [expr {$unit_n + $unit_p}] $switch]

@@ -37,61 +37,70 @@ ioffsetm xdut.mirror 0 {max(offset_level, 0) * offset_step * 0.175 * ibias}
 ioffseto out 0 {max(-offset_level, 0) * offset_step * 0.175 * ibias}
 
 * TAPS
-* Unit taps with the kit's mismatch: a pfet on UP and an nfet on DOWN copy
-* I1/4 and I5/4 of an input, a pfet and an nfet on the input node copy I5/4
-* and I1/4. Each tap pair is held at the voltage of the node its word feeds,
-* sinks into an ideal source there, and the trims copy the pair's difference
-* scaled by the level, so a trim carries its taps' error at zero input.
-.param odd_x_out={odd_x_level >= 0 ? 1 : 0} odd_y_out={odd_y_level >= 0 ? 1 : 0}
-bfeedox feedox 0 v={odd_x_out} * v(out) + {1 - odd_x_out} * v(xdut.mirror)
-bfeedoy feedoy 0 v={odd_y_out} * v(out) + {1 - odd_y_out} * v(xdut.mirror)
+* Unit taps with the kit's mismatch. On each input a pfet on UP and an nfet on
+* DOWN copy I1/4 and I5/4 (+Iin/4), and a pfet and an nfet on the input node
+* copy I5/4 and I1/4 (-Iin/4); the odd and the even word each have both pairs.
+* Each pair is held at the voltage of the node its word feeds and sinks into
+* an ideal source there, and the trims copy the pair's difference scaled by
+* the level, so a trim carries its taps' error at zero input.
+bfeedo feedo 0 v=v(xdut.mirror)
 bfeedex feedex 0 v=v(xdut.xsqx.sq)
 bfeedey feedey 0 v=v(xdut.xsqy.sq)
 
 xtoxp toxp xdut.xsqx.up vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 xtoxn toxn xdut.xsqx.down 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+xtoxip toxip ix vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+xtoxin toxin ix 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 xtexp texp xdut.xsqx.up vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 xtexn texn xdut.xsqx.down 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
-xtixp tixp ix vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
-xtixn tixn ix 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+xtexip texip ix vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+xtexin texin ix 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 xtoyp toyp xdut.xsqy.up vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 xtoyn toyn xdut.xsqy.down 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+xtoyip toyip iy vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+xtoyin toyin iy 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 xteyp teyp xdut.xsqy.up vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 xteyn teyn xdut.xsqy.down 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
-xtiyp tiyp iy vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
-xtiyn tiyn iy 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+xteyip teyip iy vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+xteyin teyin iy 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 
-vtoxp toxp feedox 0
-vtoxn feedox toxn 0
+vtoxp toxp feedo 0
+vtoxn feedo toxn 0
+vtoxip toxip feedo 0
+vtoxin feedo toxin 0
 vtexp texp feedex 0
 vtexn feedex texn 0
-vtixp tixp feedex 0
-vtixn feedex tixn 0
-vtoyp toyp feedoy 0
-vtoyn feedoy toyn 0
+vtexip texip feedex 0
+vtexin feedex texin 0
+vtoyp toyp feedo 0
+vtoyn feedo toyn 0
+vtoyip toyip feedo 0
+vtoyin feedo toyin 0
 vteyp teyp feedey 0
 vteyn feedey teyn 0
-vtiyp tiyp feedey 0
-vtiyn feedey tiyn 0
+vteyip teyip feedey 0
+vteyin feedey teyin 0
 
-* odd: Iin/4 from UP and DOWN into OUT, or into MIRROR for a negative level
-foddxop 0 out vtoxp {max(odd_x_level, 0) * odd_step}
-foddxon out 0 vtoxn {max(odd_x_level, 0) * odd_step}
-foddxmp 0 xdut.mirror vtoxp {max(-odd_x_level, 0) * odd_step}
-foddxmn xdut.mirror 0 vtoxn {max(-odd_x_level, 0) * odd_step}
-foddyop 0 out vtoyp {max(odd_y_level, 0) * odd_step}
-foddyon out 0 vtoyn {max(odd_y_level, 0) * odd_step}
-foddymp 0 xdut.mirror vtoyp {max(-odd_y_level, 0) * odd_step}
-foddymn xdut.mirror 0 vtoyn {max(-odd_y_level, 0) * odd_step}
+* odd: both signs into MIRROR, which sits near the copy diodes' voltage;
+* -Iin/4 from the input node for a positive level, +Iin/4 from UP and DOWN
+* for a negative one
+foddxip 0 xdut.mirror vtoxip {max(odd_x_level, 0) * odd_step}
+foddxin xdut.mirror 0 vtoxin {max(odd_x_level, 0) * odd_step}
+foddxp 0 xdut.mirror vtoxp {max(-odd_x_level, 0) * odd_step}
+foddxn xdut.mirror 0 vtoxn {max(-odd_x_level, 0) * odd_step}
+foddyip 0 xdut.mirror vtoyip {max(odd_y_level, 0) * odd_step}
+foddyin xdut.mirror 0 vtoyin {max(odd_y_level, 0) * odd_step}
+foddyp 0 xdut.mirror vtoyp {max(-odd_y_level, 0) * odd_step}
+foddyn xdut.mirror 0 vtoyn {max(-odd_y_level, 0) * odd_step}
 
-* even: into the node of the input's own squarer, Iin/4 from UP and DOWN for
-* a negative level (copy A grows), -Iin/4 from the input node for a positive
-* one (copy A shrinks); the sum node and FS are left alone
+* even: into the node of the input's own squarer, +Iin/4 from UP and DOWN
+* for a negative level (copy A grows), -Iin/4 from the input node for a
+* positive one (copy A shrinks); the sum node and FS are left alone
 fevenxp 0 xdut.xsqx.sq vtexp {max(-even_x_level, 0) * even_step}
 fevenxn xdut.xsqx.sq 0 vtexn {max(-even_x_level, 0) * even_step}
-fevenxip 0 xdut.xsqx.sq vtixp {max(even_x_level, 0) * even_step}
-fevenxin xdut.xsqx.sq 0 vtixn {max(even_x_level, 0) * even_step}
+fevenxip 0 xdut.xsqx.sq vtexip {max(even_x_level, 0) * even_step}
+fevenxin xdut.xsqx.sq 0 vtexin {max(even_x_level, 0) * even_step}
 fevenyp 0 xdut.xsqy.sq vteyp {max(-even_y_level, 0) * even_step}
 fevenyn xdut.xsqy.sq 0 vteyn {max(-even_y_level, 0) * even_step}
-fevenyip 0 xdut.xsqy.sq vtiyp {max(even_y_level, 0) * even_step}
-fevenyin xdut.xsqy.sq 0 vtiyn {max(even_y_level, 0) * even_step}
+fevenyip 0 xdut.xsqy.sq vteyip {max(even_y_level, 0) * even_step}
+fevenyin xdut.xsqy.sq 0 vteyin {max(even_y_level, 0) * even_step}
