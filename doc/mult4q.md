@@ -172,17 +172,17 @@ The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`
 
 ## Calibration
 
-At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header, commit cfc35f1).
+At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit 577713c).
 
 ### Trims
 
-Every odd and even trim is a copy of Iin/4, taken by taps on the copy diodes of its input or on the input node itself, so it is zero at zero input and leaves the standing currents, and with them the offset found before it, alone.
+Every odd and even trim is a copy of Iin/4 taken by a pair of taps, either on the copy diodes UP and DOWN of its input (a pfet copying I1/4 and an nfet copying I5/4, so +Iin/4) or on the input node itself (a pfet copying I5/4 and an nfet copying I1/4, so −Iin/4). Each word has both pairs, one for each sign, and feeds a node that sits near the copy diodes' voltage, so the taps see the drain voltage of the devices they copy. A trim is therefore zero at zero input, to the match of its taps, and leaves the standing currents, and with them the offset found before it, alone. Each tap is half the unit's width at its length, and a steered ladder divides its current down to the level.
 
-| Word | Bits | Taken from | Step | Range at tt, nominal |
+| Word | Bits | Taps and the node they feed | Step | Range at tt, nominal |
 | --- | --- | --- | --- | --- |
-| offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00166 Iq_u, 2.9 nA (0.38% of FS) | +192.4 and −192.5% of FS |
-| odd, each input | 9 | a copy of Iin/4 (PMOS tap on UP for I1/4, NMOS tap on DOWN for I5/4) into OUT (positive) or MIRROR (negative) | 0.000765 of Iin/4 (0.25% of FS) | +63.1 and −63.5% of FS |
-| even, each input | 7 | a copy of Iin/4 into the node of the input's own squarer, taken from copy A (taps on IN, positive) or added to it (taps on UP and DOWN, negative) | 0.00237 of Iin/4 (0.24% of FS near zero) | +14.0 and −16.7% of FS |
+| offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00174 Iq_u, 3.0 nA (0.39% of FS) | +201.6 and −201.8% of FS |
+| odd, each input | 9 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.00081 of Iin/4 (0.26% of FS) | +66.6 and −66.2% of FS |
+| even, each input | 7 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00244 of Iin/4 (0.25% of FS near zero) | +14.4 and −16.8% of FS |
 
 The words are offset binary: code 2^(bits − 1) is level zero, and a higher code makes OUT source more current at the point where its word is searched. The offset step follows Iq_u, so its share of FS follows Iq_u² like the offset it trims; the odd step follows the input and so tracks the odd error per unit of input, and the even step changes the gain of copy A, so neither depends on Iq_u.
 
@@ -190,7 +190,7 @@ The even trim works on copy A, not on the output. Scaling copy A by (1 − γ) s
 
 Three ways of taking the odd part were weighed:
 
-- **A copy of I1 − I5 into OUT or MIRROR** (chosen). I1 − I5 is the input itself, so the trim is linear in the input whatever the squarer law, and it is zero at zero input to the match of its two taps. It loads only the gates of the copy diodes.
+- **A copy of I1 − I5 into MIRROR** (chosen). I1 − I5 is the input itself, so the trim is linear in the input whatever the squarer law, and it is zero at zero input to the match of its two taps. It loads only the gates of the copy diodes and of the input node. A first version fed the positive half into OUT. Held at OUT's 1.65 V, a unit tap pair on UP and DOWN differs by 49 nA at zero input at tt without mismatch (2.8% of Iq_u, from the review's run in design review R10-1), because the copy diodes sit near 1.12 V. MIRROR sits at the copy diodes' voltage at zero input, so the positive half now takes −Iin/4 from the input node into MIRROR instead.
 - **A trimmed ratio of one side of an output chain.** The odd part comes from the difference between the I1 and I5 path gains of each sq, so trimming, say, the turn mirror's output would take it where it arises. But that ratio also scales the standing current of its side: a 1% change moves OUT at zero input by about 1% of Iq_u, 2.3% of FS, so the offset found first would be spoiled (design review R9-2).
 - **Offset currents at the inputs.** A current δ added to IX gives a term δ·Iy in the product and so trims the odd part of Iy. Covering 63% of FS needs δ near 6.3 µA, which puts the sum squarer's input at up to 8.2 µA against 4·Iq_u = 6.65 µA at IBIAS −5%, out of its square-law range. The product δx·δy is also an offset that moves with each code.
 
@@ -209,17 +209,27 @@ During the even and odd searches the offset word stands two steps above its code
 
 ### Ranges and steps
 
-Each range covers the largest need over the five corners with 10% to spare, the need being |mean| + 5 sigma of the part over 200 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 200 --corner C`, then `tclsh study/split.tcl`, netlists of commit 6593a0a). Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of the five corners and IBIAS +5%: 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough).
+Each range covers the largest need over the five corners and IBIAS 9.5, 10 and 10.5 µA with 10% to spare, the need being |mean| + 5 sigma of the part over 200 samples (`signoff sim signoff/mult4q.toml dc --schematic --samples 200 --corner C --at ibias=I`, then `tclsh study/split.tcl`, netlists of commit 6593a0a). The needs are in % of FS, and in steps of the word in brackets:
 
-| Corner | FS, mean (µA) | Offset | Odd, Ix | Odd, Iy | Even, Ix | Even, Iy |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.776 | 173.4 | 55.6 | 53.1 | 12.1 | 12.4 |
-| ss | 0.764 | 172.7 | 54.7 | 52.2 | 12.0 | 12.3 |
-| ff | 0.783 | 175.2 | 56.6 | 54.1 | 12.3 | 12.6 |
-| sf | 0.793 | 169.6 | 55.1 | 52.7 | 12.0 | 12.2 |
-| fs | 0.747 | 180.0 | 56.3 | 53.7 | 12.4 | 12.7 |
+| Corner | IBIAS (µA) | FS, mean (µA) | Offset | Odd (larger of Ix, Iy) | Even (larger of Ix, Iy) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 9.5 | 0.826 | 158.9 (454) | 54.1 (221) | 12.76 |
+| tt | 10 | 0.776 | 173.4 (442) | 55.6 (213) | 12.41 |
+| tt | 10.5 | 0.730 | 188.7 (431) | 57.0 (205) | 12.09 |
+| ss | 9.5 | 0.815 | 158.0 (445) | 53.2 (214) | 12.59 |
+| ss | 10 | 0.764 | 172.7 (433) | 54.7 (206) | 12.26 |
+| ss | 10.5 | 0.717 | 188.2 (422) | 56.1 (199) | 11.98 |
+| ff | 9.5 | 0.833 | 160.6 (463) | 55.1 (227) | 12.98 |
+| ff | 10 | 0.783 | 175.2 (450) | 56.6 (219) | 12.61 |
+| ff | 10.5 | 0.737 | 190.5 (439) | 58.0 (211) | 12.28 |
+| sf | 9.5 | 0.843 | 155.6 (453) | 53.7 (224) | 12.59 |
+| sf | 10 | 0.793 | 169.6 (442) | 55.1 (216) | 12.23 |
+| sf | 10.5 | 0.747 | 184.3 (431) | 56.5 (209) | 11.92 |
+| fs | 9.5 | 0.798 | 164.5 (453) | 54.8 (216) | 13.08 |
+| fs | 10 | 0.747 | 180.0 (442) | 56.3 (207) | 12.74 |
+| fs | 10.5 | 0.700 | 196.5 (430) | 57.8 (200) | 12.45 |
 
-The needs above are in % of FS. The offset word reaches ±200% of FS at fs against 1.1 × 180 = 198, the odd word ±62.5% at ff against 62.2, and the even word +14.0% against 14.0 (its negative half, −16.7%, is longer because copy A grows on that side). One bit fewer would break the quarter rule in every word: 0.86% for the offset at fs and IBIAS +5%, 0.54% for the odd part, and 0.55% at the long end of a 6-bit even word. The offset step follows Iq_u and the offset follows Iq_u squared in % of FS, so both grow by the same 10% at IBIAS +5%; the odd step and error both follow the input, and the even word does not depend on IBIAS, so the 200 samples were run at 10 µA only.
+The largest needs are at IBIAS −5%: 463 offset steps and 227 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 255 steps and +14.4% of FS, 1.10, 1.12 and 1.10 times these. In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). The steps come to 0.46, 0.29 and at most 0.29% of FS there; with one bit fewer they would be 0.91, 0.58 and 0.59%.
 
 ### Results
 
