@@ -59,40 +59,56 @@ proc cal::trial {probe codes trim point code} {
 
 # The receiver's order: offset at zero input; the even part of each input from
 # the sum of its +10 and -10 uA points, which the odd part does not move; the
-# odd part at +10 uA; then the offset, the odd parts and the offset once more.
-# The odd taps carry current at zero input, and their error moves OUT there as
-# well; the first odd search takes that error for an odd part, so the second
-# pass searches the odd parts again with the offset found after them. During
-# the even and odd searches the offset word stands bias steps above its code,
-# so that each input keeps an even part of about -bias offset steps and the odd
-# search does not take it for an odd part. probe is called with the codes and
-# a point (zero, x_sum, y_sum, x_plus, y_plus) and returns Iout, or the sum of
-# the two Iout of a sum point.
-proc cal::calibrate {plan probe {bias 0}} {
+# odd part of each input at +10 uA; the offset once more. The odd taps carry
+# current at zero input, and their error moves OUT there as well, so the first
+# odd searches take part of it for an odd part. While the last offset search
+# moves by more than one step, the odd searches and the offset search run
+# again, up to passes times in all. During the even and odd searches the
+# offset word stands bias steps above its code, so that each input keeps an
+# even part of about -bias offset steps and the odd search does not take it
+# for an odd part. probe is called with the codes and a point (zero, x_sum,
+# y_sum, x_plus, y_plus) and returns Iout, or the sum of the two Iout of a sum
+# point.
+proc cal::calibrate {plan probe {bias 0} {passes 4}} {
     variable trims
     set codes [dict create]
     foreach trim $trims {
         dict set codes $trim [middle [bits $plan $trim]]
     }
-    set top [expr {(1 << [bits $plan offset]) - 1}]
     set ends [dict create]
     set offsets {}
-    foreach {trim point} {offset zero even_x x_sum even_y y_sum odd_x x_plus odd_y y_plus offset zero
-            odd_x x_plus odd_y y_plus offset zero} {
-        set held $codes
-        if {$trim ne "offset"} {
-            dict set held offset [expr {min([dict get $codes offset] + $bias, $top)}]
+    set steps {offset zero even_x x_sum even_y y_sum}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        lappend steps odd_x x_plus odd_y y_plus offset zero
+        foreach {trim point} $steps {
+            set codes [step $plan $probe $bias $codes $trim $point ends]
+            if {$trim eq "offset"} {
+                lappend offsets [dict get $codes offset]
+            }
         }
-        lassign [search [bits $plan $trim] [list cal::trial $probe $held $trim $point]] code end
-        dict set codes $trim $code
-        dict set ends $trim $end
-        if {$trim eq "offset"} {
-            lappend offsets $code
+        set steps {}
+        set move [expr {[lindex $offsets end] - [lindex $offsets end-1]}]
+        if {abs($move) <= 1} {
+            break
         }
     }
-    lassign $offsets first second third
-    return [dict create codes $codes ends $ends offsets $offsets \
-        offset_move [expr {$third - $second}] tap_move [expr {$second - $first}]]
+    return [dict create codes $codes ends $ends offsets $offsets passes [expr {min($pass, $passes)}] \
+        settled [expr {abs($move) <= 1}] offset_move $move \
+        tap_move [expr {[lindex $offsets end] - [lindex $offsets 0]}]]
+}
+
+# one search of the sequence, with the offset word raised for the others
+proc cal::step {plan probe bias codes trim point endsName} {
+    upvar 1 $endsName ends
+    set held $codes
+    if {$trim ne "offset"} {
+        set top [expr {(1 << [bits $plan offset]) - 1}]
+        dict set held offset [expr {min([dict get $codes offset] + $bias, $top)}]
+    }
+    lassign [search [bits $plan $trim] [list cal::trial $probe $held $trim $point]] code end
+    dict set codes $trim $code
+    dict set ends $trim $end
+    return $codes
 }
 
 proc cal::bits {plan trim} {
@@ -260,10 +276,10 @@ proc cal::run {} {
             incr at_end
         }
     }
-    lassign [dict get $result offsets] first second
-    lappend lines "offset_first_code = $first" "offset_second_code = $second"
+    lappend lines "offset_first_code = [lindex [dict get $result offsets] 0]"
     lappend lines "offset_move_steps = [expr {abs([dict get $result offset_move])}]"
     lappend lines "tap_move_steps = [expr {abs([dict get $result tap_move])}]"
+    lappend lines "passes = [dict get $result passes]" "settled = [dict get $result settled]"
     lappend lines "trims_at_end = $at_end"
     return [join $lines \n]
 }

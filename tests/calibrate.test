@@ -106,15 +106,21 @@ test cal-even-bias-top "the raised offset word stops at its top code" -body {
     lindex [cal_codes {offset_part -40 even_x_part 0 odd_x_part 0 even_y_part 0 odd_y_part 0 leak 0 tap 0} 9] 1
 } -result 34
 
-proc cal_moves {parts} {
-    set result [cal::calibrate $::cal_plan [list cal_block $parts]]
+proc cal_moves {parts {passes 4}} {
+    set result [cal::calibrate $::cal_plan [list cal_block $parts] 0 $passes]
     list [dict get $result tap_move] [dict get $result offset_move]
+}
+
+proc cal_passes {parts {passes 4}} {
+    set result [cal::calibrate $::cal_plan [list cal_block $parts] 0 $passes]
+    list [dict get $result passes] [dict get $result settled]
 }
 
 # Each even level adds 0.5 nA at zero input, in the searches as well. By hand:
 # -0.5 + 30 + 4.5 L < 0 gives even_x L = -7, which leaves -4 nA at zero input;
 # -4 + 4.5 L < 0 gives even_y L = 0; the second offset search then takes 3
-# more levels (-10.5 - 3.5 + L < 0, L = 13) and the third none.
+# more levels (-10.5 - 3.5 + L < 0, L = 13), and after the odd searches once
+# more the third takes none.
 test cal-offset-move "a trim that moves the standing current moves the second offset" -body {
     cal_moves {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0.5 tap 0}
 } -result {3 0}
@@ -125,11 +131,22 @@ test cal-offset-move "a trim that moves the standing current moves the second of
 # offset: -10.5 + 5.8 + L < 0 gives L = 4 (code 36). Second pass: odd_x
 # -7.1 + 2.2 L - 70 < 0 gives L = 35 (code 99), no odd part left; odd_y
 # 0.5 + 2.2 L < 0 gives L = -1 (code 63). Third offset: -3.7 + L < 0 gives
-# L = 3 (code 35), one step from the second.
+# L = 3 (code 35), one step from the second and seven from the first.
 test cal-odd-tap "the second odd pass takes out what the odd taps add at zero input" -body {
     set parts {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.2}
-    list [cal_codes $parts] [cal_moves $parts]
-} -result {{35 32 99 32 63 -1} {-6 -1}}
+    list [cal_codes $parts] [cal_moves $parts] [cal_passes $parts]
+} -result {{35 32 99 32 63 -1} {-7 -1} {2 1}}
+
+test cal-one-pass "without odd taps one pass settles" -body {
+    cal_passes {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0}
+} -result {1 1}
+
+# The same taps with one pass allowed: the second offset search moves six
+# steps and nothing runs after it.
+test cal-unsettled "a search that moves more than one step after its last pass is unsettled" -body {
+    set parts {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.2}
+    list [cal_passes $parts 1] [cal_moves $parts 1]
+} -result {{1 0} {-6 -6}}
 
 test cal-garbled "a garbled operating point fails" -body {
     cal::search 4 {cal_text 1.2e-0x}

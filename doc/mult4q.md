@@ -172,7 +172,7 @@ The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`
 
 ## Calibration
 
-At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit 577713c).
+At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit a2e2fa1). The taps of half the unit's width carry about 8% more than half of it, so the odd and even steps come out that much larger than their values in the table.
 
 ### Trims
 
@@ -181,8 +181,8 @@ Every odd and even trim is a copy of Iin/4 taken by a pair of taps, either on th
 | Word | Bits | Taps and the node they feed | Step | Range at tt, nominal |
 | --- | --- | --- | --- | --- |
 | offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00174 Iq_u, 3.0 nA (0.39% of FS) | +201.6 and −201.8% of FS |
-| odd, each input | 9 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.00081 of Iin/4 (0.26% of FS) | +66.6 and −66.2% of FS |
-| even, each input | 7 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00244 of Iin/4 (0.25% of FS near zero) | +14.4 and −16.8% of FS |
+| odd, each input | 9 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.00081 of Iin/4 (0.28% of FS) | +72.0 and −71.6% of FS |
+| even, each input | 7 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00244 of Iin/4 (0.27% of FS near zero) | +15.4 and −18.3% of FS |
 
 The words are offset binary: code 2^(bits − 1) is level zero, and a higher code makes OUT source more current at the point where its word is searched. The offset step follows Iq_u, so its share of FS follows Iq_u² like the offset it trims; the odd step follows the input and so tracks the odd error per unit of input, and the even step changes the gain of copy A, so neither depends on Iq_u.
 
@@ -229,7 +229,7 @@ Each range covers the largest need over the five corners and IBIAS 9.5, 10 and 1
 | fs | 10 | 0.747 | 180.0 (442) | 56.3 (207) | 12.74 |
 | fs | 10.5 | 0.700 | 196.5 (430) | 57.8 (200) | 12.45 |
 
-The largest needs are at IBIAS −5%: 463 offset steps and 227 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 255 steps and +14.4% of FS, 1.10, 1.12 and 1.10 times these. In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). The steps come to 0.46, 0.29 and at most 0.29% of FS there; with one bit fewer they would be 0.91, 0.58 and 0.59%.
+The largest needs are at IBIAS −5%: 463 offset steps and 227 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 255 steps and +15.4% of FS, that is 1.10, 1.21 and 1.18 times these (the odd and even words gained from their taps' 8%). In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). The steps come to 0.46, 0.31 and at most 0.32% of FS there; with one bit fewer they would be 0.91, 0.63 and 0.64%.
 
 ### Results
 
@@ -270,9 +270,10 @@ halved_mirror stays caught at every corner: its even part lies beyond the even w
 
 ### What the drawn trims must keep
 
-- The two taps of an odd word carry α·Iq_u each at zero input, so their mismatch moves the offset after it was found. With a tap of one unit divided down by a ladder, the kit's threshold mismatch (5.6 and 5.1 mV for the unit nfet and pfet) at the gm/Id of the unit at Iq_u (5.7 /V for both, from an operating point at tt) gives about 75 nA for the pair, so α·75 nA: about one offset step at the odd code of a 1 sigma sample (α = 0.034) and between two and three at 3 sigma (α = 0.10). The last offset search takes it, and the offset word has about 50 steps to spare, but the rule of one step would not hold. The even taps only shift their squarer's input.
+- The study draws its taps from the kit, half the unit's width, with their mismatch and held at the voltage of the node they feed, and copies twice each pair's difference into that node. Only the ladder and the offset word are ideal. The drawn taps must keep their drains near the copy diodes' voltage, as MIRROR and the squarer nodes do; at OUT's 1.65 V a unit pair differs by 49 nA at zero input.
+- An nfet and a pfet of half the unit's width do not copy the same fraction of their diodes. Without mismatch, the odd word at its top level moves OUT at zero input by −4.8% of FS and the even word at its top level adds an odd part of 1.3%; the second offset and odd searches take both.
 - Each word must be monotonic. The first division of a 10-bit MOS ladder at 3% of device mismatch errs by several steps, so each word is segmented: the top three bits of its magnitude as seven unary cells and the rest as ladder sections. This is the basis of the area estimate below, not a design.
-- A quantized search leaves each part within one step below zero, not about it.
+- The tap gates load UP, DOWN and the input node: half a unit's gate per tap, two taps on each copy diode and four on each input node. The node study of the parasitic budget must count them.
 
 ### Budget
 
