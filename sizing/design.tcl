@@ -36,8 +36,8 @@ namespace eval design {
     # in units of Iq_u, the odd and even steps as gains on a copy of Iin/4.
     variable trims {
         offset {bits 10 step 0.00174}
-        odd {bits 9 step 0.00081}
-        even {bits 7 step 0.00244}
+        odd {bits 10 step 0.000405}
+        even {bits 8 step 0.00122}
     }
     variable even_bias 2            ;# offset steps added during the even and odd searches
     variable tap_fraction 0.5       ;# trim taps of half the unit's width at its length

@@ -199,13 +199,11 @@ Three ways of taking the odd part were weighed:
 1. Offset, with both inputs at zero.
 2. Even part of Ix, on the sum of Iout at Ix = +10 and −10 µA with Iy at zero, which the odd part does not reach. The receiver alternates its input DAC between the two points in equal halves of one integration. Then the even part of Iy alike.
 3. Odd part of Ix at Ix = +10 µA, then of Iy at Iy = +10 µA.
-4. Offset again.
-5. Odd parts of Ix and Iy again, as in step 3.
-6. Offset once more, which must stay within one step of step 4.
+4. Offset again. If it moved by more than one step, steps 3 and 4 run again, up to four passes in all.
 
-The taps of an odd word carry current at zero input, and the mismatch of their two halves, scaled by the word's level, moves OUT there (the drawn taps also see OUT's 1.65 V or MIRROR's 1.12 V on their drains, which the copy diodes do not). The search of step 3 takes that error for an odd part. Step 4 moves the offset word to take it out at zero input, and step 5 then finds the odd part with that offset in place, so the taps' error leaves the feedthrough. Step 6 should then move by at most one step, because the odd levels of step 5 differ from those of step 3 by only a few steps.
+With trims that are exactly zero at zero input, step 4 finds the code of step 1 and the sequence ends after one pass. The drawn taps are not: the mismatch of the two halves of a pair, scaled by the word's level, moves OUT at zero input, and so does any difference between the fractions that an nfet and a pfet tap copy. The odd search of step 3 takes that error for an odd part. Step 4 moves the offset word to take it out at zero input, and the next pass of step 3 finds the odd part with that offset in place, so the taps' error leaves the feedthrough. The passes end when the offset search moves by one step or less, which the receiver can see from the codes it holds.
 
-During the even and odd searches the offset word stands two steps above its code of step 1 or step 4. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
+During the even and odd searches the offset word stands two steps above the code of the offset search before them. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
 
 ### Ranges and steps
 
@@ -277,9 +275,11 @@ halved_mirror stays caught at every corner: its even part lies beyond the even w
 
 ### Budget
 
-`make size` (doc/sizing.md, commit cfc35f1) counts each word at its largest code, at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.0 µA. The odd and even words of both inputs draw their I1 and I5 taps at their largest codes, 2.8 µA in all. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 134.3 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
+`make size` (doc/sizing.md, commit cee133a) counts each word at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.1 µA. Each odd and even word has two tap sets per input, and a steered ladder passes its tap's current at every code, into the node or a dump: with taps of half the unit, 16.4 µA for both inputs. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 148.0 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
 
-The device rows of the five words, segmented as above with unit-sized cells and ladder devices and 0.5/0.5 µm switches, come to about 3900 µm² before routing (offset 730, odd 1840 and even 1360 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will therefore be missed by a wide margin unless the drawn words use fewer devices than this estimate.
+That leaves 2 µA against estimates of the rail that are not built, which is too little to rely on. The even word is the place to find room: its positive half could switch segments of copy A's own output devices from the squarer node to the rails instead of drawing a second tap set, which would save a quarter of the tap current (4.1 µA) and two tap gates on the input node. That changes the plan and is left for the review of the drawn trims.
+
+The device rows of the five words, segmented as above with unit-sized cells and ladder devices, 0.5/0.5 µm switches and the taps, come to about 4200 µm² before routing (offset 730, odd 1970 and even 1490 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will be missed by a wide margin unless the drawn words use fewer devices than this estimate.
 
 ## Rail and bias (second plan, under review)
 
