@@ -181,8 +181,8 @@ Every odd and even trim is a copy of Iin/4 taken by a pair of taps, either on th
 | Word | Bits | Taps and the node they feed | Step | Range at tt, nominal |
 | --- | --- | --- | --- | --- |
 | offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00174 Iq_u, 3.0 nA (0.39% of FS) | +201.6 and −201.8% of FS |
-| odd, each input | 9 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.00081 of Iin/4 (0.28% of FS) | +72.0 and −71.6% of FS |
-| even, each input | 7 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00244 of Iin/4 (0.27% of FS near zero) | +15.4 and −18.3% of FS |
+| odd, each input | 10 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.000405 of Iin/4 (0.14% of FS) | +72.0 and −71.6% of FS |
+| even, each input | 8 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00122 of Iin/4 (0.13% of FS near zero) | +15.4 and −18.3% of FS |
 
 The words are offset binary: code 2^(bits − 1) is level zero, and a higher code makes OUT source more current at the point where its word is searched. The offset step follows Iq_u, so its share of FS follows Iq_u² like the offset it trims; the odd step follows the input and so tracks the odd error per unit of input, and the even step changes the gain of copy A, so neither depends on Iq_u.
 
@@ -211,23 +211,23 @@ Each range covers the largest need over the five corners and IBIAS 9.5, 10 and 1
 
 | Corner | IBIAS (µA) | FS, mean (µA) | Offset | Odd (larger of Ix, Iy) | Even (larger of Ix, Iy) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 9.5 | 0.826 | 158.9 (454) | 54.1 (221) | 12.76 |
-| tt | 10 | 0.776 | 173.4 (442) | 55.6 (213) | 12.41 |
-| tt | 10.5 | 0.730 | 188.7 (431) | 57.0 (205) | 12.09 |
-| ss | 9.5 | 0.815 | 158.0 (445) | 53.2 (214) | 12.59 |
-| ss | 10 | 0.764 | 172.7 (433) | 54.7 (206) | 12.26 |
-| ss | 10.5 | 0.717 | 188.2 (422) | 56.1 (199) | 11.98 |
-| ff | 9.5 | 0.833 | 160.6 (463) | 55.1 (227) | 12.98 |
-| ff | 10 | 0.783 | 175.2 (450) | 56.6 (219) | 12.61 |
-| ff | 10.5 | 0.737 | 190.5 (439) | 58.0 (211) | 12.28 |
-| sf | 9.5 | 0.843 | 155.6 (453) | 53.7 (224) | 12.59 |
-| sf | 10 | 0.793 | 169.6 (442) | 55.1 (216) | 12.23 |
-| sf | 10.5 | 0.747 | 184.3 (431) | 56.5 (209) | 11.92 |
-| fs | 9.5 | 0.798 | 164.5 (453) | 54.8 (216) | 13.08 |
-| fs | 10 | 0.747 | 180.0 (442) | 56.3 (207) | 12.74 |
-| fs | 10.5 | 0.700 | 196.5 (430) | 57.8 (200) | 12.45 |
+| tt | 9.5 | 0.826 | 158.9 (454) | 54.1 (442) | 12.76 |
+| tt | 10 | 0.776 | 173.4 (442) | 55.6 (426) | 12.41 |
+| tt | 10.5 | 0.730 | 188.7 (431) | 57.0 (410) | 12.09 |
+| ss | 9.5 | 0.815 | 158.0 (445) | 53.2 (428) | 12.59 |
+| ss | 10 | 0.764 | 172.7 (433) | 54.7 (412) | 12.26 |
+| ss | 10.5 | 0.717 | 188.2 (422) | 56.1 (398) | 11.98 |
+| ff | 9.5 | 0.833 | 160.6 (463) | 55.1 (454) | 12.98 |
+| ff | 10 | 0.783 | 175.2 (450) | 56.6 (438) | 12.61 |
+| ff | 10.5 | 0.737 | 190.5 (439) | 58.0 (422) | 12.28 |
+| sf | 9.5 | 0.843 | 155.6 (453) | 53.7 (448) | 12.59 |
+| sf | 10 | 0.793 | 169.6 (442) | 55.1 (432) | 12.23 |
+| sf | 10.5 | 0.747 | 184.3 (431) | 56.5 (418) | 11.92 |
+| fs | 9.5 | 0.798 | 164.5 (453) | 54.8 (432) | 13.08 |
+| fs | 10 | 0.747 | 180.0 (442) | 56.3 (414) | 12.74 |
+| fs | 10.5 | 0.700 | 196.5 (430) | 57.8 (400) | 12.45 |
 
-The largest needs are at IBIAS −5%: 463 offset steps and 227 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 255 steps and +15.4% of FS, that is 1.10, 1.21 and 1.18 times these (the odd and even words gained from their taps' 8%). In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. Each word has the fewest bits whose step stays within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). The steps come to 0.46, 0.31 and at most 0.32% of FS there; with one bit fewer they would be 0.91, 0.63 and 0.64%.
+The largest needs are at IBIAS −5%: 463 offset steps and 454 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 511 steps and +15.4% of FS, that is 1.10, 1.22 and 1.18 times these (the odd and even words gained from their taps' 8%). In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. A step must stay within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). That takes 10, 9 and 7 bits, with steps of 0.46, 0.31 and at most 0.32% of FS there (0.91, 0.63 and 0.64% with one bit fewer). The odd and even words have one bit more than that, because the feedthrough that the kept even part and the three steps leave reached 1.70% of FS at mean + 3 sigma at tt with 9 and 7 bits (attempt 3 below).
 
 ### Results
 
