@@ -60,10 +60,10 @@ proc cal::trial {probe codes trim point code} {
 # The receiver's order: offset at zero input; the even part of each input from
 # the sum of its +10 and -10 uA points, which the odd part does not move; the
 # odd part of each input at +10 uA; the offset once more. The odd taps carry
-# current at zero input, and their error moves OUT there as well, so the first
-# odd searches take part of it for an odd part. While the last offset search
-# moves by more than one step, the odd searches and the offset search run
-# again, up to passes times in all. During the even and odd searches the
+# current at zero input, and their error moves OUT there and bends it at +-10
+# uA, so the first even and odd searches take part of it for their own parts.
+# While the last offset search moves by more than one step, the even, odd and
+# offset searches run again, up to passes times in all. During the even and odd searches the
 # offset word stands bias steps above its code, so that each input keeps an
 # even part of about -bias offset steps and the odd search does not take it
 # for an odd part. probe is called with the codes and a point (zero, x_sum,
@@ -77,9 +77,9 @@ proc cal::calibrate {plan probe {bias 0} {passes 4}} {
     }
     set ends [dict create]
     set offsets {}
-    set steps {offset zero even_x x_sum even_y y_sum}
+    set steps {offset zero}
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        lappend steps odd_x x_plus odd_y y_plus offset zero
+        lappend steps even_x x_sum even_y y_sum odd_x x_plus odd_y y_plus offset zero
         foreach {trim point} $steps {
             set codes [step $plan $probe $bias $codes $trim $point ends]
             if {$trim eq "offset"} {

@@ -116,14 +116,14 @@ proc cal_passes {parts {passes 4}} {
     list [dict get $result passes] [dict get $result settled]
 }
 
-# Each even level adds 0.5 nA at zero input, in the searches as well. By hand:
-# -0.5 + 30 + 4.5 L < 0 gives even_x L = -7, which leaves -4 nA at zero input;
-# -4 + 4.5 L < 0 gives even_y L = 0; the second offset search then takes 3
-# more levels (-10.5 - 3.5 + L < 0, L = 13), and after the odd searches once
-# more the third takes none.
-test cal-offset-move "a trim that moves the standing current moves the second offset" -body {
+# Each even level adds 0.5 nA at zero input, in the searches as well. By hand,
+# first pass: even_x -0.5 + 30 + 4.5 L < 0 gives L = -7, leaving -4 nA at
+# zero input; even_y -4 + 4.5 L < 0 gives L = 0; the offset search then takes
+# 3 more levels (-14 + L < 0, L = 13). Second pass: even_x 2.5 + 30 + 4.5 L < 0
+# gives L = -8, and the offset search one more level (-14.5 + L < 0, L = 14).
+test cal-offset-move "a trim that moves the standing current moves the offset until it settles" -body {
     cal_moves {offset_part -10.5 even_x_part 30 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0.5 tap 0}
-} -result {3 0}
+} -result {4 1}
 
 # Each odd level adds 0.2 nA at zero input. By hand, first pass: offset L = 10
 # (-0.5 left), both even L = 0; odd_x -0.5 + 2.2 L - 70 < 0 gives L = 32,
