@@ -63,12 +63,12 @@ proc cal::trial {probe codes trim point code} {
 # current at zero input, and their error moves OUT there and bends it at +-10
 # uA, so the first even and odd searches take part of it for their own parts.
 # While the last offset search moves by more than one step, the even, odd and
-# offset searches run again, up to passes times in all. During the even and odd searches the
-# offset word stands bias steps above its code, so that each input keeps an
-# even part of about -bias offset steps and the odd search does not take it
-# for an odd part. probe is called with the codes and a point (zero, x_sum,
-# y_sum, x_plus, y_plus) and returns Iout, or the sum of the two Iout of a sum
-# point.
+# offset searches run again, up to passes times in all. During the even and
+# odd searches the offset word stands bias steps above its code, so that each
+# input keeps an even part of about -bias offset steps and the odd search does
+# not take it for an odd part. probe is called with the codes and a point
+# (zero, x_sum, y_sum, x_plus, y_plus) and returns Iout, or the sum of the two
+# Iout of a sum point.
 proc cal::calibrate {plan probe {bias 0} {passes 4}} {
     variable trims
     set codes [dict create]
