@@ -35,11 +35,11 @@ namespace eval design {
     # Trims of the power-up calibration: offset binary words, the offset step
     # in units of Iq_u, the odd and even steps as gains on a copy of Iin/4.
     variable trims {
-        offset {bits 10 step 0.00174}
+        offset {bits 11 step 0.00087}
         odd {bits 10 step 0.000405}
         even {bits 8 step 0.00122}
     }
-    variable even_bias 2            ;# offset steps added during the even and odd searches
+    variable even_bias 4            ;# offset steps added during the even and odd searches
     variable tap_fraction 0.5       ;# trim taps of half the unit's width at its length
     variable tap_sets {odd 2 even 2} ;# per input, one on IN and one on UP and DOWN for each sign
 

@@ -311,7 +311,7 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM words | static digital inputs, not yet ports | offset (10 bits), and odd (9 bits) and even (7 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
+| TRIM words | static digital inputs, not yet ports | offset (10 bits), and odd (10 bits) and even (8 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
 | VDDL | supply, until the rail exists | about 2.34 to 2.51 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.75 V, within 1.70 to 1.90 V |
 | VBO | bias, until the bias exists | 0.26 to 0.44 V over the corners at 27 °C, and at least 0.116 V from −40 to 125 °C, so that the outmirror input drain sits at 1.65 V |
