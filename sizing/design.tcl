@@ -40,6 +40,7 @@ namespace eval design {
         even {bits 8 step 0.00122}
     }
     variable even_bias 4            ;# offset steps added during the even and odd searches
+    variable passes 6               ;# most passes of the even, odd and offset searches
     variable tap_fraction 0.5       ;# trim taps of half the unit's width at its length
     variable tap_sets {odd 2 even 2} ;# per input, one on IN and one on UP and DOWN for each sign
 

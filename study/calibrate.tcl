@@ -69,7 +69,7 @@ proc cal::trial {probe codes trim point code} {
 # not take it for an odd part. probe is called with the codes and a point
 # (zero, x_sum, y_sum, x_plus, y_plus) and returns Iout, or the sum of the two
 # Iout of a sum point.
-proc cal::calibrate {plan probe {bias 0} {passes 4}} {
+proc cal::calibrate {plan probe {bias 0} {passes 6}} {
     variable trims
     set codes [dict create]
     foreach trim $trims {
@@ -254,7 +254,7 @@ proc cal::run {} {
         dict set middle $trim [middle [bits $plan $trim]]
     }
     set untrimmed [dcfig::figures [grid $channel $plan $middle [file join $folder untrimmed.txt]]]
-    set result [calibrate $plan [list cal::probe $channel $plan] $design::even_bias]
+    set result [calibrate $plan [list cal::probe $channel $plan] $design::even_bias $design::passes]
     set trimmed [dcfig::figures [grid $channel $plan [dict get $result codes] [file join $folder trimmed.txt]]]
     puts $channel quit
     read $channel
