@@ -613,7 +613,7 @@ These cases came up while the core was resized against mismatch. The runs named 
 Cases of the calibration study
 ------------------------------
 
-These cases came up while the calibration plan was proved with quantized trims (``signoff sim study/calibration.toml cal --schematic``, 40 samples per corner unless named). The first three rows are cases of the ninth review that the study now covers; the figures are those of the plan as it stands after the tenth review (commit 577713c).
+These cases came up while the calibration plan was proved with quantized trims (``signoff sim study/calibration.toml cal --schematic``, 40 samples per corner unless named). The first three rows are cases of the ninth review that the study now covers; the figures are those of the plan as it stands after the tenth review (commit 82e12c7).
 
 .. list-table::
    :header-rows: 1
@@ -627,17 +627,17 @@ These cases came up while the calibration plan was proved with quantized trims (
    * - K1
      - R9-1: a search on one point nulls odd plus even and never settles.
      - serious
-     - The even part of each input is searched on the sum of its +10 and -10 uA points, then the odd part at +10 uA. Every search ended inside its word on 200 samples at tt and 40 at each other corner, with trimmed feedthrough of FT_RANGE of FS at mean + 3 sigma.
+     - The even part of each input is searched on the sum of its +10 and -10 uA points, then the odd part at +10 uA. Every search ended inside its word on 200 samples at tt and 40 at each other corner, with trimmed feedthrough of 1.19 to 1.30% of FS at mean + 3 sigma (commit 82e12c7).
      - the calibration study; ``cal-even-small``, ``cal-even-large`` and ``cal-y-alone`` in ``tests/calibrate.test``
    * - K2
      - R9-2: trims that move the standing current spoil the offset found before them.
      - serious
-     - The odd and even trims are copies of Iin/4, zero at zero input to the match of their taps, which the study draws from the kit's mismatch. What the taps leave at zero input is taken by a second offset search before a second pass of the odd searches (R10-1), and the last offset search stayed within one step of the one before it on every sample.
+     - The odd and even trims are copies of Iin/4, zero at zero input to the match of their taps, which the study draws from the kit's mismatch. What the taps leave at zero input is taken by a second offset search before a second pass of the odd searches (R10-1), and the passes of even, odd and offset searches repeat until the offset search moves by one step or less; every sample settled within five passes.
      - the calibration study (row offset_move); ``cal-offset-move`` and ``cal-odd-tap``
    * - K3
      - R9-4: halved_mirror must stay caught with quantized trims.
      - serious
-     - The even word of Ix ends at its low end at every corner, and linearity stays at 3.70 to 4.33% of FS at IBIAS within 5%. The ranges come from the 200-sample rule, not from the fault.
+     - The even word of Ix ends at its low end at every corner, and linearity stays at 3.03 to 3.61% of FS at IBIAS within 5%. The ranges come from the 200-sample rule, not from the fault.
      - the study on a patched copy at every corner (doc/mult4q.md, Faults under calibration)
    * - K4
      - The positive half of the even trim first went into the sum node. That grew copy B, and with it FS, by up to 11%, so the positive range read 10% of FS where the negative one read 12%.
@@ -647,10 +647,10 @@ These cases came up while the calibration plan was proved with quantized trims (
    * - K5
      - An even part nulled at Iy = 0 removes the small negative even part that the law leaves and that eased the sweeps at Iy = +-10 uA. Trimmed linearity without mismatch rose from 1.44 to 1.68% of FS at sf, and to 2.03% at mean + 3 sigma (commit cfc35f1, ideal trims).
      - serious
-     - The offset word stands two steps above its code during the even searches, so each input keeps about -0.75% of FS of even part. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too.
+     - The offset word stands two steps above its code during the even searches, so each input keeps about -0.75% of FS of even part. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too. With the 11-bit offset word the raise is four of its steps.
      - ``cal-even-bias`` and ``cal-even-bias-top``; the study at five corners
    * - K6
-     - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches, and at sf the law itself leaves 1.26 to 1.32% of FS. Trimmed linearity misses the plan's 1.6% at both: SF_LIN at sf and FS_LIN at fs.
+     - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches, and at sf the law itself leaves 1.26 to 1.32% of FS. Trimmed linearity misses the plan's 1.6% at both: 1.62% at sf and 1.79% at fs (1.70% on another 40 samples), and fs sample 26 ends at 2.35%.
      - serious
      - None in this plan. The copy diodes and copy B outputs, which set the standing error at the sum node, lead the linearity share of the contribution study; their area is the lever.
      - ``powcells:calibration_skew`` in pending
@@ -677,35 +677,35 @@ The calibration plan (doc/mult4q.md, Calibration, as of commit 14c3ecd) was revi
    * - R10-1
      - The odd search takes the odd taps' own error at zero input for an odd part; the last offset search then takes it out at zero input and leaves it at +-10 uA as feedthrough. A 1 sigma tap error (4.7% of Iq_u for a unit pair) took trimmed feedthrough at tt from 1.27 to 1.89% of FS, and the last offset search moved two steps on 10 of 40 samples. A unit tap pair held at OUT's 1.65 V also differs by 49 nA at zero input, where MIRROR's 1.12 V leaves 0.05 nA.
      - serious
-     - An offset search and a second pass of the odd searches follow the first odd searches, then the last offset search. Both halves of the odd word feed MIRROR: -Iin/4 from taps on the input node for a positive level, +Iin/4 from taps on UP and DOWN for a negative one. The study now draws every tap from the kit with its mismatch, held at the voltage of the node it feeds: the last offset search moves at most one step, and trimmed feedthrough is FT_RANGE of FS.
-     - the calibration study (rows offset_move and trimmed_feedthrough); ``cal-odd-tap``
+     - The even, odd and offset searches repeat until the offset search moves by one step or less, up to six passes; the even searches joined the repeats because the odd taps also bend OUT at +-10 uA. Both halves of the odd word feed MIRROR: -Iin/4 from taps on the input node for a positive level, +Iin/4 from taps on UP and DOWN for a negative one. The study draws every tap from the kit, half the unit's width, with its mismatch and held at the voltage of the node it feeds. Every sample settled within five passes, with the offset word moved by up to 36 steps, and trimmed feedthrough is 1.19 to 1.30% of FS (commit 82e12c7).
+     - the calibration study (rows offset_settled and trimmed_feedthrough); ``cal-odd-tap``, ``cal-one-pass`` and ``cal-unsettled``
    * - R10-2
      - The study's trims were exactly zero at zero input, so the rule that the last offset search moves at most one step could not fail.
      - minor
-     - The taps are unit transistors of the kit, with its mismatch (16 a sample), and each trim copies its pair's difference.
+     - The taps are transistors of the kit with its mismatch (16 a sample, half the unit's width), and each trim copies twice its pair's difference.
      - the calibration study; ``tap_move_steps`` is printed per sample
    * - R10-3
      - Trimmed linearity misses 1.6% of FS at sf (1.64%) and fs (1.79%), and fs sample 26 reads 2.43%, past the row itself, from a term in Ix Iy (Ix + Iy) of about 5% of FS at the grid's corners.
      - serious
-     - Named with its figures (K6). fs was run again with seed 2: SEED2. The term was not traced to a device group: the contribution analysis sums each device's shift at its sigma and has no single sample's draw.
+     - Named with its figures (K6). fs was run again with seed 2: 1.70% of linearity, largest sample 1.72%, so sample 26 of seed 1 is a tail rather than a second mode in those 80 samples. The term was not traced to a device group: the contribution analysis sums each device's shift at its sigma and has no single sample's draw.
      - ``powcells:calibration_skew`` in pending
    * - R10-4
      - The odd range fell short of its own rule at ff with IBIAS 9.5 uA: |mean| + 5 sigma of the odd level on 40 samples was 261 against the word's 256.
      - serious
-     - The needs were run at IBIAS 9.5 and 10.5 uA as well, 200 samples at each corner, and the largest lie at 9.5 uA. The steps became 0.00174 Iq_u (offset), 0.00081 (odd) and 0.00244 (even), so each word reaches 1.10 to 1.12 times the largest need.
+     - The needs were run at IBIAS 9.5 and 10.5 uA as well, 200 samples at each corner, and the largest lie at 9.5 uA. Each word reaches 1.10 to 1.22 times the largest need.
      - the range table of doc/mult4q.md (Calibration)
    * - R10-5
      - Trimmed feedthrough is bounded by the kept even part and the three steps, about 1.24% of FS at tt, which leaves little room for tap errors.
      - minor
-     - None in the steps. With tap errors it is FT_RANGE of FS at mean + 3 sigma.
+     - Each word got one bit more than the quarter rule needs (offset 11, odd 10, even 8 bits), and the offset word keeps the even part by four of its finer steps: 1.19 to 1.30% of FS at mean + 3 sigma, against 1.50 to 1.70% with the shorter words.
      - the calibration study
    * - R10-6
      - The sizing script booked each tap at its word's span, 2.85 uA for all odd and even trims, where a steered ladder passes its tap's current at every code: 16 to 25 uA, 148 to 156 uA in all.
      - serious
-     - Each word has two tap sets per input, one per sign, of half the unit's width at its length, and the budget books them at every code: BUDGET_TAPS uA for both inputs, BUDGET_TOTAL uA in all against 150.
+     - Each word has two tap sets per input, one per sign, of half the unit's width at its length, and the budget books them at every code: 16.4 uA for both inputs, 148.0 uA in all against 150, which leaves too little against the rail's estimates (doc/mult4q.md, Budget names where room can be found).
      - ``make size``; ``sizing-trim-tap`` in ``tests/sizing.test``
    * - R10-7
-     - The trim words alone exceed the area row (3939 um2 by the sizing script's model, against 2500 um2 for the whole block).
+     - The trim words alone exceed the area row (3939 um2 by the sizing script's model, against 2500 um2 for the whole block); about 4800 um2 with the longer words and the taps.
      - minor
      - Stated against the row; the drawn words must use fewer devices.
      - ``powcells:trim_area`` in pending, ``make size``

@@ -172,7 +172,7 @@ The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`
 
 ## Calibration
 
-At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized ideal trims (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit a2e2fa1). The taps of half the unit's width carry about 8% more than half of it, so the odd and even steps come out that much larger than their values in the table.
+At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized trims whose taps are transistors of the kit and whose ladders and offset word are ideal (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit a2e2fa1, whose words of 10, 9 and 7 bits had the same reach). The taps of half the unit's width carry about 8% more than half of it, so the odd and even steps come out that much larger than their values in the table.
 
 ### Trims
 
@@ -180,7 +180,7 @@ Every odd and even trim is a copy of Iin/4 taken by a pair of taps, either on th
 
 | Word | Bits | Taps and the node they feed | Step | Range at tt, nominal |
 | --- | --- | --- | --- | --- |
-| offset | 10 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00174 Iq_u, 3.0 nA (0.39% of FS) | +201.6 and −201.8% of FS |
+| offset | 11 | a current sunk from MIRROR (positive level) or from OUT (negative) | 0.00087 Iq_u, 1.5 nA (0.20% of FS) | +201.6 and −201.8% of FS |
 | odd, each input | 10 | into MIRROR: −Iin/4 from the input node (positive), +Iin/4 from UP and DOWN (negative) | 0.000405 of Iin/4 (0.14% of FS) | +72.0 and −71.6% of FS |
 | even, each input | 8 | into the node of the input's own squarer: −Iin/4 from the input node (positive, copy A shrinks), +Iin/4 from UP and DOWN (negative, copy A grows) | 0.00122 of Iin/4 (0.13% of FS near zero) | +15.4 and −18.3% of FS |
 
@@ -203,7 +203,7 @@ Three ways of taking the odd part were weighed:
 
 With trims that are exactly zero at zero input, step 4 finds the code of step 1 and the sequence ends after one pass. The drawn taps are not: the mismatch of the two halves of a pair, scaled by the word's level, moves OUT at zero input, and so does any difference between the fractions that an nfet and a pfet tap copy. The odd search of step 3 takes that error for an odd part. Step 4 moves the offset word to take it out at zero input, and the next pass of step 3 finds the odd part with that offset in place, so the taps' error leaves the feedthrough. The passes end when the offset search moves by one step or less, which the receiver can see from the codes it holds.
 
-During the even and odd searches the offset word stands two steps above the code of the offset search before them. The even search therefore leaves each input an even part of about −0.75% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
+During the even and odd searches the offset word stands four steps above the code of the offset search before them. The even search therefore leaves each input an even part of about −0.8% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
 
 ### Ranges and steps
 
@@ -211,75 +211,83 @@ Each range covers the largest need over the five corners and IBIAS 9.5, 10 and 1
 
 | Corner | IBIAS (µA) | FS, mean (µA) | Offset | Odd (larger of Ix, Iy) | Even (larger of Ix, Iy) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 9.5 | 0.826 | 158.9 (454) | 54.1 (442) | 12.76 |
-| tt | 10 | 0.776 | 173.4 (442) | 55.6 (426) | 12.41 |
-| tt | 10.5 | 0.730 | 188.7 (431) | 57.0 (410) | 12.09 |
-| ss | 9.5 | 0.815 | 158.0 (445) | 53.2 (428) | 12.59 |
-| ss | 10 | 0.764 | 172.7 (433) | 54.7 (412) | 12.26 |
-| ss | 10.5 | 0.717 | 188.2 (422) | 56.1 (398) | 11.98 |
-| ff | 9.5 | 0.833 | 160.6 (463) | 55.1 (454) | 12.98 |
-| ff | 10 | 0.783 | 175.2 (450) | 56.6 (438) | 12.61 |
-| ff | 10.5 | 0.737 | 190.5 (439) | 58.0 (422) | 12.28 |
-| sf | 9.5 | 0.843 | 155.6 (453) | 53.7 (448) | 12.59 |
-| sf | 10 | 0.793 | 169.6 (442) | 55.1 (432) | 12.23 |
-| sf | 10.5 | 0.747 | 184.3 (431) | 56.5 (418) | 11.92 |
-| fs | 9.5 | 0.798 | 164.5 (453) | 54.8 (432) | 13.08 |
-| fs | 10 | 0.747 | 180.0 (442) | 56.3 (414) | 12.74 |
-| fs | 10.5 | 0.700 | 196.5 (430) | 57.8 (400) | 12.45 |
+| tt | 9.5 | 0.826 | 158.9 (908) | 54.1 (442) | 12.76 |
+| tt | 10 | 0.776 | 173.4 (884) | 55.6 (426) | 12.41 |
+| tt | 10.5 | 0.730 | 188.7 (862) | 57.0 (410) | 12.09 |
+| ss | 9.5 | 0.815 | 158.0 (890) | 53.2 (428) | 12.59 |
+| ss | 10 | 0.764 | 172.7 (866) | 54.7 (412) | 12.26 |
+| ss | 10.5 | 0.717 | 188.2 (844) | 56.1 (398) | 11.98 |
+| ff | 9.5 | 0.833 | 160.6 (926) | 55.1 (454) | 12.98 |
+| ff | 10 | 0.783 | 175.2 (900) | 56.6 (438) | 12.61 |
+| ff | 10.5 | 0.737 | 190.5 (878) | 58.0 (422) | 12.28 |
+| sf | 9.5 | 0.843 | 155.6 (906) | 53.7 (448) | 12.59 |
+| sf | 10 | 0.793 | 169.6 (884) | 55.1 (432) | 12.23 |
+| sf | 10.5 | 0.747 | 184.3 (862) | 56.5 (418) | 11.92 |
+| fs | 9.5 | 0.798 | 164.5 (906) | 54.8 (432) | 13.08 |
+| fs | 10 | 0.747 | 180.0 (884) | 56.3 (414) | 12.74 |
+| fs | 10.5 | 0.700 | 196.5 (860) | 57.8 (400) | 12.45 |
 
-The largest needs are at IBIAS −5%: 463 offset steps and 454 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 511 and 511 steps and +15.4% of FS, that is 1.10, 1.22 and 1.18 times these (the odd and even words gained from their taps' 8%). In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. A step must stay within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). That takes 10, 9 and 7 bits, with steps of 0.46, 0.31 and at most 0.32% of FS there (0.91, 0.63 and 0.64% with one bit fewer). The odd and even words have one bit more than that, because the feedthrough that the kept even part and the three steps leave reached 1.70% of FS at mean + 3 sigma at tt with 9 and 7 bits (attempt 3 below).
+The largest needs are at IBIAS −5%: 926 offset steps and 454 odd steps at ff, and 13.08% of FS of even part at fs. The words reach 1023 and 511 steps and +15.4% of FS, that is 1.10, 1.22 and 1.18 times these (the odd and even words gained from their taps' 8%). In % of FS the offset and odd needs grow with IBIAS, but the steps grow faster (the offset step follows Iq_u and FS falls as 1/Iq_u), so the need in steps is largest at the low end. A step must stay within a quarter of its row's limit everywhere in the range, at the smallest FS of these runs (0.700 µA, fs at IBIAS +5%): 0.75% of FS for the offset, 0.5% for the odd and even parts (feedthrough). That takes 10, 9 and 7 bits, with steps of 0.46, 0.31 and at most 0.32% of FS there (0.91, 0.63 and 0.64% with one bit fewer). Each word has one bit more than that, for the feedthrough that the steps leave (attempts 3 to 6 below): the residue of each search lies within one step below zero, and the even and odd searches inherit the offset's.
 
 ### Results
 
-Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 --corner C` (commit cfc35f1) is run twice on one ngspice: the untrimmed grid with every word at level zero, and the grid after the search. The untrimmed grids of tt samples 1 and 2 agree with those of the dc bench's samples 1 and 2 to within 1e-8 of FS, so the study and the dc bench draw the same mismatch. On the 40 samples that CI uses, in % of FS at mean + 3 sigma (|mean| + 3 sigma for the offset):
+Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 --corner C` (commit 82e12c7) is run twice on one ngspice: the untrimmed grid with every word at level zero, and the grid after the search. The untrimmed grids of tt samples 1 and 2 agree with those of the dc bench's samples 1 and 2 to within 1e-8 of FS, so the study and the dc bench draw the same mismatch for the core. On the 40 samples that CI uses, in % of FS at mean + 3 sigma (|mean| + 3 sigma for the offset):
 
-| Corner | Linearity, untrimmed | Linearity, trimmed | Feedthrough, untrimmed | Feedthrough, trimmed | Offset, untrimmed | Offset, trimmed |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.03 | 1.11 | 35.9 | 1.27 | 100.2 | 0.53 |
-| ss | 3.81 | 1.18 | 35.3 | 1.27 | 99.8 | 0.51 |
-| ff | 4.22 | 1.21 | 36.5 | 1.16 | 101.3 | 0.50 |
-| sf | 4.54 | 1.64 | 35.6 | 1.23 | 98.2 | 0.48 |
-| fs | 4.29 | 1.79 | 36.3 | 1.23 | 103.9 | 0.55 |
-| tt, 200 samples | 4.16 | 1.08 | 34.0 | 1.23 | 104.6 | 0.53 |
+| Corner | Linearity, untrimmed | Linearity, trimmed | Feedthrough, untrimmed | Feedthrough, trimmed | Offset, untrimmed | Offset, trimmed | Most passes | Largest offset move (steps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.03 | 1.06 | 35.9 | 1.29 | 100.2 | 0.26 | 3 | 23 |
+| ss | 3.81 | 1.17 | 35.3 | 1.21 | 99.8 | 0.27 | 5 | 34 |
+| ff | 4.22 | 1.14 | 36.5 | 1.19 | 101.3 | 0.29 | 3 | 13 |
+| sf | 4.54 | 1.62 | 35.6 | 1.26 | 98.2 | 0.23 | 2 | 11 |
+| fs | 4.29 | 1.79 | 36.3 | 1.30 | 103.9 | 0.29 | 5 | 36 |
+| fs, seed 2 | 4.00 | 1.70 | 39.3 | 1.35 | 86.4 | 0.29 | 4 | 32 |
+| tt, 200 samples | TT200_ROW |
 
-The 200 samples at tt are those of the range study. Every search ended inside its word, and the last offset search found the code of the first on every sample, as it must with ideal trims. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.35 to 1.32% of FS (largest at sf) and the trimmed feedthrough 0.63 to 0.91% (largest at ss, 10.5 µA).
+Every search ended inside its word, and the offset settled within five passes on every sample; the last column is how far the taps moved the offset word between the first offset search and the last. The 200 samples at tt are those of the range study. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.29 to 1.31% of FS (largest at sf) and the trimmed feedthrough 0.55 to 0.92% (largest at fs, 10.5 µA).
 
-At tt, ss and ff each figure is within 80% of its limit (1.6% of FS for linearity and feedthrough, 2.4% for the offset). At sf and fs linearity is not: 1.64% at sf and 1.79% at fs, the best of the two attempts below. At sf it is the law without mismatch, 1.26 to 1.32% of FS after trimming, plus a spread of 0.11%. At fs the law gives only 0.55 to 0.73%, but a few samples bend far more: sample 26 ends at 2.43% of FS, more than the row allows, and its trimmed grid holds −7.3% of FS at (−10, −10) µA against +3.2% at (+10, +10). That is a term in Ix·Iy·(Ix + Iy), which no trim reaches. A standing error of the copies at the sum node, acting on the higher-order part of the sum squarer's law, gives such terms, and the copy diodes and copy B outputs lead the linearity share of the contribution study; more area there is the lever, which this plan does not spend. The linearity rows are judged on the 40 samples at tt, where 1.11% leaves 0.49% of margin.
+At tt, ss and ff each figure is within 80% of its limit (1.6% of FS for linearity and feedthrough, 2.4% for the offset). At sf and fs linearity is not: 1.62% at sf and 1.79% at fs (1.70% on 40 more samples at fs). At sf it is the law without mismatch, 1.30 to 1.31% of FS after trimming, plus a spread of about 0.1%. At fs the law gives only 0.62 to 0.73%, but a few samples bend far more: sample 26 ends at 2.35% of FS, more than the row allows, and its trimmed grid holds −7.3% of FS at (−10, −10) µA against +3.2% at (+10, +10) (attempt 2, the same sample). That is a term in Ix·Iy·(Ix + Iy), which no trim reaches. A standing error of the copies at the sum node, acting on the higher-order part of the sum squarer's law, gives such terms, and the copy diodes and copy B outputs lead the linearity share of the contribution study; more area there is the lever, which this plan does not spend. The linearity rows are judged on the 40 samples at tt, where 1.06% leaves 0.94% of margin against the row.
 
-| Attempt (40 samples) | tt: linearity, feedthrough | sf: linearity, feedthrough | fs: linearity, feedthrough |
-| --- | --- | --- | --- |
-| 1: even part nulled, offset word left at its code | 1.43, 0.61 | 2.03, 0.54 | 1.73, 0.60 |
-| 2: offset word two steps up during the even and odd searches (the plan) | 1.11, 1.27 | 1.64, 1.23 | 1.79, 1.23 |
+The plan was reached in seven attempts, each on the same 40 samples (linearity and feedthrough in % of FS at mean + 3 sigma):
 
-Attempt 1 ran the same samples with the search of commit cfc35f1 less the raised offset word. A raise of the offset word during the even searches alone left the odd search to take the kept even part for an odd one, and feedthrough rose to 2.06% of FS at tt; the odd search therefore sees the same raise.
+| Attempt | Commit | Change | tt | sf | fs |
+| --- | --- | --- | --- | --- | --- |
+| 1 | cfc35f1, less the raise | trims exactly zero at zero input, even part nulled | 1.43, 0.61 | 2.03, 0.54 | 1.73, 0.60 |
+| 2 | cfc35f1 | offset word two steps up in the even and odd searches | 1.11, 1.27 | 1.64, 1.23 | 1.79, 1.23 |
+| 3 | cee133a | taps from the kit with their mismatch, odd word into MIRROR, ranges over IBIAS, odd and offset searches repeated | 1.12, 1.70 | 1.65, 1.63 | 1.74, 1.69 |
+| 4 | 01e5ec4 | odd word 10 bits, even word 8 bits | 1.13, 1.59 | 1.67, 1.53 | 1.69, 1.60 |
+| 5 | fdf8349 | even searches repeated as well | 1.11, 1.58 | 1.68, 1.50 | 1.77, 1.56 |
+| 6 | 935f177 | offset word 11 bits, four of its steps up | 1.06, 1.29 | 1.62, 1.26 | 1.81, 1.30 |
+| 7 | 82e12c7 | up to six passes (the plan) | 1.06, 1.29 | 1.62, 1.26 | 1.79, 1.30 |
 
-One code by hand: tt sample 2 has an untrimmed offset of +24.30% of FS with FS 0.7764 µA, that is +188.68 nA. A negative level sinks 2.905 nA a step from OUT (0.00166 × 0.175 × 10 µA), so level −64 leaves +2.76 nA and level −65 leaves −0.15 nA. The search must end at level −65, code 447, and it did.
+Attempt 1 ran the search of commit cfc35f1 without the raised offset word. A raise during the even searches alone left the odd search to take the kept even part for an odd one, and feedthrough rose to 2.06% of FS at tt. In attempt 6 one sample at ss and one at fs had not settled after four passes. Attempt 5 on 40 more samples at fs (`--seed 2`) gave 1.60% of linearity and 1.87% of feedthrough, so the finer offset word of attempt 6 was taken for feedthrough's sake.
+
+One code by hand: tt sample 2 has an untrimmed offset of +24.30% of FS with FS 0.7764 µA, that is +188.68 nA. A negative level of the offset word sinks 1.5225 nA a step from OUT (0.00087 × 0.175 × 10 µA), so level −123 leaves +1.41 nA and level −124 leaves −0.11 nA. The first offset search must end at level −124, code 900, and it did.
 
 ### Faults under calibration
 
-With the quantized search (`signoff sim study/calibration.toml cal --schematic --samples 0 --corner C` on a copy with the fault's patch applied, commit cfc35f1, IBIAS 9.5, 10 and 10.5 µA):
+With the quantized search (`signoff sim study/calibration.toml cal --schematic --samples 0 --corner C` on a copy with the fault's patch applied, commit 82e12c7, IBIAS 9.5, 10 and 10.5 µA):
 
 | Fault | Untrimmed linearity (% of FS) | Trimmed linearity | Trimmed feedthrough | Words at an end |
 | --- | --- | --- | --- | --- |
-| halved_mirror (XUA of sqc_x halved) | 10.2 to 10.9 | 3.78 to 4.36, every corner | 9.4 to 11.3 | even word of Ix at its low end, every corner |
-| halved_cascode (XC5 halved) | 0.81 to 3.29 | 2.42 to 2.51 at ss, 3.33 to 3.41 at fs, 0.69 to 1.06 elsewhere | 0.73 to 0.85 | none |
+| halved_mirror (XUA of sqc_x halved) | 10.2 to 10.9 | 3.03 to 3.61, every corner | 5.4 to 10.2 | even word of Ix at its low end, every corner |
+| halved_cascode (XC5 halved) | 0.81 to 3.29 | 2.37 to 2.64 at ss, 3.41 to 3.55 at fs, 0.61 to 1.04 elsewhere | 0.66 to 1.07 | none |
 
 halved_mirror stays caught at every corner: its even part lies beyond the even word, which ends at its low end, and what is left bends every sweep of Ix. No range was set with the fault in view; the ranges come from the rule above. halved_cascode is caught at ss and fs as before, so the calibration leaves it where it was (design review M5).
 
 ### What the drawn trims must keep
 
 - The study draws its taps from the kit, half the unit's width, with their mismatch and held at the voltage of the node they feed, and copies twice each pair's difference into that node. Only the ladder and the offset word are ideal. The drawn taps must keep their drains near the copy diodes' voltage, as MIRROR and the squarer nodes do; at OUT's 1.65 V a unit pair differs by 49 nA at zero input.
-- An nfet and a pfet of half the unit's width do not copy the same fraction of their diodes. Without mismatch, the odd word at its top level moves OUT at zero input by −4.8% of FS and the even word at its top level adds an odd part of 1.3%; the second offset and odd searches take both.
-- Each word must be monotonic. The first division of a 10-bit MOS ladder at 3% of device mismatch errs by several steps, so each word is segmented: the top three bits of its magnitude as seven unary cells and the rest as ladder sections. This is the basis of the area estimate below, not a design.
+- An nfet and a pfet of half the unit's width do not copy the same fraction of their diodes. Without mismatch, the odd word at its top level moves OUT at zero input by −4.8% of FS and the even word at its top level adds an odd part of 1.3%; the repeated passes take both.
+- Each word must be monotonic. The first division of an 11-bit MOS ladder at 3% of device mismatch errs by several steps, so each word is segmented: the top three bits of its magnitude as seven unary cells and the rest as ladder sections. This is the basis of the area estimate below, not a design.
 - The tap gates load UP, DOWN and the input node: half a unit's gate per tap, two taps on each copy diode and four on each input node. The node study of the parasitic budget must count them.
 
 ### Budget
 
-`make size` (doc/sizing.md, commit 82957eb) counts each word at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.1 µA. Each odd and even word has two tap sets per input, and a steered ladder passes its tap's current at every code, into the node or a dump: with taps of half the unit, 16.4 µA for both inputs. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 148.0 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
+`make size` (doc/sizing.md, commit 82e12c7) counts each word at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.1 µA. Each odd and even word has two tap sets per input, and a steered ladder passes its tap's current at every code, into the node or a dump: with taps of half the unit, 16.4 µA for both inputs. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 148.0 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
 
 That leaves 2 µA against estimates of the rail that are not built, which is too little to rely on. The even word is the place to find room: its positive half could switch segments of copy A's own output devices from the squarer node to the rails instead of drawing a second tap set, which would save a quarter of the tap current (4.1 µA) and two tap gates on the input node. That changes the plan and is left for the review of the drawn trims.
 
-The device rows of the five words, segmented as above with unit-sized cells and ladder devices, 0.5/0.5 µm switches and the taps, come to about 4700 µm² before routing (offset 730, odd 2210 and even 1730 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will be missed by a wide margin unless the drawn words use fewer devices than this estimate.
+The device rows of the five words, segmented as above with unit-sized cells and ladder devices, 0.5/0.5 µm switches and the taps, come to about 4800 µm² before routing (offset 820, odd 2210 and even 1730 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will be missed by a wide margin unless the drawn words use fewer devices than this estimate.
 
 ## Rail and bias (second plan, under review)
 
@@ -327,7 +335,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | halved_cascode | W of XC5, the I5-path cascode of the shared sq, halved | linearity on the schematic, 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 µA, commit 0aac541) |
 | cut_ring | the right side of the tap ring that pow::ring draws erased on every layer | the ring check (`make ring CELL=cpy_ring`) |
 
-halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.78 to 4.36% of FS of linearity and halved_cascode 2.42 to 3.41% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
+halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.03 to 3.61% of FS of linearity and halved_cascode 2.37 to 3.55% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
 
 ## Open items
 
