@@ -241,7 +241,7 @@ Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 
 | sf | 4.54 | 1.62 | 35.6 | 1.26 | 98.2 | 0.23 | 2 | 11 |
 | fs | 4.29 | 1.79 | 36.3 | 1.30 | 103.9 | 0.29 | 5 | 36 |
 | fs, seed 2 | 4.00 | 1.70 | 39.3 | 1.35 | 86.4 | 0.29 | 4 | 32 |
-| tt, 200 samples | TT200_ROW |
+| tt, 200 samples | 4.16 | 0.98 | 34.0 | 1.24 | 104.6 | 0.26 | 3 | 29 |
 
 Every search ended inside its word, and the offset settled within five passes on every sample; the last column is how far the taps moved the offset word between the first offset search and the last. The 200 samples at tt are those of the range study. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.29 to 1.31% of FS (largest at sf) and the trimmed feedthrough 0.55 to 0.92% (largest at fs, 10.5 µA).
 
