@@ -224,7 +224,7 @@ proc cal::deck {folder ibias} {
     global env root
     set path [file join $folder calibration.sp]
     set channel [open $path w]
-    puts $channel "mult4q calibration with quantized ideal trims"
+    puts $channel "mult4q calibration with quantized trims"
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".param ibias=$ibias"

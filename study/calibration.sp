@@ -1,4 +1,4 @@
-* mult4q with quantized ideal trims, for the calibration study. The top deck
+* mult4q with quantized trims, for the calibration study. The top deck
 * that study/calibrate.tcl writes includes this after the kit header and the
 * cells, and sets ibias and the trim steps as parameters.
 
