@@ -477,7 +477,7 @@ The plan for the two mismatch rows and the power-up calibration was reviewed in 
      - Ratio trims move OUT at zero input by 1.4 (odd) and 7.8 (even) times their correction, so searching the offset first leaves 58% of the odd and 89% of the even part, and the offset reads 31% of FS at mean + 3 sigma.
      - serious
      - Every odd and even trim is net zero at zero input, and the offset search runs again last, moving at most one step.
-     - the calibration study (K2); drawn taps are not (K7, ``powcells:odd_tap_offset`` in pending)
+     - the calibration study with taps from the kit (K2, R10-1, R10-2); the drawn taps are not built (``powcells:trims`` in pending)
    * - R9-3
      - Ideal trims on the CI samples leave linearity at 2.22% (fitted to the grid) to 2.49% (nulled at points) of FS at mean + 3 sigma. The 1.3 to 1.9% of the plan came from another seed.
      - serious
@@ -632,8 +632,8 @@ These cases came up while the calibration plan was proved with quantized trims (
    * - K2
      - R9-2: trims that move the standing current spoil the offset found before them.
      - serious
-     - The odd and even trims are copies of Iin/4, zero at zero input to the match of their taps, which the study draws from the kit's mismatch. What the taps leave at zero input is taken by a second offset search before a second pass of the odd searches (R10-1), and the passes of even, odd and offset searches repeat until the offset search moves by one step or less; every sample settled within five passes.
-     - the calibration study (row offset_move); ``cal-offset-move`` and ``cal-odd-tap``
+     - The odd and even trims are copies of Iin/4, zero at zero input to the match of their taps, which the study draws from the kit's mismatch. What the taps leave at zero input is taken by passes of the even, odd and offset searches that repeat until the offset search moves by one step or less (R10-1); every sample settled within five passes.
+     - the calibration study (row offset_settled); ``cal-offset-move`` and ``cal-odd-tap``
    * - K3
      - R9-4: halved_mirror must stay caught with quantized trims.
      - serious
@@ -650,7 +650,7 @@ These cases came up while the calibration plan was proved with quantized trims (
      - The offset word stands two steps above its code during the even searches, so each input keeps about -0.75% of FS of even part. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too. With the 11-bit offset word the raise is four of its steps.
      - ``cal-even-bias`` and ``cal-even-bias-top``; the study at five corners
    * - K6
-     - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches, and at sf the law itself leaves 1.26 to 1.32% of FS. Trimmed linearity misses the plan's 1.6% at both: 1.62% at sf and 1.79% at fs (1.70% on another 40 samples), and fs sample 26 ends at 2.35%.
+     - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches, and at sf the law itself leaves 1.30 to 1.31% of FS. Trimmed linearity misses the plan's 1.6% at both: 1.62% at sf and 1.79% at fs (1.70% on another 40 samples), and fs sample 26 ends at 2.35%.
      - serious
      - None in this plan. The copy diodes and copy B outputs, which set the standing error at the sum node, lead the linearity share of the contribution study; their area is the lever.
      - ``powcells:calibration_skew`` in pending
