@@ -277,7 +277,7 @@ halved_mirror stays caught at every corner: its even part lies beyond the even w
 ### What the drawn trims must keep
 
 - The study draws its taps from the kit, half the unit's width, with their mismatch and held at the voltage of the node they feed, and copies twice each pair's difference into that node. Only the ladder and the offset word are ideal. The drawn taps must keep their drains near the copy diodes' voltage, as MIRROR and the squarer nodes do; at OUT's 1.65 V a unit pair differs by 49 nA at zero input.
-- An nfet and a pfet of half the unit's width do not copy the same fraction of their diodes. Without mismatch, the odd word at its top level moves OUT at zero input by −4.8% of FS and the even word at its top level adds an odd part of 1.3%; the repeated passes take both.
+- An nfet and a pfet of half the unit's width do not copy the same fraction of their diodes. Without mismatch, the odd word at its top level moves OUT at zero input by −4.8% of FS and the even word at its top level adds an odd part of 1.3% (the range run of the table above, commit a2e2fa1); the repeated passes take both.
 - Each word must be monotonic. The first division of an 11-bit MOS ladder at 3% of device mismatch errs by several steps, so each word is segmented: the top three bits of its magnitude as seven unary cells and the rest as ladder sections. This is the basis of the area estimate below, not a design.
 - The tap gates load UP, DOWN and the input node: half a unit's gate per tap, two taps on each copy diode and four on each input node. The node study of the parasitic budget must count them.
 
