@@ -18,3 +18,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | 3d5c34f | 380 s | as above, with the resized core, the VBO check of the sizing script at three temperatures per corner, 224 own tests and the halved_cascode fault; nothing else ran on the machine |
 | 2026-12-24 | 67917d0 | 380 s | the same runs after the second read (230 own tests); nothing else ran on the machine |
 | 2026-12-24 | 14c3ecd | 387 s | as above, with the calibration study's 28 own tests (258 in all) and the trim words in the sizing budget; a review ran three ngspice processes on the other cores |
+| 2026-12-24 | 7cd016f | 425 s | as above, after the tenth review (262 own tests); only light commands ran beside it |
