@@ -264,7 +264,8 @@ proc cal::run {} {
     foreach name {fs_ua linearity_pct feedthrough_pct offset_pct} {
         lappend lines [format "untrimmed_%s = %.6g" $name [dict get $untrimmed $name]]
     }
-    foreach name {fs_ua linearity_pct feedthrough_pct offset_pct idd_ua} {
+    # no supply figure: the study's taps and dumps are not the block's
+    foreach name {fs_ua linearity_pct feedthrough_pct offset_pct} {
         lappend lines [format "%s = %.6g" $name [dict get $trimmed $name]]
     }
     set at_end 0

@@ -12,11 +12,8 @@ vcn vcn 0 1.75
 vbo vbo 0 {vbo_v}
 
 * INPUTS
-* Each input passes a zero-volt source that the odd and even trims copy.
-iix 0 ixs 0
-vsx ixs ix 0
-iiy 0 iys 0
-vsy iys iy 0
+iix 0 ix 0
+iiy 0 iy 0
 xdut vdd 0 vddl vcn vbo ix iy out mult4q
 
 * LOAD

@@ -15,7 +15,7 @@ proc cal_text {text code} {
 # each even and odd level add at zero input, as a trim that moves the standing
 # current would.
 proc cal_block {parts codes point} {
-    set plan {offset {bits 6} odd {bits 7} even {bits 6}}
+    set plan $::cal_plan
     dict with parts {}
     foreach trim {offset odd_x odd_y even_x even_y} {
         set $trim [cal::level [cal::bits $plan $trim] [dict get $codes $trim]]
@@ -128,7 +128,8 @@ test cal-offset-move "a trim that moves the standing current moves the offset un
 # Each odd level adds 0.2 nA at zero input. By hand, first pass: offset L = 10
 # (-0.5 left), both even L = 0; odd_x -0.5 + 2.2 L - 70 < 0 gives L = 32,
 # leaving -6 nA of odd part; odd_y 5.9 + 2.2 L < 0 gives L = -3. Second
-# offset: -10.5 + 5.8 + L < 0 gives L = 4 (code 36). Second pass: odd_x
+# offset: -10.5 + 5.8 + L < 0 gives L = 4 (code 36). Second pass: both even
+# searches keep L = 0 (-0.7 + 4 L < 0); odd_x
 # -7.1 + 2.2 L - 70 < 0 gives L = 35 (code 99), no odd part left; odd_y
 # 0.5 + 2.2 L < 0 gives L = -1 (code 63). Third offset: -3.7 + L < 0 gives
 # L = 3 (code 35), one step from the second and seven from the first.
@@ -147,6 +148,18 @@ test cal-unsettled "a search that moves more than one step after its last pass i
     set parts {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.2}
     list [cal_passes $parts 1] [cal_moves $parts 1]
 } -result {{1 0} {-6 -6}}
+
+# One pass allowed, odd levels of 34 and -1 (codes 98 and 63) by the same
+# reckoning: 0.03 nA a level leaves -9.51 + L < 0 at the second offset search,
+# L = 9, one step from the first (code 42); 0.05 nA leaves -8.85 + L < 0,
+# L = 8, two steps.
+test cal-settle-inside "an offset move of one step is settled" -body {
+    cal_passes {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.03} 1
+} -result {1 1}
+
+test cal-settle-past "an offset move of two steps is not" -body {
+    cal_passes {offset_part -10.5 even_x_part 0 odd_x_part -70 even_y_part 0 odd_y_part 0 leak 0 tap 0.05} 1
+} -result {1 0}
 
 test cal-garbled "a garbled operating point fails" -body {
     cal::search 4 {cal_text 1.2e-0x}
