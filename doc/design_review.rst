@@ -647,7 +647,7 @@ These cases came up while the calibration plan was proved with quantized trims (
    * - K5
      - An even part nulled at Iy = 0 removes the small negative even part that the law leaves and that eased the sweeps at Iy = +-10 uA. Trimmed linearity without mismatch rose from 1.44 to 1.68% of FS at sf, and to 2.03% at mean + 3 sigma (commit cfc35f1, ideal trims).
      - serious
-     - The offset word stands two steps above its code during the even searches, so each input keeps about -0.75% of FS of even part. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too. With the 11-bit offset word the raise is four of its steps.
+     - The offset word stands about 0.8% of FS above its code during the even and odd searches (two steps of the 10-bit word, four of the 11-bit one), so each input keeps about -0.8% of FS of even part. A raise during the even searches alone let the odd search take the kept even part for an odd one (feedthrough 2.06% at tt), so the odd searches see it too.
      - ``cal-even-bias`` and ``cal-even-bias-top``; the study at five corners
    * - K6
      - At fs a few samples keep a term in Ix Iy (Ix + Iy) that no trim reaches, and at sf the law itself leaves 1.30 to 1.31% of FS. Trimmed linearity misses the plan's 1.6% at both: 1.62% at sf and 1.79% at fs (1.70% on another 40 samples), and fs sample 26 ends at 2.35%.

@@ -172,7 +172,7 @@ The netlists of e976918 and a7bdf00 are the same. Another 40 samples (`--seed 2`
 
 ## Calibration
 
-At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized trims whose taps are transistors of the kit and whose ladders and offset word are ideal (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit a2e2fa1, whose words of 10, 9 and 7 bits had the same reach). The taps of half the unit's width carry about 8% more than half of it, so the odd and even steps come out that much larger than their values in the table.
+At power-up the receiver trims five words of mult4q: the offset, and the odd and even part of each input. Each word is searched by successive approximation on the sign of the integrated OUT current, with the receiver's own input DACs at ±10 µA or zero. The plan below was proved on the resized core with quantized trims whose taps are transistors of the kit and whose ladders and offset word are ideal (`study/calibration.sp`, driven by `study/calibrate.tcl` and run as the study bench of `study/calibration.toml`); no trim is drawn yet. The ranges in the table are the change of each part between level zero and either end, from the grid of the nominal tt corner (`study/calibrate.tcl` procedures run on that corner's header with signoff's ngspice settings, commit a2e2fa1, whose words of 10, 9 and 7 bits had the same reach). The taps of half the unit's width carry about 8% more than half of it, so the odd and even steps in % of FS are that much larger than their gains in the table imply.
 
 ### Trims
 
@@ -199,9 +199,9 @@ Three ways of taking the odd part were weighed:
 1. Offset, with both inputs at zero.
 2. Even part of Ix, on the sum of Iout at Ix = +10 and −10 µA with Iy at zero, which the odd part does not reach. The receiver alternates its input DAC between the two points in equal halves of one integration. Then the even part of Iy alike.
 3. Odd part of Ix at Ix = +10 µA, then of Iy at Iy = +10 µA.
-4. Offset again. If it moved by more than one step, steps 3 and 4 run again, up to four passes in all.
+4. Offset again. If it moved by more than one step, steps 2 to 4 run again, up to six passes in all.
 
-With trims that are exactly zero at zero input, step 4 finds the code of step 1 and the sequence ends after one pass. The drawn taps are not: the mismatch of the two halves of a pair, scaled by the word's level, moves OUT at zero input, and so does any difference between the fractions that an nfet and a pfet tap copy. The odd search of step 3 takes that error for an odd part. Step 4 moves the offset word to take it out at zero input, and the next pass of step 3 finds the odd part with that offset in place, so the taps' error leaves the feedthrough. The passes end when the offset search moves by one step or less, which the receiver can see from the codes it holds.
+With trims that are exactly zero at zero input, step 4 finds the code of step 1 and the sequence ends after one pass. The drawn taps are not: the mismatch of the two halves of a pair, scaled by the word's level, moves OUT at zero input, and so does any difference between the fractions that an nfet and a pfet tap copy. The odd search of step 3 takes that error for an odd part, and the taps also bend OUT a little at ±10 µA, which the even searches before them did not see. Step 4 moves the offset word to take the error out at zero input, and the next pass of steps 2 and 3 finds the even and odd parts with that offset and those taps in place, so the taps' error leaves the feedthrough. The passes end when the offset search moves by one step or less, which the receiver can see from the codes it holds.
 
 During the even and odd searches the offset word stands four steps above the code of the offset search before them. The even search therefore leaves each input an even part of about −0.8% of FS instead of zero, and the odd search, which sees the offset word at the same place, does not take that even part for an odd one. The reason is the law of the squarers itself. Without mismatch the grid holds a term even in both inputs (about +2.5% of FS at the corners of the grid at sf) and, at the skew corners, a term in Ix·Iy·(Ix + Iy) from the cubic part of a squarer with unequal N and P factors. No trim reaches either, and both bend the sweeps with the other input at ±10 µA much more than those at ±5 µA. An even part nulled at Iy = 0 leaves the ±10 µA sweeps with all of that bend, while a small negative even part shares it between the two kinds of sweep. Moving both even parts by the same amount on the trimmed grid at sf (the nominal run of attempt 1 below) changed linearity by −0.05% and feedthrough by +0.1% of FS for each −0.1% of FS.
 
@@ -243,7 +243,7 @@ Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 
 | fs, seed 2 | 4.00 | 1.70 | 39.3 | 1.35 | 86.4 | 0.29 | 4 | 32 |
 | tt, 200 samples | 4.16 | 0.98 | 34.0 | 1.24 | 104.6 | 0.26 | 3 | 29 |
 
-Every search ended inside its word, and the offset settled within five passes on every sample; the last column is how far the taps moved the offset word between the first offset search and the last. The 200 samples at tt are those of the range study. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.29 to 1.31% of FS (largest at sf) and the trimmed feedthrough 0.55 to 0.92% (largest at fs, 10.5 µA).
+Every search ended inside its word, and the offset settled within five passes on every sample; the last column is how far the offset word moved between the first offset search and the last, which is mostly the taps' error at zero input. The 200 samples at tt are those of the range study. Without mismatch, at IBIAS 9.5, 10 and 10.5 µA, the trimmed linearity is 0.29 to 1.31% of FS (largest at sf) and the trimmed feedthrough 0.55 to 0.92% (largest at fs, 10.5 µA).
 
 At tt, ss and ff each figure is within 80% of its limit (1.6% of FS for linearity and feedthrough, 2.4% for the offset). At sf and fs linearity is not: 1.62% at sf and 1.79% at fs (1.70% on 40 more samples at fs). At sf it is the law without mismatch, 1.30 to 1.31% of FS after trimming, plus a spread of about 0.1%. At fs the law gives only 0.62 to 0.73%, but a few samples bend far more: sample 26 ends at 2.35% of FS, more than the row allows, and its trimmed grid holds −7.3% of FS at (−10, −10) µA against +3.2% at (+10, +10) (attempt 2, the same sample). That is a term in Ix·Iy·(Ix + Iy), which no trim reaches. A standing error of the copies at the sum node, acting on the higher-order part of the sum squarer's law, gives such terms, and the copy diodes and copy B outputs lead the linearity share of the contribution study; more area there is the lever, which this plan does not spend. The linearity rows are judged on the 40 samples at tt, where 1.06% leaves 0.94% of margin against the row.
 
@@ -319,7 +319,7 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
-| TRIM words | static digital inputs, not yet ports | offset (10 bits), and odd (10 bits) and even (8 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
+| TRIM words | static digital inputs, not yet ports | offset (11 bits), and odd (10 bits) and even (8 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
 | VDDL | supply, until the rail exists | about 2.34 to 2.51 V over the corners, set by a unit-pair replica at Iq_u |
 | VCN | bias, until the bias exists | 1.75 V, within 1.70 to 1.90 V |
 | VBO | bias, until the bias exists | 0.26 to 0.44 V over the corners at 27 °C, and at least 0.116 V from −40 to 125 °C, so that the outmirror input drain sits at 1.65 V |
