@@ -20,3 +20,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | 14c3ecd | 387 s | as above, with the calibration study's 28 own tests (258 in all) and the trim words in the sizing budget; a review ran three ngspice processes on the other cores |
 | 2026-12-24 | 7cd016f | 425 s | as above, after the tenth review (262 own tests); only light commands ran beside it |
 | 2026-12-24 | 1fdeb5a | 359 s | the same runs on the final head of the issue; nothing else ran on the machine |
+| 2026-12-24 | 2d5a5be | 345 s | the same runs after the second read (264 own tests); nothing else ran on the machine |
