@@ -73,7 +73,9 @@ lappend rail "* shunt"
 lappend rail {*}[row 2 XSH "VDDL YG VSS VSS" $ncascode]
 lappend rail "* loop compensation"
 lappend rail "XRY Y YC VSS sky130_fd_pr__res_high_po_0p35 l=116"
-lappend rail "XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5"
+lappend rail "XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
+lappend rail "* VDDL bypass, which keeps VDDL from following the signal near the loop's unity gain"
+lappend rail "XCL VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20"
 lappend rail ".ends"
 write_cell [file join $here rail.spice] {
     "Shunt-regulated VDDL. A cascoded PMOS source from VDD feeds VDDL and the"
