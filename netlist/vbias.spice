@@ -9,4 +9,6 @@ XVS VS VS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 * VBO
 XPB VBO OREF VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 XRB VBO VSS VSS sky130_fd_pr__res_high_po_0p35 l=190
+* VBO bypass, so the outmirror cascode gate does not follow the signal
+XCB VBO VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends
