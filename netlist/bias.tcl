@@ -57,9 +57,9 @@ write_cell [file join $here ibm.spice] {
 # RAIL
 set rail [list ".subckt rail VDD VDDL VSS OSRC OCAS OREF N Y YG VCN" "* source from VDD"]
 lappend rail "XSD OSRC OSRC VDD VDD [vdd_pfet 7 2]"
-lappend rail "XCD OCAS OCAS VDD VDD [vdd_pfet 1 4]"
+lappend rail "XCD OCAS OCAS VDD VDD [vdd_pfet 1 6]"
 lappend rail {*}[row 26 XS "SRC OSRC VDD VDD" [vdd_pfet 7 2]]
-lappend rail {*}[row 26 XSC "VDDL OCAS SRC VDD" [vdd_pfet 7 0.5]]
+lappend rail {*}[row 12 XSC "VDDL OCAS SRC VDD" [vdd_pfet 7 0.5]]
 lappend rail "* reference: N sits at the gate voltage of an NMOS unit at Iq_u"
 lappend rail "XP0 OREF OREF VDDL VDDL $punit"
 lappend rail {*}[row 2 XPN "N OREF VDDL VDDL" $punit]
@@ -72,8 +72,8 @@ lappend rail "XMDC Y VCN YN VSS $ncascode"
 lappend rail "* shunt"
 lappend rail {*}[row 2 XSH "VDDL YG VSS VSS" $ncascode]
 lappend rail "* loop compensation"
-lappend rail "XRY Y YC VSS sky130_fd_pr__res_high_po_0p35 l=116"
-lappend rail "XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
+lappend rail "XRY Y YC VSS sky130_fd_pr__res_high_po_0p35 l=150"
+lappend rail "XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6"
 lappend rail "* VDDL bypass, which keeps VDDL from following the signal near the loop's unity gain"
 lappend rail "XCL VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20"
 lappend rail ".ends"
