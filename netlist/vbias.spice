@@ -4,7 +4,7 @@
 .subckt vbias VDDL VSS OREF VCN VBO
 * VCN
 XPV VCN OREF VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
-XRV VCN VS VSS sky130_fd_pr__res_high_po_0p35 l=364
+XRV VCN VS VSS sky130_fd_pr__res_high_po_0p35 l=350
 XVS VS VS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 * VBO
 XPB VBO OREF VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
