@@ -5,6 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set nunit "sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5"
 set punit "sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5"
 set ncascode "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1"
+set nmirror "sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=8"   ;# long, for matching at 0.25 uA
+set nfollow "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.7 as=0.7 pd=4.7 ps=4.7"
 
 # Junction areas are given for the devices whose n-well sits on VDD, because
 # their drain junctions carry VDD ripple into VDDL and OSRC. Each side is taken
@@ -35,30 +37,35 @@ proc write_cell {path header lines} {
 
 # IBIAS MIRROR
 set ibm [list ".subckt ibm IBIAS OREF OSRC OCAS VSS" "* input"]
-lappend ibm "XR IBIAS B VSS sky130_fd_pr__res_high_po_0p35 l=35"
+lappend ibm "XR IBIAS B VSS sky130_fd_pr__res_high_po_0p35 l=20"
 lappend ibm {*}[row 5 XC0 "B IBIAS D0 VSS" $ncascode]
-lappend ibm {*}[row 40 XI0 "D0 B VSS VSS" $nunit]
+lappend ibm {*}[row 40 XI0 "D0 B VSS VSS" $nmirror]
 lappend ibm "* reference, 7/40 of IBIAS"
 lappend ibm "XC1 OREF IBIAS D1 VSS $ncascode"
-lappend ibm {*}[row 7 XI1 "D1 B VSS VSS" $nunit]
+lappend ibm {*}[row 7 XI1 "D1 B VSS VSS" $nmirror]
 lappend ibm "* rail source, 16/40"
-lappend ibm {*}[row 2 XC2 "OSRC IBIAS D2 VSS" $ncascode]
-lappend ibm {*}[row 16 XI2 "D2 B VSS VSS" $nunit]
+lappend ibm {*}[row 2 XC2 "OSRC IBIAS D2 VSS" $nfollow]
+lappend ibm {*}[row 16 XI2 "D2 B VSS VSS" $nmirror]
 lappend ibm "* rail source cascode, 4/40"
-lappend ibm "XC3 OCAS IBIAS D3 VSS $ncascode"
-lappend ibm {*}[row 4 XI3 "D3 B VSS VSS" $nunit]
+lappend ibm "XC3 OCAS IBIAS D3 VSS $nfollow"
+lappend ibm {*}[row 4 XI3 "D3 B VSS VSS" $nmirror]
 lappend ibm ".ends"
 write_cell [file join $here ibm.spice] {
     "IBIAS mirror: IBIAS flows into a 40-unit input under a cascode whose gate sits"
-    "one resistor drop above the mirror gate B, so the pin rests near 1.25 V."
-    "OREF, OSRC and OCAS sink 7, 16 and 4 fortieths of IBIAS."
+    "one resistor drop above the mirror gate B, so the pin rests near 1.2 V."
+    "OREF, OSRC and OCAS sink 7, 16 and 4 fortieths of IBIAS. The drains on OSRC"
+    "and OCAS follow VDD, so they carry junction areas."
 } $ibm
 
 # RAIL
 set rail [list ".subckt rail VDD VDDL VSS OSRC OCAS OREF N Y YG VCN" "* source from VDD"]
-lappend rail "XSD OSRC OSRC VDD VDD [vdd_pfet 7 2]"
+lappend rail "* the diode is two stacked pairs of fingers, whose mismatch sets the source's spread"
+lappend rail "XSD_1 SD1 OSRC VDD VDD [vdd_pfet 7 4]"
+lappend rail "XSD_2 OSRC OSRC SD1 VDD [vdd_pfet 7 4]"
+lappend rail "XSD_3 SD2 OSRC VDD VDD [vdd_pfet 7 4]"
+lappend rail "XSD_4 OSRC OSRC SD2 VDD [vdd_pfet 7 4]"
 lappend rail "XCD OCAS OCAS VDD VDD [vdd_pfet 1 6]"
-lappend rail {*}[row 26 XS "SRC OSRC VDD VDD" [vdd_pfet 7 2]]
+lappend rail {*}[row 25 XS "SRC OSRC VDD VDD" [vdd_pfet 7 4]]
 lappend rail {*}[row 12 XSC "VDDL OCAS SRC VDD" [vdd_pfet 7 0.5]]
 lappend rail "* reference: N sits at the gate voltage of an NMOS unit at Iq_u"
 lappend rail "XP0 OREF OREF VDDL VDDL $punit"
