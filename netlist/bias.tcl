@@ -72,8 +72,8 @@ lappend rail "XP0 OREF OREF VDDL VDDL $punit"
 lappend rail {*}[row 2 XPN "N OREF VDDL VDDL" $punit]
 lappend rail {*}[row 2 XN "N N VSS VSS" $nunit]
 lappend rail "* follower"
-lappend rail "XM1 YP N VDDL VDDL $punit"
-lappend rail "XM1C Y VSS YP VDDL sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1"
+lappend rail "* XM1 has no cascode: its drain on Y keeps it near the source-drain voltage of a diode, and a cascode left too little headroom at the shunt's largest current"
+lappend rail "XM1 Y N VDDL VDDL $punit"
 lappend rail "XMD YN N VSS VSS $nunit"
 lappend rail "XMDC Y VCN YN VSS $ncascode"
 lappend rail "* shunt"
