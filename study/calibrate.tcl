@@ -165,7 +165,7 @@ proc cal::measure {channel commands name} {
     return [read_value [send $channel $commands] $name]
 }
 
-# The dc bench's bias search: VDDL from the replica, then VBO that puts the
+# The study's own bias: VDDL from the unit replica, then VBO that puts the
 # outmirror input drain at 1.65 V with both inputs at zero.
 proc cal::bias {channel} {
     set rail [measure $channel {op {let rail_v = v(rail)} {print rail_v}} rail_v]
@@ -214,7 +214,7 @@ proc cal::probe {channel plan codes point} {
 proc cal::grid {channel plan codes path} {
     set commands [settings $plan $codes]
     lappend commands {alter iix dc = 0} {alter iiy dc = 0} {dc iix -10u 10u 5u iiy -10u 10u 5u} \
-        {let iout = i(vhold)} {let idd = -i(vdd) - i(vddl)} "wrdata $path iout idd"
+        {let iout = i(vhold)} {let idd = -i(vddl)} "wrdata $path iout idd"
     send $channel $commands
     return [dcfig::read_grid $path]
 }

@@ -1,12 +1,13 @@
-* mult4q with quantized trims, for the calibration study. The top deck
-* that study/calibrate.tcl writes includes this after the kit header and the
-* cells, and sets ibias and the trim steps as parameters.
+* The core of mult4q with quantized trims, for the calibration study. The top
+* deck that study/calibrate.tcl writes includes this after the kit header and
+* the cells, and sets ibias and the trim steps as parameters.
 
-* BIAS, AS THE DC BENCH TAKES IT
-* The kit devices stand in the dc bench's order, so that a seed draws the
-* same sample in both.
+* IDEAL BIAS
+* VDDL, VCN and VBO are ideal here, VDDL set by the unit replica below. The kit
+* devices stand in the order of the dc bench before the rail existed, core,
+* replica, taps, so that a seed draws the same core sample as the study's
+* earlier runs.
 .param vddl_v=2.3 vbo_v=0.45
-vdd vdd 0 {vdd}
 vddl vddl 0 {vddl_v}
 vcn vcn 0 1.75
 vbo vbo 0 {vbo_v}
@@ -14,7 +15,7 @@ vbo vbo 0 {vbo_v}
 * INPUTS
 iix 0 ix 0
 iiy 0 iy 0
-xdut vdd 0 vddl vcn vbo ix iy out mult4q
+xdut vddl 0 vcn vbo ix iy out core
 
 * LOAD
 rload out hold 1k

@@ -7,28 +7,46 @@ source [file join $here split.tcl]
 namespace eval contrib {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit {sky130_fd_pr__nfet_g5v0d10v5 n sky130_fd_pr__pfet_g5v0d10v5 p}
+
+    # Kit resistors and MIM capacitors stand in the flat deck as drawn and are
+    # not shifted. The value is the node count of each.
+    variable passive {sky130_fd_pr__res_high_po_0p35 3 sky130_fd_pr__cap_mim_m3_1 2}
+
     variable copies 200
     variable seed 1             ;# of the first size, the next sizes count on
     variable beta_floor 0.01    ;# smallest current-factor step applied
     variable tolerance 0.25     ;# predicted against measured sigma
     variable reference_tolerance 5e-4
 
-    # Devices of the cancellation replica form their own group, ahead of the
-    # groups that would take them by cell and name.
+    # A size whose median current lies below the floor is extracted at the
+    # floor. The start-up devices idle near 10 nA or carry nothing, and that
+    # close to weak inversion I/gm hardly differs between the two currents.
+    variable current_floor 0.5e-6
+
+    # Devices of the cancellation replica, the instance xcan of core, form
+    # their own group, ahead of the groups that would take them by cell and
+    # name. The receiver's reference is a subcircuit that the dc bench
+    # instantiates.
     variable cancel xcan
     variable groups {
-        "input squarer"     {sqc {xn* xp*}}
-        "copy diodes"       {sqc {xk1 xu xk5 xv}}
-        "copy A outputs"    {sqc {xua xva}}
-        "copy B outputs"    {sqc {xub xvb}}
-        "sq pairs"          {sq {xn xp}}
-        "I1 chain"          {sq {xo1}}
-        "I5 chain"          {sq {xo5}}
-        "turn mirrors"      {sq {xt xto}}
-        "chain cascodes"    {sq {xc1 xc5}}
-        "outmirror"         {mult4q {xmi* xmo*}}
-        "outmirror cascode" {mult4q {xmc*}}
-        "bench replica"     {bench {*}}
+        "input squarer"                {sqc {xn* xp*}}
+        "copy diodes"                  {sqc {xk1 xu xk5 xv}}
+        "copy A outputs"               {sqc {xua xva}}
+        "copy B outputs"               {sqc {xub xvb}}
+        "sq pairs"                     {sq {xn xp}}
+        "I1 chain"                     {sq {xo1}}
+        "I5 chain"                     {sq {xo5}}
+        "turn mirrors"                 {sq {xt xto}}
+        "chain cascodes"               {sq {xc1 xc5}}
+        "outmirror"                    {core {xmi* xmo*}}
+        "outmirror cascode"            {core {xmc*}}
+        "IBIAS mirror"                 {ibm {xc* xi*}}
+        "rail source and shunt"        {rail {xsd* xcd* xs_* xsc_* xsh*}}
+        "rail reference and follower"  {rail {xp0* xpn* xn_* xm1* xmd*}}
+        "start-up"                     {startup {xsu*}}
+        "VCN generator"                {vbias {xpv xvs}}
+        "VBO generator"                {vbias {xpb}}
+        "receiver model"               {receiver_ibias {*}}
     }
     variable parts {offset odd_x odd_y even_x even_y}
     variable measures {offset {offset} odd {odd_x odd_y} even {even_x even_y} linearity {}}
@@ -120,10 +138,33 @@ proc contrib::read_cells {path} {
     return $cells
 }
 
+# node count of a kit device, 0 for any other model
+proc contrib::kit_nodes {model} {
+    variable kit
+    variable passive
+    if {[dict exists $kit $model]} {
+        return 4
+    }
+    if {[dict exists $passive $model]} {
+        return [dict get $passive $model]
+    }
+    return 0
+}
+
+proc contrib::mosfets {devices} {
+    variable kit
+    set result {}
+    foreach device $devices {
+        if {[dict exists $kit [dict get $device model]]} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
 # A cell that is not yet known is read from FOLDER/CELL.spice, the
 # project's naming of schematics.
 proc contrib::load_cells {folder top} {
-    variable kit
     set cells [dict create]
     set wanted [list $top ""]
     while {[llength $wanted]} {
@@ -143,7 +184,7 @@ proc contrib::load_cells {folder top} {
         dict for {name body} $found {
             foreach instance [dict get $body instances] {
                 set model [dict get $instance cell]
-                if {![dict exists $kit $model]} {
+                if {![kit_nodes $model]} {
                     lappend wanted $model $name
                 }
             }
@@ -155,7 +196,9 @@ proc contrib::load_cells {folder top} {
 # FLATTENING
 # Devices are named by their instance path (xsqx.xsq.xo1); a node inside a
 # cell takes the path of its instance (xsqx.xsq.s1) and a port takes the
-# node that it is connected to. Node 0 stays global.
+# node that it is connected to. Node 0 stays global. Kit resistors and
+# capacitors are devices of the flat cell too; contrib::mosfets picks out
+# those that are shifted.
 proc contrib::flatten {cells top} {
     set map [dict create]
     foreach port [dict get $cells $top ports] {
@@ -167,7 +210,6 @@ proc contrib::flatten {cells top} {
 }
 
 proc contrib::flatten_cell {cells cell prefix map stack devicesVar} {
-    variable kit
     upvar 1 $devicesVar devices
     foreach instance [dict get $cells $cell instances] {
         set name $prefix[dict get $instance name]
@@ -182,9 +224,9 @@ proc contrib::flatten_cell {cells cell prefix map stack devicesVar} {
             }
         }
         set model [dict get $instance cell]
-        if {[dict exists $kit $model]} {
-            if {[llength $nodes] != 4} {
-                error "contrib: $name has [llength $nodes] nodes, a MOSFET has 4"
+        if {[set count [kit_nodes $model]]} {
+            if {[llength $nodes] != $count} {
+                error "contrib: $name has [llength $nodes] nodes, $model has $count"
             }
             lappend devices [dict create name $name cell $cell leaf [dict get $instance name] \
                 model $model nodes $nodes params [dict get $instance params]]
@@ -215,7 +257,7 @@ proc contrib::group {device} {
     variable groups
     variable cancel
     set name [dict get $device name]
-    if {[lindex [::split $name .] 0] eq $cancel} {
+    if {$cancel in [lrange [::split $name .] 0 end-1]} {
         return cancel
     }
     dict for {group rule} $groups {
@@ -241,11 +283,23 @@ proc contrib::group_names {} {
 # A Vth shift is a source in series with the gate that raises |Vth| for a
 # positive value. A current-factor shift is a current-controlled source
 # across the channel that adds the given fraction of the drain current.
+# A device of a subcircuit of the bench is written under its own name there
+# (element).
 proc contrib::device_lines {device {kind ""} {value 0.0}} {
     variable kit
-    lassign [dict get $device nodes] drain gate source bulk
     set name [dict get $device name]
+    if {[dict exists $device element]} {
+        set name [dict get $device element]
+    }
+    set model [dict get $device model]
     set params [join [dict get $device params]]
+    if {![dict exists $kit $model]} {
+        if {$kind ne ""} {
+            error "contrib: $name is a $model, which is not shifted"
+        }
+        return [list [string trim "$name [join [dict get $device nodes]] $model $params"]]
+    }
+    lassign [dict get $device nodes] drain gate source bulk
     switch -- $kind {
         "" {
             return [list "$name $drain $gate $source $bulk [dict get $device model] $params"]
@@ -279,35 +333,114 @@ proc contrib::flat_cell {cells top devices {shifted ""} {kind ""} {value 0.0}} {
 }
 
 # DC BENCH
-# The bench deck is taken as it stands; only its kit devices (the VDDL
-# replica) are written again, so that they can be shifted too.
-proc contrib::read_bench {path} {
+# The bench deck is taken as it stands, with the files that the configuration
+# includes (the receiver's reference) written in after its title, as signoff
+# puts them in its header. Their MOSFETs are written again so that they can
+# be shifted too, at the top level and in the bench's own subcircuits. Such a
+# subcircuit must have one instance, at the top level, so that each of its
+# device lines stands for one device; the device is named by that instance's
+# path (xref.xd1). Kit resistors and capacitors stay as written.
+proc contrib::read_bench {path {includes {}}} {
     variable kit
-    if {![file exists $path]} {
-        error "contrib: no bench $path"
-    }
-    set raw [split [spice::read_file $path] \n]
-    set lines [list [lindex $raw 0]]
-    set devices {}
-    foreach line [lrange $raw 1 end] {
-        if {[string index [string trim $line] 0] eq "+"} {
-            error "contrib: continuation lines in [file tail $path] are not read"
+    set sources {}
+    foreach source [list $path {*}$includes] {
+        if {![file exists $source]} {
+            error "contrib: no bench file $source"
         }
-        if {[regexp -nocase {^\s*x} $line]} {
-            set instance [instance [string tolower [string trim $line]]]
-            if {[dict exists $kit [dict get $instance cell]]} {
-                if {[llength [dict get $instance nodes]] != 4} {
-                    error "contrib: [dict get $instance name] has [llength [dict get $instance nodes]] nodes, a MOSFET has 4"
-                }
-                lappend devices [dict create name [dict get $instance name] cell bench \
-                    leaf [dict get $instance name] model [dict get $instance cell] \
-                    nodes [dict get $instance nodes] params [dict get $instance params]]
-                lappend lines "@DEVICE [dict get $instance name]"
-                continue
+        lappend sources [file tail $source] [split [spice::read_file $source] \n]
+    }
+    lassign $sources file deck
+    set lines [list [lindex $deck 0]]
+    set sources [list {*}[lrange $sources 2 end] $file [lrange $deck 1 end]]
+    set found {}
+    set subcircuits {}
+    set instances {}
+    foreach {file raw} $sources {
+        set inside ""
+        foreach line $raw {
+            set text [string tolower [string trim [lindex [::split $line ";"] 0]]]
+            set words [regexp -all -inline {\S+} $text]
+            if {[string index $text 0] eq "+"} {
+                error "contrib: continuation lines in $file are not read"
             }
+            switch -glob -- [lindex $words 0] {
+                .subckt {
+                    if {$inside ne "" || [llength $words] < 2} {
+                        error "contrib: unparsed line in $file: '$text'"
+                    }
+                    set inside [lindex $words 1]
+                    if {$inside in $subcircuits} {
+                        error "contrib: $inside is defined twice in the bench"
+                    }
+                    lappend subcircuits $inside
+                }
+                .ends {
+                    if {$inside eq ""} {
+                        error "contrib: .ends with no .subckt in $file"
+                    }
+                    set inside ""
+                }
+                x* {
+                    set instance [instance $text]
+                    set model [dict get $instance cell]
+                    if {[dict exists $kit $model]} {
+                        if {[llength [dict get $instance nodes]] != 4} {
+                            error "contrib: [dict get $instance name] has [llength [dict get $instance nodes]] nodes, a MOSFET has 4"
+                        }
+                        lappend found [dict create cell [expr {$inside eq "" ? "bench" : $inside}] \
+                            leaf [dict get $instance name] model $model \
+                            nodes [dict get $instance nodes] params [dict get $instance params]]
+                        lappend lines "@DEVICE [expr {[llength $found] - 1}]"
+                        continue
+                    }
+                    lappend instances [list $inside [dict get $instance name] $model]
+                }
+            }
+            lappend lines $line
         }
-        lappend lines $line
+        if {$inside ne ""} {
+            error "contrib: $inside in $file has no .ends"
+        }
     }
+
+    # instances of the bench's own subcircuits
+    set owners [dict create]
+    foreach entry $instances {
+        lassign $entry parent name model
+        if {$model ni $subcircuits} {
+            continue
+        }
+        if {$parent ne ""} {
+            error "contrib: $parent holds an instance of $model, and nested subcircuits of the bench are not read"
+        }
+        dict lappend owners $model $name
+    }
+
+    set devices {}
+    foreach device $found {
+        set cell [dict get $device cell]
+        if {$cell eq "bench"} {
+            dict set device name [dict get $device leaf]
+        } else {
+            set owner {}
+            if {[dict exists $owners $cell]} {
+                set owner [dict get $owners $cell]
+            }
+            if {[llength $owner] != 1} {
+                error "contrib: $cell holds MOSFETs and has [llength $owner] instances in the bench, not 1"
+            }
+            dict set device name [lindex $owner 0].[dict get $device leaf]
+            dict set device element [dict get $device leaf]
+        }
+        lappend devices $device
+    }
+    set lines [lmap line $lines {
+        if {[regexp {^@DEVICE (\d+)$} $line -> index]} {
+            string cat "@DEVICE " [dict get [lindex $devices $index] name]
+        } else {
+            set line
+        }
+    }]
     return [dict create lines $lines devices $devices]
 }
 
@@ -343,12 +476,44 @@ proc contrib::corner_settings {path corner} {
     error "contrib: no corner $corner in [file tail $path]"
 }
 
-# Device currents are printed after the grid, at Ix = Iy = 0 with the
-# searched VBO, when probe lists devices.
+# The options and includes of the configuration's [spice] table, which
+# signoff puts on every run of the dc bench. The flat deck needs the options
+# as well: looser tolerances let the high_po resistor model settle on a false
+# solution. Include paths are taken from the project's root.
+proc contrib::spice_table {path} {
+    if {![file exists $path]} {
+        error "contrib: no configuration $path"
+    }
+    set table ""
+    set result [dict create options "" include {}]
+    foreach line [split [spice::read_file $path] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            continue
+        }
+        if {$table ne "spice" || ![regexp {^(options|include)\M} $line -> key]} {
+            continue
+        }
+        if {$key eq "options" && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
+            dict set result options $options
+        } elseif {$key eq "include" && [regexp {^include\s*=\s*\[((?:\s*"[^"]*"\s*,?)*)\]$} $line -> list]} {
+            dict set result include [regexp -all -inline {[^",\s]+} $list]
+        } else {
+            error "contrib: unparsed line in [file tail $path]: '$line'"
+        }
+    }
+    return $result
+}
+
+# Device currents are printed after the grid, at Ix = Iy = 0, when probe
+# lists devices.
 proc contrib::dc_deck {bench settings {shifted ""} {kind ""} {value 0.0} {probe {}}} {
     set lines [list [lindex [dict get $bench lines] 0]]
     lappend lines ".include models.lib" ".include cells.spice" \
         ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
+    if {[dict exists $settings options] && [dict get $settings options] ne ""} {
+        lappend lines ".option [dict get $settings options]"
+    }
     set devices [dict create]
     foreach device [dict get $bench devices] {
         dict set devices [dict get $device name] $device
@@ -394,6 +559,7 @@ proc contrib::probe_path {device inside} {
 namespace eval contrib {
     variable running 0
     variable failures {}
+    variable accepted {}
     variable output
     variable event 0
 }
@@ -455,10 +621,36 @@ proc contrib::models {section {library ""}} {
     error "contrib: section $section of [file tail $library] has no .endl"
 }
 
+# The corner's section with its passive corner in place of the typical one,
+# as signoff writes it, since the kit pairs res and cap corners with typical
+# transistors only.
+proc contrib::corner_models {settings {suffix ""}} {
+    set text [models [dict get $settings process]$suffix]
+    set passives [dict create res typ cap typ]
+    foreach key {res cap} {
+        if {[dict exists $settings $key]} {
+            dict set passives $key [dict get $settings $key]
+        }
+    }
+    dict with passives {}
+    if {$res eq "typ" && $cap eq "typ"} {
+        return $text
+    }
+    if {[string first res_nom $text] < 0} {
+        error "contrib: section [dict get $settings process]$suffix names no passive corner to replace"
+    }
+    return [string map [list res_nom res_$res cap_nom cap_$cap \
+        res_typical__cap_typical res_${res}__cap_${cap}] $text]
+}
+
+# A job may carry accept, a command that tells whether its non-zero exit
+# still left what the study reads; such a job is listed in accepted.
 proc contrib::run_jobs {jobs limit} {
     variable running
     variable failures
+    variable accepted
     set failures {}
+    set accepted {}
     set queue $jobs
     while {[llength $queue] || $running} {
         while {$running < $limit && [llength $queue] && [llength $failures] == 0} {
@@ -495,6 +687,7 @@ proc contrib::start {job} {
 proc contrib::collect {channel job} {
     variable running
     variable failures
+    variable accepted
     variable output
     variable event
     append output($channel) [read $channel]
@@ -507,7 +700,9 @@ proc contrib::collect {channel job} {
     unset output($channel)
     set folder [dict get $job folder]
     spice::write [dict get $job log] $log
-    if {$failed} {
+    if {$failed && [dict exists $job accept] && [{*}[dict get $job accept]]} {
+        lappend accepted "[dict get $job kind] in $folder ([lindex [::split $message \n] 0])"
+    } elseif {$failed} {
         lappend failures "contrib: [dict get $job kind] failed in $folder: [spice::first_error $log [lindex [::split $message \n] 0]]"
     } elseif {[dict get $job kind] eq "ngspice"} {
         set problem [spice::first_error $log ""]
@@ -517,6 +712,14 @@ proc contrib::collect {channel job} {
     }
     incr running -1
     set event 1
+}
+
+# signoff sim exits non-zero when any row misses, at another temperature say.
+# The reference stands when the dc run at the corner reached its figure
+# script, which signoff starts only after a clean run.
+proc contrib::reference_ran {folder corner} {
+    set run [file join $folder spec dc $corner]
+    return [expr {[file exists [file join $run grid.txt]] && [file exists [file join $run post.log]]}]
 }
 
 proc contrib::log {folder} {
@@ -550,6 +753,16 @@ proc contrib::extract {shift_low shift_high ratio_low ratio_high} {
     return [list $vth $beta]
 }
 
+# median current of a size's devices at the nominal point, at least the floor
+proc contrib::extraction_current {values} {
+    variable current_floor
+    if {[llength $values] == 0} {
+        error "contrib: a size without devices"
+    }
+    set values [lsort -real $values]
+    return [expr {max([lindex $values [expr {[llength $values] / 2}]], $current_floor)}]
+}
+
 proc contrib::size_key {device} {
     return [list [dict get $device model] {*}[lsort [dict get $device params]]]
 }
@@ -579,10 +792,14 @@ proc contrib::device_deck {key current seed} {
         lappend lines "x$index d$index d$index 0 0 $model $params"
         lappend vectors v(d$index)
     }
+
+    # The sweep ends on its second point only when the step is the exact
+    # difference of the two ends as written; rounded once more it can
+    # overshoot and leave one point.
     set low [format %.6g [expr {$current * 1e6}]]
-    set high [format %.6g [expr {4 * $current * 1e6}]]
+    set high [format %.9g [expr {4 * $low}]]
     return [string map [list @SEED@ $seed @LOW@ $low @HIGH@ $high \
-        @STEP@ [format %.6g [expr {$high - $low}]] @COPIES@ [join $lines \n] \
+        @STEP@ [format %.9g [expr {$high - $low}]] @COPIES@ [join $lines \n] \
         @VECTORS@ [join $vectors] @GM@ "@m.x1.m$model\[gm\]"] \
         [spice::read_file [file join $root study contrib_device.sp]]]
 }
@@ -859,7 +1076,9 @@ proc contrib::number {value {digits 4}} {
 
 proc contrib::main {arguments} {
     variable root
+    variable accepted
     variable copies
+    variable current_floor
     variable beta_floor
     variable tolerance
     variable parts
@@ -885,9 +1104,23 @@ proc contrib::main {arguments} {
     # netlists, bench and samples
     split::sample_grids $mc $corner
     set settings [corner_settings [file join $root signoff mult4q.limits.toml] $corner]
+    set spice [spice_table [file join $root signoff mult4q.toml]]
+    dict set settings options [dict get $spice options]
     set cells [load_cells [file join $root netlist] mult4q]
-    set core [flatten $cells mult4q]
-    set bench [read_bench [file join $root bench dc.sp]]
+    set elements [flatten $cells mult4q]
+    set core [mosfets $elements]
+    set unshifted [dict create]
+    foreach element $elements {
+        if {$element ni $core} {
+            dict incr unshifted [dict get $element model]
+        }
+    }
+    set bench [read_bench [file join $root bench dc.sp] \
+        [lmap include [dict get $spice include] {file join $root $include}]]
+    set in_bench [dict create]
+    foreach device [dict get $bench devices] {
+        dict set in_bench [dict get $device name] 1
+    }
     set devices [concat $core [dict get $bench devices]]
     set groups [dict create]
     foreach device $devices {
@@ -903,17 +1136,19 @@ proc contrib::main {arguments} {
     file mkdir $folder
 
     # NOMINAL
-    set flat [flat_cell $cells mult4q $core]
+    set flat [flat_cell $cells mult4q $elements]
     set reference [file join $folder signoff]
     set nominal_folder [file join $folder nominal]
-    set section [dict get $settings process]
-    set nominal_models [models $section]
-    set mismatch_models [models ${section}_mm]
+    set nominal_models [corner_models $settings]
+    set mismatch_models [corner_models $settings _mm]
     run_jobs [list \
         [dict create folder $root kind signoff log [file join $folder signoff.log] \
             command [list signoff sim signoff/mult4q.toml dc --schematic --samples 0 \
-            --corner $corner -j 1 --out $reference]] \
+            --corner $corner -j 1 --out $reference] accept [list contrib::reference_ran $reference $corner]] \
         [spice_job $nominal_folder [dc_deck $bench $settings "" "" 0.0 $probe] $nominal_models $flat]] $jobs
+    foreach job $accepted {
+        puts "Accepted the exit of $job: the dc run at $corner went through, and signoff.log holds the rows.\n"
+    }
     set nominal [dcfig::read_grid [file join $nominal_folder grid.txt]]
     set signoff_grid [dcfig::read_grid [file join $reference spec dc $corner grid.txt]]
     set flat_figures [dcfig::figures $nominal]
@@ -946,12 +1181,12 @@ proc contrib::main {arguments} {
     }
     set size_jobs {}
     set size_currents [dict create]
+    set floored {}
     set size_seed $seed
     dict for {key values} $sizes {
-        set values [lsort -real $values]
-        set current [lindex $values [expr {[llength $values] / 2}]]
-        if {$current < 1e-9} {
-            error "contrib: [size_label $key] carries no current at the nominal point"
+        set current [extraction_current $values]
+        if {$current == $current_floor} {
+            lappend floored [size_label $key]
         }
         dict set size_currents $key $current
         set deck [device_deck $key $current $size_seed]
@@ -975,9 +1210,14 @@ proc contrib::main {arguments} {
             [number [expr {[dict get $sigma beta] * 100}] 3] |"
     }
     puts "\nEach copy's dVth and dbeta/beta solve dVgs = dVth - (I/gm) dbeta/beta at I and 4 I\
-        (I/gm = Vov/2 in strong inversion), with I/gm from the nominal run. A current-factor\
-        sigma under [expr {$beta_floor * 100}]% is applied as a step of [expr {$beta_floor * 100}]%\
-        (a current-controlled source across the channel) and its change scaled to the sigma.\n"
+        (I/gm = Vov/2 in strong inversion), with I/gm from the nominal run. I is the median\
+        current of the size at the nominal point, and at least [number [expr {$current_floor * 1e6}]] uA.\
+        A current-factor sigma under [expr {$beta_floor * 100}]% is applied as a step of\
+        [expr {$beta_floor * 100}]% (a current-controlled source across the channel) and its\
+        change scaled to the sigma.\n"
+    if {[llength $floored]} {
+        puts "Taken at the floor: [join $floored {, }].\n"
+    }
     dict for {key sigma} $sigmas {
         puts "sigma_vth_mv_[size_label $key] = [number [expr {[dict get $sigma vth] * 1e3}]]"
         puts "sigma_beta_pct_[size_label $key] = [number [expr {[dict get $sigma beta] * 100}]]"
@@ -1005,12 +1245,12 @@ proc contrib::main {arguments} {
             set step [lindex [dict get $steps $name $kind] 0]
             foreach sign {plus minus} factor {1 -1} {
                 set value [expr {$factor * $step}]
-                if {[dict get $device cell] eq "bench"} {
+                if {[dict exists $in_bench $name]} {
                     set deck [dc_deck $bench $settings $name $kind $value]
                     set text $flat
                 } else {
                     set deck [dc_deck $bench $settings]
-                    set text [flat_cell $cells mult4q $core $name $kind $value]
+                    set text [flat_cell $cells mult4q $elements $name $kind $value]
                 }
                 lappend shift_jobs [spice_job [file join $folder shift [format %03d $index]_${kind}_$sign] \
                     $deck $nominal_models $text]
@@ -1060,6 +1300,14 @@ proc contrib::main {arguments} {
     }
     puts "\nThe devices of $cancel (cancel) are a group of their own.\
         Linearity is the residual of each grid change after a fit on 1, x, y, x^2, y^2 and x*y.\n"
+    if {[dict size $unshifted]} {
+        set listed {}
+        dict for {model count} $unshifted {
+            lappend listed "$count $model"
+        }
+        puts "Not shifted, as drawn in the flat deck: [join $listed {, }]. The kit gives its\
+            resistors a mismatch of their own, which the samples draw and the prediction leaves out.\n"
+    }
     foreach measure [dict keys $measures] {
         puts "largest_$measure = [largest $shares $measure]"
     }
@@ -1068,7 +1316,7 @@ proc contrib::main {arguments} {
             continue
         }
         foreach measure [dict keys $measures] {
-            puts "share_${measure}_[string map {" " _} [string tolower $group]] = [format %.2f [dict get $shares $group $measure]]"
+            puts "share_${measure}_[string map {" " _ - _} [string tolower $group]] = [format %.2f [dict get $shares $group $measure]]"
         }
     }
     foreach part $parts {
@@ -1100,6 +1348,7 @@ proc contrib::main {arguments} {
         set last $time
     }
     puts "shifted_decks = [llength $shift_jobs]"
+    puts "unshifted_devices = [tcl::mathop::+ 0 {*}[dict values $unshifted]]"
     puts "seconds = [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]"
     if {[llength $outside]} {
         puts "verdict: FAIL, the prediction of [join $outside {, }] is more than [expr {round($tolerance * 100)}]% from the samples"

@@ -211,3 +211,30 @@ test cal-pipe-error "an ngspice error stops the run" -body {
     close $pipe
     list $caught [string match "calibrate: ngspice: *" $message]
 } -result {1 1}
+
+# STUDY DECK
+# The study instantiates the core alone, so its configuration must list core
+# and every cell under it, and the instance must match the ports of core.
+proc cal_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test cal-deck-core "the study deck instantiates core with its ports" -body {
+    regexp -line -nocase {^\.subckt\s+core\s+(.*)$} [cal_file netlist/core.spice] -> ports
+    regexp -line -nocase {^xdut\s+(.*\S)\s*$} [cal_file study/calibration.sp] -> nodes
+    list [lindex $nodes end] [llength [lrange $nodes 0 end-1]] [llength $ports]
+} -result {core 7 7}
+
+test cal-deck-cells "the study configuration lists core and the cells under it" -body {
+    set listed [regexp -all -inline -line {^name = "(\w+)"$} [cal_file study/calibration.toml]]
+    set cells {}
+    foreach {line name} $listed {
+        lappend cells $name
+    }
+    set wanted [lsort -unique [lmap {line model} [regexp -all -inline -line {^X\S*\s.*\s(sqc?)\s*$} \
+        [cal_file netlist/core.spice]] {set model}]]
+    list [expr {"core" in $cells}] [lmap cell $wanted {expr {$cell in $cells}}]
+} -result {1 {1 1}}

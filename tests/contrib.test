@@ -70,6 +70,33 @@ test contrib-netlist-ports "an instance with the wrong node count fails" -body {
     contrib::flatten [contrib::load_cells [file join $scratch ports] top] top
 } -returnCodes error -match glob -result {*x1 has 1 nodes, pair has 2 ports}
 
+# RESISTORS AND CAPACITORS
+set passives [file join $scratch passives]
+write_text [file join $passives top.spice] {.subckt top A B VSS
+XM A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+XR A MID VSS sky130_fd_pr__res_high_po_0p35 l=35
+XC MID VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+}
+
+test contrib-passive-lines "a resistor and a capacitor are written as drawn and left out of the shifted devices" -body {
+    set devices [contrib::flatten [contrib::load_cells $passives top] top]
+    set lines {}
+    foreach device $devices {
+        lappend lines {*}[contrib::device_lines $device]
+    }
+    list $lines [lmap device [contrib::mosfets $devices] {dict get $device name}]
+} -result {{{xm a b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2} {xr a mid vss sky130_fd_pr__res_high_po_0p35 l=35} {xc mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5}} xm}
+
+test contrib-passive-shift "a resistor is not shifted" -body {
+    contrib::device_lines [lindex [contrib::flatten [contrib::load_cells $passives top] top] 1] vth 0.005
+} -returnCodes error -result {contrib: xr is a sky130_fd_pr__res_high_po_0p35, which is not shifted}
+
+test contrib-passive-nodes "a resistor with two nodes fails" -body {
+    write_text [file join $scratch two top.spice] ".subckt top a b\nXR a b sky130_fd_pr__res_high_po_0p35 l=35\n.ends\n"
+    contrib::flatten [contrib::load_cells [file join $scratch two] top] top
+} -returnCodes error -result {contrib: xr has 2 nodes, sky130_fd_pr__res_high_po_0p35 has 3}
+
 # GROUPS
 proc made_up_device {name cell} {
     return [dict create name $name cell $cell leaf [lindex [split $name .] end]]
@@ -77,28 +104,200 @@ proc made_up_device {name cell} {
 
 test contrib-groups "devices fall in their groups by cell and name" -body {
     set result {}
-    foreach {name cell} {xsqx.xn3 sqc xsqy.xp1 sqc xsqx.xk5 sqc xsqy.xvb sqc xsqx.xsq.xo1 sq
-            xsum.xto sq xsum.xc5 sq xcan.xo1 sq xcan.xp sq xmo4 mult4q xmc2 mult4q xreplicap bench} {
-        lappend result [contrib::group [made_up_device $name $cell]]
+    foreach {name cell group} {
+        xcore.xsqx.xn3 sqc {input squarer}
+        xcore.xsqy.xp1 sqc {input squarer}
+        xcore.xsqx.xk5 sqc {copy diodes}
+        xcore.xsqy.xua sqc {copy A outputs}
+        xcore.xsqy.xvb sqc {copy B outputs}
+        xcore.xsum.xn sq {sq pairs}
+        xcore.xsqx.xsq.xo1 sq {I1 chain}
+        xcore.xsum.xo5 sq {I5 chain}
+        xcore.xsum.xto sq {turn mirrors}
+        xcore.xsum.xc5 sq {chain cascodes}
+        xcore.xcan.xo1 sq cancel
+        xcore.xcan.xp sq cancel
+        xcore.xmo4 core outmirror
+        xcore.xmi1 core outmirror
+        xcore.xmc2 core {outmirror cascode}
+        xibm.xi0_12 ibm {IBIAS mirror}
+        xibm.xc3 ibm {IBIAS mirror}
+        xrail.xsd_3 rail {rail source and shunt}
+        xrail.xcd rail {rail source and shunt}
+        xrail.xs_26 rail {rail source and shunt}
+        xrail.xsc_1 rail {rail source and shunt}
+        xrail.xsh_2 rail {rail source and shunt}
+        xrail.xp0 rail {rail reference and follower}
+        xrail.xn_2 rail {rail reference and follower}
+        xrail.xm1c rail {rail reference and follower}
+        xrail.xmdc rail {rail reference and follower}
+        xstart.xsu3 startup start-up
+        xbias.xpv vbias {VCN generator}
+        xbias.xvs vbias {VCN generator}
+        xbias.xpb vbias {VBO generator}
+        xref.xo2 receiver_ibias {receiver model}
+    } {
+        set got [contrib::group [made_up_device $name $cell]]
+        if {$got ne $group} {
+            lappend result "$name: $got"
+        }
     }
-    join $result ,
-} -result {input squarer,input squarer,copy diodes,copy B outputs,I1 chain,turn mirrors,chain cascodes,cancel,cancel,outmirror,outmirror cascode,bench replica}
+    set result
+} -result {}
 
 test contrib-groups-unknown "a device that no group takes fails" -body {
-    contrib::group [made_up_device xsqx.xw1 sqc]
-} -returnCodes error -match glob -result {contrib: no group takes xsqx.xw1*}
+    contrib::group [made_up_device xcore.xsqx.xw1 sqc]
+} -returnCodes error -match glob -result {contrib: no group takes xcore.xsqx.xw1*}
 
-test contrib-groups-netlist "every device of mult4q and the dc bench has a group" -body {
-    set devices [contrib::flatten [contrib::load_cells netlist mult4q] mult4q]
-    lappend devices {*}[dict get [contrib::read_bench bench/dc.sp] devices]
+test contrib-groups-bench "a MOSFET at the top level of the bench has no group" -body {
+    contrib::group [made_up_device xreplicap bench]
+} -returnCodes error -result {contrib: no group takes xreplicap (in bench)}
+
+test contrib-groups-order "the group names end with cancel and the receiver model" -body {
+    lrange [contrib::group_names] end-2 end
+} -result {{VBO generator} cancel {receiver model}}
+
+# The dc bench is read with the files that the configuration includes, as
+# the study reads it.
+test contrib-groups-netlist "every MOSFET of mult4q and the dc bench has a group, and only resistors and capacitors are left" -body {
+    set elements [contrib::flatten [contrib::load_cells netlist mult4q] mult4q]
+    set devices [contrib::mosfets $elements]
+    set bench [dict get [contrib::read_bench bench/dc.sp \
+        [dict get [contrib::spice_table signoff/mult4q.toml] include]] devices]
+    lappend devices {*}$bench
     set missing {}
     foreach device $devices {
         if {[catch {contrib::group $device}]} {
             lappend missing [dict get $device name]
         }
     }
-    list [expr {[llength $devices] > 2}] $missing
-} -result {1 {}}
+    set others [lsort -unique [lmap element $elements {
+        if {$element in $devices} continue
+        dict get $element model
+    }]]
+    set receiver [lsort -unique [lmap device $bench {contrib::group $device}]]
+    list [expr {[llength $devices] > 100}] $receiver $missing $others
+} -result {1 {{receiver model}} {} {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__res_high_po_0p35}}
+
+# BENCH
+# A made-up bench: a subcircuit of its own with a MOSFET and a current
+# source, one instance of it, and the cell under test.
+set made_up_bench [file join $scratch bench.sp]
+write_text $made_up_bench {made-up bench
+.subckt source VDD OUT
+iref g 0 1u
+XA OUT G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
+.ends
+vdd vdd 0 3.3
+xsrc vdd in source
+xdut vdd 0 in top
+.control
+op
+quit 0
+.endc
+.end
+}
+
+test contrib-bench-subcircuit "a MOSFET of a bench subcircuit is named by its instance and written in place" -body {
+    set bench [contrib::read_bench $made_up_bench]
+    set device [lindex [dict get $bench devices] 0]
+    set deck [contrib::dc_deck $bench {temp 27 vdd 3.3 options "reltol=1e-5"} xsrc.xa vth 0.002 \
+        [list xsrc.xa [contrib::probe_path $device ""]]]
+    list [dict get $device name] [dict get $device cell] [join [lrange [split $deck \n] 0 12] |] \
+        [lsearch -inline [split $deck \n] {let current*}]
+} -result [list xsrc.xa source [join {
+    {made-up bench} {.include models.lib} {.include cells.spice} {.temp 27} {.param vdd=3.3} {.option reltol=1e-5}
+    {.subckt source VDD OUT} {iref g 0 1u} {vth_xa g xa_gate -0.002} {xa out xa_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2}
+    .ends {vdd vdd 0 3.3} {xsrc vdd in source}
+} |] {let current = @m.xsrc.xa.msky130_fd_pr__pfet_g5v0d10v5[id]}]
+
+# The same subcircuit from a file that the configuration includes: its lines
+# come after the title, ahead of the deck's own.
+test contrib-bench-include "a MOSFET of an included subcircuit is read as one of the deck" -body {
+    set deck [file join $scratch included.sp]
+    set source [file join $scratch source.spice]
+    write_text $deck "made-up bench\nvdd vdd 0 3.3\nxsrc vdd in source\n.end\n"
+    write_text $source ".subckt source VDD OUT\nXA OUT OUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2\n.ends\n"
+    set bench [contrib::read_bench $deck [list $source]]
+    list [lmap device [dict get $bench devices] {dict get $device name}] [dict get $bench lines]
+} -result {xsrc.xa {{made-up bench} {.subckt source VDD OUT} {@DEVICE xsrc.xa} .ends {} {vdd vdd 0 3.3} {xsrc vdd in source} .end {}}}
+
+test contrib-bench-include-missing "a missing include fails" -body {
+    contrib::read_bench $made_up_bench [list [file join $scratch no_source.spice]]
+} -returnCodes error -match glob -result {contrib: no bench file *no_source.spice}
+
+test contrib-bench-twice "a bench subcircuit with MOSFETs and two instances fails" -body {
+    set path [file join $scratch twice.sp]
+    write_text $path "twice\n.subckt source VDD OUT\nXA OUT OUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2\n.ends\nx1 vdd a source\nx2 vdd b source\n.end\n"
+    contrib::read_bench $path
+} -returnCodes error -result {contrib: source holds MOSFETs and has 2 instances in the bench, not 1}
+
+test contrib-bench-defined-twice "a subcircuit in both the deck and an include fails" -body {
+    contrib::read_bench $made_up_bench [list [file join $scratch source.spice]]
+} -returnCodes error -result {contrib: source is defined twice in the bench}
+
+test contrib-bench-nested "a bench subcircuit inside another fails" -body {
+    set path [file join $scratch nested.sp]
+    write_text $path "nested\n.subckt inner A\nXA A A 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends\n.subckt outer A\nxi A inner\n.ends\nxo a outer\n.end\n"
+    contrib::read_bench $path
+} -returnCodes error -result {contrib: outer holds an instance of inner, and nested subcircuits of the bench are not read}
+
+test contrib-bench-missing "a missing bench fails" -body {
+    contrib::read_bench [file join $scratch no_bench.sp]
+} -returnCodes error -match glob -result {contrib: no bench file *no_bench.sp}
+
+# SETTINGS
+test contrib-spice "the options and includes of the spice table" -body {
+    set path [file join $scratch options.toml]
+    write_text $path [join {
+        {[library]} {options = "other"} {} {[spice]} {options = "reltol=1e-5 abstol=1e-14"  # tight}
+        {include = ["bench/one.spice", "bench/two.spice"]} {} {[[cell]]} {include = "other"}
+    } \n]\n
+    contrib::spice_table $path
+} -result {options {reltol=1e-5 abstol=1e-14} include {bench/one.spice bench/two.spice}}
+
+test contrib-spice-none "a configuration without a spice table gives no options and no includes" -body {
+    set path [file join $scratch plain.toml]
+    write_text $path "\[library\]\ncells = \[\"a\"\]\n"
+    contrib::spice_table $path
+} -result {options {} include {}}
+
+test contrib-spice-garbled "garbled options fail" -body {
+    set path [file join $scratch garbled.toml]
+    write_text $path "\[spice\]\noptions = reltol=1e-5\n"
+    contrib::spice_table $path
+} -returnCodes error -result {contrib: unparsed line in garbled.toml: 'options = reltol=1e-5'}
+
+test contrib-spice-garbled-include "an include that is no list of strings fails" -body {
+    set path [file join $scratch garbled.toml]
+    write_text $path "\[spice\]\ninclude = \"bench/one.spice\"\n"
+    contrib::spice_table $path
+} -returnCodes error -result {contrib: unparsed line in garbled.toml: 'include = "bench/one.spice"'}
+
+test contrib-spice-missing "a missing configuration fails" -body {
+    contrib::spice_table [file join $scratch none.toml]
+} -returnCodes error -match glob -result {contrib: no configuration *none.toml}
+
+test contrib-corner-passives "ss takes the high resistor and capacitor corner, tt the typical one" -body {
+    set settings [contrib::corner_settings signoff/mult4q.limits.toml ss]
+    set slow [contrib::corner_models $settings]
+    set typical [contrib::corner_models [contrib::corner_settings signoff/mult4q.limits.toml tt]]
+    list [regexp {res_high__cap_high\.spice} $slow] [regexp {parameters_res_high\.spice} $slow] \
+        [regexp {res_nom|typical} $slow] [regexp {res_typical__cap_typical\.spice} $typical]
+} -result {1 1 0 1}
+
+# EXTRACTION CURRENT
+test contrib-current-median "the median current of a size, in either order" -body {
+    lmap values {{3e-6 1e-6 2e-6} {2e-6 3e-6 1e-6} {1e-6 2e-6 3e-6}} {
+        format %.3g [contrib::extraction_current $values]
+    }
+} -result {2e-06 2e-06 2e-06}
+
+test contrib-current-floor "a size just under the floor is taken at it, one just over at its own" -body {
+    lmap values {{0.49e-6} {0.51e-6} {0.0 1e-8 0.0}} {
+        format %.3g [contrib::extraction_current $values]
+    }
+} -result {5e-07 5.1e-07 5e-07}
 
 # EXTRACTION
 # Hand values: dVth = 6 mV and dbeta/beta = 2% with I/gm = 0.13 V and 0.26 V
@@ -231,6 +430,40 @@ test contrib-run-failed "a deck that ngspice rejects fails the runs" -body {
     contrib::run_jobs [list [contrib::spice_job [file join $scratch broken] \
         "broken deck\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n" ""]] 1
 } -returnCodes error -match glob -result {contrib: ngspice *broken*}
+
+# A job that exits non-zero fails the runs unless its accept command passes it.
+test contrib-run-accepted "a failed job that its accept command passes is listed" -body {
+    set folder [file join $scratch accepted]
+    file mkdir $folder
+    contrib::run_jobs [list [dict create folder $folder kind check log [file join $folder log] \
+        command {sh -c {exit 1}} accept {string is true 1}]] 1
+    llength $contrib::accepted
+} -result 1
+
+test contrib-run-refused "a failed job that its accept command refuses fails the runs" -body {
+    set folder [file join $scratch refused]
+    file mkdir $folder
+    contrib::run_jobs [list [dict create folder $folder kind check log [file join $folder log] \
+        command {sh -c {exit 1}} accept {string is true 0}]] 1
+} -returnCodes error -match glob -result {contrib: check failed in *refused*}
+
+test contrib-reference-ran "the reference stands with its grid and figure script log, not without the latter" -body {
+    set run [file join $scratch reference spec dc tt]
+    file mkdir $run
+    write_text [file join $run grid.txt] "0 0 0 0\n"
+    set before [contrib::reference_ran [file join $scratch reference] tt]
+    write_text [file join $run post.log] "fs_ua = 0.77\n"
+    list $before [contrib::reference_ran [file join $scratch reference] tt] [contrib::reference_ran [file join $scratch reference] ss]
+} -result {0 1 0}
+
+# With the high end rounded to six digits, 4.00291 uA gave a step of 12.0087
+# against ends 4.00291 and 16.0116, and the sweep kept only its first point.
+test contrib-device-sweep "the device sweep ends exactly on four times its start" -body {
+    set key {sky130_fd_pr__pfet_g5v0d10v5 w=7 l=2}
+    lmap current {4.00291e-6 1.75e-6} {
+        lsearch -inline [split [contrib::device_deck $key $current 1] \n] {dc vbias*}
+    }
+} -result {{dc vbias 4.00291 16.01164 12.00873} {dc vbias 1.75 7 5.25}}
 
 # KIT VALUE
 # The kit states sigma Vth = 8.2 mV um / sqrt(W L) for nfet_g5v0d10v5; the
