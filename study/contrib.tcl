@@ -44,7 +44,7 @@ namespace eval contrib {
         "rail source and shunt"        {rail {xsd* xcd* xs_* xsc_* xsh*}}
         "rail reference and follower"  {rail {xp0* xpn* xn_* xm1* xmd*}}
         "start-up"                     {startup {xsu*}}
-        "VCN generator"                {vbias {xpv xvs}}
+        "VCN generator"                {vbias {xpv* xvs*}}
         "VBO generator"                {vbias {xpb}}
         "receiver model"               {receiver_ibias {*}}
     }
