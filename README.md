@@ -15,7 +15,7 @@ magic -dnull -noconsole        # from the project root, which holds .magicrc
 
 Each call writes `NAME.mag` into `build/mag` (or `$POWCELLS_MAG`); the array and the ring hold the cell they are given as instances, so it must be written first. A bad argument stops the call with a one-line error, and nothing is written. `doc/powcells.md` describes the commands, the layout of a row, the array, the ring with its deep n-well and the ring check. pow::block, which places and routes a block from its spec file, is not written yet.
 
-mult4q exists so far as a transistor-level netlist judged on its schematic, with its rail and bias still supplied by the benches. `doc/mult4q.md` describes the design and its results, `doc/design_review.rst` the review cases and their fixes, `doc/sizing.md` the report of the sizing script, and `signoff/pending` every item not met or not built yet.
+mult4q exists so far as a transistor-level netlist judged on its schematic, with its own rail, IBIAS mirror, start-up and cascode biases, so that it runs from VDD, VSS and IBIAS alone. `doc/mult4q.md` describes the design and its results, `doc/design_review.rst` the review cases and their fixes, `doc/sizing.md` the report of the sizing script, and `signoff/pending` every item not met or not built yet.
 
 ## Set-up and main job
 
@@ -61,10 +61,10 @@ Magic, netgen, ngspice, KLayout and signoff are part of the machine image and ar
 | --- | --- |
 | powcells/ | the Tcl package: rules, device rows, pair, mirror, array, ring, the .mag reader and the ring check |
 | cells/ | one script per library test cell, and the build driver |
-| netlist/ | SPICE subcircuits that LVS holds the layouts to, hand-written but for the arrays, which `netlist/array.tcl` types out |
+| netlist/ | SPICE subcircuits that LVS holds the layouts to, hand-written but for the arrays, which `netlist/array.tcl` types out, and the IBIAS mirror and rail, which `netlist/bias.tcl` types out |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | tests/ | own tests, fault patches (tests/faults), inputs (tests/cases, tests/fixtures) |
 | doc/ | design notes, design review table, CI time record |
-| bench/ | the dc and ac benches of mult4q that signoff runs, with their figure scripts |
+| bench/ | the dc, ac, rail, startup and psr benches of mult4q that signoff runs, with their figure scripts, and the model of the receiver's reference that feeds IBIAS |
 | study/ | study decks and scripts that signoff does not judge: the scaling and core studies, the split of a dc grid, the mismatch contribution analysis and the calibration study with its own signoff configuration |
 | sizing/ | the sizing script (`make size`), its ngspice runner, design values, pole decks and squarer bench |

@@ -74,7 +74,7 @@ L = 2 µm lies on the edge between two model bins of the kit. A device written t
 
 ## Schematic results
 
-The core netlist (`netlist/mult4q.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica forced to Iq_u = 0.175·IBIAS, VCN = 1.75 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`signoff sim signoff/mult4q.toml dc` and `ac --schematic` at every corner, commit a7bdf00):
+Since the rail and bias were built, the benches run the whole block, and its figures are in Rail and bias. Before that, the core netlist (then `netlist/mult4q.spice`, now `netlist/core.spice`) was run through the dc and ac benches of signoff on the schematic, with VDDL from a unit-pair replica forced to Iq_u = 0.175·IBIAS, VCN = 1.75 V and VBO set so that the outmirror input drain sits at 1.65 V with both inputs at zero (`signoff sim signoff/mult4q.toml dc` and `ac --schematic` at every corner, commit a7bdf00):
 
 | Corner | VDDL (V) | VBO (V) | FS (µA) | Linearity (% of FS) | Feedthrough (% of FS) | Offset, no mismatch (% of FS) | Supply (µA) | Bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -289,26 +289,84 @@ That leaves 2 µA against estimates of the rail that are not built, which is too
 
 The device rows of the five words, segmented as above with unit-sized cells and ladder devices, 0.5/0.5 µm switches and the taps, come to about 4800 µm² before routing (offset 820, odd 2210 and even 1730 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will be missed by a wide margin unless the drawn words use fewer devices than this estimate.
 
-## Rail and bias (second plan, under review)
+## Rail and bias
 
-A first plan (a series-pass flipped voltage follower, IBIAS straight into a five-unit replica) was reviewed before design work and not accepted: its VDDL rejection reached 50 to 53 dB at 1 MHz against 60 to 65 dB, a capacitor on VDDL only lowered its 48 degrees of margin, and no pass size fitted both ss at full load and ff at light load (doc/design_review.rst, sixth review). The review found that a shunt follower met rejection and margin, but that its standing current would take the block to about 157 µA. The second plan therefore first takes current out of the core.
+mult4q runs from VDD, VSS and IBIAS alone (netlist/mult4q.spice). The core sits on VDDL, a shunt-regulated rail that settles where a unit pair at Iq_u = 0.175·IBIAS would sit, and VCN and VBO come from VDDL. The design started from the third plan and its changes R8-1 to R8-6 (doc/design_review.rst, eighth review). Where the build departs from the plan, the reason is given below, and the eleventh review covers the departures.
 
-- **Output chains of one unit** (taken into the design after the seventh review). Every sq gets a chain of one unit per side instead of two, so each squarer term, the outmirror and the cancel branch carry half the current. The output becomes Ix·Iy/(64·Iq_u), about 0.9 µA at full scale, and the psr allowance FS/100 per volt halves with it. The rail and reference paths scale with the currents, so their share in dB is unchanged; the coupling share falls to about 0.25 fF from any VDD-following node to OUT. By the square law at Ix = Iy = −10 µA, IBIAS +5%, this saves about 31 µA.
-- **Shunt follower.** A cascoded PMOS current source from VDD feeds VDDL with a little more than the largest current the core draws; an NMOS shunt from VDDL to VSS takes the rest. The shunt's gate is node Y of a follower whose input device is a PMOS unit with its source on VDDL and its gate on the replica's squarer node N, pulled down by an NMOS unit on N, both cascoded; a small capacitor from Y to VSS sets the dominant pole. VDD ripple reaches VDDL only through the cascoded source, and the loop holds VDDL at the replica voltage.
-- **IBIAS.** IBIAS flows into a cascoded NMOS mirror of our own; a cascoded PMOS mirror on VDD returns Iref into the replica, so REF no longer sits on the pin and the receiver's source sees a low-impedance node near 1.2 V. The replica is sized so that Iq_u = 1.75 µA at IBIAS = 10 µA. A start-up path keeps the replica and the follower from resting at zero.
-- **VCN and VBO.** VCN comes from one NMOS diode of 0.42/8 µm fed with Iq_u from VDDL (the sixth review found 1.63 to 1.87 V over the corners, with linearity at most 1.14% of FS); it is checked against the window at every corner and IBIAS within 5%. VBO comes from a PMOS unit on VDDL into a poly resistor set for 0.22 V, and the trim range grows by about 11% of FS for its spread.
+| Cell | Contents | Branches |
+| --- | --- | --- |
+| ibm | IBIAS into 40 mirror units of 0.85/8 µm under cascodes whose gates sit on the pin, about 17 kΩ (high_po) above the mirror gate | sinks 7/40 of IBIAS from OREF, 16/40 from OSRC, 4/40 from OCAS |
+| rail | source from VDD: 25 fingers of 7/4 µm under 12 cascodes of 7/0.5 µm, gates from a four-finger diode on OSRC and a 1/6 µm diode on OCAS | about 100 µA into VDDL |
+| | reference: OREF diode XP0 (PMOS unit at Iq_u) mirrored into two NMOS unit diodes on N | 2·Iq_u |
+| | follower: XM1 (PMOS unit, gate N, source VDDL) against XMD (NMOS unit on N, under a cascode on VCN), output Y | Iq_u |
+| | shunt XSH (two 2/1 µm NMOS, gate YG, joined to Y in mult4q), 130 kΩ and 72 fF from Y to VSS, 0.8 pF MIM bypass on VDDL | what the core leaves |
+| startup | pulls Y low while N carries no current | about 10 nA |
+| vbias | VCN: Iq_u into an NMOS unit diode under a fixed high_po drop; VBO: Iq_u into a high_po resistor, with 0.3 pF to VSS | 2·Iq_u |
 
-The rail bench measures the DC droop over the full rail-current range, the output impedance up to 4 MHz and the phase margin of the loop; the startup bench ramps VDD in 10 µs; the psr bench puts 1 V at 1 MHz on VDD at the nine input points and prints each path alone (rail, reference through the IBIAS mirror, VCN and VBO).
+XM1 carries Iq_u only when VDDL = V(N) + Vsg of a PMOS unit at Iq_u. N is the gate voltage of an NMOS unit at Iq_u, so VDDL is the rail the squarers need, whatever the corner. The rail bench holds VDDL within 2.4 mV of a unit pair forced to 0.175·IBIAS over the whole DC grid.
 
-## Rail and bias (third plan, the starting point of the design)
+Changes from the third plan:
 
-This plan was reviewed before design work (doc/design_review.rst, eighth review): with sizes of the review's own choosing it met the psr row at 43.8 dB and kept every DC row, and the design starts from it with the changes of R8-1 to R8-6. The seventh review took the one-unit chains into the design and left four serious cases for the rail (R7-1 to R7-4). The third plan answers them as follows; everything not named here stays as in the second plan.
+- **No cascode on XM1.** Its drain on Y keeps its source-drain voltage near a diode's. A cascode with its gate on VSS was left below its Vdsat at tt, ss, ff and fs at the shunt's largest current (`make size`), and dropping it raised the margin by about 5 degrees.
+- **No cascode on the N feed.** VDDL − V(N) is the Vsg of a PMOS unit at Iq_u, which is exactly the source-drain voltage of the OREF diode, so the feed copies its current without one.
+- **Source bias.** The main and cascode gates come from two diodes of their own. A single diode leg with a resistor between the two gates let the cascode gate's load pull current through the resistor, so the main gates did not follow VDD and the source delivered about 7 µA per volt of VDD at 1 MHz.
+- **VCN from a unit and a resistor.** From sweeps of the dc bench with an ideal VCN (below), the VCN of least linearity at each corner lies about 0.55 V above the unit's gate voltage at Iq_u. The plan's NMOS stack (16/2 µm over a unit, body on its source) gave 1.93, 2.00, 1.86, 1.80 and 2.06 V at tt, ss, ff, sf and fs, which is outside the sf and fs windows.
+- **high_po resistors.** The kit's xhigh_po model becomes a negative resistance at a few hundred volts. The dc sweep of the first build converged onto such states (VCN near −1900 V) at single grid points, so every resistor is high_po, whose model is linear. The same runs showed the grid needs reltol = 1e-5 (signoff/mult4q.toml, `[spice]`), because the figures differ by nA against a supply of about 120 µA.
+- **Bypass capacitors.** Near the loop's unity gain the rail's impedance is about 5 kΩ. Without the 0.8 pF on VDDL and the 0.3 pF on VBO, the core's signal current moved VDDL and VBO enough to take the lowest bandwidth to 23 MHz.
+- **Matching.** The eleventh review found that the shunt could run out of current under mismatch (2 of 40 samples at tt with the first sizes). The ibm units are long, and the source's diode is four fingers, which brought the standard deviation of the shunt current at (−10, −10) from 4.6 to 2.5 µA at tt (Mismatch of the rail). The VCN feed and diode are stacked pairs of units.
 
-- **No PMOS replica on VDD.** The follower's input device M1 is a PMOS unit at exactly Iq_u (its pull-down is an NMOS unit on N), so VDDL = V(N) + Vsg of a PMOS unit at Iq_u, which is the rail every squarer needs, whatever feeds N. N therefore only has to sit at the gate voltage of an NMOS unit at Iq_u: it is the drain of an NMOS diode of unit devices, and no PMOS replica and no REF node remain.
-- **Feeding N from VDDL.** IBIAS flows into a cascoded NMOS mirror of our own (input near 1.2 V, like IX and IY), whose output sinks a fixed fraction of IBIAS from a PMOS diode on VDDL; a cascoded PMOS output on VDDL sources Iq_u times the number of diode units into N. Ripple on N then comes only through VDDL, already 65 dB down, instead of through a source on VDD (R7-1).
-- **Start-up.** Because N is fed from VDDL and VDDL follows N, a start-up branch pulls Y (the shunt's gate) low until N carries current, and then turns off.
-- **Loop.** The capacitor on Y gets a series resistor, so that a zero near the second pole (at VDDL) restores the margin without the large capacitor that cost rejection (R7-2); margin and rejection are held together at (+10, +10) and (−10, +10) µA.
-- **VCN and VBO.** Both are fed from devices whose gates follow VDDL (a PMOS diode on VDDL carrying a copy of the N current), not from gates on N, so their ripple tracks VDDL instead of growing above it (R7-4). VCN is set to the 1.70 to 1.85 V window above with a two-device NMOS stack whose lower device is a unit (R7-3).
+Junction areas are given only for the devices whose n-well sits on VDD and for the ibm drains on OSRC and OCAS, because those junctions carry VDD ripple. The other devices, like the core's, have none until extraction.
+
+### Results
+
+Every bench on the schematic of the whole block, commit a9c207e, IBIAS 10 µA (`signoff sim signoff/mult4q.toml dc ac rail startup psr --schematic --samples 0`):
+
+| Corner | VDDL (V) | VCN (V) | VBO (V) | Linearity (% of FS) | Feedthrough (% of FS) | Offset, no mismatch (% of FS) | Supply (µA) | Bandwidth (MHz) | psr (dB) | Margin (degrees) | Start-up (µs) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.426 | 1.712 | 0.342 | 0.63 | 0.45 | −0.37 | 120.8 | 30.6 | 43.5 | 76.4 | 8.1 |
+| ss | 2.513 | 1.811 | 0.376 | 1.04 | 0.23 | 2.75 | 120.5 | 30.8 | 42.5 | 78.5 | 8.5 |
+| ff | 2.338 | 1.604 | 0.302 | 0.35 | 0.75 | −4.19 | 121.2 | 30.3 | 44.4 | 73.1 | 7.8 |
+| sf | 2.439 | 1.639 | 0.341 | 1.19 | 0.32 | 2.47 | 120.3 | 30.2 | 42.8 | 76.9 | 8.2 |
+| fs | 2.412 | 1.785 | 0.343 | 0.95 | 0.59 | −3.16 | 121.3 | 31.0 | 44.2 | 76.2 | 8.1 |
+
+At IBIAS 9.5 and 10.5 µA the same runs give linearity up to 1.38% of FS (sf, 10.5 µA), feedthrough up to 0.80% (ff, 9.5 µA), supply up to 127.2 µA (fs, 10.5 µA), bandwidth at least 29.9 MHz, psr at least 42.2 dB (ss, 9.5 µA), margin at least 72.1 degrees (ff, 9.5 µA), VDDL within 2.4 mV of the unit pair's rail, droop at most 1.2 mV and start-up within 8.5 µs. The supply figure counts the current into IBIAS and everything else from VDD. With the calibration plan's 21.5 µA of trims it comes to 148.7 µA at fs and 10.5 µA, against 150.
+
+The outmirror input drain sits 0.07 V off the OUT level at some corners, because VBO is a resistor drop and the resistor does not track the PMOS threshold. That moves the untrimmed offset to between −4.2 and +2.8% of FS, which the offset word's range (about ±200% of FS) takes.
+
+The loop's margin is read by the rail bench from a break between Y and YG, with 0.3 pF of tub capacitance on VDDL. The break drives the shunt gate from an ideal source, which reads the margin 1 to 3 degrees higher than a Middlebrook injection at the same place (scratch runs at tt, ff and fs at commit dfe7315, before the last rail changes).
+
+### Supply rejection
+
+The psr bench puts 1 V of 1 MHz on VDD and on the supplies of the model of the receiver's reference (bench/receiver_ibias.spice) at the nine input points. The worst point is always (+10, −10) µA. By path at that point (commit a9c207e), the rail's share is 46.7 to 49.1 dB below FS, the reference's (ripple into IBIAS) 48.5 to 49.8 dB, VCN's 69.0 to 73.3 dB and VBO's 78.1 to 78.7 dB. The row is met at every corner and IBIAS with at least 42.2 dB. The plan asked for a margin of 6 dB on the schematic (R8-1), and 2.2 dB is left. This stands in signoff/pending as `powcells:psr_margin`, with the two paths that would have to improve.
+
+The port table states what the receiver's reference must meet. The model is a cascoded PMOS mirror on VDD whose cascode gate comes from a diode of its own, so its output stays in saturation for pin levels up to about 2 V. It delivers 28 to 30 nA of 1 MHz ripple per volt of supply into the pin. An earlier model with a stacked-diode cascode left its cascode in triode at ss, where the reference path alone took psr to 34 dB.
+
+### VCN windows
+
+The window of each corner is the VCN range over which linearity stays within 1.6% of FS (80% of the row) at IBIAS 9.5, 10 and 10.5 µA. It comes from the dc bench of commit 9806e76 with its VCN source swept from 1.55 to 2.10 V in 50 mV steps (copies of the project with the bench's VCN as a parameter). The ac bench over the same sweep stayed at 30.9 MHz or more, so bandwidth sets no edge. An edge at 1.55 or 2.10 V is the end of the sweep.
+
+| Corner | Window (V) | VCN at IBIAS 9.5, 10, 10.5 µA (V), commit a9c207e |
+| --- | --- | --- |
+| tt | 1.60 to 2.10 | 1.674, 1.712, 1.749 |
+| ss | 1.65 to 2.00 | 1.770, 1.811, 1.852 |
+| ff | 1.55 to 2.10 | 1.569, 1.604, 1.638 |
+| sf | 1.55 to 1.80 | 1.601, 1.639, 1.676 |
+| fs | 1.70 to 1.85 | 1.747, 1.785, 1.823 |
+
+The rows vcn_tt to vcn_fs hold these windows. Under mismatch VCN spreads with a standard deviation of about 30 mV, so the tails reach the ff edge and the fs top (Mismatch of the rail).
+
+### Mismatch of the rail
+
+From 40 mismatch samples of a copy of the dc bench that also prints the shunt current at (−10, −10) µA:
+
+| Corner, IBIAS | VDDL sigma (mV) | VCN (V), least to greatest | VCN sigma (mV) | Shunt current at (−10, −10), least (µA) | Shunt sigma (µA) | Untrimmed linearity, greatest (% of FS) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 10 µA | 17.1 | 1.651 to 1.784 | 31 | 10.9 | 2.5 | 3.25 |
+| ss, 9.5 µA | 17.2 | 1.707 to 1.845 | 32 | 8.2 | 2.4 | 3.23 |
+| ff, 9.5 µA | 17.1 | 1.513 to 1.635 | 28 | 9.3 | 2.4 | 5.01 |
+| fs, 10.5 µA | 17.3 | 1.760 to 1.897 | 32 | 13.1 | 2.6 | 3.46 |
+
+The runs were scratch copies of commit a9c207e with that print added, 40 samples each with the fixed seeds of CI. No sample lost regulation. Before the matching changes the same run at tt had a standard deviation of 4.6 µA in the shunt current and one sample with none left (commit 9806e76). The VCN tails cross the windows of the two corners that bound them: 9 of 40 samples at ff and 9.5 µA lie below 1.55 V, and 12 of 40 at fs and 10.5 µA above 1.85 V (`powcells:vcn_mismatch`). The untrimmed linearity at tt over 40 samples is much the same as with the bench's ideal VDDL, VCN and VBO before the rail (4.02% of FS at mean + 3 sigma against 4.03%, commits 9806e76 and a7bdf00). The calibration study still runs on an ideal rail, so its trimmed figures do not yet include the rail's spread (`powcells:rail_mismatch`).
 
 ## Ports
 
@@ -316,13 +374,12 @@ This plan was reviewed before design work (doc/design_review.rst, eighth review)
 | --- | --- | --- |
 | VDD | supply | 3.3 V |
 | VSS | ground | 0 V, also the substrate |
-| IBIAS | current into the block | 10 µA ±5%, from the receiver's reference (not yet a port of the netlist) |
+| IBIAS | current into the block | 10 µA ±5% from the receiver's reference, into a pin at 1.17 to 1.30 V over the corners. The source must stay a current source up to about 1.4 V, and deliver at most 30 nA of 1 MHz ripple per volt of VDD into the held pin, as the benches' model does (Rail and bias) |
 | IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM words | static digital inputs, not yet ports | offset (11 bits), and odd (10 bits) and even (8 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
-| VDDL | supply, until the rail exists | about 2.34 to 2.51 V over the corners, set by a unit-pair replica at Iq_u |
-| VCN | bias, until the bias exists | 1.75 V, within 1.70 to 1.90 V |
-| VBO | bias, until the bias exists | 0.26 to 0.44 V over the corners at 27 °C, and at least 0.116 V from −40 to 125 °C, so that the outmirror input drain sits at 1.65 V |
+
+VDDL (2.34 to 2.51 V over the corners), VCN and VBO are inner nets since the rail and bias were built. A bench can probe them as `v(xdut.vddl)`, `v(xdut.vcn)` and `v(xdut.vbo)`.
 
 ## Faults
 
@@ -339,4 +396,4 @@ halved_mirror patches copy A rather than an output of the shared sq. Halving XO1
 
 ## Open items
 
-The rail, the bias, the trim words, the layout and the psr, rail, startup and dac benches are not built yet; `signoff/pending` lists each with the part that is missing. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
+The trim words, the layout and the doubler and dac benches are not built yet; `signoff/pending` lists each with the part that is missing. The sign of OUT is held by the gain_sign row; the TRIM sense waits for a TRIM-slope row with the DAC (design review R2-2).
