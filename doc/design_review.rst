@@ -709,3 +709,80 @@ The calibration plan (doc/mult4q.md, Calibration, as of commit 14c3ecd) was revi
      - minor
      - Stated against the row; the drawn words must use fewer devices.
      - ``powcells:trim_area`` in pending, ``make size``
+
+Eleventh review: the built rail and bias
+----------------------------------------
+
+The rail and bias as first built (commit a65eb04) were reviewed in one pass, because they depart from the third plan in the IBIAS mirror, the source's bias, the uncascoded N feed, VCN from a unit and a resistor, high_po resistors and where junction areas are given (doc/mult4q.md, Rail and bias). The pass ran the block's operating points at five corners and IBIAS 9.5, 10 and 10.5 uA, 40 mismatch samples at tt and at ss or ff with 9.5 uA, psr at 1 MHz with three IBIAS feeds, the loop gain with 0.3 pF on VDDL, VDD ramps and the ac bench, all on scratch copies. The fixes below were made after it and run again on commit a9c207e, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11-1
+     - The shunt runs out of current under mismatch: at tt and (-10, -10) uA it carried 8.4 uA with a standard deviation of 4.8 uA, and 2 of 40 samples carried none; at ss with 9.5 uA, 8 of 40 samples lost regulation.
+     - serious
+     - The ibm units are 0.85/8 um, the source fingers 7/4 um under a diode of four fingers, 25 fingers in all. Over 40 samples the shunt keeps at least 10.9 uA at tt, 8.2 uA at ss with 9.5 uA and 9.3 uA at ff with 9.5 uA (standard deviation 2.4 to 2.6 uA), and no sample loses regulation. With the trims' 21.5 uA on VDDL the source must grow by as much.
+     - doc/mult4q.md, Mismatch of the rail; ``powcells:trim_budget`` in pending
+   * - R11-2
+     - VDDL spreads by 20.8 mV (1 sigma) at tt, so FS by 7.6%, and single samples reach 2.9% of FS of linearity at tt and 5.4% at ff with 9.5 uA.
+     - serious
+     - Partly. The longer ibm units bring VDDL to 17.1 mV. The untrimmed linearity at mean + 3 sigma at tt is 4.02% of FS against 4.03% with the bench's ideal rail before it, so the rail adds little to the untrimmed spread, but the calibration study has not run with the rail's spread. Larger reference devices (XM1, XMD, the N diodes, XPN, XP0) are the next step; stacking XP0 alone moved VDDL by 30 mV from the unit pair's rail, so the reference devices must stay units.
+     - ``powcells:rail_mismatch`` in pending
+   * - R11-3
+     - VCN spreads by 39 mV at tt, and no window per corner existed; at ff with 9.5 uA VCN sat below 1.70 V.
+     - serious
+     - Windows per corner from VCN sweeps (doc/mult4q.md, VCN windows) and rows vcn_tt to vcn_fs. The VCN feed and diode are stacked pairs of units, which brings the spread to 28 to 32 mV, but 9 of 40 samples at ff with 9.5 uA and 12 of 40 at fs with 10.5 uA still fall outside their windows.
+     - rows vcn_*; ``powcells:vcn_mismatch`` in pending
+   * - R11-4
+     - The even trim needs 14.4% of FS at tt and 15.7% at ff with 9.5 uA (mean + 5 sigma, 40 samples) against the word's reach of 15.4%.
+     - minor
+     - Open. The range study is repeated once the rail's spread (R11-2, R11-3) is settled.
+     - ``powcells:rail_mismatch`` in pending
+   * - R11-5
+     - The IBIAS pin sat at 1.17 to 1.36 V, which left the cascode of the benches' receiver model out of saturation at ss; with its supply rippling, psr fell to 34.0 dB at ss and 10.5 uA.
+     - serious
+     - The receiver model (bench/receiver_ibias.spice) biases its cascode from a diode of its own and stays saturated up to about 2 V, delivering 28 to 30 nA of ripple per volt. The pin now sits at 1.17 to 1.30 V, every bench uses the model, and the psr bench ripples both its supplies. psr is at least 42.2 dB; the ibm gates are not filtered.
+     - psr bench; ``powcells:psr_margin`` in pending
+   * - R11-6
+     - The ibm drains on OSRC and OCAS had no junction area although both nodes follow VDD.
+     - minor
+     - Junction areas given.
+     - psr bench
+   * - R11-7
+     - The lowest bandwidth fell to 22.9 to 23.2 MHz, from the rail's impedance above the loop's crossover.
+     - minor
+     - 0.8 pF MIM on VDDL and 0.3 pF on VBO. Lowest bandwidth 30.2 MHz (sf), 29.9 MHz at IBIAS 10.5 uA, and bandwidth_temp holds at 26.0 MHz.
+     - ac bench
+   * - R11-8
+     - ``study/contrib.tcl`` refused the kit's resistors, so its test failed and no contribution run could rank the fixes.
+     - minor
+     - Groups for the new cells; resistors and MIM capacitors pass through unshifted. A part run at tt ranked the rail reference first (39% of the linearity share). The full run was not made.
+     - tests/contrib.test
+   * - R11-9
+     - About 700 um of 0.35 um high_po, roughly 400 to 1000 um2.
+     - minor
+     - Counted in the sizing script's area.
+     - ``make size``
+   * - R11-10
+     - With 0.3 pF on VDDL the margin was 64.5 to 85.8 degrees.
+     - none
+     - After the bypass capacitors the rail was compensated again (130 kOhm and 72 fF on Y) and XM1 lost its cascode: 72.1 to 79.0 degrees.
+     - rail bench, row phase_margin
+   * - R11-11
+     - VDD ramps of 1, 10 and 100 us started at every corner.
+     - none
+     - -
+     - startup bench, row startup
+   * - R11-12
+     - XM1C, the cascode of XM1, left saturation by up to 0.133 V at fs.
+     - none
+     - XM1C removed; ``make size`` checks XM1 and XMDC headroom at every corner.
+     - sizing script
+
+The survivor of the first landing (L7, M6), XMC4 halved, was run again with the built VBO generator (commit a9c207e, dc bench at five corners): the offset moves by +0.25 to +0.28% of FS and linearity and feedthrough by 0.03% or less, which the power-up trim takes out. No row should catch it, and its pending row is closed.

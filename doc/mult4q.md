@@ -392,7 +392,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | halved_cascode | W of XC5, the I5-path cascode of the shared sq, halved | linearity on the schematic, 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 µA, commit 0aac541) |
 | cut_ring | the right side of the tap ring that pow::ring draws erased on every layer | the ring check (`make ring CELL=cpy_ring`) |
 
-halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.03 to 3.61% of FS of linearity and halved_cascode 2.37 to 3.55% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch with its pending row (L7, M6).
+halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.03 to 3.61% of FS of linearity and halved_cascode 2.37 to 3.55% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch. With the built VBO generator it moves the offset by +0.25 to +0.28% of FS and nothing else by more than 0.03% (commit a9c207e), which the trim takes out, so no row should catch it (design review, eleventh review).
 
 ## Open items
 
