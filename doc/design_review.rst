@@ -767,8 +767,8 @@ The rail and bias as first built (commit a65eb04) were reviewed in one pass, bec
    * - R11-9
      - About 700 um of 0.35 um high_po, roughly 400 to 1000 um2.
      - minor
-     - Counted in the sizing script's area.
-     - ``make size``
+     - Open. The sizing script's area counts the rail and bias cells' device rows (5327 um2 before routing) but not their resistors and MIM capacitors.
+     - ``powcells:rail_area`` in pending
    * - R11-10
      - With 0.3 pF on VDDL the margin was 64.5 to 85.8 degrees.
      - none

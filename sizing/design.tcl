@@ -29,7 +29,14 @@ namespace eval design {
     variable supply_target 130e-6
     variable supply_limit 150e-6
 
-    variable vbo_floor 0.1          ;# V, VBO of the dc bench's search
+    # Rail and bias cells
+    variable ibias 10e-6
+    variable startup_current 10e-9  ;# XSU1, a weak copy of the OSRC diode
+    variable shunt_floor 3e-6       ;# least shunt current at Ix = Iy = -10 uA, IBIAS within 5%
+    variable headroom_floor 0.05    ;# V above Vdsat for XM1, XMDC and the rail source
+    variable vddl_tolerance 0.005   ;# V, predicted VDDL against the dc bench at tt
+
+    variable vbo_floor 0.1          ;# V, VBO of the dc bench
     variable vbo_temps {-40 27 125}
 
     # Trims of the power-up calibration: offset binary words, the offset step

@@ -172,3 +172,282 @@ proc size::trim_area {bits cell switch} {
     set sections [expr {$magnitude - 3}]
     return [expr {(7 + 3 * $sections) * $cell + 2 * (7 + $sections) * $switch}]
 }
+
+# FIGURES
+proc size::require {name value} {
+    if {$value eq ""} {
+        error "size: $name is missing"
+    }
+    if {![string is double -strict $value]} {
+        error "size: $name = '$value' is not a number"
+    }
+    return $value
+}
+
+# NETLIST FACTS
+# The MOS devices of a cell as dicts of name, drain, gate, source, body,
+# model, w, l and the rest of the line.
+proc size::devices {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S*\s.*_[np]fet_g5v0d10v5} $line]} {
+            continue
+        }
+        if {![regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_g5v0d10v5)\s+w=([0-9.]+)\s+l=([0-9.]+)(.*)$} \
+                $line -> name drain gate source body model w l rest]} {
+            error "size: unparsed device line '$line'"
+        }
+        lappend devices [dict create name $name drain $drain gate $gate source $source body $body \
+            model $model w $w l $l rest [string trim $rest]]
+    }
+    if {[llength $devices] == 0} {
+        error "size: no devices in the netlist"
+    }
+    return $devices
+}
+
+proc size::device {devices name} {
+    foreach device $devices {
+        if {[dict get $device name] eq $name} {
+            return $device
+        }
+    }
+    error "size: no device $name"
+}
+
+# Stacks of devices in series with their gates on gate, each from a device
+# of tops down through the devices whose drain is the source of the one above.
+proc size::stacks {devices gate tops {others {}}} {
+    set stacks {}
+    foreach top $tops {
+        set stack [list $top]
+        set below [dict get $top source]
+        while {[llength $stack] <= [llength $devices]} {
+            set next {}
+            foreach other $devices {
+                if {[dict get $other drain] eq $below && [dict get $other gate] eq $gate
+                        && [dict get $other name] ni $others} {
+                    lappend next $other
+                }
+            }
+            if {[llength $next] == 0} {
+                break
+            }
+            if {[llength $next] > 1} {
+                error "size: [llength $next] devices on $gate meet on $below"
+            }
+            lappend stack [lindex $next 0]
+            set below [dict get [lindex $next 0] source]
+        }
+        lappend stacks $stack
+    }
+    return $stacks
+}
+
+# W/L of stacks in devices of their own size: a stack of two counts as half a
+# device, so two stacked pairs count as one. Every device must match the
+# first in model, width and length.
+proc size::stack_fingers {stacks first} {
+    set fingers 0.0
+    foreach stack $stacks {
+        foreach device $stack {
+            foreach key {model w l} {
+                if {[dict get $device $key] ne [dict get $first $key]} {
+                    error "size: [dict get $device name] differs from [dict get $first name] in $key"
+                }
+            }
+        }
+        set fingers [expr {$fingers + 1.0 / [llength $stack]}]
+    }
+    return $fingers
+}
+
+# The diode on a node: stacks from each device with its drain and gate on the
+# node down to the rail the diode hangs on, and its W/L in fingers.
+proc size::diode_of {devices node} {
+    set tops {}
+    foreach device $devices {
+        if {[dict get $device drain] eq $node && [dict get $device gate] eq $node} {
+            lappend tops $device
+        }
+    }
+    if {[llength $tops] == 0} {
+        error "size: no diode on $node"
+    }
+    set stacks [stacks $devices $node $tops]
+    set first [lindex $stacks 0 0]
+    set fingers [stack_fingers $stacks $first]
+    set members {}
+    set supplies {}
+    foreach stack $stacks {
+        lappend members {*}[lmap device $stack {dict get $device name}]
+        lappend supplies [dict get [lindex $stack end] source]
+    }
+    set supplies [lsort -unique $supplies]
+    if {[llength $supplies] != 1} {
+        error "size: the $node diode hangs on [join $supplies { and }]"
+    }
+    set depths [lsort -unique [lmap stack $stacks {llength $stack}]]
+    set names [lmap device $devices {expr {[dict get $device name] in $members ? [dict get $device name] : [continue]}}]
+    return [dict create names $names supply [lindex $supplies 0] fingers $fingers \
+        stacks [llength $stacks] depths $depths model [dict get $first model] w [dict get $first w] l [dict get $first l]]
+}
+
+# XP0, or XSD_1 to XSD_4 in 2 stacks of 2
+proc size::diode_text {diode} {
+    set names [dict get $diode names]
+    if {[llength $names] == 1} {
+        return [lindex $names 0]
+    }
+    set text "[lindex $names 0] to [lindex $names end]"
+    set depths [dict get $diode depths]
+    if {$depths eq "1"} {
+        append text " in parallel"
+    } elseif {[llength $depths] == 1} {
+        set stacks [dict get $diode stacks]
+        append text " in [expr {$stacks == 1 ? "one stack" : "$stacks stacks"}] of $depths"
+    }
+    return $text
+}
+
+# Units under the cascodes, gated by gate, that feed a node: every device
+# whose drain is the cascodes' source node.
+proc size::branch_units {devices node gate} {
+    set sources {}
+    foreach device $devices {
+        if {[dict get $device drain] eq $node && [dict get $device gate] eq $gate} {
+            lappend sources [dict get $device source]
+        }
+    }
+    set sources [lsort -unique $sources]
+    if {[llength $sources] != 1} {
+        error "size: $node is fed by [llength $sources] cascode nodes"
+    }
+    set units 0
+    foreach device $devices {
+        if {[dict get $device drain] eq [lindex $sources 0]} {
+            incr units
+        }
+    }
+    if {$units == 0} {
+        error "size: no units under the cascodes of $node"
+    }
+    return $units
+}
+
+# Copies of a diode: the other devices on its gate, which must match it in
+# model, width and length for the ratio to hold, counted by W/L as the diode
+# is. A copy is the top of a stack when its drain is no other copy's source.
+proc size::copies {devices node} {
+    set diode [diode_of $devices $node]
+    set copies {}
+    foreach device $devices {
+        if {[dict get $device gate] eq $node && [dict get $device name] ni [dict get $diode names]} {
+            lappend copies $device
+        }
+    }
+    set sources [lmap device $copies {dict get $device source}]
+    set tops [lmap device $copies {expr {[dict get $device drain] in $sources ? [continue] : $device}}]
+    set stacks [stacks $devices $node $tops [dict get $diode names]]
+    set counted [llength [concat {*}$stacks]]
+    if {$counted != [llength $copies]} {
+        error "size: the [llength $copies] devices on $node form no separate stacks"
+    }
+    return [stack_fingers $stacks [size::device $devices [lindex [dict get $diode names] 0]]]
+}
+
+# The rail's follower: XM1, a PMOS on N from VDDL with its drain on Y, so that
+# VDDL - Y is its source-drain voltage.
+proc size::follower {devices} {
+    set device [device $devices XM1]
+    foreach {terminal node} {drain Y gate N source VDDL} {
+        if {[dict get $device $terminal] ne $node} {
+            error "size: XM1 has its $terminal on [dict get $device $terminal], not $node"
+        }
+    }
+    if {![string match *pfet* [dict get $device model]]} {
+        error "size: XM1 is [dict get $device model], not a PMOS"
+    }
+    return $device
+}
+
+# BIAS BRANCHES
+proc size::mirror_share {ibias units input} {
+    require IBIAS $ibias
+    require "mirror units" $units
+    require "mirror input units" $input
+    if {$input <= 0 || $units < 0} {
+        error "size: a mirror of $units units on an input of $input"
+    }
+    return [expr {double($ibias) * $units / $input}]
+}
+
+# The rail source: fingers of the OSRC diode's own size, against the diode's
+# W/L counted in the same fingers, so each finger carries the OSRC current
+# over diode.
+proc size::source_current {ibias fingers diode units input} {
+    require "source fingers" $fingers
+    require "diode fingers" $diode
+    if {$diode <= 0} {
+        error "size: a source on a diode of $diode fingers"
+    }
+    return [expr {$fingers / double($diode) * [mirror_share $ibias $units $input]}]
+}
+
+# What the source leaves to the shunt after the core and the bias branches on VDDL
+proc size::shunt_current {source core bias} {
+    require "source current" $source
+    require "core current" $core
+    require "VDDL bias current" $bias
+    return [expr {$source - $core - $bias}]
+}
+
+# values is a dict case -> shunt current; the least must reach the floor
+proc size::check_shunt {values floor} {
+    if {[dict size $values] == 0} {
+        error "size: no shunt currents"
+    }
+    set least ""
+    dict for {case value} $values {
+        require "shunt current at $case" $value
+        if {$least eq "" || $value < $least} {
+            set least $value
+            set least_case $case
+        }
+    }
+    set verdict [expr {$least >= $floor ? "pass" : "fail"}]
+    return [list $verdict [format "least %.1f uA at %s against %.1f uA" [expr {$least * 1e6}] $least_case [expr {$floor * 1e6}]]]
+}
+
+# HEADROOM
+# Each part of the rail as {voltage across, Vdsat needed}, from the figures
+# of the one-device deck: XM1 from its copy's rail to Y at the shunt's
+# greatest current, XMDC from Y at the least to the XMD drain, and the rail
+# source's main device and cascode together across VDD - VDDL.
+proc size::rail_headroom {figures} {
+    foreach name {vdd vddl_high vddl_m1 v_yn v_ylow v_yhigh vdsat_m1 vdsat_mdc vdsat_s vdsat_sc} {
+        set $name [require $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : ""}]]
+    }
+    return [dict create XM1 [list [expr {$vddl_m1 - $v_yhigh}] $vdsat_m1] \
+        XMDC [list [expr {$v_ylow - $v_yn}] $vdsat_mdc] \
+        source [list [expr {$vdd - $vddl_high}] [expr {$vdsat_s + $vdsat_sc}]]]
+}
+
+# left is the voltage a device or stack has across it, vdsat what it needs.
+proc size::check_headroom {left vdsat floor} {
+    require "voltage across the device" $left
+    require Vdsat $vdsat
+    set above [expr {$left - $vdsat}]
+    set verdict [expr {$above >= $floor ? "pass" : "fail"}]
+    return [list $verdict [format "%.0f mV across, Vdsat %.0f mV, %.0f mV above it against %.0f mV" \
+        [expr {$left * 1e3}] [expr {$vdsat * 1e3}] [expr {$above * 1e3}] [expr {$floor * 1e3}]]]
+}
+
+proc size::check_match {predicted simulated tolerance} {
+    require "predicted value" $predicted
+    require "simulated value" $simulated
+    set difference [expr {$predicted - $simulated}]
+    set verdict [expr {abs($difference) <= $tolerance ? "pass" : "fail"}]
+    return [list $verdict [format "%.4f V predicted, %.4f V simulated (%+.1f mV, within %.0f mV)" \
+        $predicted $simulated [expr {$difference * 1e3}] [expr {$tolerance * 1e3}]]]
+}

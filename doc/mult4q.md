@@ -283,9 +283,9 @@ halved_mirror stays caught at every corner: its even part lies beyond the even w
 
 ### Budget
 
-`make size` (doc/sizing.md, commit 82e12c7) counts each word at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.1 µA. Each odd and even word has two tap sets per input, and a steered ladder passes its tap's current at every code, into the node or a dump: with taps of half the unit, 16.4 µA for both inputs. With the rail plan's estimates (rail and IBIAS route 27 µA, replica 1.8 µA, VCN and cascode bias 4 µA, IBIAS itself 10.5 µA) the budget comes to 148.0 µA against the supply row's 150 µA. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
+`make size` (doc/sizing.md, commit 82e12c7) counts each word at Ix = Iy = −10 µA and IBIAS +5%. The offset word draws its reference branch at Iq_u and twice its largest current, because a current sunk from MIRROR is drawn again by the outmirror's output: 5.1 µA. Each odd and even word has two tap sets per input, and a steered ladder passes its tap's current at every code, into the node or a dump: with taps of half the unit, 16.4 µA for both inputs. The square-law branch currents do not depend on the corner, and the script holds them within 15% of the dc bench at tt (80.8 against 79.4 µA).
 
-That leaves 2 µA against estimates of the rail that are not built, which is too little to rely on. The even word is the place to find room: its positive half could switch segments of copy A's own output devices from the squarer node to the rails instead of drawing a second tap set, which would save a quarter of the tap current (4.1 µA) and two tap gates on the input node. That changes the plan and is left for the review of the drawn trims.
+The trims draw from VDDL, so the rail source must grow by their 21.5 µA to keep the shunt's least current, which is about 8 µA under mismatch at ss (Rail and bias). The built block draws at most 127.2 µA at fs and IBIAS 10.5 µA (commit a9c207e), so the trims bring it to 148.7 µA against the supply row's 150 µA. That is too little margin to rely on. The even word is the place to find room: its positive half could switch segments of copy A's own output devices from the squarer node to the rails instead of drawing a second tap set, which would save a quarter of the tap current (4.1 µA) and two tap gates on the input node. That changes the plan and is left for the review of the drawn trims.
 
 The device rows of the five words, segmented as above with unit-sized cells and ladder devices, 0.5/0.5 µm switches and the taps, come to about 4800 µm² before routing (offset 820, odd 2210 and even 1730 µm² for both inputs), more than the core's rows. The area stretch row (2500 µm²) will be missed by a wide margin unless the drawn words use fewer devices than this estimate.
 
