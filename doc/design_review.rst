@@ -732,7 +732,7 @@ The rail and bias as first built (commit a65eb04) were reviewed in one pass, bec
    * - R11-2
      - VDDL spreads by 20.8 mV (1 sigma) at tt, so FS by 7.6%, and single samples reach 2.9% of FS of linearity at tt and 5.4% at ff with 9.5 uA.
      - serious
-     - Partly. The longer ibm units bring VDDL to 17.1 mV. The untrimmed linearity at mean + 3 sigma at tt is 4.02% of FS against 4.03% with the bench's ideal rail before it, so the rail adds little to the untrimmed spread, but the calibration study has not run with the rail's spread. Larger reference devices (XM1, XMD, the N diodes, XPN, XP0) are the next step; stacking XP0 alone moved VDDL by 30 mV from the unit pair's rail, so the reference devices must stay units.
+     - Partly. The longer ibm units bring VDDL to 17.1 mV. The untrimmed linearity at mean + 3 sigma at tt is 3.90% of FS against 4.03% with the bench's ideal rail before it, so the rail adds little to the untrimmed spread, but the calibration study has not run with the rail's spread. Larger reference devices (XM1, XMD, the N diodes, XPN, XP0) are the next step; stacking XP0 alone moved VDDL by 30 mV from the unit pair's rail, so the reference devices must stay units.
      - ``powcells:rail_mismatch`` in pending
    * - R11-3
      - VCN spreads by 39 mV at tt, and no window per corner existed; at ff with 9.5 uA VCN sat below 1.70 V.

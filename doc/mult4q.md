@@ -366,7 +366,7 @@ From 40 mismatch samples of a copy of the dc bench that also prints the shunt cu
 | ff, 9.5 µA | 17.1 | 1.513 to 1.635 | 28 | 9.3 | 2.4 | 5.01 |
 | fs, 10.5 µA | 17.3 | 1.760 to 1.897 | 32 | 13.1 | 2.6 | 3.46 |
 
-The runs were scratch copies of commit a9c207e with that print added, 40 samples each with the fixed seeds of CI. No sample lost regulation. Before the matching changes the same run at tt had a standard deviation of 4.6 µA in the shunt current and one sample with none left (commit 9806e76). The VCN tails cross the windows of the two corners that bound them: 9 of 40 samples at ff and 9.5 µA lie below 1.55 V, and 12 of 40 at fs and 10.5 µA above 1.85 V (`powcells:vcn_mismatch`). The untrimmed linearity at tt over 40 samples is much the same as with the bench's ideal VDDL, VCN and VBO before the rail (4.02% of FS at mean + 3 sigma against 4.03%, commits 9806e76 and a7bdf00). The calibration study still runs on an ideal rail, so its trimmed figures do not yet include the rail's spread (`powcells:rail_mismatch`).
+The runs were scratch copies of commit a9c207e with that print added, 40 samples each with the fixed seeds of CI. No sample lost regulation. Before the matching changes the same run at tt had a standard deviation of 4.6 µA in the shunt current and one sample with none left (commit 9806e76). The VCN tails cross the windows of the two corners that bound them: 9 of 40 samples at ff and 9.5 µA lie below 1.55 V, and 12 of 40 at fs and 10.5 µA above 1.85 V (`powcells:vcn_mismatch`). Over the 40 samples of the dc bench at tt, the untrimmed figures at mean + 3 sigma are much the same as with the bench's ideal VDDL, VCN and VBO before the rail: linearity 3.90% of FS against 4.03%, feedthrough 32.6% against 35.9% and offset 117.2% against 100.2% (commits a9c207e and a7bdf00). The calibration study still runs on an ideal rail, so its trimmed figures do not yet include the rail's spread (`powcells:rail_mismatch`).
 
 ## Ports
 
