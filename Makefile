@@ -46,7 +46,7 @@ ring: cells
 # on the schematic until mult4q has a layout.
 CORNER ?= tt
 RUNS   ?= 200
-BENCHES = dc ac
+BENCHES = dc ac rail startup psr
 
 bench:
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --schematic --samples 0 || exit 1; done
