@@ -1,7 +1,8 @@
 mult4q supply rejection at 1 MHz
-* IBIAS comes from the receiver_ibias model of bench/receiver_ibias.spice. Here its output
-* branch has a supply source of its own at the level of VDD, so that the
-* block's VDD and the receiver's supplies can ripple apart or together.
+* IBIAS comes from the model of the receiver's reference in
+* bench/receiver_ibias.spice. Here its output branch has a supply source of its
+* own at the level of VDD, so that the block's VDD and the receiver's supplies
+* can ripple apart or together.
 
 .param ibias=10u
 vdd vdd 0 dc {vdd} ac 0
@@ -27,9 +28,9 @@ iinject_vbo 0 xdut.vbo dc 0 ac 0
 
 * RECEIVER OUTPUT
 * A second copy of the model, apart from the block, with its output held by
-* vpin at the voltage of the IBIAS pin. Its only other tie to ground is the
-* ideal iref, so the current per volt on both its supplies with the pin held
-* is the same as its output admittance.
+* vpin at the voltage of the IBIAS pin. Its only other ties to ground are its
+* ideal reference currents, so the current per volt on both its supplies with
+* the pin held is the same as its output admittance.
 vsource_vdd source_vdd 0 dc {vdd} ac 0
 vsource_vddr source_vddr 0 dc {vdd} ac 0
 vpin pin 0 dc 1.25 ac 0

@@ -1,7 +1,6 @@
 mult4q rail: loop gain, VDDL error and droop
-* IBIAS comes from a model of the receiver's reference, a cascoded PMOS mirror
-* on VDD. Its output branch, the current into IBIAS, counts in the supply
-* current, and its diode branch runs from a supply of its own.
+* IBIAS comes from the model of the receiver's reference in
+* bench/receiver_ibias.spice.
 
 * The cells of mult4q with the follower output Y and the shunt gate YG apart,
 * so that the loop can be opened between them.

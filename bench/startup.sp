@@ -1,6 +1,6 @@
 mult4q start-up from a VDD ramp with IBIAS present
-* IBIAS comes from a model of the receiver's reference, a cascoded PMOS mirror
-* on VDD. Its diode branch runs from a supply of its own, which ramps with VDD.
+* IBIAS comes from the model of the receiver's reference in
+* bench/receiver_ibias.spice, whose supplies ramp with VDD.
 
 * The operating point and the grid take the dc value, the transient the ramp
 * from 0 V at t = 0.
