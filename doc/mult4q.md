@@ -343,7 +343,7 @@ The port table states what the receiver's reference must meet. The model is a ca
 
 ### VCN windows
 
-The window of each corner is the VCN range over which linearity stays within 1.6% of FS (80% of the row) at IBIAS 9.5, 10 and 10.5 µA. It comes from the dc bench of commit 9806e76 with its VCN source swept from 1.55 to 2.10 V in 50 mV steps (copies of the project with the bench's VCN as a parameter). The ac bench over the same sweep stayed at 30.9 MHz or more, so bandwidth sets no edge. An edge at 1.55 or 2.10 V is the end of the sweep.
+The window of each corner is the VCN range over which linearity stays within 1.6% of FS (80% of the row) at IBIAS 9.5, 10 and 10.5 µA. It comes from the dc bench of commit a56a579, which still had ideal VDDL, VCN and VBO, with its VCN source swept from 1.55 to 2.10 V in 50 mV steps (copies of the project with the bench's VCN as a parameter). Below 1.55 V linearity rises steeply: at 1.50 V it reaches 2.0% of FS at ff and sf. The ac bench over the same sweep stayed at 30.9 MHz or more, so bandwidth sets no edge. An edge at 1.55 or 2.10 V is the end of the sweep.
 
 | Corner | Window (V) | VCN at IBIAS 9.5, 10, 10.5 µA (V), commit a9c207e |
 | --- | --- | --- |
