@@ -194,11 +194,17 @@ test rail-error-past "VDDL error just past 10 mV" -body {
     list [expr {[dict get $f vddl_error_mv] > 10}] [format %.2f [dict get $f droop_mv]]
 } -result {1 0.00}
 
-test rail-droop-past "droop just past 10 mV" -body {
-    made_up_rail_grid $rail_grid_file {0 5.03 24 -5.03}
+test rail-droop-past "droop just past the 5 mV of the droop row" -body {
+    made_up_rail_grid $rail_grid_file {0 2.52 24 -2.52}
     set f [railfig::grid_figures $rail_grid_file]
-    list [expr {[dict get $f droop_mv] > 10}] [expr {[dict get $f vddl_error_mv] < 10}]
+    list [expr {[dict get $f droop_mv] > 5}] [expr {[dict get $f vddl_error_mv] < 10}]
 } -result {1 1}
+
+test rail-droop-inside "droop just inside the 5 mV of the droop row" -body {
+    made_up_rail_grid $rail_grid_file {0 2.48 24 -2.48}
+    set f [railfig::grid_figures $rail_grid_file]
+    dict get $f droop_mv
+} -match glob -result {4.9*}
 
 test rail-missing-grid "a missing grid file fails" -body {
     railfig::grid_figures [file join $scratch nothing.txt]
