@@ -479,30 +479,19 @@ proc contrib::corner_settings {path corner} {
 # The options and includes of the configuration's [spice] table, which
 # signoff puts on every run of the dc bench. The flat deck needs the options
 # as well: looser tolerances let the high_po resistor model settle on a false
-# solution. Include paths are taken from the project's root.
+# solution. The table is read by the sizing script's reader; a configuration
+# without one gives no options and no includes.
 proc contrib::spice_table {path} {
     if {![file exists $path]} {
         error "contrib: no configuration $path"
     }
-    set table ""
-    set result [dict create options "" include {}]
-    foreach line [split [spice::read_file $path] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
-            continue
+    if {[catch {spice::project_of [spice::read_file $path]} table]} {
+        if {$table eq {spice: no [spice] options}} {
+            return [dict create options "" include {}]
         }
-        if {$table ne "spice" || ![regexp {^(options|include)\M} $line -> key]} {
-            continue
-        }
-        if {$key eq "options" && [regexp {^options\s*=\s*"([^"]*)"$} $line -> options]} {
-            dict set result options $options
-        } elseif {$key eq "include" && [regexp {^include\s*=\s*\[((?:\s*"[^"]*"\s*,?)*)\]$} $line -> list]} {
-            dict set result include [regexp -all -inline {[^",\s]+} $list]
-        } else {
-            error "contrib: unparsed line in [file tail $path]: '$line'"
-        }
+        error "contrib: [file tail $path]: $table"
     }
-    return $result
+    return [dict create options [dict get $table options] include [dict get $table include]]
 }
 
 # Device currents are printed after the grid, at Ix = Iy = 0, when probe

@@ -266,13 +266,13 @@ test contrib-spice-garbled "garbled options fail" -body {
     set path [file join $scratch garbled.toml]
     write_text $path "\[spice\]\noptions = reltol=1e-5\n"
     contrib::spice_table $path
-} -returnCodes error -result {contrib: unparsed line in garbled.toml: 'options = reltol=1e-5'}
+} -returnCodes error -result {contrib: garbled.toml: spice: unparsed options line 'options = reltol=1e-5'}
 
 test contrib-spice-garbled-include "an include that is no list of strings fails" -body {
     set path [file join $scratch garbled.toml]
     write_text $path "\[spice\]\ninclude = \"bench/one.spice\"\n"
     contrib::spice_table $path
-} -returnCodes error -result {contrib: unparsed line in garbled.toml: 'include = "bench/one.spice"'}
+} -returnCodes error -result {contrib: garbled.toml: spice: unparsed include line 'include = "bench/one.spice"'}
 
 test contrib-spice-missing "a missing configuration fails" -body {
     contrib::spice_table [file join $scratch none.toml]
