@@ -24,3 +24,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | ad80b0a | 684 s | as above, with the built rail and bias, the rail, startup and psr benches at five corners and three IBIAS values (426 own tests, sizing 79 checks, faults 4 of 4); `make size` ran on cores 2 to 7 for about two minutes beside it |
 | 2026-12-24 | ec4974a | 687 s | the same runs after the second read (426 own tests); nothing else ran on the machine but two short `make test-own` runs on cores 2 to 7 |
 | 2026-12-24 | 93e0cf6 | 759 s | the same runs on the final head of the issue, with the generator test and the droop cases (428 own tests); nothing else ran on the machine |
+| 2026-12-24 | f9d72ef | 675 s | the same runs after the hook's second reminder, with contrib reading the spice table through the sizing script's reader (428 own tests); nothing else ran on the machine |
