@@ -12,4 +12,11 @@ XO5 TURN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 XT TURN TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XTO S5 TURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XC5 OUT VCN S5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+* dummies at the row ends: drain on the end region, gate and source on the rail
+XDN IN VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XD1 S1 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDT TURN VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XD5 S5 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDP IN VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XDO TURN VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 .ends

@@ -21,6 +21,15 @@ XK5 DOWN IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 XV DOWN DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XVA SQ DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
 XVB CPY DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+* dummies at the strip ends next to a drain: gate and source on the rail
+XDK UP VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDV DOWN VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDVA SQ VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDVB CPY VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=2.5
+XDK5 DOWN VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XDU UP VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XDUA SQ VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
+XDUB CPY VDDL VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=2.5
 * squarer on the first copy
 XSQ SQ OUT VDDL VSS VCN sq
 .ends

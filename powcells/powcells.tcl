@@ -4,7 +4,7 @@ namespace eval pow {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules device pair mirror array ring layout ring_check} {
+foreach part {rules device pair mirror array ring layout ring_check block} {
     source [file join $pow::home $part.tcl]
 }
 

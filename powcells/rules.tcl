@@ -100,3 +100,38 @@ namespace eval pow {
         pfet_g5v0d10v5 {diff mvpdiff contact mvpdc tap mvnsd tap_contact mvnsc well nwell model sky130_fd_pr__pfet_g5v0d10v5}
     }
 }
+
+# BLOCK ROUTING
+# pow::block's own values, all of them margins over the rules named.
+namespace eval pow {
+    ::array set rule {
+        column_gap          1.40
+        channel_min         1.40
+        vertical_width      0.30
+        vertical_pitch      0.60
+        via_end             0.10
+        track_width         0.40
+        track_pitch         0.80
+        track_end           0.15
+        m3_space            0.30
+        via3                0.32
+        stack_pad           0.50
+        m4_merge            0.45
+        pin_margin          0.50
+    }
+    ::array set rule_source {
+        column_gap          "nwell.2a (1.27) between pfet cells side by side"
+        channel_min         "nwell.2a (1.27) between pfet rows, diff/tap.20 (0.76) from pfet to a p-tap"
+        vertical_width      "met2.1 (0.14), via2.4a one direction (0.085)"
+        vertical_pitch      "met2.2 (0.14) between verticals with via pads"
+        via_end             "via.5a and via2.4a one direction"
+        track_width         "met3.1 (0.30) and met3.4 (0.065) around via2"
+        track_pitch         "met3.2 (0.30)"
+        track_end           "met3.4 beyond the via2 at a track's end"
+        m3_space            "met3.2"
+        via3                "via3.1 + 2 * via3.4"
+        stack_pad           "met2 and met3 pads of the shield's via stack"
+        m4_merge            "met4.5b (0.40) for wide metal4"
+        pin_margin          "pin stubs end this far outside the collar"
+    }
+}

@@ -1,0 +1,954 @@
+# A block of row cells and other blocks, placed on a grid of rows and columns
+# and routed from the nets of its spec file: metal2 verticals from each port
+# into the channels between rows, metal3 tracks along the channels, metal2
+# trunks at the right-hand side for nets that use more than one channel, and
+# metal2 pin stubs out of the top and bottom edges.
+proc pow::block {name args} {
+    set command pow::block
+    set o [options $command {spec {}} $args]
+    set path [dict get $o spec]
+    check_name $command $name
+    set spec [block_read_spec $command $path]
+    set scratch [file join [output_dir] .block_$name]
+    file delete -force $scratch
+    file mkdir $scratch
+    set status [catch {block_build $command $name $spec $scratch} result options]
+    file delete -force $scratch
+    if {$status} {
+        return -options $options $result
+    }
+    return $result
+}
+
+# SPEC FILE
+
+# The spec is run in a safe interpreter that knows only the four spec
+# commands, so a stray command or a syntax error names the file.
+proc pow::block_read_spec {command path} {
+    if {![file readable $path]} {
+        error "$command: cannot read spec file '$path'"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    variable block_spec
+    set block_spec [dict create instances {} nets {} pins {} ring {} order {}]
+    foreach word {instance net pin ring} {
+        interp alias $interp $word {} pow::block_spec_$word
+    }
+    set failed [catch {interp eval $interp $text} message]
+    interp delete $interp
+    if {$failed} {
+        error "$command: $path: $message"
+    }
+    return $block_spec
+}
+
+proc pow::block_spec_instance {name cell args} {
+    variable block_spec
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "instance '$name' is not a valid name"
+    }
+    if {[dict exists $block_spec instances $name]} {
+        error "instance $name is given twice"
+    }
+    set o [options "instance $name" {row {} col {} flip none} $args]
+    foreach key {row col} {
+        check_count "instance $name" -$key [dict get $o $key] 0
+    }
+    check_choice "instance $name" -flip [dict get $o flip] {none x y xy}
+    if {[llength $cell] == 1} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+            error "instance $name: '$cell' is not a cell name"
+        }
+    } elseif {[lindex $cell 0] ni {pow::pair pow::mirror}} {
+        error "instance $name: '[lindex $cell 0]' is neither pow::pair, pow::mirror nor a written block"
+    } elseif {[lsearch -exact $cell -name] >= 0} {
+        error "instance $name: the block names its cells, so the call takes no -name"
+    }
+    dict set block_spec instances $name [dict merge $o [dict create cell $cell]]
+    dict lappend block_spec order $name
+    return
+}
+
+proc pow::block_spec_net {name args} {
+    variable block_spec
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "net '$name' is not a valid name"
+    }
+    if {[dict exists $block_spec nets $name]} {
+        error "net $name is given twice"
+    }
+    set class plain
+    if {[lindex $args 0] eq "-class"} {
+        set class [lindex $args 1]
+        check_choice "net $name" -class $class {quiet noisy plain}
+        set args [lrange $args 2 end]
+    }
+    foreach port $args {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*\.[A-Za-z][A-Za-z0-9_]*$} $port]} {
+            error "net $name: '$port' is not INSTANCE.PORT"
+        }
+    }
+    dict set block_spec nets $name [dict create class $class ports $args]
+    return
+}
+
+proc pow::block_spec_pin {name args} {
+    variable block_spec
+    set o [options "pin $name" {side {}} $args]
+    check_choice "pin $name" -side [dict get $o side] {top bottom}
+    foreach pin [dict get $block_spec pins] {
+        if {[lindex $pin 0] eq $name} {
+            error "pin $name is given twice"
+        }
+    }
+    dict lappend block_spec pins [list $name [dict get $o side]]
+    return
+}
+
+proc pow::block_spec_ring {args} {
+    variable block_spec
+    if {[dict size [dict get $block_spec ring]]} {
+        error "ring is given twice"
+    }
+    set o [options ring {tap {} collar {} shield {} sensitive {}} $args]
+    if {[llength [dict get $o shield]] == 0} {
+        error "ring: -shield names no output net"
+    }
+    dict set block_spec ring $o
+    return
+}
+
+# BUILD
+
+proc pow::block_build {command name spec scratch} {
+    variable rule
+    variable outdir
+    set final [output_dir]
+
+    # instance cells, drawn into the scratch folder first
+    set saved $outdir
+    set outdir $scratch
+    set drawn {}
+    set status [catch {
+        dict for {instance entry} [dict get $spec instances] {
+            set cell [dict get $entry cell]
+            if {[llength $cell] > 1} {
+                set cellname ${name}_$instance
+                uplevel #0 [list {*}$cell -name $cellname]
+                lappend drawn $cellname
+            }
+        }
+    } message options]
+    set outdir $saved
+    if {$status} {
+        error "$command: $message"
+    }
+
+    # cells and ports
+    set instances [dict create]
+    foreach instance [dict get $spec order] {
+        set entry [dict get $spec instances $instance]
+        set cell [dict get $entry cell]
+        if {[llength $cell] > 1} {
+            set cellname ${name}_$instance
+            set path [file join $scratch $cellname.mag]
+        } else {
+            set cellname $cell
+            set path [file join $final $cellname.mag]
+            if {$cellname eq $name} {
+                error "$command: instance $instance is the block itself"
+            }
+            if {![file readable $path]} {
+                error "$command: instance $instance: no cell '$cellname' in $final (write the block first)"
+            }
+        }
+        set view [read_mag $command $path]
+        dict set entry cellname $cellname
+        dict set entry view $view
+        dict set entry ports [block_ports $command $instance $view]
+        dict set instances $instance $entry
+    }
+    set nets [block_check $command $spec $instances]
+
+    # placement, routing and drawing
+    set plan [block_plan $command $spec $instances $nets]
+
+    # The spec is good: the instance cells join the output folder.
+    foreach cellname $drawn {
+        file rename -force [file join $scratch $cellname.mag] [file join $final $cellname.mag]
+        cellname filepath $cellname $final
+    }
+    return [block_draw $name $spec $plan]
+}
+
+# Every port of a written cell as {x1 y1 x2 y2 layer edge}: the whole metal
+# strip under its label, and for a block's pin stub the edge it ends on.
+# A cell with its own metal2 is closed to verticals, so its ports must be
+# stubs on its top or bottom edge.
+proc pow::block_ports {command instance view} {
+    set layers [dict get $view layers]
+    set closed [expr {[dict exists $layers metal2] || [dict exists $layers via1]}]
+    lassign [dict get $view bbox] bx1 by1 bx2 by2
+    set ports [dict create]
+    foreach port [dict get $view ports] {
+        lassign $port net - x1 y1 x2 y2 layer
+        if {$closed} {
+            if {$layer ne "metal2" || ($y2 != $by2 && $y1 != $by1)} {
+                error "$command: instance $instance has its own metal2, and its port $net is no pin on its top or bottom edge"
+            }
+            set edge [expr {$y2 == $by2 ? "top" : "bottom"}]
+            set strip [block_strip $layers {metal2 via1 via2} $x1 $y1 $x2 $y2 vertical]
+        } else {
+            set edge ""
+            set strip [block_strip $layers {metal1 viali via1} $x1 $y1 $x2 $y2 horizontal]
+        }
+        dict set ports $net [list {*}$strip $layer $edge]
+    }
+    return $ports
+}
+
+# The run of metal under a label: pieces of the given types that cross the
+# label's middle line are merged along it, and the run through the label's
+# centre is returned as {x1 y1 x2 y2}.
+proc pow::block_strip {layers types x1 y1 x2 y2 direction} {
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set spans {}
+    foreach type $types {
+        if {![dict exists $layers $type]} {
+            continue
+        }
+        foreach rect [dict get $layers $type] {
+            lassign $rect a b c d
+            if {$direction eq "horizontal" && $b <= $yc && $yc <= $d} {
+                lappend spans [list $a $c $b $d]
+            } elseif {$direction eq "vertical" && $a <= $xc && $xc <= $c} {
+                lappend spans [list $b $d $a $c]
+            }
+        }
+    }
+    set run ""
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span low high side1 side2
+        if {$run ne "" && $low <= [lindex $run 1] + 1e-6} {
+            lset run 1 [expr {max([lindex $run 1], $high)}]
+            continue
+        }
+        if {$run ne "" && [lindex $run 0] <= ($direction eq "horizontal" ? $xc : $yc) + 1e-6
+            && ($direction eq "horizontal" ? $xc : $yc) <= [lindex $run 1] + 1e-6} {
+            break
+        }
+        set run [list $low $high $side1 $side2]
+    }
+    if {$run eq ""} {
+        error "no metal under the label at ($xc, $yc)"
+    }
+    lassign $run low high side1 side2
+    if {$direction eq "horizontal"} {
+        return [list $low $y1 $high $y2]
+    }
+    return [list $x1 $low $x2 $high]
+}
+
+# Checks that need the cells: ports known and each on one net, every net with
+# two ends, every pin on a net, the grid free of overlaps. Returns the nets
+# with their ports as {instance port} pairs.
+proc pow::block_check {command spec instances} {
+    set owner [dict create]
+    set nets [dict create]
+    dict for {net entry} [dict get $spec nets] {
+        set ends {}
+        foreach port [dict get $entry ports] {
+            lassign [split $port .] instance pin
+            if {![dict exists $instances $instance]} {
+                error "$command: net $net names an unknown instance '$instance'"
+            }
+            if {![dict exists $instances $instance ports $pin]} {
+                set known [dict keys [dict get $instances $instance ports]]
+                error "$command: net $net names an unknown port '$port' (instance $instance has [join $known { }])"
+            }
+            if {[dict exists $owner $instance.$pin]} {
+                error "$command: port $port is on two nets, [dict get $owner $instance.$pin] and $net"
+            }
+            dict set owner $instance.$pin $net
+            lappend ends [list $instance $pin]
+        }
+        dict set nets $net [dict create class [dict get $entry class] ports $ends]
+    }
+    set pinned {}
+    foreach pin [dict get $spec pins] {
+        lassign $pin net side
+        if {![dict exists $nets $net]} {
+            error "$command: pin $net is on no net"
+        }
+        lappend pinned $net
+    }
+    dict for {net entry} $nets {
+        set count [llength [dict get $entry ports]]
+        if {$net in $pinned} {
+            incr count
+        }
+        if {$count < 2} {
+            error "$command: net $net has one port and no pin"
+        }
+    }
+    set places [dict create]
+    dict for {instance entry} $instances {
+        foreach port [dict keys [dict get $entry ports]] {
+            if {![dict exists $owner $instance.$port]} {
+                error "$command: port $instance.$port is on no net"
+            }
+        }
+        set place [list [dict get $entry row] [dict get $entry col]]
+        if {[dict exists $places $place]} {
+            error "$command: instances [dict get $places $place] and $instance overlap at row [lindex $place 0], column [lindex $place 1]"
+        }
+        dict set places $place $instance
+    }
+    set ring [dict get $spec ring]
+    if {[dict size $ring]} {
+        foreach key {tap collar} {
+            set net [dict get $ring $key]
+            if {$net ni $pinned} {
+                error "$command: ring -$key $net is not a pin of the block"
+            }
+        }
+        foreach net [dict get $ring shield] {
+            if {![dict exists $nets $net]} {
+                error "$command: ring -shield names an unknown net '$net'"
+            }
+        }
+        set sensitive [dict get $ring sensitive]
+        if {![dict exists $instances $sensitive]} {
+            error "$command: ring -sensitive names an unknown instance '$sensitive'"
+        }
+    }
+    return $nets
+}
+
+# PLACEMENT AND ROUTING
+
+# Columns are as wide as their widest instance and rows as tall as their
+# tallest; the channels take the height of their tracks. Returns everything
+# block_draw needs, in um.
+proc pow::block_plan {command spec instances nets} {
+    variable rule
+    ::array set r [::array get rule]
+
+    # columns and rows
+    set widths [dict create]
+    set heights [dict create]
+    dict for {instance entry} $instances {
+        lassign [dict get $entry view bbox] x1 y1 x2 y2
+        set col [dict get $entry col]
+        set row [dict get $entry row]
+        dict set widths $col [expr {max([dict_get $widths $col 0], $x2 - $x1)}]
+        dict set heights $row [expr {max([dict_get $heights $row 0], $y2 - $y1)}]
+    }
+    set cols [expr {[tcl::mathfunc::max {*}[dict keys $widths]] + 1}]
+    set rows [expr {[tcl::mathfunc::max {*}[dict keys $heights]] + 1}]
+    set column_x {}
+    set x 0.0
+    for {set col 0} {$col < $cols} {incr col} {
+        lappend column_x $x
+        set x [expr {$x + [dict_get $widths $col 0] + $r(column_gap)}]
+    }
+    set right [expr {$x - $r(column_gap)}]
+
+    # ports in x, and the channel each one takes
+    # Channel k lies under row k; channel rows lies over the top row. A port
+    # of a row cell goes towards the middle of its net, or, for a net that
+    # stays within its row, out of the nearer side of the cell.
+    set ends {}
+    dict for {net entry} $nets {
+        set sum 0.0
+        set count 0
+        foreach end [dict get $entry ports] {
+            set sum [expr {$sum + [dict get $instances [lindex $end 0] row] + 0.5}]
+            incr count
+        }
+        foreach pin [dict get $spec pins] {
+            if {[lindex $pin 0] eq $net} {
+                set sum [expr {$sum + ([lindex $pin 1] eq "top" ? $rows : 0)}]
+                incr count
+            }
+        }
+        set target [expr {$sum / $count}]
+        foreach end [dict get $entry ports] {
+            lassign $end instance port
+            set place [dict get $instances $instance]
+            set row [dict get $place row]
+            lassign [dict get $place view bbox] - by1 - by2
+            set height [expr {$by2 - $by1}]
+            lassign [block_port_box $place $port [lindex $column_x [dict get $place col]]] x1 y1 x2 y2 edge
+            if {$edge eq "top"} {
+                set channel [expr {$row + 1}]
+            } elseif {$edge eq "bottom"} {
+                set channel $row
+            } elseif {abs($target - $row - 0.5) > 1e-6} {
+                set channel [expr {$target > $row + 0.5 ? $row + 1 : $row}]
+            } else {
+                set channel [expr {$y1 + $y2 > $height ? $row + 1 : $row}]
+            }
+            if {$channel > $row} {
+                set span [list $y1 $height]
+            } else {
+                set span [list 0.0 $y2]
+            }
+            lappend ends [list $net $instance $port $channel $x1 $y1 $x2 $y2 $edge $span]
+        }
+    }
+
+    # x of each vertical: stubs of blocks first, where they are, then the
+    # other ports by the room they have, nearest the middle of their strip
+    set reach [expr {$r(via1) / 2.0 + $r(via1_extra)}]
+    set order {}
+    foreach end $ends {
+        lassign $end net instance port channel x1 y1 x2 y2 edge
+        set room [expr {$edge ne "" ? -1.0 : $x2 - $x1}]
+        lappend order [list $room $end]
+    }
+    set taken [dict create]
+    set verticals {}
+    foreach item [lsort -real -index 0 $order] {
+        lassign [lindex $item 1] net instance port channel x1 y1 x2 y2 edge span
+        set middle [expr {($x1 + $x2) / 2.0}]
+        if {$edge ne ""} {
+            set xc $middle
+        } else {
+            set xc [block_free_x $taken c$channel i$instance $span \
+                [expr {$x1 + $reach}] [expr {$x2 - $reach}] $middle]
+            if {$xc eq ""} {
+                error "$command: no room for a vertical from $instance.$port"
+            }
+        }
+        dict lappend taken c$channel [list $xc -Inf Inf]
+        dict lappend taken i$instance [list $xc {*}$span]
+        lappend verticals [list $net $instance $port $channel $xc $y1 $y2 $edge]
+    }
+
+    # pin stubs, in the edge channel
+    set stubs {}
+    foreach pin [dict get $spec pins] {
+        lassign $pin net side
+        set channel [expr {$side eq "top" ? $rows : 0}]
+        set xs [lmap vertical $verticals {
+            if {[lindex $vertical 0] ne $net} continue
+            lindex $vertical 4
+        }]
+        set middle [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / [llength $xs] : $right / 2.0}]
+        set xc [block_free_x $taken c$channel "" {} 0.0 $right $middle]
+        if {$xc eq ""} {
+            error "$command: no room for the stub of pin $net"
+        }
+        dict lappend taken c$channel [list $xc -Inf Inf]
+        lappend stubs [list $net $side $channel $xc]
+    }
+
+    # segments: one per net and channel
+    set segments [dict create]
+    foreach vertical $verticals {
+        lassign $vertical net - - channel xc
+        dict lappend segments $net $channel $xc
+    }
+    foreach stub $stubs {
+        lassign $stub net - channel xc
+        dict lappend segments $net $channel $xc
+    }
+    set channels_of [dict create]
+    dict for {net pairs} $segments {
+        set spans [dict create]
+        foreach {channel xc} $pairs {
+            set span [dict_get $spans $channel [list $xc $xc]]
+            dict set spans $channel [list [expr {min([lindex $span 0], $xc)}] [expr {max([lindex $span 1], $xc)}]]
+        }
+        dict set channels_of $net $spans
+    }
+
+    # A quiet and a noisy net share a channel only with a VSS track between
+    # them, which runs the channel's whole width.
+    set shields {}
+    for {set channel 0} {$channel <= $rows} {incr channel} {
+        set classes {}
+        dict for {net spans} $channels_of {
+            if {[dict exists $spans $channel]} {
+                lappend classes [dict get $nets $net class]
+            }
+        }
+        if {"quiet" in $classes && "noisy" in $classes} {
+            if {![dict exists $nets VSS]} {
+                error "$command: channel $channel holds quiet and noisy nets, and the block has no VSS net to part them"
+            }
+            dict set channels_of VSS $channel [list 0.0 $right]
+            lappend shields $channel
+        }
+    }
+
+    # trunks right of the columns, quiet ones left of VSS and noisy ones right
+    set trunk_nets {}
+    foreach class {quiet VSS plain noisy} {
+        foreach net [lsort [dict keys $channels_of]] {
+            if {[dict size [dict get $channels_of $net]] < 2} {
+                continue
+            }
+            set is_vss [expr {$net eq "VSS"}]
+            if {$class eq "VSS" ? $is_vss : (!$is_vss && [dict get $nets $net class] eq $class)} {
+                lappend trunk_nets $net
+            }
+        }
+    }
+    set trunks [dict create]
+    set x [expr {$right + $r(column_gap)}]
+    foreach net $trunk_nets {
+        dict set trunks $net $x
+        set spans [dict get $channels_of $net]
+        dict for {channel span} $spans {
+            dict set channels_of $net $channel [list [lindex $span 0] $x]
+        }
+        set x [expr {$x + $r(vertical_pitch)}]
+    }
+    if {[dict size $trunks]} {
+        set right_edge [expr {$x - $r(vertical_pitch) + $r(vertical_width) / 2.0}]
+    } else {
+        set right_edge $right
+    }
+
+    # tracks by left edge, in class groups from the bottom: quiet, VSS where
+    # it parts them, plain, noisy
+    set gap [expr {$r(via2) + 2 * $r(track_end) + $r(m3_space)}]
+    set tracks [dict create]
+    set counts {}
+    for {set channel 0} {$channel <= $rows} {incr channel} {
+        set track 0
+        foreach group {quiet shield plain noisy} {
+            set members {}
+            dict for {net spans} $channels_of {
+                if {![dict exists $spans $channel]} {
+                    continue
+                }
+                set shield [expr {$net eq "VSS" && $channel in $shields}]
+                set class [dict get $nets $net class]
+                if {$group eq "shield" ? $shield : (!$shield && $class eq $group)} {
+                    lappend members [list $net {*}[dict get $spans $channel]]
+                }
+            }
+            set lasts {}
+            foreach member [lsort -real -index 1 $members] {
+                lassign $member net x1 x2
+                set placed 0
+                for {set i 0} {$i < [llength $lasts]} {incr i} {
+                    if {[lindex $lasts $i] + $gap <= $x1} {
+                        lset lasts $i $x2
+                        set placed 1
+                        break
+                    }
+                }
+                if {!$placed} {
+                    lappend lasts $x2
+                }
+                dict set tracks $net $channel [expr {$track + $i}]
+            }
+            incr track [llength $lasts]
+        }
+        lappend counts $track
+    }
+
+    # heights: channels, then rows
+    set channel_y {}
+    set row_y {}
+    set y 0.0
+    for {set channel 0} {$channel <= $rows} {incr channel} {
+        lappend channel_y $y
+        set height [expr {[lindex $counts $channel] * $r(track_pitch)}]
+        if {$channel > 0 && $channel < $rows} {
+            set height [expr {max($height, $r(channel_min))}]
+        }
+        set y [expr {$y + $height}]
+        if {$channel < $rows} {
+            lappend row_y $y
+            set y [expr {$y + [dict_get $heights $channel 0]}]
+        }
+    }
+    set top $y
+
+    return [dict create instances $instances nets $nets column_x $column_x row_y $row_y \
+        channel_y $channel_y verticals $verticals stubs $stubs channels_of $channels_of \
+        tracks $tracks trunks $trunks box [list 0.0 0.0 $right_edge $top] rows $rows]
+}
+
+proc pow::dict_get {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
+}
+
+# A port's strip in block coordinates for an instance whose bounding box has
+# its lower left corner at (x, 0) before the row's height is known, with the
+# flips applied. Returns {x1 y1 x2 y2 edge}, y relative to the row.
+proc pow::block_port_box {place port x} {
+    lassign [dict get $place view bbox] bx1 by1 bx2 by2
+    lassign [dict get $place ports $port] x1 y1 x2 y2 layer edge
+    set flip [dict get $place flip]
+    if {$flip in {x xy}} {
+        lassign [list [expr {$bx2 - $x2 + $bx1}] [expr {$bx2 - $x1 + $bx1}]] x1 x2
+    }
+    if {$flip in {y xy}} {
+        lassign [list [expr {$by2 - $y2 + $by1}] [expr {$by2 - $y1 + $by1}]] y1 y2
+        if {$edge ne ""} {
+            set edge [expr {$edge eq "top" ? "bottom" : "top"}]
+        }
+    }
+    return [list [expr {$x + $x1 - $bx1}] [expr {$y1 - $by1}] [expr {$x + $x2 - $bx1}] [expr {$y2 - $by1}] $edge]
+}
+
+# Nearest free x to want within low and high, on a 0.05 um step, that keeps
+# a vertical pitch from every vertical of the channel and from those over the
+# instance whose span in y meets span. "" when there is none.
+proc pow::block_free_x {taken channel instance span low high want} {
+    variable rule
+    set pitch $rule(vertical_pitch)
+    set step 0.05
+    set used [dict_get $taken $channel {}]
+    if {$instance ne ""} {
+        lassign $span s1 s2
+        foreach entry [dict_get $taken $instance {}] {
+            lassign $entry x u1 u2
+            if {$u1 < $s2 && $s1 < $u2} {
+                lappend used [list $x]
+            }
+        }
+    }
+    set best ""
+    set count [expr {int(floor(($high - $low) / $step + 1e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [snap [expr {$low + $i * $step}]]
+        set free 1
+        foreach entry $used {
+            if {abs([lindex $entry 0] - $x) < $pitch - 1e-6} {
+                set free 0
+                break
+            }
+        }
+        if {$free && ($best eq "" || abs($x - $want) < abs($best - $want))} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# DRAWING
+
+proc pow::block_draw {name spec plan} {
+    variable rule
+    ::array set r [::array get rule]
+    set final [output_dir]
+    set instances [dict get $plan instances]
+    set nets [dict get $plan nets]
+    set row_y [dict get $plan row_y]
+    set channel_y [dict get $plan channel_y]
+    set rows [dict get $plan rows]
+    set tracks [dict get $plan tracks]
+    set trunks [dict get $plan trunks]
+    lassign [dict get $plan box] bx1 by1 bx2 by2
+
+    # A child already in memory may be older than its file, so it is read again.
+    load pow_scratch -silent
+    foreach instance [dict get $spec order] {
+        drop_cell [dict get $instances $instance cellname]
+    }
+    new_cell $name
+    addpath $final
+
+    # instances
+    foreach instance [dict get $spec order] {
+        set place [dict get $instances $instance]
+        set x [lindex [dict get $plan column_x] [dict get $place col]]
+        set y [lindex $row_y [dict get $place row]]
+        set cellname [dict get $place cellname]
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        set orientation [dict get {none {} x h y v xy 180} [dict get $place flip]]
+        getcell $cellname {*}$orientation
+        if {[lsearch -exact [cellname list children $name] $cellname] < 0} {
+            error "pow::block: Magic could not place cell '$cellname'"
+        }
+        identify $instance
+    }
+
+    # track centre of a net in a channel
+    set track_y [dict create]
+    dict for {net per_channel} $tracks {
+        dict for {channel track} $per_channel {
+            dict set track_y $net $channel [expr {[lindex $channel_y $channel] + ($track + 0.5) * $r(track_pitch)}]
+        }
+    }
+
+    # verticals, with via1 onto a row cell's strip and via2 onto the track
+    set half_v [expr {$r(vertical_width) / 2.0}]
+    set half_1 [expr {$r(via1) / 2.0}]
+    set half_2 [expr {$r(via2) / 2.0}]
+    set end_2 [expr {$half_2 + $r(via_end)}]
+    foreach vertical [dict get $plan verticals] {
+        lassign $vertical net instance port channel xc y1 y2 edge
+        set base [lindex $row_y [dict get $instances $instance row]]
+        set y1 [expr {$base + $y1}]
+        set y2 [expr {$base + $y2}]
+        set yt [dict get $track_y $net $channel]
+        if {$edge eq ""} {
+            set yp [expr {($y1 + $y2) / 2.0}]
+            rect via1 [expr {$xc - $half_1}] [expr {$yp - $half_1}] [expr {$xc + $half_1}] [expr {$yp + $half_1}]
+            set reach [expr {$half_1 + $r(via_end)}]
+        } else {
+            set yp [expr {$edge eq "top" ? $y2 : $y1}]
+            set reach [expr {$y2 - $y1}]
+        }
+        set low [expr {min($yp - ($yp < $yt ? $reach : 0), $yt - $end_2)}]
+        set high [expr {max($yp + ($yp > $yt ? $reach : 0), $yt + $end_2)}]
+        rect metal2 [expr {$xc - $half_v}] $low [expr {$xc + $half_v}] $high
+        rect via2 [expr {$xc - $half_2}] [expr {$yt - $half_2}] [expr {$xc + $half_2}] [expr {$yt + $half_2}]
+    }
+
+    # tracks
+    set half_t [expr {$r(track_width) / 2.0}]
+    set track_end [expr {$half_2 + $r(track_end)}]
+    dict for {net spans} [dict get $plan channels_of] {
+        dict for {channel span} $spans {
+            lassign $span x1 x2
+            set yt [dict get $track_y $net $channel]
+            rect metal3 [expr {$x1 - $track_end}] [expr {$yt - $half_t}] [expr {$x2 + $track_end}] [expr {$yt + $half_t}]
+        }
+    }
+
+    # trunks
+    dict for {net xc} $trunks {
+        set ys [dict values [dict get $track_y $net]]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        rect metal2 [expr {$xc - $half_v}] [expr {$low - $end_2}] [expr {$xc + $half_v}] [expr {$high + $end_2}]
+        foreach yt $ys {
+            rect via2 [expr {$xc - $half_2}] [expr {$yt - $half_2}] [expr {$xc + $half_2}] [expr {$yt + $half_2}]
+        }
+    }
+
+    # ring, collar and deep n-well around everything drawn so far
+    set ring [dict get $spec ring]
+    set outer [list $bx1 $by1 $bx2 $by2]
+    if {[dict size $ring]} {
+        set ring_out [grow $outer [expr {$r(ring_gap) + $r(ring_width)}]]
+        set collar_in [grow $ring_out $r(collar_gap)]
+        set dnwell [grow $collar_in $r(dnwell_inside)]
+        set collar_out [grow $dnwell $r(dnwell_outside)]
+        set ring_metal [tap_loop mvpsubdiff mvpsubdiffcont $ring_out]
+        rect dnwell {*}$dnwell
+        loop nwell $collar_out [expr {[lindex $collar_in 0] - [lindex $collar_out 0]}]
+        set collar_tap [grow $collar_in [expr {$r(nwell_tap_enc) + $r(ring_width)}]]
+        set collar_metal [tap_loop mvnsubdiff mvnsubdiffcont $collar_tap]
+        set outer [grow $collar_out $r(pin_margin)]
+    }
+
+    # pin stubs out to the edge, tied by via1 to the ring or collar they cross
+    set labels {}
+    set order {}
+    foreach stub [dict get $plan stubs] {
+        lassign $stub net side channel xc
+        set yt [dict get $track_y $net $channel]
+        if {$side eq "top"} {
+            set edge [lindex $outer 3]
+            rect metal2 [expr {$xc - $half_v}] [expr {$yt - $end_2}] [expr {$xc + $half_v}] $edge
+            set label [list $net [expr {$xc - $half_v}] [expr {$edge - $r(vertical_width)}] [expr {$xc + $half_v}] $edge]
+        } else {
+            set edge [lindex $outer 1]
+            rect metal2 [expr {$xc - $half_v}] $edge [expr {$xc + $half_v}] [expr {$yt + $end_2}]
+            set label [list $net [expr {$xc - $half_v}] $edge [expr {$xc + $half_v}] [expr {$edge + $r(vertical_width)}]]
+        }
+        rect via2 [expr {$xc - $half_2}] [expr {$yt - $half_2}] [expr {$xc + $half_2}] [expr {$yt + $half_2}]
+        lappend labels $label
+        lappend order $net
+        if {[dict size $ring]} {
+            foreach {key metal} [list tap $ring_metal collar $collar_metal] {
+                if {[dict get $ring $key] ne $net} {
+                    continue
+                }
+                lassign $metal mx1 my1 mx2 my2 mw
+                set band [expr {$side eq "top" ? $my2 - $mw / 2.0 : $my1 + $mw / 2.0}]
+                rect via1 [expr {$xc - $half_1}] [expr {$band - $half_1}] [expr {$xc + $half_1}] [expr {$band + $half_1}]
+            }
+        }
+    }
+
+    # shield plate over the output nets
+    set properties [list powcells_kind block]
+    if {[dict size $ring]} {
+        set sensitive [dict get $ring sensitive]
+        set outputs {}
+        foreach net [dict get $ring shield] {
+            foreach end [dict get $nets $net ports] {
+                if {[lindex $end 0] eq $sensitive} {
+                    lappend outputs [lindex $end 1]
+                }
+            }
+        }
+        block_shield $name $plan [dict get $ring shield] $ring_metal
+        lappend properties pow_sensitive [list $sensitive $outputs]
+    }
+
+    # net names on their tracks
+    dict for {net per_channel} $track_y {
+        if {$net in $order} {
+            continue
+        }
+        set channel [lindex [dict keys $per_channel] 0]
+        set yt [dict get $per_channel $channel]
+        set span [dict get $plan channels_of $net $channel]
+        set xc [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+        box values [snap $xc]um [snap $yt]um [snap $xc]um [snap $yt]um
+        label $net center metal3
+    }
+
+    set ports [lmap label $labels {list [lindex $label 0] {*}[lrange $label 1 end]}]
+    return [save_cell_on $name $ports $order metal2 $properties]
+}
+
+# save_cell with the port labels on another layer than metal1.
+proc pow::save_cell_on {name ports order layer properties} {
+    foreach {key value} $properties {
+        property $key $value
+    }
+    set index 1
+    foreach net $order {
+        set entry [lsearch -inline -index 0 $ports $net]
+        lassign $entry - x1 y1 x2 y2
+        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        label $net center $layer
+        port make $index
+        incr index
+    }
+    set dir [output_dir]
+    file mkdir $dir
+    cellname filepath $name $dir
+    select top cell
+    save
+    return [file join $dir $name.mag]
+}
+
+# SHIELD
+
+# Metal4 over every li, metal1, metal2 and metal3 shape of each shielded net,
+# traced through the flattened instances from their port labels and through
+# the block's own wires. Rects closer than the metal4 spacing are merged, and
+# each plate is strapped along metal4 to the ring's left side, where a stack
+# of via3, via2 and via1 lands on the ring's metal1.
+proc pow::block_shield {name plan shielded ring_metal} {
+    variable rule
+    variable conductor
+    ::array set r [::array get rule]
+    set unit $r(grid)
+
+    # the block as written so far, flattened in grid units
+    set dir [output_dir]
+    select top cell
+    cellname filepath $name $dir
+    save
+    mag_forget
+    set paint [mag_flatten [file join $dir $name.mag]]
+    set cell [mag_cell [file join $dir $name.mag]]
+    set shapes [ring_shapes $paint [::array names conductor]]
+    set groups [ring_groups $shapes conductor]
+
+    # seeds: the block's own wires of each net, found at its track centres
+    set plates {}
+    foreach net $shielded {
+        set seeds [dict create]
+        dict for {channel span} [dict get $plan channels_of $net] {
+            set yt [expr {[lindex [dict get $plan channel_y] $channel] + ([dict get $plan tracks $net $channel] + 0.5) * $r(track_pitch)}]
+            set xc [lindex $span 0]
+            set probe [list [expr {round($xc / $unit)}] [expr {round($yt / $unit)}] [expr {round($xc / $unit)}] [expr {round($yt / $unit)}]]
+            foreach shape $shapes group $groups {
+                if {[ring_share {m3} $conductor([lindex $shape 4])] && [ring_touch $shape $probe 1]} {
+                    dict set seeds $group 1
+                }
+            }
+        }
+        if {![dict size $seeds]} {
+            error "pow::block: shield net $net has no track"
+        }
+        set rects {}
+        foreach shape $shapes group $groups {
+            if {![dict exists $seeds $group]} {
+                continue
+            }
+            if {[ring_share {li m1 m2 m3} $conductor([lindex $shape 4])]} {
+                lappend rects [lmap value [lrange $shape 0 3] {expr {$value * $unit}}]
+            }
+        }
+        foreach rect $rects {
+            lappend plates [grow $rect $r(shield_margin)]
+        }
+    }
+
+    # merge rects closer than the spacing rule, so the plate has no slits
+    set gap $r(m4_merge)
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set result {}
+        foreach rect $plates {
+            set joined 0
+            for {set i 0} {$i < [llength $result]} {incr i} {
+                lassign [lindex $result $i] a b c d
+                lassign $rect e f g h
+                if {$e < $c + $gap && $a < $g + $gap && $f < $d + $gap && $b < $h + $gap} {
+                    lset result $i [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+                    set joined 1
+                    set merged 1
+                    break
+                }
+            }
+            if {!$joined} {
+                lappend result $rect
+            }
+        }
+        set plates $result
+    }
+    foreach rect $plates {
+        rect metal4 {*}$rect
+    }
+
+    # straps and via stacks on the ring's left side
+    lassign $ring_metal mx1 my1 mx2 my2 mw
+    set xc [expr {$mx1 + $mw / 2.0}]
+    set half_3 [expr {$r(via3) / 2.0}]
+    set pad [expr {$r(stack_pad) / 2.0}]
+    set used {}
+    set space [expr {2 * $pad + $r(m4_merge)}]
+    foreach rect [lsort -real -index 1 $plates] {
+        lassign $rect x1 y1 x2 y2
+        set yc ""
+        for {set y [expr {$y1 + $pad}]} {$y <= $y2 - $pad + 1e-9} {set y [expr {$y + 0.1}]} {
+            set clash 0
+            foreach other $used {
+                if {abs($other - $y) < $space} {
+                    set clash 1
+                }
+            }
+            if {!$clash} {
+                set yc $y
+                break
+            }
+        }
+        if {$yc eq ""} {
+            error "pow::block: no room on the ring for the strap of the shield at y $y1 um"
+        }
+        lappend used $yc
+        rect metal4 [expr {$xc - $pad}] [expr {$yc - $half_3 - 0.1}] $x1 [expr {$yc + $half_3 + 0.1}]
+        rect metal3 [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+        rect metal2 [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+        rect via3 [expr {$xc - $half_3}] [expr {$yc - $half_3}] [expr {$xc + $half_3}] [expr {$yc + $half_3}]
+        rect via2 [expr {$xc - $r(via2) / 2.0}] [expr {$yc - $r(via2) / 2.0}] [expr {$xc + $r(via2) / 2.0}] [expr {$yc + $r(via2) / 2.0}]
+        rect via1 [expr {$xc - $r(via1) / 2.0}] [expr {$yc - $r(via1) / 2.0}] [expr {$xc + $r(via1) / 2.0}] [expr {$yc + $r(via1) / 2.0}]
+    }
+}
