@@ -5,6 +5,8 @@ namespace eval pow {
     # rules, and a transistor is gate poly.
     variable conductor
     ::array set conductor {
+        metal4          m4
+        via3            {m3 m4}
         metal3          m3
         via2            {m2 m3}
         metal2          m2
@@ -86,39 +88,166 @@ proc pow::ring_check_failed {lines} {
     return $failed
 }
 
-# One {failed line} pair for each sensitive instance of the cell, or a single
-# failed pair when the cell cannot be checked at all.
+# One {failed line} pair for each sensitive instance in the cell or below it,
+# or a single failed pair when the cell cannot be checked at all.
 proc pow::ring_check_cell {path} {
+    variable ring_held
+    ::array unset ring_held
     set name [file rootname [file tail $path]]
-    if {[catch {mag_cell $path} cell]} {
-        return [list [list 1 "$name: FAIL $cell"]]
+    if {[catch {mag_cell $path} top]} {
+        return [list [list 1 "$name: FAIL $top"]]
     }
-    set properties [dict get $cell properties]
-    if {![dict exists $properties pow_sensitive]} {
-        return [list [list 1 "$name: FAIL no sensitive instance (no pow_sensitive property)"]]
+    if {[catch {ring_tagged $top} tagged]} {
+        return [list [list 1 "$name: FAIL $tagged"]]
     }
-    set tags [dict get $properties pow_sensitive]
-    if {[catch {llength $tags} count] || $count == 0 || $count % 2} {
-        return [list [list 1 "$name: FAIL pow_sensitive '$tags' is not a list of instance and output nets"]]
+    if {![llength $tagged]} {
+        return [list [list 1 "$name: FAIL no sensitive instance (no pow_sensitive property in the cell or below it)"]]
     }
 
     set results {}
-    foreach {id nets} $tags {
-        if {[catch {ring_check_instance $cell $id $nets} failures]} {
-            set failures [list $failures]
+    foreach found $tagged {
+        lassign $found where chain transform cell
+        set tags [dict get [dict get $cell properties] pow_sensitive]
+        if {[catch {llength $tags} count] || $count == 0 || $count % 2} {
+            lappend results [list 1 "$where: FAIL pow_sensitive '$tags' is not a list of instance and output nets"]
+            continue
         }
-        if {[llength $failures]} {
-            lappend results [list 1 "$name/$id: FAIL [join $failures {, }]"]
-        } else {
-            lappend results [list 0 "$name/$id: ring closed, dnw and collar closed, [join $nets] shielded"]
+        foreach {id nets} $tags {
+            if {[catch {ring_check_instance $top $chain $transform $cell $id $nets} failures]} {
+                set failures [list $failures]
+            }
+            if {[llength $failures]} {
+                lappend results [list 1 "$where/$id: FAIL [join $failures {, }]"]
+            } else {
+                lappend results [list 0 "$where/$id: ring closed, dnw and collar closed, [join $nets] shielded"]
+            }
         }
     }
     return $results
 }
 
+# HIERARCHY
+
+# Every cell at or below cell that carries pow_sensitive, in the order of the
+# use records, as {where chain transform cell}. Where is the path of use IDs
+# from the top, chain the same path as {id element} pairs for
+# ring_flatten_except, and transform places the cell in the top. Every cell
+# below is read, so an unreadable one stops the walk with its error.
+proc pow::ring_tagged {cell {where ""} {chain {}} {transform {1 0 0 0 1 0}} {stack {}}} {
+    set name [dict get $cell name]
+    if {$where eq ""} {
+        set where $name
+    }
+    if {$name in $stack} {
+        error "cell $name contains itself"
+    }
+    lappend stack $name
+    set found {}
+    if {[dict exists [dict get $cell properties] pow_sensitive]} {
+        lappend found [list $where $chain $transform $cell]
+    }
+    foreach use [dict get $cell uses] {
+        set child [mag_cell [mag_locate $cell $use]]
+        if {![ring_holds_tag $child $stack]} {
+            continue
+        }
+        set element 0
+        foreach placement [mag_placements $use] suffix [ring_element_names $use] {
+            lappend found {*}[ring_tagged $child "$where/[dict get $use id]$suffix" \
+                [list {*}$chain [list [dict get $use id] $element]] [mag_compose $transform $placement] $stack]
+            incr element
+        }
+    }
+    return $found
+}
+
+# Whether cell or any cell below it carries pow_sensitive, remembered by path
+# for one top cell.
+proc pow::ring_holds_tag {cell stack} {
+    variable ring_held
+    set key [file normalize [dict get $cell path]]
+    if {[info exists ring_held($key)]} {
+        return $ring_held($key)
+    }
+    set name [dict get $cell name]
+    if {$name in $stack} {
+        error "cell $name contains itself"
+    }
+    lappend stack $name
+    set held [dict exists [dict get $cell properties] pow_sensitive]
+    foreach use [dict get $cell uses] {
+        if {[ring_holds_tag [mag_cell [mag_locate $cell $use]] $stack]} {
+            set held 1
+        }
+    }
+    set ring_held($key) $held
+    return $held
+}
+
+# Magic's names of the elements of a use, in the order of mag_placements: ""
+# for a single use, [i] for a row or column and [y,x] for a full array.
+proc pow::ring_element_names {use} {
+    if {![llength [dict get $use array]]} {
+        return [list ""]
+    }
+    lassign [dict get $use array] xlo xhi - ylo yhi -
+    set names {}
+    for {set i [expr {min($xlo, $xhi)}]} {$i <= max($xlo, $xhi)} {incr i} {
+        for {set j [expr {min($ylo, $yhi)}]} {$j <= max($ylo, $yhi)} {incr j} {
+            if {$xlo != $xhi && $ylo != $yhi} {
+                lappend names "\[$j,$i\]"
+            } elseif {$xlo != $xhi} {
+                lappend names "\[$i\]"
+            } elseif {$ylo != $yhi} {
+                lappend names "\[$j\]"
+            } else {
+                lappend names ""
+            }
+        }
+    }
+    return $names
+}
+
+# Paint of cell and everything below it, but for the use at the end of chain.
+# Each {id element} pair of chain goes down one level into that element of
+# the use, and the last pair leaves out every element of its use.
+proc pow::ring_flatten_except {cell chain} {
+    set result [dict create]
+    ring_flatten_except_into result $cell {1 0 0 0 1 0} $chain {}
+    return $result
+}
+
+proc pow::ring_flatten_except_into {resultName cell transform chain stack} {
+    upvar 1 $resultName result
+    lassign [lindex $chain 0] id element
+    mag_flatten_into result $cell $transform [list $id] $stack
+    if {[llength $chain] == 1} {
+        return
+    }
+    lappend stack [dict get $cell name]
+    foreach use [dict get $cell uses] {
+        if {[dict get $use id] ne $id} {
+            continue
+        }
+        set child [mag_cell [mag_locate $cell $use]]
+        set index 0
+        foreach placement [mag_placements $use] {
+            set placed [mag_compose $transform $placement]
+            if {$index == $element} {
+                ring_flatten_except_into result $child $placed [lrange $chain 1 end] $stack
+            } else {
+                mag_flatten_into result $child $placed {} $stack
+            }
+            incr index
+        }
+    }
+}
+
 # INSTANCE
 
-proc pow::ring_check_instance {cell id nets} {
+# Checks instance id of cell, which the top cell holds at the end of chain
+# and places with transform. Everything is done in the top's coordinates.
+proc pow::ring_check_instance {top chain transform cell id nets} {
     variable ring_layers
     variable conductor
 
@@ -136,8 +265,9 @@ proc pow::ring_check_instance {cell id nets} {
         error "no instance $id in [dict get $cell name]"
     }
     set child [mag_cell [mag_locate $cell $use]]
+    set placements [lmap placement [mag_placements $use] {mag_compose $transform $placement}]
     set inner [dict create]
-    foreach placement [mag_placements $use] {
+    foreach placement $placements {
         mag_flatten_into inner $child $placement {} [list [dict get $cell name]]
     }
     set box [mag_bbox $inner]
@@ -157,7 +287,7 @@ proc pow::ring_check_instance {cell id nets} {
     }
 
     # nets of everything around the instance
-    set around [mag_flatten [dict get $cell path] [list $id]]
+    set around [ring_flatten_except $top [list {*}$chain [list $id ""]]]
     set shapes [ring_shapes $around [::array names conductor]]
     set groups [ring_groups $shapes conductor]
     set ring_nets {}
@@ -171,26 +301,27 @@ proc pow::ring_check_instance {cell id nets} {
     if {![dict size $ring_nets]} {
         return [list "no p-tap ring around the instance"]
     }
-    foreach shape $shapes group $groups {
-        if {[dict exists $ring_nets $group] && [lindex $shape 4] in $ntap} {
-            return [list "ring shorted to an n-tap near [ring_point [ring_center $shape]]"]
-        }
-    }
 
     # ring: one closed piece on every layer
     set gaps {}
     set gap_point ""
     set pieces [dict create]
+    set ring_own [dict create]
     foreach {layer types} $ring_layers {
         set candidates {}
+        set owner [dict create]
         foreach shape $shapes group $groups {
             if {[dict exists $ring_nets $group] && [lindex $shape 4] in $types} {
                 lappend candidates $shape
+                dict set owner [lrange $shape 0 3] $group
             }
         }
         lassign [ring_piece $candidates $box] piece point
         if {$piece ne ""} {
             dict set pieces $layer $piece
+            foreach rect $piece {
+                dict set ring_own [dict get $owner $rect] 1
+            }
             continue
         }
         lappend gaps $layer
@@ -203,6 +334,14 @@ proc pow::ring_check_instance {cell id nets} {
             return [list "ring has no loop on [join $gaps {, }]"]
         }
         return [list "ring gap on [join $gaps {, }] near [ring_point $gap_point]"]
+    }
+
+    # Only the ring's own nets are held free of n-taps, since the rest of the
+    # top may hold other rings and taps of every kind.
+    foreach shape $shapes group $groups {
+        if {[dict exists $ring_own $group] && [lindex $shape 4] in $ntap} {
+            return [list "ring shorted to an n-tap near [ring_point [ring_center $shape]]"]
+        }
     }
 
     # deep n-well and collar
@@ -256,23 +395,33 @@ proc pow::ring_check_instance {cell id nets} {
             break
         }
     }
-    # The plate is metal2, or metal3 over a cell with its own metal2, whose
-    # metal2 wires of the output nets must then lie under it too.
-    set shield {}
-    set wire_layers {li m1}
+    # The plate is the highest metal of the ring's net over the instance. Net
+    # shapes on li and on every metal below it must lie under it, and a net
+    # shape on the plate's metal or above is not shielded at all.
+    set levels {li m1 m2 m3 m4}
+    set plate ""
     foreach shape $shapes group $groups {
-        set layers $conductor([lindex $shape 4])
-        if {$group eq $ring_group && ("m2" in $layers || "m3" in $layers)} {
-            lappend shield [lrange $shape 0 3]
-            if {"m3" in $layers} {
-                set wire_layers {li m1 m2}
+        if {$group ne $ring_group || ![ring_overlap $shape $box]} {
+            continue
+        }
+        foreach layer $conductor([lindex $shape 4]) {
+            if {$layer in {m2 m3 m4} && [lsearch $levels $layer] > [lsearch $levels $plate]} {
+                set plate $layer
             }
         }
     }
-    if {![llength $shield]} {
-        lappend failures "[join $nets] not shielded, no metal2 or metal3 tied to the ring"
+    if {$plate eq ""} {
+        lappend failures "[join $nets] not shielded, no metal2, metal3 or metal4 tied to the ring over the instance"
         return $failures
     }
+    set shield {}
+    foreach shape $shapes group $groups {
+        if {$group eq $ring_group && $plate in $conductor([lindex $shape 4])} {
+            lappend shield [lrange $shape 0 3]
+        }
+    }
+    set below [lrange $levels 0 [lsearch $levels $plate]-1]
+    set above [lrange $levels [lsearch $levels $plate] end]
     set inner_shapes [ring_shapes $inner [::array names conductor]]
     set inner_groups [ring_groups $inner_shapes conductor]
     foreach net $nets {
@@ -285,7 +434,7 @@ proc pow::ring_check_instance {cell id nets} {
             if {![info exists conductor($layer)]} {
                 error "port $net of [dict get $child name] is on $layer, which conducts nothing"
             }
-            foreach placement [mag_placements $use] {
+            foreach placement $placements {
                 set rect [lindex [mag_transform $placement [list [dict get $label rect]]] 0]
                 lassign $rect a b c d
                 set point [expr {$a == $c || $b == $d}]
@@ -301,10 +450,23 @@ proc pow::ring_check_instance {cell id nets} {
             error "port $net of [dict get $child name] touches no shape"
         }
         set wires {}
+        set high ""
         foreach shape $inner_shapes group $inner_groups {
-            if {[dict exists $seeds $group] && [ring_share $wire_layers $conductor([lindex $shape 4])]} {
+            if {![dict exists $seeds $group]} {
+                continue
+            }
+            set layers $conductor([lindex $shape 4])
+            if {[ring_share $below $layers]} {
                 lappend wires [lrange $shape 0 3]
             }
+            if {$high eq "" && [ring_share $above $layers]} {
+                set high $shape
+            }
+        }
+        if {$high ne ""} {
+            set layer [lindex $conductor([lindex $high 4]) end]
+            lappend failures "$net on [string map {m metal} $layer], at or above the [string map {m metal} $plate] plate, near [ring_point [ring_center $high]]"
+            continue
         }
         set bare [ring_uncovered $wires $shield]
         if {$bare ne ""} {

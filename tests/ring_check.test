@@ -224,7 +224,7 @@ test ring-shield-untied "a shield cut off from its via1 fails" -body {
     set path [erased_copy $clean rc_shield_untied metal2 [list [expr {$rx1 - 1}] [expr {$ry1 - 1}] [expr {$rx1 + 0.5}] [expr {$ry2 + 1}]]]
     set path [erased_copy $path rc_shield_untied metal2 [list [expr {$rx2 - 0.5}] [expr {$ry1 - 1}] [expr {$rx2 + 1}] [expr {$ry2 + 1}]]]
     lindex [check $path] 0
-} -result {rc_shield_untied/rc_cpy_0: FAIL OUT1 OUT2 not shielded, no metal2 or metal3 tied to the ring}
+} -result {rc_shield_untied/rc_cpy_0: FAIL OUT1 OUT2 not shielded, no metal2, metal3 or metal4 tied to the ring over the instance}
 
 # The ringed array has a metal3 plate. Its DA vertical on metal2 crosses the
 # space between the two rows of sqA, where no li or metal1 of DA lies under it.
@@ -274,7 +274,7 @@ test ring-no-ring "a tagged instance with no ring fails" -body {
 
 test ring-no-tag "a cell with no sensitive instance fails" -body {
     check [file join $ring_dir rc_cpy.mag]
-} -result {{rc_cpy: FAIL no sensitive instance (no pow_sensitive property)} {ring check: 1 cells, 1 failed}}
+} -result {{rc_cpy: FAIL no sensitive instance (no pow_sensitive property in the cell or below it)} {ring check: 1 cells, 1 failed}}
 
 test ring-unknown-instance "a tag naming a missing instance fails" -body {
     lindex [check [synthetic_ring rc_tag_instance rc_cpy {0 0} {rc_cpy_7 {OUT1}}]] 0
@@ -305,6 +305,146 @@ foreach {order tags} {
 test ring-entry-pass "the entry script exits 0 on a clean cell" -body {
     run_entry $clean
 } -result {0 {ring check: 1 cells, 0 failed}}
+
+# METAL4 SHIELD
+
+# The cases in tests/cases are written as .mag text. ring_m4 rings
+# ring_m4_core, whose OUT and CPY run on li, metal1, metal2 and metal3, and
+# covers them with a metal4 plate tied to the ring's metal1 by via3, via2 and
+# via1 on both sides. ring_m4_bare has a hole in the plate over CPY's metal3
+# at (6..8, 4.5..6.5) um.
+set cases [file normalize tests/cases]
+
+# Copy of a case in the scratch folder, beside a copy of the core, with map
+# applied to its text and the rects of the dropped layers left out.
+proc case_copy {source name {map {}} {drop {}}} {
+    set channel [open [file join $::cases $source.mag]]
+    set text [string map $map [read $channel]]
+    close $channel
+    set kept {}
+    set skip 0
+    foreach line [split [string trimright $text] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set skip [expr {$section in $drop}]
+        } elseif {[regexp {^use } $line]} {
+            set skip 0
+        }
+        if {!$skip} {
+            lappend kept $line
+        }
+    }
+    file copy -force [file join $::cases ring_m4_core.mag] $::ring_dir
+    return [write_cell $name [join $kept \n]\n]
+}
+
+# A cell in the scratch folder with the given paint text and use records,
+# each as cell, ID and the lines of the record. Cells come from tests/cases.
+proc holder {name uses {paint ""}} {
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n$paint"
+    foreach {cell id lines} $uses {
+        append text "use $cell  $id $::cases\ntimestamp 0\n[join $lines \n]\n"
+    }
+    return [write_cell $name "$text<< end >>\n"]
+}
+
+proc write_cell {name text} {
+    set path [file join $::ring_dir $name.mag]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test ring-metal4 "a metal4 plate tied by via3, via2 and via1 passes" -body {
+    check tests/cases/ring_m4.mag
+} -result {{ring_m4/core: ring closed, dnw and collar closed, OUT CPY shielded} {ring check: 1 cells, 0 failed}}
+
+test ring-metal4-hole "CPY's metal3 under a hole in the metal4 plate fails there" -body {
+    set lines [check tests/cases/ring_m4_bare.mag]
+    list [regexp {^ring_m4_bare/core: FAIL CPY not shielded near } [lindex $lines 0]] \
+        [near $lines {6 4.5 8 6.5}] [lindex $lines end]
+} -result {1 1 {ring check: 1 cells, 1 failed}}
+
+# The plate's bottom edge lies on the bottom of the pin stubs of OUT and CPY.
+test ring-metal4-short "a metal4 plate one grid step short of the stubs fails" -body {
+    check [case_copy ring_m4 rc_m4_short {"rect -600 0 3000 1500" "rect -600 5 3000 1500"}]
+} -result {{rc_m4_short/core: FAIL OUT not shielded near (10.5, 0.013) um, CPY not shielded near (4.5, 0.013) um} {ring check: 1 cells, 1 failed}}
+
+# The strap joins the ring's metal2 on the left and crosses the core above
+# OUT's metal1, so the plate is still the metal4 over it.
+test ring-metal4-strap "a metal2 strap of the ring under the metal4 plate passes" -body {
+    lindex [check [case_copy ring_m4 rc_m4_strap {"<< via2 >>" "rect -500 1650 1800 1750\n<< via2 >>"}]] end
+} -result {ring check: 1 cells, 0 failed}
+
+foreach via {via1 via2 via3} {
+    test ring-metal4-no-$via "a metal4 plate whose stack lacks $via fails" -body {
+        check [case_copy ring_m4 rc_m4_no_$via {} $via]
+    } -result [list "rc_m4_no_$via/core: FAIL OUT CPY not shielded, no metal2, metal3 or metal4 tied to the ring over the instance" \
+        "ring check: 1 cells, 1 failed"]
+}
+
+# The plate moved down to metal3 lies on the core's own metal3 of both nets.
+test ring-metal3-own "a metal3 plate over a cell with metal3 of its output nets fails" -body {
+    lindex [check [case_copy ring_m4 rc_m3_own {"<< metal4 >>" "<< metal3 >>"} via3]] 0
+} -match regexp -result {^rc_m3_own/core: FAIL OUT on metal3, at or above the metal3 plate, near \([-\d.]+, [-\d.]+\) um, CPY on metal3, at or above the metal3 plate, near \([-\d.]+, [-\d.]+\) um$}
+
+# HIERARCHY
+
+# ring_nest holds ring_nest_mid as mid, which holds ring_m4 as blk, turned
+# and flipped. In ring_nest_bare the hole of ring_m4_bare lands at
+# (35..36, -1.5..0.5) um.
+test ring-nested "a tagged cell two levels down passes" -body {
+    check tests/cases/ring_nest.mag
+} -result {{ring_nest/mid/blk/core: ring closed, dnw and collar closed, OUT CPY shielded} {ring check: 1 cells, 0 failed}}
+
+test ring-nested-hole "a tagged cell two levels down fails at its place in the top" -body {
+    set lines [check tests/cases/ring_nest_bare.mag]
+    list [regexp {^ring_nest_bare/mid/blk/core: FAIL CPY not shielded near } [lindex $lines 0]] \
+        [near $lines {35 -1.5 36 0.5}] [lindex $lines end]
+} -result {1 1 {ring check: 1 cells, 1 failed}}
+
+foreach {order expected} {
+    good_first {
+        {ring_pair_good_first/good/core: ring closed, dnw and collar closed, OUT CPY shielded}
+        {ring_pair_good_first/bad/core: FAIL CPY not shielded near (37, 5.5) um}
+    }
+    bad_first {
+        {ring_pair_bad_first/bad/core: FAIL CPY not shielded near (7, 5.5) um}
+        {ring_pair_bad_first/good/core: ring closed, dnw and collar closed, OUT CPY shielded}
+    }
+} {
+    test ring-hierarchy-$order "two tagged cells below the top, [string map {_ { }} $order]" -body {
+        set path tests/cases/ring_pair_$order.mag
+        list {*}[check $path] [run_entry $path]
+    } -result [list {*}$expected "ring check: 2 cells, 1 failed" {1 {ring check: 2 cells, 1 failed}}]
+}
+
+# An n-tap contact beside the ring of element x 1, y 0 shorts that ring only.
+test ring-hierarchy-array "each element of an array is checked under Magic's name" -body {
+    set grid [holder rc_grid {ring_m4 blk {
+        "array 0 1 6000 0 1 6000" "transform 1 0 0 0 1 0" "box -1100 -1100 3500 3100"
+    }} "<< mvnsubdiffcont >>\nrect 5350 1000 5400 1100\n"]
+    lmap line [check $grid] {regsub {, dnw and collar closed, OUT CPY shielded} $line ""}
+} -result {{rc_grid/blk[0,0]/core: ring closed} {rc_grid/blk[1,0]/core: ring closed} {rc_grid/blk[0,1]/core: FAIL ring shorted to an n-tap near (26.875, 5.25) um} {rc_grid/blk[1,1]/core: ring closed} {ring check: 4 cells, 1 failed}}
+
+test ring-hierarchy-instance "a tag below the top naming a missing instance fails" -body {
+    case_copy ring_m4 rc_m4_tag_instance {"core {OUT CPY}" "core7 {OUT}"}
+    lindex [check [holder rc_instance_holder {rc_m4_tag_instance blk {"transform 1 0 0 0 1 0" "box 0 0 1 1"}}]] 0
+} -result {rc_instance_holder/blk/core7: FAIL no instance core7 in rc_m4_tag_instance}
+
+test ring-hierarchy-port "a tag below the top naming a missing port fails" -body {
+    case_copy ring_m4 rc_m4_tag_port {"core {OUT CPY}" "core {OUT OUT9}"}
+    lindex [check [holder rc_port_holder {rc_m4_tag_port blk {"transform 1 0 0 0 1 0" "box 0 0 1 1"}}]] 0
+} -result {rc_port_holder/blk/core: FAIL no port OUT9 in cell ring_m4_core}
+
+test ring-hierarchy-missing "a missing cell anywhere below the top fails" -body {
+    set middle [holder rc_lost_middle {rc_none lost {"transform 1 0 0 0 1 0" "box 0 0 1 1"}}]
+    check [holder rc_lost {ring_m4 blk {"transform 1 0 0 0 1 0" "box 0 0 1 1"} rc_lost_middle mid {"transform 1 0 0 0 1 0" "box 0 0 1 1"}}]
+} -result {{rc_lost: FAIL cannot find cell rc_none (use lost in rc_lost_middle)} {ring check: 1 cells, 1 failed}}
+
+test ring-hierarchy-garbled "a garbled cell below the top fails with its place" -body {
+    check [holder rc_garbled_holder {ring_m4 blk {"transform 1 0 0 0 1 0" "box 0 0 1 1"} ring_garbled bad {"transform 1 0 0 0 1 0" "box 0 0 1 1"}}]
+} -match glob -result {{rc_garbled_holder: FAIL */tests/cases/ring_garbled.mag:9: cannot parse 'rect 0 0 120'} {ring check: 1 cells, 1 failed}}
 
 # READER
 
