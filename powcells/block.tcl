@@ -125,7 +125,21 @@ proc pow::block_spec_ring {args} {
 # BUILD
 
 proc pow::block_build {command name spec scratch} {
-    variable rule
+    set final [output_dir]
+    lassign [block_prepare $command $name $spec $scratch] plan drawn
+
+    # The spec is good: the instance cells join the output folder.
+    foreach cellname $drawn {
+        file rename -force [file join $scratch $cellname.mag] [file join $final $cellname.mag]
+        cellname filepath $cellname $final
+    }
+    return [block_draw $name $spec $plan]
+}
+
+# Everything short of writing: the instance cells drawn into the scratch
+# folder, their ports read, the spec checked against them, the block placed
+# and routed. Returns the plan and the names of the cells drawn.
+proc pow::block_prepare {command name spec scratch} {
     variable outdir
     set final [output_dir]
 
@@ -174,15 +188,7 @@ proc pow::block_build {command name spec scratch} {
     }
     set nets [block_check $command $spec $instances]
 
-    # placement, routing and drawing
-    set plan [block_plan $command $spec $instances $nets]
-
-    # The spec is good: the instance cells join the output folder.
-    foreach cellname $drawn {
-        file rename -force [file join $scratch $cellname.mag] [file join $final $cellname.mag]
-        cellname filepath $cellname $final
-    }
-    return [block_draw $name $spec $plan]
+    return [list [block_plan $command $spec $instances $nets] $drawn]
 }
 
 # Every port of a written cell as {x1 y1 x2 y2 layer edge}: the whole metal
@@ -420,7 +426,7 @@ proc pow::block_plan {command spec instances nets} {
         if {$edge ne ""} {
             set xc $middle
         } else {
-            set xc [block_free_x $taken c$channel i$instance $span \
+            set xc [block_free_x $taken [list [list c$channel {}] [list i$instance $span]] \
                 [expr {$x1 + $reach}] [expr {$x2 - $reach}] $middle]
             if {$xc eq ""} {
                 error "$command: no room for a vertical from $instance.$port"
@@ -441,7 +447,7 @@ proc pow::block_plan {command spec instances nets} {
             lindex $vertical 4
         }]
         set middle [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / [llength $xs] : $right / 2.0}]
-        set xc [block_free_x $taken c$channel "" {} 0.0 $right $middle]
+        set xc [block_free_x $taken [list [list c$channel {}]] 0.0 $right $middle]
         if {$xc eq ""} {
             error "$command: no room for the stub of pin $net"
         }
@@ -488,7 +494,10 @@ proc pow::block_plan {command spec instances nets} {
         }
     }
 
-    # trunks right of the columns, quiet ones left of VSS and noisy ones right
+    # trunks: a metal2 vertical joins the tracks of a net in several channels.
+    # It goes where a vertical of the net already is, or the nearest free
+    # place, crossing the rows between; noisy nets and those that find no
+    # room go right of the columns, quiet ones left of VSS and noisy ones right.
     set trunk_nets {}
     foreach class {quiet VSS plain noisy} {
         foreach net [lsort [dict keys $channels_of]] {
@@ -503,15 +512,58 @@ proc pow::block_plan {command spec instances nets} {
     }
     set trunks [dict create]
     set x [expr {$right + $r(column_gap)}]
+    set outside 0
     foreach net $trunk_nets {
-        dict set trunks $net $x
-        set spans [dict get $channels_of $net]
-        dict for {channel span} $spans {
-            dict set channels_of $net $channel [list [lindex $span 0] $x]
+        set channels [lsort -integer [dict keys [dict get $channels_of $net]]]
+        set low [lindex $channels 0]
+        set high [lindex $channels end]
+        set xc ""
+        if {[dict get $nets $net class] ne "noisy"} {
+            set constraints {}
+            for {set channel $low} {$channel <= $high} {incr channel} {
+                lappend constraints [list c$channel {}]
+            }
+            set barred {}
+            dict for {instance place} $instances {
+                set row [dict get $place row]
+                if {$row >= $low && $row < $high} {
+                    lappend constraints [list i$instance {-Inf Inf}]
+                    set edges [lmap port [dict values [dict get $place ports]] {lindex $port end}]
+                    if {[lsearch -exact -not $edges ""] >= 0} {
+                        lassign [dict get $place view bbox] bx1 - bx2
+                        set left [lindex $column_x [dict get $place col]]
+                        lappend barred [list $left [expr {$left + $bx2 - $bx1}]]
+                    }
+                }
+            }
+            set xs [lsort -real [lmap vertical $verticals {
+                if {[lindex $vertical 0] ne $net} continue
+                lindex $vertical 4
+            }]]
+            set want [lindex $xs [expr {[llength $xs] / 2}]]
+            set xc [block_free_x $taken $constraints 0.0 $right $want $barred]
         }
-        set x [expr {$x + $r(vertical_pitch)}]
+        if {$xc eq ""} {
+            set xc $x
+            set x [expr {$x + $r(vertical_pitch)}]
+            incr outside
+        } else {
+            for {set channel $low} {$channel <= $high} {incr channel} {
+                dict lappend taken c$channel [list $xc -Inf Inf]
+            }
+            dict for {instance place} $instances {
+                set row [dict get $place row]
+                if {$row >= $low && $row < $high} {
+                    dict lappend taken i$instance [list $xc -Inf Inf]
+                }
+            }
+        }
+        dict set trunks $net $xc
+        dict for {channel span} [dict get $channels_of $net] {
+            dict set channels_of $net $channel [list [expr {min([lindex $span 0], $xc)}] [expr {max([lindex $span 1], $xc)}]]
+        }
     }
-    if {[dict size $trunks]} {
+    if {$outside} {
         set right_edge [expr {$x - $r(vertical_pitch) + $r(vertical_width) / 2.0}]
     } else {
         set right_edge $right
@@ -607,19 +659,20 @@ proc pow::block_port_box {place port x} {
 }
 
 # Nearest free x to want within low and high, on a 0.05 um step, that keeps
-# a vertical pitch from every vertical of the channel and from those over the
-# instance whose span in y meets span. "" when there is none.
-proc pow::block_free_x {taken channel instance span low high want} {
+# a vertical pitch from the verticals already taken under each constraint
+# {key span}: all of them for a span of {}, or else those whose own span in y
+# meets it. "" when there is none.
+proc pow::block_free_x {taken constraints low high want {barred {}}} {
     variable rule
     set pitch $rule(vertical_pitch)
     set step 0.05
-    set used [dict_get $taken $channel {}]
-    if {$instance ne ""} {
-        lassign $span s1 s2
-        foreach entry [dict_get $taken $instance {}] {
+    set used {}
+    foreach constraint $constraints {
+        lassign $constraint key span
+        foreach entry [dict_get $taken $key {}] {
             lassign $entry x u1 u2
-            if {$u1 < $s2 && $s1 < $u2} {
-                lappend used [list $x]
+            if {$span eq "" || ([lindex $span 0] < $u2 && $u1 < [lindex $span 1])} {
+                lappend used $x
             }
         }
     }
@@ -628,8 +681,13 @@ proc pow::block_free_x {taken channel instance span low high want} {
     for {set i 0} {$i <= $count} {incr i} {
         set x [snap [expr {$low + $i * $step}]]
         set free 1
-        foreach entry $used {
-            if {abs([lindex $entry 0] - $x) < $pitch - 1e-6} {
+        foreach bar $barred {
+            if {$x > [lindex $bar 0] - $pitch && $x < [lindex $bar 1] + $pitch} {
+                set free 0
+            }
+        }
+        foreach other $used {
+            if {abs($other - $x) < $pitch - 1e-6} {
                 set free 0
                 break
             }
@@ -890,32 +948,62 @@ proc pow::block_shield {name plan shielded ring_metal} {
         }
     }
 
-    # merge rects closer than the spacing rule, so the plate has no slits
+    # Rects closer than the spacing rule are bridged across the gap, or
+    # joined into their bounding box where they only face at a corner, so
+    # that the plate has no slits.
     set gap $r(m4_merge)
-    set merged 1
-    while {$merged} {
-        set merged 0
-        set result {}
-        foreach rect $plates {
-            set joined 0
-            for {set i 0} {$i < [llength $result]} {incr i} {
-                lassign [lindex $result $i] a b c d
-                lassign $rect e f g h
-                if {$e < $c + $gap && $a < $g + $gap && $f < $d + $gap && $b < $h + $gap} {
-                    lset result $i [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
-                    set joined 1
-                    set merged 1
-                    break
-                }
+    set width 0.30
+    set bridges {}
+    set count [llength $plates]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $plates $i] a b c d
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $plates $j] e f g h
+            set ox [expr {min($c, $g) - max($a, $e)}]
+            set oy [expr {min($d, $h) - max($b, $f)}]
+            if {$ox >= 0 && $oy >= 0 || $ox < -$gap || $oy < -$gap} {
+                continue
             }
-            if {!$joined} {
-                lappend result $rect
+            if {$ox >= $width} {
+                lappend bridges [list [expr {max($a, $e)}] [expr {min($d, $h)}] [expr {min($c, $g)}] [expr {max($b, $f)}]]
+            } elseif {$oy >= $width} {
+                lappend bridges [list [expr {min($c, $g)}] [expr {max($b, $f)}] [expr {max($a, $e)}] [expr {min($d, $h)}]]
+            } else {
+                lappend bridges [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
             }
         }
-        set plates $result
     }
-    foreach rect $plates {
+    foreach rect [concat $plates $bridges] {
         rect metal4 {*}$rect
+    }
+
+    # one strap for each connected piece of the plate, from its leftmost rect
+    set all [concat $plates $bridges]
+    set count [llength $all]
+    set piece {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend piece $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[ring_touch [lindex $all $i] [lindex $all $j] 1]} {
+                set from [lindex $piece $j]
+                set to [lindex $piece $i]
+                if {$from != $to} {
+                    for {set k 0} {$k < $count} {incr k} {
+                        if {[lindex $piece $k] == $from} {
+                            lset piece $k $to
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set leftmost [dict create]
+    foreach rect $all id $piece {
+        if {![dict exists $leftmost $id] || [lindex $rect 0] < [lindex [dict get $leftmost $id] 0]} {
+            dict set leftmost $id $rect
+        }
     }
 
     # straps and via stacks on the ring's left side
@@ -925,10 +1013,10 @@ proc pow::block_shield {name plan shielded ring_metal} {
     set pad [expr {$r(stack_pad) / 2.0}]
     set used {}
     set space [expr {2 * $pad + $r(m4_merge)}]
-    foreach rect [lsort -real -index 1 $plates] {
+    foreach rect [lsort -real -index 1 [dict values $leftmost]] {
         lassign $rect x1 y1 x2 y2
         set yc ""
-        for {set y [expr {$y1 + $pad}]} {$y <= $y2 - $pad + 1e-9} {set y [expr {$y + 0.1}]} {
+        for {set y [expr {($y1 + $y2) / 2.0}]} {$y <= $y2 + 1e-9} {set y [expr {$y + 0.05}]} {
             set clash 0
             foreach other $used {
                 if {abs($other - $y) < $space} {

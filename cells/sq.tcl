@@ -1,0 +1,2 @@
+package require powcells
+pow::block sq -spec spec/sq.tcl

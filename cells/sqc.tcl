@@ -1,0 +1,2 @@
+package require powcells
+pow::block sqc -spec spec/sqc.tcl
