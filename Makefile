@@ -1,7 +1,8 @@
 MAGIC   = magic -dnull -noconsole -rcfile .magicrc
 CONFIG  = signoff/mult4q.toml
-CELLS   = sqA cpy prB mnC sqA_ring cpy_ring mnC_ring prB_ring sqA_2x2 prB_2x2 sqA_2x2_ring
-RINGED  = sqA_ring cpy_ring mnC_ring sqA_2x2_ring
+BLOCKS  = sq sqc sqc_ring
+CELLS   = sqA cpy prB mnC cp3 sqA_ring cpy_ring mnC_ring prB_ring sqA_2x2 prB_2x2 sqA_2x2_ring $(BLOCKS)
+RINGED  = sqA_ring cpy_ring mnC_ring sqA_2x2_ring sqc_ring
 CELL   ?= cpy
 SOURCES = $(wildcard powcells/*.tcl)
 
@@ -18,8 +19,13 @@ build/mag/%.mag: cells/%.tcl $(SOURCES) .magicrc
 	@grep '^built:' build/mag/$*.out
 
 # a ringed cell holds the cell inside it as an instance
-RINGS   = $(filter %_ring,$(CELLS))
+RINGS   = $(filter-out $(BLOCKS),$(filter %_ring,$(CELLS)))
 $(RINGS:%=build/mag/%.mag): build/mag/%_ring.mag: build/mag/%.mag
+
+# a block is drawn from its spec, and holds the blocks that the spec names
+$(BLOCKS:%=build/mag/%.mag): build/mag/%.mag: spec/%.tcl
+build/mag/sqc.mag: build/mag/sq.mag
+build/mag/sqc_ring.mag: build/mag/sqc.mag
 
 # an array holds copies of its cell as instances
 build/mag/sqA_2x2.mag: build/mag/sqA.mag

@@ -6,7 +6,7 @@ XO1 OUT1 IN S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 XO2A OUT2 IN S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 XO2B OUT2 IN S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 XO2C OUT2 IN S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
-* dummies: gate, source and drain on the end region
-XDL OUT1 OUT1 OUT1 B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
-XDR OUT2 OUT2 OUT2 B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
+* dummies: drain on the end region, gate and outer region on S
+XDL OUT1 S S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
+XDR OUT2 S S B sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 .ends

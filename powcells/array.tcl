@@ -51,7 +51,7 @@ proc pow::array {args} {
         error "$command: cell $cell records an unknown device '$dev'"
     }
     foreach finger $fingers {
-        if {$finger ne "dummy" && $finger ni $nets} {
+        if {$finger ni {dummy break} && $finger ni $nets} {
             error "$command: cell $cell records a finger on '$finger', which is not one of its ports"
         }
     }
@@ -151,13 +151,13 @@ proc pow::array {args} {
 }
 
 # A finger order is symmetric when every device's fingers have their centroid
-# at the middle of the row.
+# at the middle of the row. A break takes a finger slot of its own.
 proc pow::symmetric_order {fingers} {
     set last [expr {[llength $fingers] - 1}]
     set offsets [dict create]
     set index 0
     foreach finger $fingers {
-        if {$finger ne "dummy"} {
+        if {$finger ni {dummy break}} {
             dict incr offsets $finger [expr {2 * $index - $last}]
         }
         incr index
@@ -195,6 +195,7 @@ proc pow::centroids {path} {
             error "$command: cell $cell records no finger order"
         }
         set fingers [dict get $properties powcells_fingers]
+        set slots [lsearch -all -not -exact $fingers break]
         set gates {}
         foreach layer {mvnmos mvpmos} {
             if {[dict exists $data layers $layer]} {
@@ -202,13 +203,13 @@ proc pow::centroids {path} {
             }
         }
         set spans [lsort -real -unique [lmap rect $gates {lindex $rect 0}]]
-        if {[llength $spans] != [llength $fingers]} {
-            error "$command: cell $cell has [llength $spans] gates but records [llength $fingers] fingers"
+        if {[llength $spans] != [llength $slots]} {
+            error "$command: cell $cell has [llength $spans] gates but records [llength $slots] fingers"
         }
         lassign $transform a b c d e f
         foreach rect $gates {
             lassign $rect x1 y1 x2 y2
-            set finger [lindex $fingers [lsearch -real -exact $spans $x1]]
+            set finger [lindex $fingers [lindex $slots [lsearch -real -exact $spans $x1]]]
             if {$finger eq "dummy"} {
                 continue
             }

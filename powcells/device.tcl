@@ -109,25 +109,26 @@ proc pow::region_nets {drains source} {
     return {}
 }
 
-# Add dummy fingers at both ends; each takes the net of the end region.
-proc pow::add_dummies {fingers regions count} {
-    set left [lindex $regions 0]
-    set right [lindex $regions end]
+# Add dummy fingers at both ends of a strip. The region outside each dummy is
+# the source, and draw_row ties the dummy's gate to it, so a dummy next to a
+# drain is an off device that loads that drain with its overlap only.
+proc pow::add_dummies {fingers regions count source} {
     for {set i 0} {$i < $count} {incr i} {
         set fingers [list dummy {*}$fingers dummy]
-        set regions [list $left {*}$regions $right]
+        set regions [list $source {*}$regions $source]
     }
     return [list $fingers $regions]
 }
 
 # ROW OF FINGERS
 
-# Draw one diffusion row. fingers is a list of gate nets, one per finger, with
-# dummies written as {dummy}; regions holds the net of each diffusion region.
+# Draw one row of fingers. fingers is a list of gate nets, one per finger slot,
+# with dummies written as {dummy} and diffusion breaks as {break}; regions holds
+# the net of each diffusion region, one more than the slots. A break slot has no
+# poly and no diffusion, so the regions on either side end two strips.
 # Active gates are contacted above the row, one row per gate net in gate_order;
-# dummies are contacted below and tied to their outer region, so that gate,
-# source and drain of a dummy share one net. Every region net gets a metal1 bus
-# below the row, and the body tap runs under the buses.
+# dummies are contacted below and tied to the region outside them. Every region
+# net gets a metal1 bus below the row, and the body tap runs under the buses.
 proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
     variable rule
     variable device
@@ -140,13 +141,27 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
     set length [expr {$count * $pitch + $sd}]
     set half [expr {$r(contact) / 2.0}]
 
-    # diffusion and gates
-    rect $type(diff) 0 0 $length $w
-    set first_active [lsearch -not -exact $fingers dummy]
+    # diffusion strips between breaks
+    set start 0
+    for {set i 0} {$i <= $count} {incr i} {
+        if {$i == $count || [lindex $fingers $i] eq "break"} {
+            rect $type(diff) [expr {$start * $pitch}] 0 [expr {$i * $pitch + $sd}] $w
+            set start [expr {$i + 1}]
+        }
+    }
+
+    # gates
+    # A dummy before the first active finger of its strip faces left, any
+    # other dummy faces right.
+    set active 0
     set bottom_pc_top [expr {-$r(pc_diff_space)}]
     set bottom_pc_bottom [expr {$bottom_pc_top - $r(contact)}]
     for {set i 0} {$i < $count} {incr i} {
         set gate [lindex $fingers $i]
+        if {$gate eq "break"} {
+            set active 0
+            continue
+        }
         set x1 [expr {$i * $pitch + $sd}]
         set x2 [expr {$x1 + $l}]
         set xc [expr {($x1 + $x2) / 2.0}]
@@ -155,10 +170,10 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
             set y2 [expr {$w + $r(poly_endcap)}]
             rect poly $x1 $y1 $x2 $y2
             rect pc [expr {$xc - $half}] $bottom_pc_bottom [expr {$xc + $half}] $bottom_pc_top
-            if {$i < $first_active} {
-                set outer [expr {$xc - $pitch / 2.0}]
-            } else {
+            if {$active} {
                 set outer [expr {$xc + $pitch / 2.0}]
+            } else {
+                set outer [expr {$xc - $pitch / 2.0}]
             }
             set reach [expr {$half + $r(li_contact_enc)}]
             set pad1 [expr {min($xc - $reach, $outer - $half)}]
@@ -166,6 +181,7 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
             rect locali $pad1 $bottom_pc_bottom $pad2 $bottom_pc_top
             continue
         }
+        set active 1
         set row [lsearch -exact $gate_order $gate]
         set pc_bottom [expr {$w + $r(pc_diff_space) + $row * $r(bus_pitch)}]
         set pc_top [expr {$pc_bottom + $r(contact)}]

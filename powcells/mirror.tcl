@@ -1,6 +1,7 @@
-# A current mirror in one diffusion row: the first entry of -ratio is the
+# A current mirror in one row of fingers: the first entry of -ratio is the
 # diode-connected input (port IN), the others are outputs OUT1, OUT2 and so on.
-# Each unit is one finger of -w by -l.
+# Each unit is one finger of -w by -l. A ratio with more than two odd entries
+# splits the row into strips of diffusion along the same finger pitch.
 proc pow::mirror {args} {
     set command pow::mirror
     set o [options $command {dev {} w {} l {} ratio {} dummies 1 name {}} $args]
@@ -21,7 +22,10 @@ proc pow::mirror {args} {
         lappend nets OUT$k
     }
 
-    # A unit with an odd count needs a row end of its own; the pairs go between.
+    # A unit with an odd count needs a strip end of its own. The first two odd
+    # entries take the ends of the main strip, with the pairs between them, and
+    # the odd unit of every further entry sits alone in a strip behind a
+    # diffusion break.
     set odd {}
     set pairs {}
     foreach net $nets units $ratio {
@@ -29,9 +33,6 @@ proc pow::mirror {args} {
             lappend odd $net
         }
         lappend pairs [expr {$units / 2}]
-    }
-    if {[llength $odd] > 2} {
-        error "$command: -ratio {$ratio} has more than two odd entries, which one diffusion row cannot hold"
     }
     set drains {}
     if {[llength $odd] > 0} {
@@ -50,10 +51,26 @@ proc pow::mirror {args} {
     if {[llength $odd] > 1} {
         lappend drains [lindex $odd 1]
     }
-    set regions [region_nets $drains S]
-    set gates [lrepeat [llength $drains] IN]
-    lassign [add_dummies $gates $regions $dummies] fingers regions
-    set order [lindex [add_dummies $drains {} $dummies] 0]
+    set strips [list $drains]
+    foreach net [lrange $odd 2 end] {
+        lappend strips [list $net]
+    }
+
+    # strips with their dummies, joined by breaks
+    set fingers {}
+    set regions {}
+    set order {}
+    foreach strip $strips {
+        if {[llength $fingers]} {
+            lappend fingers break
+            lappend order break
+        }
+        set gates [lrepeat [llength $strip] IN]
+        lassign [add_dummies $gates [region_nets $strip S] $dummies S] strip_fingers strip_regions
+        lappend fingers {*}$strip_fingers
+        lappend regions {*}$strip_regions
+        lappend order {*}[lindex [add_dummies $strip {} $dummies S] 0]
+    }
 
     new_cell $name
     set ports [draw_row $dev $w $l $fingers $regions {IN} [list S {*}$nets] B]

@@ -36,8 +36,8 @@ proc pow::pair {args} {
     if {$regions eq ""} {
         error "$command: pattern $pattern with $per_letter finger(s) per letter cannot share one source (use twice the -nf)"
     }
-    lassign [add_dummies $gates $regions $dummies] fingers regions
-    set order [lindex [add_dummies $drains {} $dummies] 0]
+    lassign [add_dummies $gates $regions $dummies S] fingers regions
+    set order [lindex [add_dummies $drains {} $dummies S] 0]
 
     new_cell $name
     set ports [draw_row $dev $w $l $fingers $regions {GA GB} {S DA DB} B]

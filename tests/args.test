@@ -55,7 +55,8 @@ set cases {
     mirror_single_ratio   mirror {with -ratio 1}                  {needs the input and at least one output}
     mirror_fraction       mirror {with -ratio {1 1.5}}            {-ratio must be an integer of at least 1, got '1.5'}
     mirror_zero_ratio     mirror {with -ratio {1 0}}              {-ratio must be an integer of at least 1, got '0'}
-    mirror_three_odd      mirror {with -ratio {1 1 1}}            {more than two odd entries}
+    mirror_broken_zero    mirror {with -ratio {1 1 1 0}}          {-ratio must be an integer of at least 1, got '0'}
+    mirror_broken_text    mirror {with -ratio {1 1 x 1}}          {-ratio must be an integer of at least 1, got 'x'}
     mirror_unknown_option mirror {with -units 2}                  {unknown option '-units'}
     mirror_missing_name   mirror {without -name}                  {missing option -name}
 }

@@ -6,6 +6,7 @@ set pow::outdir $array_scratch
 pow::pair -dev nfet_g5v0d10v5 -w 4 -l 1 -nf 2 -pattern ABBA -dummies 1 -name t_abba
 pow::pair -dev pfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -pattern ABAB -dummies 2 -name t_abab
 pow::mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio {1 1 2} -dummies 1 -name t_cpy
+pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {1 1 1} -dummies 1 -name t_cp3
 
 # a cell whose only port is X
 pow::new_cell t_plain
@@ -123,6 +124,10 @@ test array-mirror-ports "array of a mirror: ports in the mirror's order" -body {
     array_ports [good_array {-cell t_cpy -rows 1 -cols 2 -name t_cpy_ports}]
 } -result {IN OUT1 OUT2 S B}
 
+test array-break-ports "array of a mirror with a break: ports in the mirror's order" -body {
+    array_ports [good_array {-cell t_cp3 -rows 2 -cols 1 -name t_cp3_ports}]
+} -result {IN OUT1 OUT2 S B}
+
 test array-odd-symmetric "array: an odd count of an ABBA pair is allowed" -body {
     file tail [good_array {-cell t_abba -rows 1 -cols 3}]
 } -result t_abba_1x3.mag
@@ -150,6 +155,14 @@ test array-centroids-hand "centroids of an ABAB pair by hand: B is 1.74 um right
         [expr {[lindex [dict get $centroids DB] 1] - [lindex [dict get $centroids DA] 1]}]
 } -result {1.740 0.0}
 
+# Hand value: in t_cp3 IN sits in slot 1 and OUT2 in slot 6, behind the break
+# in slot 4, so OUT2 lies five pitches of 0.37 + 2.5 um to the right of IN.
+test array-centroids-break "centroids of a mirror with a break by hand: OUT2 is 14.35 um right of IN" -body {
+    set centroids [pow::centroids [file join $array_scratch t_cp3.mag]]
+    list [dict keys $centroids] \
+        [format %.3f [expr {[lindex [dict get $centroids OUT2] 0] - [lindex [dict get $centroids IN] 0]}]]
+} -result {{IN OUT1 OUT2} 14.350}
+
 set centroid_cases {
     abba_2x2   {-cell t_abba -rows 2 -cols 2}
     abba_1x3   {-cell t_abba -rows 1 -cols 3}
@@ -158,6 +171,8 @@ set centroid_cases {
     abab_1x4   {-cell t_abab -rows 1 -cols 4}
     mirror_2x2 {-cell t_cpy -rows 2 -cols 2}
     mirror_2x1 {-cell t_cpy -rows 2 -cols 1}
+    break_2x1  {-cell t_cp3 -rows 2 -cols 1}
+    break_1x2  {-cell t_cp3 -rows 1 -cols 2}
 }
 foreach {name arguments} $centroid_cases {
     test array-centroid-$name "common centroid: $arguments" -body {
@@ -167,7 +182,7 @@ foreach {name arguments} $centroid_cases {
 }
 
 # Without flips an ABAB or mirror array keeps the spread of one cell.
-foreach {name cell} {abab t_abab mirror t_cpy} {
+foreach {name cell} {abab t_abab mirror t_cpy break t_cp3} {
     test array-plain-$name "-centroid no on $cell: the devices keep unequal centroids" -body {
         set path [good_array [list -cell $cell -rows 2 -cols 2 -centroid no -name t_plain_$name]]
         set spread [pow::centroid_spread [pow::centroids $path]]
@@ -198,6 +213,12 @@ test array-symmetric "finger orders: ABBA symmetric, ABAB and cpy not, a lone du
         [pow::symmetric_order {dummy DA DB DB DA}]
 } -result {1 0 0 0}
 
+test array-symmetric-break "finger orders: a break holds its slot" -body {
+    list [pow::symmetric_order {IN break IN}] \
+        [pow::symmetric_order {IN IN break}] \
+        [pow::symmetric_order {dummy IN OUT1 dummy break dummy OUT2 dummy}]
+} -result {1 0 0}
+
 test array-centroids-missing "centroids of a missing file fail" -body {
     catch {pow::centroids [file join $array_scratch nocell.mag]} message
     set message
@@ -208,6 +229,12 @@ test array-centroids-garbled "centroids fail when the recorded fingers do not fi
     catch {pow::centroids [file join $array_scratch t_short.mag]} message
     set message
 } -result {pow::centroids: cell t_short has 6 gates but records 4 fingers}
+
+test array-centroids-lost-break "centroids fail when a break is recorded as a finger" -body {
+    copy_with t_cp3 t_lost_break {"dummy break dummy" "dummy OUT1 dummy"}
+    catch {pow::centroids [file join $array_scratch t_lost_break.mag]} message
+    set message
+} -result {pow::centroids: cell t_lost_break has 7 gates but records 8 fingers}
 
 test array-centroids-garbled-number "centroids fail on a rectangle with text for a number" -body {
     copy_with t_abba t_text_number {"rect 74 0 274 800" "rect 74 0 27x 800"}

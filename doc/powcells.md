@@ -42,7 +42,7 @@ Ports are labelled on metal1. Gates are contacted above the diffusion, one local
 
 ## Dummies
 
-A dummy finger takes the net of the end region next to it on both sides and on its gate, so gate, source and drain of a dummy are one net. The device is off and carries no current, and LVS drops it as a shorted device. The dummy gates are contacted below the diffusion, next to their outer region.
+The region outside every dummy finger is on the source S, and the dummy's gate is contacted below the diffusion to that outer region. A dummy next to a drain region is then an off device with its drain on that region and its gate and source on S, so the drain carries only the dummy's overlap rather than a whole gate. A dummy next to an S region has S on every terminal, and LVS drops it as a shorted device. The netlists in `netlist/` list every dummy, with its drain on the end region beside it.
 
 ## Finger order
 
@@ -91,40 +91,46 @@ With `-dnw yes -shield vss` the ringed cell carries the property `pow_sensitive`
 
 ## Ring check
 
-Extraction cannot see the substrate, so a layout check stands in for substrate coupling. The ring check reads a written cell and, for every instance named in its `pow_sensitive` property, proves that the instance is shut in by its ring, its tub and its shield. It reads the .mag text itself (`powcells/layout.tcl`), subcells included, and works in 0.005 um steps whatever the file's magscale.
+Extraction cannot see the substrate, so a layout check stands in for substrate coupling. The ring check reads a top cell and finds every cell at or below it whose .mag carries the `pow_sensitive` property. For every instance that such a tag names, it proves that the instance is shut in by its ring, its tub and its shield. It reads the .mag text itself (`powcells/layout.tcl`), subcells included, and works in 0.005 um steps whatever the file's magscale.
 
 ```
 make ring CELL=cpy_ring                        # checks build/mag/cpy_ring.mag
 % pow::ring_check build/mag/cpy_ring.mag ...   # in Magic or tclsh, returns the printed lines
 ```
 
+A tagged cell below the top is checked in the context of the top: everything in the top but the tagged instance itself counts as its surroundings, wherever it is drawn. The ring is usually drawn in the tagged cell, as pow::ring and pow::block draw it, but it may also come from a cell above. Each element of an arrayed use is checked on its own, and every point in a line is in the top's coordinates.
+
 For each tagged instance we prove:
 
 - The ring is closed. Tap, licon, li, mcon and metal1 each form one connected piece that encloses the instance's bounding box. A flood fill over the grid of the shapes' own edges must find no path from the instance to the outside, so a gap of one step is found. A layer includes every Magic type that carries it, so li includes the tap contact and metal1 includes mcon and via1.
-- The ring is a p-tap outside the instance, on a net that holds no n-tap. The n-tap around a tub is the collar, not the ring.
+- The ring is a p-tap outside the instance, and its nets hold no n-tap. The n-tap around a tub is the collar, not the ring.
 - Deep n-well lies under the instance's bounding box and under every ring layer. The collar's n-well encloses the instance, and n-well lies on both sides of the tub's outline all the way round.
-- Every li and metal1 shape of each tagged output net lies under metal2 or metal3 that is connected to the ring's metal1. Under a metal3 plate the net's own metal2 must lie under it too. The net is traced inside the instance from its port label through contacts, diffusion and poly.
+- Each tagged output net lies under the shield. The plate is the highest metal (metal2, metal3 or metal4) of the ring's net that lies over the instance's bounding box, reached through any stack of via1, via2 and via3. Every shape of the net on li and on each metal below the plate must lie under the plate's metal, and a shape of the net on the plate's metal or above fails. So the metal2 plate of cpy_ring covers li and metal1, the metal3 plate of sqA_2x2_ring also covers the array's metal2, and the metal4 plate of a ringed block also covers its metal3 tracks. The net is traced inside the instance from its port label through contacts, diffusion and poly.
 
-One line is printed for each tagged instance, and a count line at the end. The check exits 1 when any line fails. `make ring` also fails when the count line is missing.
+One line is printed for each tagged instance, named by its path of use IDs from the top, and a count line at the end. An element of an arrayed use is named as Magic names it, `id[i]` in a row or column and `id[y,x]` in a full array. The check exits 1 when any line fails. `make ring` also fails when the count line is missing.
 
 | Line | Meaning |
 | --- | --- |
 | `cpy_ring/cpy_0: ring closed, dnw and collar closed, OUT1 OUT2 shielded` | the instance passes |
+| `ring_nest/mid/blk/core: ring closed, dnw and collar closed, OUT CPY shielded` | instance core of the cell that ring_nest holds two levels down as mid/blk passes |
 | `cpy_ring/cpy_0: FAIL ring gap on tap, licon, li, mcon, metal1 near (9.47, 1.095) um` | the ring is open on these layers, near a point of the first one's gap |
 | `cpy_ring/cpy_0: FAIL collar gap near (x, y) um` | the collar's n-well is open, or leaves the tub's edge bare |
 | `cpy_ring/cpy_0: FAIL instance outside deep n-well near (x, y) um` | likewise `ring outside deep n-well` |
-| `cpy_ring/cpy_0: FAIL OUT2 not shielded near (x, y) um` | a point of the net that no tied plate covers |
-| `cpy: FAIL no sensitive instance (no pow_sensitive property)` | the cell cannot be checked (also an unreadable file, a line that does not parse, or a tag naming a missing instance or port) |
+| `cpy_ring/cpy_0: FAIL OUT2 not shielded near (x, y) um` | a point of the net that the plate does not cover |
+| `cpy_ring/cpy_0: FAIL OUT1 OUT2 not shielded, no metal2, metal3 or metal4 tied to the ring over the instance` | no metal of the ring's net lies over the instance, because the plate or its via stack is missing |
+| `sqc_ring/core: FAIL OUT on metal2, at or above the metal2 plate, near (x, y) um` | the net has a shape that the plate cannot cover. A ringed block without its via3 gives this line, because its VSS pin stub on metal2 then becomes the plate |
+| `cpy: FAIL no sensitive instance (no pow_sensitive property in the cell or below it)` | the cell cannot be checked (also an unreadable file anywhere in the hierarchy, a line that does not parse, or a tag naming a missing instance or port) |
 | `ring check: 2 cells, 1 failed` | the count of tagged instances, and of cells that could not be checked |
 
 Note what the check does not see:
 
 - The substrate itself. No resistance, capacitance or noise is computed, only the drawn enclosure.
 - Which supply the ring, collar and shield reach in the block. LVS and the block's netlist hold RING and the shield to VSS and COLLAR to VDDL.
-- A tag is followed only in the cell that holds it, and the ring must be drawn in that cell around the tagged instance.
+- The output nets outside the tagged instance. A block's pin stubs beyond its ring are not held under the plate.
+- Which metal is meant as the plate. A VSS strap of the top that crosses the instance above its plate becomes the plate, and the nets must then lie under the strap.
 - Non-Manhattan shapes stop the check with an error.
 
-The ringed 8 by 8 array of cpy (`pow::array -cell cpy -rows 8 -cols 8` inside `pow::ring`, 10,093 rectangles when flattened) took 1.3 s in Magic at commit 45bcbd6. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes.
+The ringed 8 by 8 array of cpy (`pow::array -cell cpy -rows 8 -cols 8` inside `pow::ring`, 10,093 rectangles when flattened) took 1.3 s in Magic at commit 45bcbd6. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes. The top is flattened again for each tagged instance, so the time grows with their count.
 
 ## Library test cells
 
