@@ -948,95 +948,213 @@ proc pow::block_shield {name plan shielded ring_metal} {
         }
     }
 
-    # Rects closer than the spacing rule are bridged across the gap, or
-    # joined into their bounding box where they only face at a corner, so
-    # that the plate has no slits.
-    set gap $r(m4_merge)
-    set width 0.30
-    set bridges {}
-    set count [llength $plates]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $plates $i] a b c d
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $plates $j] e f g h
-            set ox [expr {min($c, $g) - max($a, $e)}]
-            set oy [expr {min($d, $h) - max($b, $f)}]
-            if {$ox >= 0 && $oy >= 0 || $ox < -$gap || $oy < -$gap} {
-                continue
-            }
-            if {$ox >= $width} {
-                lappend bridges [list [expr {max($a, $e)}] [expr {min($d, $h)}] [expr {min($c, $g)}] [expr {max($b, $f)}]]
-            } elseif {$oy >= $width} {
-                lappend bridges [list [expr {min($c, $g)}] [expr {max($b, $f)}] [expr {max($a, $e)}] [expr {min($d, $h)}]]
-            } else {
-                lappend bridges [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+    # The plate is the grown shapes closed on a 0.1 um raster, so that no gap
+    # or notch under the metal4 spacing is left; each piece then gets a strap
+    # to the ring's left side, and the straps are closed in with the plate.
+    lassign $ring_metal mx1 my1 mx2 my2 mw
+    set xc [expr {$mx1 + $mw / 2.0}]
+    set pad [expr {$r(stack_pad) / 2.0}]
+    set raster [plate_raster $plates]
+    set closed [plate_close $raster]
+    set pieces [plate_pieces [plate_rects $closed]]
+    set used {}
+    set space [expr {2 * $pad + $r(m4_merge)}]
+    set straps {}
+    foreach piece [lsort -real -index 1 [lmap piece $pieces {plate_anchor $piece $pad}]] {
+        lassign $piece x1 yc
+        foreach other $used {
+            if {abs($other - $yc) < $space} {
+                error "pow::block: no room on the ring for the strap of the shield at y $yc um"
             }
         }
+        lappend used $yc
+        lappend straps [list [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$x1 + $pad}] [expr {$yc + $pad}]]
     }
-    foreach rect [concat $plates $bridges] {
+    foreach rect [plate_rects [plate_close [plate_raster [concat $plates $straps]]]] {
         rect metal4 {*}$rect
     }
 
-    # one strap for each connected piece of the plate, from its leftmost rect
-    set all [concat $plates $bridges]
-    set count [llength $all]
-    set piece {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend piece $i
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            if {[ring_touch [lindex $all $i] [lindex $all $j] 1]} {
-                set from [lindex $piece $j]
-                set to [lindex $piece $i]
-                if {$from != $to} {
-                    for {set k 0} {$k < $count} {incr k} {
-                        if {[lindex $piece $k] == $from} {
-                            lset piece $k $to
-                        }
-                    }
-                }
-            }
-        }
-    }
-    set leftmost [dict create]
-    foreach rect $all id $piece {
-        if {![dict exists $leftmost $id] || [lindex $rect 0] < [lindex [dict get $leftmost $id] 0]} {
-            dict set leftmost $id $rect
-        }
-    }
-
-    # straps and via stacks on the ring's left side
-    lassign $ring_metal mx1 my1 mx2 my2 mw
-    set xc [expr {$mx1 + $mw / 2.0}]
+    # via stacks on the ring
     set half_3 [expr {$r(via3) / 2.0}]
-    set pad [expr {$r(stack_pad) / 2.0}]
-    set used {}
-    set space [expr {2 * $pad + $r(m4_merge)}]
-    foreach rect [lsort -real -index 1 [dict values $leftmost]] {
-        lassign $rect x1 y1 x2 y2
-        set yc ""
-        for {set y [expr {($y1 + $y2) / 2.0}]} {$y <= $y2 + 1e-9} {set y [expr {$y + 0.05}]} {
-            set clash 0
-            foreach other $used {
-                if {abs($other - $y) < $space} {
-                    set clash 1
-                }
-            }
-            if {!$clash} {
-                set yc $y
-                break
-            }
-        }
-        if {$yc eq ""} {
-            error "pow::block: no room on the ring for the strap of the shield at y $y1 um"
-        }
-        lappend used $yc
-        rect metal4 [expr {$xc - $pad}] [expr {$yc - $half_3 - 0.1}] $x1 [expr {$yc + $half_3 + 0.1}]
+    foreach yc $used {
         rect metal3 [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
         rect metal2 [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
         rect via3 [expr {$xc - $half_3}] [expr {$yc - $half_3}] [expr {$xc + $half_3}] [expr {$yc + $half_3}]
         rect via2 [expr {$xc - $r(via2) / 2.0}] [expr {$yc - $r(via2) / 2.0}] [expr {$xc + $r(via2) / 2.0}] [expr {$yc + $r(via2) / 2.0}]
         rect via1 [expr {$xc - $r(via1) / 2.0}] [expr {$yc - $r(via1) / 2.0}] [expr {$xc + $r(via1) / 2.0}] [expr {$yc + $r(via1) / 2.0}]
     }
+}
+
+# PLATE RASTER
+# A raster is a dict of row index to a sorted list of {from to} column
+# intervals, in steps of plate_step um.
+
+proc pow::plate_raster {rects} {
+    variable rule
+    set step $rule(plate_step)
+    set rows [dict create]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set c1 [expr {int(floor($x1 / $step + 1e-6))}]
+        set c2 [expr {int(ceil($x2 / $step - 1e-6))}]
+        for {set row [expr {int(floor($y1 / $step + 1e-6))}]} {$row < int(ceil($y2 / $step - 1e-6))} {incr row} {
+            dict lappend rows $row [list $c1 $c2]
+        }
+    }
+    dict for {row spans} $rows {
+        dict set rows $row [plate_union $spans]
+    }
+    return $rows
+}
+
+proc pow::plate_union {spans} {
+    set result {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span a b
+        if {[llength $result] && $a <= [lindex $result end 1]} {
+            lset result end 1 [expr {max([lindex $result end 1], $b)}]
+        } else {
+            lappend result [list $a $b]
+        }
+    }
+    return $result
+}
+
+# Square dilation by k steps.
+proc pow::plate_dilate {rows k} {
+    set wide [dict create]
+    dict for {row spans} $rows {
+        dict set wide $row [lmap span $spans {list [expr {[lindex $span 0] - $k}] [expr {[lindex $span 1] + $k}]}]
+    }
+    set result [dict create]
+    dict for {row spans} $wide {
+        for {set other [expr {$row - $k}]} {$other <= $row + $k} {incr other} {
+            dict lappend result $other {*}$spans
+        }
+    }
+    dict for {row spans} $result {
+        dict set result $row [plate_union $spans]
+    }
+    return $result
+}
+
+# Complement within a frame of rows and columns.
+proc pow::plate_invert {rows frame} {
+    lassign $frame c1 r1 c2 r2
+    set result [dict create]
+    for {set row $r1} {$row < $r2} {incr row} {
+        set at $c1
+        set spans {}
+        foreach span [expr {[dict exists $rows $row] ? [dict get $rows $row] : {}}] {
+            lassign $span a b
+            if {$a > $at} {
+                lappend spans [list $at $a]
+            }
+            set at [expr {max($at, $b)}]
+        }
+        if {$at < $c2} {
+            lappend spans [list $at $c2]
+        }
+        if {[llength $spans]} {
+            dict set result $row $spans
+        }
+    }
+    return $result
+}
+
+# Closing: dilation and then erosion by the metal4 spacing's half, so gaps
+# and notches narrower than the spacing fill in.
+proc pow::plate_close {rows} {
+    variable rule
+    set k [expr {int(ceil($rule(m4_merge) / 2.0 / $rule(plate_step) - 1e-6))}]
+    set grown [plate_dilate $rows $k]
+    set rowkeys [dict keys $grown]
+    set c1 Inf
+    set c2 -Inf
+    dict for {row spans} $grown {
+        set c1 [expr {min($c1, [lindex $spans 0 0])}]
+        set c2 [expr {max($c2, [lindex $spans end 1])}]
+    }
+    set frame [list [expr {$c1 - $k - 1}] [expr {[tcl::mathfunc::min {*}$rowkeys] - $k - 1}] \
+        [expr {$c2 + $k + 1}] [expr {[tcl::mathfunc::max {*}$rowkeys] + $k + 2}]]
+    return [plate_invert [plate_dilate [plate_invert $grown $frame] $k] $frame]
+}
+
+# Rects in um, runs of equal rows stacked into one.
+proc pow::plate_rects {rows} {
+    variable rule
+    set step $rule(plate_step)
+    set open [dict create]
+    set rects {}
+    set previous ""
+    foreach row [lsort -integer [dict keys $rows]] {
+        set spans [dict get $rows $row]
+        set next [dict create]
+        foreach span $spans {
+            if {$previous ne "" && $previous == $row - 1 && [dict exists $open $span]} {
+                dict set next $span [dict get $open $span]
+            } else {
+                dict set next $span $row
+            }
+        }
+        dict for {span start} $open {
+            if {![dict exists $next $span] || [dict get $next $span] != $start} {
+                lappend rects [list {*}$span $start $previous]
+            }
+        }
+        set open $next
+        set previous $row
+    }
+    dict for {span start} $open {
+        lappend rects [list {*}$span $start $previous]
+    }
+    return [lmap rect $rects {
+        lassign $rect a b first last
+        list [expr {$a * $step}] [expr {$first * $step}] [expr {$b * $step}] [expr {($last + 1) * $step}]
+    }]
+}
+
+# Connected pieces of rects that touch, each a list of rects.
+proc pow::plate_pieces {rects} {
+    set count [llength $rects]
+    set owner {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend owner $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[ring_touch [lindex $rects $i] [lindex $rects $j]]} {
+                set from [lindex $owner $j]
+                set to [lindex $owner $i]
+                if {$from != $to} {
+                    for {set k 0} {$k < $count} {incr k} {
+                        if {[lindex $owner $k] == $from} {
+                            lset owner $k $to
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set pieces [dict create]
+    foreach rect $rects id $owner {
+        dict lappend pieces $id $rect
+    }
+    return [dict values $pieces]
+}
+
+# Where a strap meets a piece: the left edge of its leftmost rect that is
+# tall enough for the strap, and the middle of that rect in y.
+proc pow::plate_anchor {piece pad} {
+    set best ""
+    foreach rect $piece {
+        lassign $rect x1 y1 x2 y2
+        if {$y2 - $y1 >= 2 * $pad && ($best eq "" || $x1 < [lindex $best 0])} {
+            set best [list $x1 [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    if {$best eq ""} {
+        error "pow::block: a piece of the shield is too narrow for a strap"
+    }
+    return $best
 }

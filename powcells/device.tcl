@@ -246,12 +246,28 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
         rect locali [expr {$xc - $half}] $bottom [expr {$xc + $half}] $top
         rect mcon [expr {$xc - $half}] $bottom [expr {$xc + $half}] [expr {$bottom + $r(mcon)}]
     }
+    # Each bus runs only over its own regions, at least bus_min long, to keep
+    # the coupling between the buses of a row down.
+    set spans {}
     foreach bus $buses {
         lassign $bus net center
+        set xs {}
+        for {set i 0} {$i <= $count} {incr i} {
+            if {[lindex $regions $i] eq $net} {
+                lappend xs [expr {$i * $pitch + $sd / 2.0}]
+            }
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half - $r(m1_mcon_enc)}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + $r(m1_mcon_enc)}]
+        set short [expr {$r(bus_min) - ($x2 - $x1)}]
+        if {$short > 0} {
+            set x1 [expr {max(0.0, $x1 - $short / 2.0)}]
+            set x2 [expr {min($length, $x1 + $r(bus_min))}]
+        }
         set y1 [expr {$center - $r(bus_width) / 2.0}]
         set y2 [expr {$center + $r(bus_width) / 2.0}]
-        rect metal1 [expr {$sd / 2.0 - $half - $r(m1_mcon_enc)}] $y1 \
-            [expr {$length - $sd / 2.0 + $half + $r(m1_mcon_enc)}] $y2
+        rect metal1 $x1 $y1 $x2 $y2
+        lappend spans $x1
     }
 
     # body tap under the buses
@@ -286,9 +302,9 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
             lappend ports [list $gate $x1 $y1 $x2 $y2]
         }
     }
-    foreach bus $buses {
+    foreach bus $buses start $spans {
         lassign $bus net center
-        set x1 [expr {$sd / 2.0 - $half}]
+        set x1 [expr {$start + $r(m1_mcon_enc)}]
         lappend ports [list $net $x1 [expr {$center - $r(bus_width) / 2.0}] \
             [expr {$x1 + $r(contact)}] [expr {$center + $r(bus_width) / 2.0}]]
     }

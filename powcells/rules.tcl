@@ -31,6 +31,7 @@ namespace eval pow {
         via1_extra          0.03
         bus_width           0.30
         bus_pitch           0.60
+        bus_min             1.20
         tap_height          0.41
         diff_tap_space      0.50
         nwell_diff_enc      0.33
@@ -77,6 +78,7 @@ namespace eval pow {
         via1_extra          "via.5a - via.4a and met2.5 - met2.4, in one direction"
         bus_width           "met1.1 and met2.1, margin"
         bus_pitch           "met1.2 and met2.2, margin"
+        bus_min             "room for the via1 of a block's vertical, margin"
         tap_height          "licon.1 + 2 * licon.7"
         diff_tap_space      "diff/tap.15b (0.37), margin"
         nwell_diff_enc      "diff/tap.17"
@@ -117,6 +119,7 @@ namespace eval pow {
         via3                0.32
         stack_pad           0.50
         m4_merge            0.45
+        plate_step          0.10
         pin_margin          0.50
     }
     ::array set rule_source {
@@ -132,6 +135,7 @@ namespace eval pow {
         via3                "via3.1 + 2 * via3.4"
         stack_pad           "met2 and met3 pads of the shield's via stack"
         m4_merge            "met4.5b (0.40) for wide metal4"
+        plate_step          "raster of the shield plate, margin"
         pin_margin          "pin stubs end this far outside the collar"
     }
 }
