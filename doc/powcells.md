@@ -10,6 +10,7 @@ Every powcells device sits in a row: one strip of thick-oxide diffusion crossed 
 | `pow::mirror -dev D -w W -l L -ratio {R0 R1 ...} -dummies K -name C` | a diode-connected input of R0 units and outputs of R1, R2 ... units |
 | `pow::array -cell C -rows R -cols K -centroid yes -name N` | R rows of K copies of the pair or mirror C, in parallel, placed for a common centroid |
 | `pow::ring -around C -type ptap -dnw yes -shield vss` | cell C inside a closed tap ring, in deep n-well with its n-well collar, its output nets under a plate tied to the ring |
+| `pow::block NAME -spec spec/NAME.tcl` | the instances of the spec file placed on a grid and routed, with their pins on the top and bottom edges, and optionally a tub, ring and shield around them (see Blocks) |
 
 `-w` is the width of one finger, and every finger has length `-l`. In `pow::pair`, each device has `-nf` fingers, so its total width is `N·W`; the pattern letters share them out equally (ABBA with `-nf 2` gives one finger per letter). In `pow::mirror`, one unit is one finger of W by L, so an entry of 2 is two fingers in parallel. The hand-written netlists in `netlist/` list one device per finger with the same W and L, and LVS holds the layout to them.
 
@@ -20,7 +21,7 @@ Every powcells device sits in a row: one strip of thick-oxide diffusion crossed 
 | -l | required | at least 0.5 um, on the 0.005 um grid |
 | -nf | 2 | a multiple of the number of A letters in the pattern |
 | -pattern | ABBA | A and B equally often |
-| -ratio | required | two or more positive integers, at most two of them odd |
+| -ratio | required | two or more positive integers |
 | -dummies | 1 | dummy fingers at each end, 0 or more |
 | -name | required (pow::array: C_RxK, such as sqA_2x2) | a cell name (letters, digits, underscore) |
 | -cell | required | a pair or mirror already written to the output folder |
@@ -38,7 +39,7 @@ A bad argument ends the call with one line that names the command and the proble
 | array | the ports of its cell, in the same order |
 | ring | the ports of C without a B that the ring or collar ties, then RING (the tap ring) and, with `-dnw yes`, COLLAR |
 
-Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
+Ports are labelled on metal1. Gates are contacted above the diffusion, one local-interconnect row with a metal1 strap per gate net. Source and drain regions run down in local interconnect to one horizontal metal1 bus per net, which runs only over that net's own regions (at least 1.2 um, so that a block's vertical can land on it), and the body tap runs under the buses. The pfet row sits in an n-well that encloses its n-tap. B is kept apart from S so that a cell in a deep n-well tub or on VDDL can tie it where the block needs it.
 
 ## Dummies
 
@@ -48,7 +49,7 @@ The region outside every dummy finger is on the source S, and the dummy's gate i
 
 For `-pattern ABBA` with one finger per letter the regions are DA, S, DB, S, DA, so the sources are shared in the middle and the drains of A sit at the ends. ABAB needs two fingers per letter (`-nf 4`): one finger per letter leaves a region between two different drains.
 
-In a mirror, an entry with an odd count needs a row end of its own, so the odd entries go to the ends and the pairs fill the middle; a ratio with three or more odd entries is refused. For cpy (`-ratio {1 1 2}`) the order is IN, OUT2, OUT2, OUT1.
+In a mirror, an entry with an odd count needs a row end of its own, so the first two odd entries go to the ends of the main strip and the pairs fill the middle. For cpy (`-ratio {1 1 2}`) the order is IN, OUT2, OUT2, OUT1. The odd unit of each further entry sits alone in a strip of its own behind a diffusion break: one finger slot with no poly and no diffusion, so the strips lie one gate length apart on the same finger pitch, and gate rows, buses, tap and well run on across the break. Each strip has its own dummies. For cp3 (`-ratio {1 1 1}`) the order is IN, OUT1, then the break and OUT2, so all three units keep the unit's own width rather than two half-width fingers in other model bins.
 
 ## Arrays
 
@@ -56,7 +57,7 @@ pow::array places R rows of K copies of a pair or mirror cell and wires them in 
 
 Every finger of a cell sits at the same height, so the devices of an array always share one centroid in y. Along the row, a finger order that is symmetric about the middle of the cell (ABBA) needs no flip. Any other order, such as ABAB or cpy's IN, OUT2, OUT2, OUT1, puts each device's centroid off the middle, and a copy flipped in x moves it off by the same distance to the other side. With `-centroid yes` such a cell is flipped in a checkerboard: the copy in row r and column c is flipped when r + c is odd. This balances every row of even length and every column of even height, and needs an even count of copies, so an odd count is refused. `-centroid no` places every copy unflipped.
 
-pow::array reads the finger order from the cell itself. pow::pair and pow::mirror store three properties in the .mag: `powcells_kind` (pair or mirror), `powcells_device` and `powcells_fingers`, the drain net of every finger from left to right with dummies written as `dummy`. A cell without them is refused. `pow::centroids FILE` computes the centroid of every device of a pair, mirror or array from the gate areas of its fingers and the instance transforms, and `pow::centroid_spread` gives the largest distance between two of them. The tests hold the ABBA, ABAB and mirror arrays to a spread of zero.
+pow::array reads the finger order from the cell itself. pow::pair and pow::mirror store three properties in the .mag: `powcells_kind` (pair or mirror), `powcells_device` and `powcells_fingers`, the drain net of every finger from left to right with dummies written as `dummy` and breaks as `break`. A cell without them is refused. `pow::centroids FILE` computes the centroid of every device of a pair, mirror or array from the gate areas of its fingers and the instance transforms, and `pow::centroid_spread` gives the largest distance between two of them. The tests hold the ABBA, ABAB and mirror arrays to a spread of zero.
 
 The netlist of an array is typed out by `tclsh netlist/array.tcl CELL ROWS COLS`, which writes `netlist/CELL_RxK.spice` with one instance of the cell's subcircuit per copy. The cell's own subcircuit stays in its own file.
 
@@ -132,6 +133,32 @@ Note what the check does not see:
 
 The ringed 8 by 8 array of cpy (`pow::array -cell cpy -rows 8 -cols 8` inside `pow::ring`, 10,093 rectangles when flattened) took 1.3 s in Magic at commit 45bcbd6. Shapes are binned on a grid before they are joined, so no step compares every pair of shapes. The top is flattened again for each tagged instance, so the time grows with their count.
 
+## Blocks
+
+`pow::block NAME -spec spec/NAME.tcl` draws a block from a spec file, which is Tcl with four commands and no coordinates:
+
+```
+instance copy {pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {1 1 1} -dummies 1} -row 1 -col 1
+instance sq   sq -row 2 -col 0 -flip none
+net SQ -class quiet copy.OUT1 sq.IN
+pin OUT -side top
+ring -tap VSS -collar VDDL -shield {OUT CPY} -sensitive core
+```
+
+An instance is a pow::pair or pow::mirror call without `-name` (the block names the cell NAME_INSTANCE and writes it beside the block) or a block already written. It sits in a row and a column, flipped in x, y or both. A net joins instance ports written INSTANCE.PORT and has a class: quiet, noisy or plain (the default). A pin brings a net out on the top or bottom edge, and the pins are the block's ports in the order of the spec. The spec runs in a safe interpreter, so any other command is an error.
+
+Columns are as wide as their widest instance and 1.4 um apart; rows are as tall as their tallest instance, and the channels between them as tall as their tracks, at least 1.4 um (n-well spacing between pfet rows, and pfet diffusion to a p-tap). Routing uses the layers above the rows:
+
+- Each port of a row cell gets a metal2 vertical from its metal1 strip, through via1, into the channel above or below the row: towards the middle of the net's ports and pins, or out of the nearer side of the cell for a net that stays in its row. Verticals keep 0.6 um apart in a channel and over an instance where their spans meet; the narrowest strips choose first.
+- A block instance has its own metal2, so its ports must be pin stubs on its top or bottom edge, and its verticals continue them. Nothing crosses a block instance.
+- In each channel every net has one metal3 track, 0.4 um wide on a 0.8 um pitch, joined to its verticals by via2. Tracks are packed by left edge in groups from the bottom: quiet nets, then VSS, then plain and noisy nets. Where a quiet and a noisy net share a channel, VSS takes a track across the whole channel between them; a block with such a channel and no VSS net is refused.
+- A net in more than one channel gets a metal2 trunk that crosses the rows between, at a free place near its verticals (never over a block instance). Noisy nets, and any net that finds no room, take a trunk right of the columns.
+- A pin is a metal2 stub from the net's track in the top or bottom channel out to the edge, labelled as a port at its end. Every other net is labelled on its track, so the flat extracted netlist keeps its name.
+
+With `ring`, the block draws around everything else, as pow::ring does around one cell: the p-tap ring, deep n-well under the whole block, and the n-well collar with its n-tap. The ring is tied to the `-tap` net and the collar to the `-collar` net by via1 where their pin stubs cross them. The NMOS rows' isolated p-well is contacted by their own tap rows and the ring, and the PMOS n-wells lie over the deep n-well and join it, so one ring holds both kinds of row. The shield is metal4 over every li, metal1, metal2 and metal3 shape of the `-shield` nets, traced through the flattened instances, grown by 0.2 um and closed on a 0.1 um raster so that no gap or notch under the metal4 spacing is left. Each piece of it is strapped to the ring's left side, where a stack of via3, via2 and via1 lands on the ring's metal1. The block carries `pow_sensitive {INSTANCE {PORTS}}` for the ring check, naming the `-sensitive` instance and its ports on the shielded nets.
+
+A bad spec ends the call with one line and writes nothing: a spec file that is missing or does not parse, an unknown instance or port, a port on two nets, a port on no net, a net with one port and no pin, a pin on no net, two instances in one place, a bad call, a missing block, a ring net that is no pin, and a vertical or stub with no room. The instance cells are drawn into a scratch folder first and join the output folder only once the spec is good.
+
 ## Library test cells
 
 | Cell | Call |
@@ -146,8 +173,10 @@ The ringed 8 by 8 array of cpy (`pow::array -cell cpy -rows 8 -cols 8` inside `p
 | prB_ring | `pow::ring -around prB -type ntap -dnw no -shield none` |
 | sqA_2x2 | `pow::array -cell sqA -rows 2 -cols 2 -centroid yes` |
 | prB_2x2 | `pow::array -cell prB -rows 2 -cols 2 -centroid yes` |
+| cp3 | `pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {1 1 1} -dummies 1 -name cp3` |
+| sq, sqc, sqc_ring | `pow::block sq -spec spec/sq.tcl`, and likewise (the squarer cells of mult4q, doc/mult4q.md) |
 
-sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, and so were sqA_2x2 and a 2x2 array of cpy inside `pow::ring -type ptap -dnw yes -shield vss`, which also passed the ring check. None of these is in the sign-off.
+sqA, cpy and sqA_2x2 are the calls of the users' examples. prB and mnC cover the other device type of each command, minimum length, two dummies, ABAB and a diode entry in the middle of the row. The ringed cells put every NMOS test cell in deep n-well, give cpy the ring of the users' example, and give prB an n-tap ring that ties its body. prB_2x2 covers the flipped copies of an asymmetric cell and the merged n-well, and cp3 the diffusion break. Each passes signoff's DRC, LVS and extraction in every CI run. Arrays of prB (2x1, and 1x3 without centroid), cpy (2x2, and 3x1 without centroid), mnC (1x2) and sqA (3x3) were also run once by hand through the same three checks and were clean, and so were sqA_2x2 and a 2x2 array of cpy inside `pow::ring -type ptap -dnw yes -shield vss`, which also passed the ring check. None of these is in the sign-off.
 
 ## Rule values
 
