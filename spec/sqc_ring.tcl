@@ -11,7 +11,7 @@ net VCN  core.VCN
 
 pin IN   -side bottom
 pin OUT  -side top
-pin CPY  -side top
+pin CPY  -side bottom
 pin VDDL -side top
 pin VSS  -side bottom
 pin VCN  -side bottom
