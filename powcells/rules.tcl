@@ -107,8 +107,8 @@ namespace eval pow {
 # pow::block's own values, all of them margins over the rules named.
 namespace eval pow {
     ::array set rule {
-        column_gap          1.40
-        channel_min         1.40
+        column_gap          2.00
+        channel_min         2.00
         vertical_width      0.30
         vertical_pitch      0.60
         via_end             0.10
@@ -123,8 +123,8 @@ namespace eval pow {
         pin_margin          0.50
     }
     ::array set rule_source {
-        column_gap          "nwell.2a (1.27) between pfet cells side by side"
-        channel_min         "nwell.2a (1.27) between pfet rows, diff/tap.20 (0.76) from pfet to a p-tap"
+        column_gap          "nwell.8 (2.0) between thick-oxide pfet cells side by side"
+        channel_min         "nwell.8 (2.0) between thick-oxide pfet rows"
         vertical_width      "met2.1 (0.14), via2.4a one direction (0.085)"
         vertical_pitch      "met2.2 (0.14) between verticals with via pads"
         via_end             "via.5a and via2.4a one direction"

@@ -1,13 +1,14 @@
 # ROWS
 # Each input diode shares its row with the copy that it drives, and each copy
 # diode with its two outputs, which the diffusion break gives a unit each.
-# Each copy sits over or under the input row that feeds its diode, and the
-# nfet copy is flipped so that both CPY outputs face each other.
-instance nin   {pow::mirror -dev nfet_g5v0d10v5 -w 0.85 -l 2.5 -ratio {4 1} -dummies 1} -row 0 -col 0
-instance ncopy {pow::mirror -dev nfet_g5v0d10v5 -w 0.85 -l 2.5 -ratio {1 1 1} -dummies 1} -row 0 -col 1 -flip x
-instance pcopy {pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {1 1 1} -dummies 1} -row 1 -col 0
-instance pin   {pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {4 1} -dummies 1} -row 1 -col 1
-instance sq    sq -row 2 -col 0
+# The copies sit one over the other so that their outputs meet in a short
+# vertical run, and the input rows are flipped so that UP and DOWN leave them
+# at the end next to the copies' diodes.
+instance nin   {pow::mirror -dev nfet_g5v0d10v5 -w 0.85 -l 2.5 -ratio {4 1} -dummies 1} -row 0 -col 0 -flip x
+instance ncopy {pow::mirror -dev nfet_g5v0d10v5 -w 0.85 -l 2.5 -ratio {1 1 1} -dummies 1} -row 0 -col 1
+instance pin   {pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {4 1} -dummies 1} -row 1 -col 0 -flip x
+instance pcopy {pow::mirror -dev pfet_g5v0d10v5 -w 2.2 -l 2.5 -ratio {1 1 1} -dummies 1} -row 1 -col 1
+instance sq    sq -row 2 -col 1
 
 # NETS
 net IN   -class quiet nin.IN pin.IN
