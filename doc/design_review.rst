@@ -786,3 +786,48 @@ The rail and bias as first built (commit a65eb04) were reviewed in one pass, bec
      - sizing script
 
 The survivor of the first landing (L7, M6), XMC4 halved, was run again with the built VBO generator (commit a9c207e, dc bench at five corners): the offset moves by +0.25 to +0.28% of FS and linearity and feedthrough by 0.03% or less, which the power-up trim takes out. No row should catch it, and its pending row is closed.
+
+Review of the layout plan
+-------------------------
+
+The plan for pow::block, the block layout and the parasitic budget was reviewed in one pass before the layout was drawn. The pass ran the library as built in scratch copies and the ac bench on the schematic with the capacitance that the library forces. Its six cases and the fixes taken are below. The figures in the Fix column come from the layout as drawn (commit 52e8e45 unless named), and the mixed-level runs use ``study/mixed.toml``, which puts the extracted sq and sqc in place of their schematics (doc/mult4q.md, Layout of the squarer cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12-1
+     - The library alone spends the margin. At ss the junctions took the lowest bandwidth from 32.5 to 31.1 MHz, the dummies tied to row-end signal nets to 28.0, each row's own wiring to 24.4 and a ring per row to 23.2 MHz, with no routing.
+     - serious
+     - Dummies take the source outside them, so a dummy next to a drain loads it with its overlap only. Row buses run over their own regions only (a full-row bus per net put 7.9 fF between the squarer node and CPY). The plate covers the output nets only. The node study runs on the extracted rows with their junctions and dummies. The first block drawn left 15.0 MHz at ss. After the shorter buses, trunks near the nets and the floorplan the extracted squarer cells leave 23.0 to 23.8 MHz over the five corners, against 28.7 MHz on the schematic.
+     - node study (``tclsh study/nodes.tcl -extracted``); budget check (``check/budget.tcl``), which counts dummy devices
+   * - R12-2
+     - ``pow::mirror -ratio {1 1 1}`` is refused, and two half-width fingers would move the copies of sqc into other model bins.
+     - serious
+     - A diffusion break gives each odd entry beyond the second a strip of its own with dummies, at the unit's width.
+     - cp3 in the library cells (DRC, LVS and PEX in every CI run); tests/rows.test
+   * - R12-3
+     - pow::ring cannot ring sqc (NMOS and PMOS rows, its own metal3, outputs not named OUTn), and a ring per row makes a tub per row.
+     - serious
+     - pow::block draws the tub, ring, collar and a metal4 shield around its own instances; the ring check reads metal4 plates and follows tags through the hierarchy.
+     - ring check on sqc_ring in ``make test``; cut_ring on the ring of sqc_ring
+   * - R12-4
+     - The channel router could put a net that follows VDD next to OUT (0.106 fF/um of metal3 coupling, psr down to 36 to 39 dB).
+     - serious
+     - Nets carry a class, and a quiet and a noisy net share a channel only with a VSS track across the channel between them; noisy trunks run outside the columns. The budget check lists the extracted coupling of each noisy net to each quiet net against its share.
+     - tests/block.test (the VSS track in both orders, refusal without VSS); budget check; psr bench after extraction with the whole block
+   * - R12-5
+     - The trim taps load UP, DOWN and the input nodes (3.1 MHz for a third copy at full size).
+     - minor
+     - The node study models the taps with kit devices of half the unit's width. They cost 3.7 MHz on the schematic with junctions (27.7 to 24.0 MHz at tt).
+     - node study, ``taps`` row
+   * - R12-6
+     - The rail loop cannot be broken in a flat extracted netlist.
+     - minor
+     - The rail is to be a cell of its own with its loop node as a port when mult4q is laid out.
+     - ``powcells:mult4q_layout`` in pending
