@@ -62,7 +62,7 @@ mc:
 
 # SIZING
 CORNERS = tt ss ff sf fs
-SIZING  = $(wildcard sizing/*.tcl) $(wildcard netlist/*.spice) bench/ac.sp bench/dc.sp bench/dc_figures.tcl bench/receiver_ibias.spice signoff/mult4q.toml signoff/mult4q.limits.toml
+SIZING  = $(wildcard sizing/*.tcl) lib/spice.tcl $(wildcard netlist/*.spice) bench/ac.sp bench/dc.sp bench/dc_figures.tcl bench/receiver_ibias.spice signoff/mult4q.toml signoff/mult4q.limits.toml
 
 size: $(CORNERS:%=build/sizing/%/figures)
 	tclsh sizing/size.tcl report

@@ -2,7 +2,7 @@
 # tclsh sizing/size.tcl report (make size runs both).
 set sizing [file dirname [file normalize [info script]]]
 set root [file dirname $sizing]
-source [file join $sizing spice.tcl]
+source [file join $root lib spice.tcl]
 source [file join $sizing relations.tcl]
 source [file join $sizing design.tcl]
 

@@ -1,7 +1,7 @@
 # Mismatch contribution of each device group of mult4q to the parts of the dc
 # grid: tclsh study/contrib.tcl CORNER RUN_FOLDER MC_FOLDER [JOBS]
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] sizing spice.tcl]
+source [file join [file dirname $here] lib spice.tcl]
 source [file join $here split.tcl]
 
 namespace eval contrib {
@@ -52,92 +52,6 @@ namespace eval contrib {
     variable measures {offset {offset} odd {odd_x odd_y} even {even_x even_y} linearity {}}
 }
 
-# READING SPICE
-# SPICE is not case sensitive, so every name is taken in lower case.
-proc contrib::logical_lines {text} {
-    set lines {}
-    foreach raw [split $text \n] {
-        set line [string tolower [string trim [lindex [split $raw ";"] 0]]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "contrib: continuation with no line before it: $raw"
-            }
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-proc contrib::instance {line} {
-    regsub -all {\s*=\s*} $line = line
-    set words {}
-    set params {}
-    foreach token [regexp -all -inline {\S+} $line] {
-        if {[string first = $token] >= 0} {
-            if {![regexp {^[a-z_]\w*=\S+$} $token]} {
-                error "contrib: unparsed line '$line'"
-            }
-            lappend params $token
-        } elseif {[llength $params]} {
-            error "contrib: unparsed line '$line'"
-        } else {
-            lappend words $token
-        }
-    }
-    if {[llength $words] < 3 || [string index [lindex $words 0] 0] ne "x"} {
-        error "contrib: unparsed line '$line'"
-    }
-    return [dict create name [lindex $words 0] nodes [lrange $words 1 end-1] \
-        cell [lindex $words end] params $params]
-}
-
-# subcircuits of one file: name -> ports, instances
-proc contrib::read_cells {path} {
-    if {![file exists $path]} {
-        error "contrib: no netlist $path"
-    }
-    set cells [dict create]
-    set open ""
-    foreach line [logical_lines [spice::read_file $path]] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                if {$open ne "" || [llength $words] < 2 || [string first = $line] >= 0} {
-                    error "contrib: unparsed line in [file tail $path]: '$line'"
-                }
-                set open [lindex $words 1]
-                dict set cells $open [dict create ports [lrange $words 2 end] instances {}]
-            }
-            .ends {
-                if {$open eq ""} {
-                    error "contrib: .ends with no .subckt in [file tail $path]"
-                }
-                set open ""
-            }
-            x* {
-                if {$open eq ""} {
-                    error "contrib: instance outside a subcircuit in [file tail $path]: '$line'"
-                }
-                set instances [dict get $cells $open instances]
-                lappend instances [instance $line]
-                dict set cells $open instances $instances
-            }
-            default {
-                error "contrib: unparsed line in [file tail $path]: '$line'"
-            }
-        }
-    }
-    if {$open ne ""} {
-        error "contrib: $open in [file tail $path] has no .ends"
-    }
-    return $cells
-}
-
 # node count of a kit device, 0 for any other model
 proc contrib::kit_nodes {model} {
     variable kit
@@ -151,11 +65,14 @@ proc contrib::kit_nodes {model} {
     return 0
 }
 
+# The kit MOSFETs that carry current. A dummy, with its gate on its source,
+# is off whatever its threshold, so it stays unshifted like a resistor.
 proc contrib::mosfets {devices} {
     variable kit
     set result {}
     foreach device $devices {
-        if {[dict exists $kit [dict get $device model]]} {
+        lassign [dict get $device nodes] drain gate source
+        if {[dict exists $kit [dict get $device model]] && $gate ne $source} {
             lappend result $device
         }
     }
@@ -176,14 +93,14 @@ proc contrib::load_cells {folder top} {
         if {$parent ne "" && ![file exists $path]} {
             error "contrib: $cell in $parent is no kit device and has no netlist $path"
         }
-        set found [read_cells $path]
+        set found [spice::read_cells $path]
         if {![dict exists $found $cell]} {
             error "contrib: $cell.spice does not define $cell"
         }
         set cells [dict merge $cells $found]
         dict for {name body} $found {
-            foreach instance [dict get $body instances] {
-                set model [dict get $instance cell]
+            foreach instance [dict get $body elements] {
+                set model [dict get $instance model]
                 if {![kit_nodes $model]} {
                     lappend wanted $model $name
                 }
@@ -211,7 +128,7 @@ proc contrib::flatten {cells top} {
 
 proc contrib::flatten_cell {cells cell prefix map stack devicesVar} {
     upvar 1 $devicesVar devices
-    foreach instance [dict get $cells $cell instances] {
+    foreach instance [dict get $cells $cell elements] {
         set name $prefix[dict get $instance name]
         set nodes {}
         foreach node [dict get $instance nodes] {
@@ -223,7 +140,7 @@ proc contrib::flatten_cell {cells cell prefix map stack devicesVar} {
                 lappend nodes $prefix$node
             }
         }
-        set model [dict get $instance cell]
+        set model [dict get $instance model]
         if {[set count [kit_nodes $model]]} {
             if {[llength $nodes] != $count} {
                 error "contrib: $name has [llength $nodes] nodes, $model has $count"
@@ -333,9 +250,9 @@ proc contrib::flat_cell {cells top devices {shifted ""} {kind ""} {value 0.0}} {
 }
 
 # DC BENCH
-# The bench deck is taken as it stands, with the files that the configuration
-# includes (the receiver's reference) written in after its title, as signoff
-# puts them in its header. Their MOSFETs are written again so that they can
+# The bench deck is taken statement by statement, without its comments, with
+# the files that the configuration includes (the receiver's reference)
+# written in after its title, as signoff puts them in its header. Their MOSFETs are written again so that they can
 # be shifted too, at the top level and in the bench's own subcircuits. Such a
 # subcircuit must have one instance, at the top level, so that each of its
 # device lines stands for one device; the device is named by that instance's
@@ -347,59 +264,43 @@ proc contrib::read_bench {path {includes {}}} {
         if {![file exists $source]} {
             error "contrib: no bench file $source"
         }
-        lappend sources [file tail $source] [split [spice::read_file $source] \n]
+        lappend sources [file tail $source] [spice::read_file $source]
     }
+
+    # The deck's first line is its title, not a statement.
     lassign $sources file deck
+    set deck [::split $deck \n]
     set lines [list [lindex $deck 0]]
-    set sources [list {*}[lrange $sources 2 end] $file [lrange $deck 1 end]]
+    set sources [list {*}[lrange $sources 2 end] $file [join [lrange $deck 1 end] \n]]
     set found {}
     set subcircuits {}
     set instances {}
-    foreach {file raw} $sources {
-        set inside ""
-        foreach line $raw {
-            set text [string tolower [string trim [lindex [::split $line ";"] 0]]]
-            set words [regexp -all -inline {\S+} $text]
-            if {[string index $text 0] eq "+"} {
-                error "contrib: continuation lines in $file are not read"
+    foreach {file text} $sources {
+        foreach statement [spice::statements $text $file] {
+            set line [dict get $statement text]
+            set inside [dict get $statement cell]
+            set first [lindex [regexp -all -inline {\S+} $line] 0]
+            if {$first eq ".subckt"} {
+                if {$inside in $subcircuits} {
+                    error "contrib: $inside is defined twice in the bench"
+                }
+                lappend subcircuits $inside
+            } elseif {[string index $first 0] eq "x"} {
+                set instance [spice::element $line]
+                set model [dict get $instance model]
+                if {[dict exists $kit $model]} {
+                    if {[llength [dict get $instance nodes]] != 4} {
+                        error "contrib: [dict get $instance name] has [llength [dict get $instance nodes]] nodes, a MOSFET has 4"
+                    }
+                    lappend found [dict create cell [expr {$inside eq "" ? "bench" : $inside}] \
+                        leaf [dict get $instance name] model $model \
+                        nodes [dict get $instance nodes] params [dict get $instance params]]
+                    lappend lines "@DEVICE [expr {[llength $found] - 1}]"
+                    continue
+                }
+                lappend instances [list $inside [dict get $instance name] $model]
             }
-            switch -glob -- [lindex $words 0] {
-                .subckt {
-                    if {$inside ne "" || [llength $words] < 2} {
-                        error "contrib: unparsed line in $file: '$text'"
-                    }
-                    set inside [lindex $words 1]
-                    if {$inside in $subcircuits} {
-                        error "contrib: $inside is defined twice in the bench"
-                    }
-                    lappend subcircuits $inside
-                }
-                .ends {
-                    if {$inside eq ""} {
-                        error "contrib: .ends with no .subckt in $file"
-                    }
-                    set inside ""
-                }
-                x* {
-                    set instance [instance $text]
-                    set model [dict get $instance cell]
-                    if {[dict exists $kit $model]} {
-                        if {[llength [dict get $instance nodes]] != 4} {
-                            error "contrib: [dict get $instance name] has [llength [dict get $instance nodes]] nodes, a MOSFET has 4"
-                        }
-                        lappend found [dict create cell [expr {$inside eq "" ? "bench" : $inside}] \
-                            leaf [dict get $instance name] model $model \
-                            nodes [dict get $instance nodes] params [dict get $instance params]]
-                        lappend lines "@DEVICE [expr {[llength $found] - 1}]"
-                        continue
-                    }
-                    lappend instances [list $inside [dict get $instance name] $model]
-                }
-            }
-            lappend lines $line
-        }
-        if {$inside ne ""} {
-            error "contrib: $inside in $file has no .ends"
+            lappend lines [dict get $statement raw]
         }
     }
 
@@ -444,43 +345,11 @@ proc contrib::read_bench {path {includes {}}} {
     return [dict create lines $lines devices $devices]
 }
 
-# The figures that signoff supplies for the corner: vdd, temp and the model
-# section, from the corner table of the limits file.
-proc contrib::corner_settings {path corner} {
-    if {![file exists $path]} {
-        error "contrib: no limits file $path"
-    }
-    set blocks {}
-    set inside 0
-    foreach line [split [spice::read_file $path] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
-            set inside [expr {$table eq "corner"}]
-            if {$inside} {
-                lappend blocks {}
-            }
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            lset blocks end [dict replace [lindex $blocks end] $key $value]
-        }
-    }
-    foreach block $blocks {
-        if {[dict exists $block name] && [dict get $block name] eq $corner} {
-            foreach key {process vdd temp} {
-                if {![dict exists $block $key]} {
-                    error "contrib: corner $corner in [file tail $path] has no $key"
-                }
-            }
-            return $block
-        }
-    }
-    error "contrib: no corner $corner in [file tail $path]"
-}
-
 # The options and includes of the configuration's [spice] table, which
 # signoff puts on every run of the dc bench. The flat deck needs the options
 # as well: looser tolerances let the high_po resistor model settle on a false
-# solution. The table is read by the sizing script's reader; a configuration
-# without one gives no options and no includes.
+# solution. The table is read by spice::project_of; a configuration without
+# one gives no options and no includes.
 proc contrib::spice_table {path} {
     if {![file exists $path]} {
         error "contrib: no configuration $path"
@@ -540,167 +409,6 @@ proc contrib::probe_path {device inside} {
         set path $inside.$path
     }
     return "@m.$path.m[dict get $device model]\[id\]"
-}
-
-# PARALLEL RUNS
-# A job is a folder and a command started in it. ngspice jobs get their
-# deck, models line and .spiceinit as spice::run writes them.
-namespace eval contrib {
-    variable running 0
-    variable failures {}
-    variable accepted {}
-    variable output
-    variable event 0
-}
-
-proc contrib::spice_job {folder deck models {cells ""}} {
-    file delete -force $folder
-    file mkdir $folder
-    spice::write [file join $folder models.lib] $models
-    spice::write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    spice::write [file join $folder deck.sp] $deck
-    if {$cells ne ""} {
-        spice::write [file join $folder cells.spice] $cells
-    }
-    return [dict create folder $folder kind ngspice log [file join $folder run.log] \
-        command [list env OMP_NUM_THREADS=1 ngspice -b deck.sp]]
-}
-
-# MODELS
-# The corner's section of the kit library is written out with whole paths,
-# as signoff does, because ngspice reads the same models far more slowly
-# through .lib (4.8 s against 1.4 s for one shifted dc deck of this script,
-# ngspice -b deck.sp on 996c130).
-proc contrib::models {section {library ""}} {
-    if {$library eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "contrib: PDK_ROOT is not set"
-        }
-        set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    }
-    if {![file exists $library]} {
-        error "contrib: no model library $library"
-    }
-    set text [spice::read_file $library]
-    if {![regexp -line -indices "^\\.lib\[ \t\]+$section\[ \t\]*\$" $text found]} {
-        error "contrib: no section $section in [file tail $library]"
-    }
-    set folder [file dirname $library]
-    set lines {}
-    foreach line [split [string range $text [lindex $found 1]+1 end] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [string tolower [lindex $words 0]] {
-            .endl {
-                return [join $lines \n]\n
-            }
-            .include {
-                lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]"
-            }
-            .lib {
-                lappend lines [string trim [models [lindex $words 2] \
-                    [file join $folder [string trim [lindex $words 1] {"'}]]]]
-            }
-            default {
-                if {[string index [lindex $words 0] 0] eq "."} {
-                    lappend lines [string trim $line]
-                }
-            }
-        }
-    }
-    error "contrib: section $section of [file tail $library] has no .endl"
-}
-
-# The corner's section with its passive corner in place of the typical one,
-# as signoff writes it, since the kit pairs res and cap corners with typical
-# transistors only.
-proc contrib::corner_models {settings {suffix ""}} {
-    set text [models [dict get $settings process]$suffix]
-    set passives [dict create res typ cap typ]
-    foreach key {res cap} {
-        if {[dict exists $settings $key]} {
-            dict set passives $key [dict get $settings $key]
-        }
-    }
-    dict with passives {}
-    if {$res eq "typ" && $cap eq "typ"} {
-        return $text
-    }
-    if {[string first res_nom $text] < 0} {
-        error "contrib: section [dict get $settings process]$suffix names no passive corner to replace"
-    }
-    return [string map [list res_nom res_$res cap_nom cap_$cap \
-        res_typical__cap_typical res_${res}__cap_${cap}] $text]
-}
-
-# A job may carry accept, a command that tells whether its non-zero exit
-# still left what the study reads; such a job is listed in accepted.
-proc contrib::run_jobs {jobs limit} {
-    variable running
-    variable failures
-    variable accepted
-    set failures {}
-    set accepted {}
-    set queue $jobs
-    while {[llength $queue] || $running} {
-        while {$running < $limit && [llength $queue] && [llength $failures] == 0} {
-            set queue [lassign $queue job]
-            start $job
-        }
-        if {$running} {
-            vwait contrib::event
-        } elseif {[llength $failures]} {
-            break
-        }
-    }
-    if {[llength $failures]} {
-        error [lindex $failures 0]
-    }
-}
-
-proc contrib::start {job} {
-    variable running
-    variable output
-    set here [pwd]
-    cd [dict get $job folder]
-    set failed [catch {open |[list {*}[dict get $job command] 2>@1] r} channel]
-    cd $here
-    if {$failed} {
-        error "contrib: cannot start [lindex [dict get $job command] end-2] in [dict get $job folder]: $channel"
-    }
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    fileevent $channel readable [list contrib::collect $channel $job]
-    incr running
-}
-
-proc contrib::collect {channel job} {
-    variable running
-    variable failures
-    variable accepted
-    variable output
-    variable event
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    set log $output($channel)
-    unset output($channel)
-    set folder [dict get $job folder]
-    spice::write [dict get $job log] $log
-    if {$failed && [dict exists $job accept] && [{*}[dict get $job accept]]} {
-        lappend accepted "[dict get $job kind] in $folder ([lindex [::split $message \n] 0])"
-    } elseif {$failed} {
-        lappend failures "contrib: [dict get $job kind] failed in $folder: [spice::first_error $log [lindex [::split $message \n] 0]]"
-    } elseif {[dict get $job kind] eq "ngspice"} {
-        set problem [spice::first_error $log ""]
-        if {$problem ne ""} {
-            lappend failures "contrib: ngspice reported a problem in $folder: $problem"
-        }
-    }
-    incr running -1
-    set event 1
 }
 
 # signoff sim exits non-zero when any row misses, at another temperature say.
@@ -1065,7 +773,6 @@ proc contrib::number {value {digits 4}} {
 
 proc contrib::main {arguments} {
     variable root
-    variable accepted
     variable copies
     variable current_floor
     variable beta_floor
@@ -1092,7 +799,7 @@ proc contrib::main {arguments} {
 
     # netlists, bench and samples
     split::sample_grids $mc $corner
-    set settings [corner_settings [file join $root signoff mult4q.limits.toml] $corner]
+    set settings [spice::corner $corner]
     set spice [spice_table [file join $root signoff mult4q.toml]]
     dict set settings options [dict get $spice options]
     set cells [load_cells [file join $root netlist] mult4q]
@@ -1128,13 +835,15 @@ proc contrib::main {arguments} {
     set flat [flat_cell $cells mult4q $elements]
     set reference [file join $folder signoff]
     set nominal_folder [file join $folder nominal]
-    set nominal_models [corner_models $settings]
-    set mismatch_models [corner_models $settings _mm]
-    run_jobs [list \
+    set nominal_models [spice::corner_section $settings]
+    set mismatch_models [spice::corner_section $settings _mm]
+    file delete -force $nominal_folder [file join $folder device] [file join $folder shift]
+    set accepted [spice::run_jobs [list \
         [dict create folder $root kind signoff log [file join $folder signoff.log] \
             command [list signoff sim signoff/mult4q.toml dc --schematic --samples 0 \
             --corner $corner -j 1 --out $reference] accept [list contrib::reference_ran $reference $corner]] \
-        [spice_job $nominal_folder [dc_deck $bench $settings "" "" 0.0 $probe] $nominal_models $flat]] $jobs
+        [spice::job $nominal_folder [dc_deck $bench $settings "" "" 0.0 $probe] $nominal_models \
+            [dict create cells.spice $flat]]] $jobs]
     foreach job $accepted {
         puts "Accepted the exit of $job: the dc run at $corner went through, and signoff.log holds the rows.\n"
     }
@@ -1181,10 +890,10 @@ proc contrib::main {arguments} {
         set deck [device_deck $key $current $size_seed]
         incr size_seed
         set base [file join $folder device [size_label $key]]
-        lappend size_jobs [spice_job $base.nominal $deck $nominal_models] \
-            [spice_job $base.mismatch $deck $mismatch_models]
+        lappend size_jobs [spice::job $base.nominal $deck $nominal_models] \
+            [spice::job $base.mismatch $deck $mismatch_models]
     }
-    run_jobs $size_jobs $jobs
+    spice::run_jobs $size_jobs $jobs
     dict set times devices [clock milliseconds]
     set sigmas [dict create]
     puts "## Kit mismatch by size, $copies copies\n"
@@ -1241,13 +950,13 @@ proc contrib::main {arguments} {
                     set deck [dc_deck $bench $settings]
                     set text [flat_cell $cells mult4q $elements $name $kind $value]
                 }
-                lappend shift_jobs [spice_job [file join $folder shift [format %03d $index]_${kind}_$sign] \
-                    $deck $nominal_models $text]
+                lappend shift_jobs [spice::job [file join $folder shift [format %03d $index]_${kind}_$sign] \
+                    $deck $nominal_models [dict create cells.spice $text]]
             }
         }
         incr index
     }
-    run_jobs $shift_jobs $jobs
+    spice::run_jobs $shift_jobs $jobs
     dict set times shifts [clock milliseconds]
 
     set table [dict create]

@@ -1,7 +1,7 @@
 # Runs a study deck at one corner: tclsh study/study.tcl STUDY CORNER RUN_FOLDER
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root sizing spice.tcl]
+source [file join $root lib spice.tcl]
 source [file join $root bench dc_figures.tcl]
 
 # STUDIES

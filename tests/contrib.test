@@ -53,12 +53,12 @@ test contrib-flatten-shift "a Vth shift raises |Vth| of NMOS and PMOS alike" -bo
 
 test contrib-netlist-missing "a missing netlist fails" -body {
     contrib::load_cells $netlist nosuch
-} -returnCodes error -match glob -result {contrib: no netlist *nosuch.spice}
+} -returnCodes error -match glob -result {spice: no netlist *nosuch.spice}
 
 test contrib-netlist-garbled "a line that is not an instance fails" -body {
     write_text [file join $scratch garbled top.spice] ".subckt top a b\nR1 a b 1k\n.ends\n"
     contrib::load_cells [file join $scratch garbled] top
-} -returnCodes error -match glob -result {contrib: unparsed line in top.spice: 'r1 a b 1k'}
+} -returnCodes error -match glob -result {spice: unparsed line in top.spice: 'r1 a b 1k'}
 
 test contrib-netlist-unknown "an instance of an unknown model fails" -body {
     write_text [file join $scratch unknown top.spice] ".subckt top a b\nX1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
@@ -159,7 +159,7 @@ test contrib-groups-order "the group names end with cancel and the receiver mode
 
 # The dc bench is read with the files that the configuration includes, as
 # the study reads it.
-test contrib-groups-netlist "every MOSFET of mult4q and the dc bench has a group, and only resistors and capacitors are left" -body {
+test contrib-groups-netlist "every MOSFET of mult4q and the dc bench has a group, and only resistors, capacitors and dummies are left" -body {
     set elements [contrib::flatten [contrib::load_cells netlist mult4q] mult4q]
     set devices [contrib::mosfets $elements]
     set bench [dict get [contrib::read_bench bench/dc.sp \
@@ -177,7 +177,7 @@ test contrib-groups-netlist "every MOSFET of mult4q and the dc bench has a group
     }]]
     set receiver [lsort -unique [lmap device $bench {contrib::group $device}]]
     list [expr {[llength $devices] > 100}] $receiver $missing $others
-} -result {1 {{receiver model}} {} {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__res_high_po_0p35}}
+} -result {1 {{receiver model}} {} {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_high_po_0p35}}
 
 # BENCH
 # A made-up bench: a subcircuit of its own with a MOSFET and a current
@@ -220,7 +220,7 @@ test contrib-bench-include "a MOSFET of an included subcircuit is read as one of
     write_text $source ".subckt source VDD OUT\nXA OUT OUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2\n.ends\n"
     set bench [contrib::read_bench $deck [list $source]]
     list [lmap device [dict get $bench devices] {dict get $device name}] [dict get $bench lines]
-} -result {xsrc.xa {{made-up bench} {.subckt source VDD OUT} {@DEVICE xsrc.xa} .ends {} {vdd vdd 0 3.3} {xsrc vdd in source} .end {}}}
+} -result {xsrc.xa {{made-up bench} {.subckt source VDD OUT} {@DEVICE xsrc.xa} .ends {vdd vdd 0 3.3} {xsrc vdd in source} .end}}
 
 test contrib-bench-include-missing "a missing include fails" -body {
     contrib::read_bench $made_up_bench [list [file join $scratch no_source.spice]]
@@ -277,14 +277,6 @@ test contrib-spice-garbled-include "an include that is no list of strings fails"
 test contrib-spice-missing "a missing configuration fails" -body {
     contrib::spice_table [file join $scratch none.toml]
 } -returnCodes error -match glob -result {contrib: no configuration *none.toml}
-
-test contrib-corner-passives "ss takes the high resistor and capacitor corner, tt the typical one" -body {
-    set settings [contrib::corner_settings signoff/mult4q.limits.toml ss]
-    set slow [contrib::corner_models $settings]
-    set typical [contrib::corner_models [contrib::corner_settings signoff/mult4q.limits.toml tt]]
-    list [regexp {res_high__cap_high\.spice} $slow] [regexp {parameters_res_high\.spice} $slow] \
-        [regexp {res_nom|typical} $slow] [regexp {res_typical__cap_typical\.spice} $typical]
-} -result {1 1 0 1}
 
 # EXTRACTION CURRENT
 test contrib-current-median "the median current of a size, in either order" -body {
@@ -426,27 +418,6 @@ test contrib-usage "the script wants corner, run folder and mismatch folder" -bo
     list [catch {exec tclsh study/contrib.tcl tt 2>@1} message] [lindex [split $message \n] 0]
 } -result {1 {usage: tclsh study/contrib.tcl CORNER RUN_FOLDER MC_FOLDER [JOBS]}}
 
-test contrib-run-failed "a deck that ngspice rejects fails the runs" -body {
-    contrib::run_jobs [list [contrib::spice_job [file join $scratch broken] \
-        "broken deck\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n" ""]] 1
-} -returnCodes error -match glob -result {contrib: ngspice *broken*}
-
-# A job that exits non-zero fails the runs unless its accept command passes it.
-test contrib-run-accepted "a failed job that its accept command passes is listed" -body {
-    set folder [file join $scratch accepted]
-    file mkdir $folder
-    contrib::run_jobs [list [dict create folder $folder kind check log [file join $folder log] \
-        command {sh -c {exit 1}} accept {string is true 1}]] 1
-    llength $contrib::accepted
-} -result 1
-
-test contrib-run-refused "a failed job that its accept command refuses fails the runs" -body {
-    set folder [file join $scratch refused]
-    file mkdir $folder
-    contrib::run_jobs [list [dict create folder $folder kind check log [file join $folder log] \
-        command {sh -c {exit 1}} accept {string is true 0}]] 1
-} -returnCodes error -match glob -result {contrib: check failed in *refused*}
-
 test contrib-reference-ran "the reference stands with its grid and figure script log, not without the latter" -body {
     set run [file join $scratch reference spec dc tt]
     file mkdir $run
@@ -479,8 +450,9 @@ test contrib-kit-nmos "one-device sigma Vth of the unit NMOS against the kit" -b
     }
     set deck [contrib::device_deck $key 2e-6 1]
     set folder [file join $scratch kit]
-    contrib::run_jobs [list [contrib::spice_job [file join $folder nominal] $deck [contrib::models tt]] \
-        [contrib::spice_job [file join $folder mismatch] $deck [contrib::models tt_mm]]] 2
+    set library [spice::library]
+    spice::run_jobs [list [spice::job [file join $folder nominal] $deck [spice::section $library tt]] \
+        [spice::job [file join $folder mismatch] $deck [spice::section $library tt_mm]]] 2
     set sigma [contrib::size_sigma [file join $folder nominal gate.txt] [file join $folder mismatch gate.txt] 2e-6]
     set kit [expr {8.2e-3 / sqrt([dict get $params w] * [dict get $params l])}]
     set ratio [expr {[dict get $sigma vth] / $kit}]

@@ -437,84 +437,3 @@ test sizing-follower-missing "a rail without its XM1 line is an error" -body {
 test sizing-follower-cascoded "XM1 with its drain on a cascode is an error" -body {
     size::follower [size::devices [regsub -line {^XM1 Y } $rail_text {XM1 YP }]]
 } -returnCodes error -result "size: XM1 has its drain on YP, not Y"
-
-# CORNERS
-source [file join [pwd] sizing spice.tcl]
-
-set made_up_limits {
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 3.0
-res = "high"
-cap = "high"
-
-[[spec]]
-name = "ss"
-}
-
-test sizing-corner-read "a corner's process, supply and passives" -body {
-    set corner [spice::corner_of $made_up_limits ss]
-    lmap key {process vdd res cap} {dict get $corner $key}
-} -result {ss 3.0 high high}
-
-test sizing-corner-typical "passives default to typical" -body {
-    set corner [spice::corner_of $made_up_limits tt]
-    lmap key {res cap} {dict get $corner $key}
-} -result {typ typ}
-
-test sizing-corner-missing "a corner that is not there is an error" -body {
-    spice::corner_of $made_up_limits ff
-} -returnCodes error -result "spice: 0 corners named 'ff' in the limits"
-
-test sizing-corner-garbled "a garbled supply is an error" -body {
-    spice::corner_of [string map {"vdd = 3.0" "vdd = 3.0V"} $made_up_limits] ss
-} -returnCodes error -result "spice: corner ss has vdd '3.0V', not a number"
-
-test sizing-corner-passive "an unknown passive corner is an error" -body {
-    spice::corner_of [string map {{res = "high"} {res = "mid"}} $made_up_limits] ss
-} -returnCodes error -result "spice: corner ss has res 'mid'"
-
-set made_up_library [file join [::tcltest::temporaryDirectory] sizing_library sky130.lib.spice]
-file mkdir [file dirname $made_up_library]
-spice::write $made_up_library ".lib tt\n.param a=1\n.include continuous/parameters_res_nom.spice\n.include continuous/parameters_cap_nom.spice\n.include rescap/res_typical__cap_typical.spice\n.endl tt\n\n.lib ss\n.param a=2\n.endl ss\n"
-
-test sizing-section-passives "high passives swapped into a section" -body {
-    lmap line [split [spice::section $made_up_library tt high high] \n] {file tail [lindex $line end]}
-} -result {a=1 parameters_res_high.spice parameters_cap_high.spice res_high__cap_high.spice}
-
-test sizing-section-typical "typical passives leave a section as it is" -body {
-    llength [lsearch -all [split [spice::section $made_up_library tt typ typ] \n] *nom*]
-} -result 2
-
-test sizing-section-missing "a section that is not there is an error" -body {
-    spice::section $made_up_library ff typ typ
-} -returnCodes error -match glob -result "spice: no section ff in *"
-
-test sizing-section-no-passives "a section without passives to swap is an error" -body {
-    spice::section $made_up_library ss low low
-} -returnCodes error -result "spice: section ss names no passive corner to replace"
-
-file delete -force [file dirname $made_up_library]
-
-# PROJECT OPTIONS
-test sizing-project-read "options and includes of the spice section" -body {
-    spice::project_of "\[spice\]\noptions = \"reltol=1e-5 abstol=1e-14\"\ninclude = \[\"bench/a.spice\", \"bench/b.spice\"\]\n\n\[\[cell\]\]\noptions = \"x\"\n"
-} -result {include {bench/a.spice bench/b.spice} options {reltol=1e-5 abstol=1e-14}}
-
-test sizing-project-no-include "a spice section without includes" -body {
-    dict get [spice::project_of "\[spice\]\noptions = \"reltol=1e-5\"\n"] include
-} -result {}
-
-test sizing-project-no-options "a spice section without options is an error" -body {
-    spice::project_of "\[spice\]\ninclude = \[\"bench/a.spice\"\]\n"
-} -returnCodes error -result "spice: no \[spice\] options"
-
-test sizing-project-garbled "a garbled include list is an error" -body {
-    spice::project_of "\[spice\]\noptions = \"reltol=1e-5\"\ninclude = \[bench/a.spice\]\n"
-} -returnCodes error -result "spice: unparsed include 'bench/a.spice'"

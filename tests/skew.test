@@ -3,7 +3,7 @@
 # the sum squarer fed by its copy must carry the same odd term, so that it
 # cancels at OUT with Iy = 0.
 
-source [file join [pwd] sizing spice.tcl]
+source [file join [pwd] lib spice.tcl]
 
 proc skewed {path} {
     set text [spice::read_file $path]
