@@ -1,5 +1,5 @@
 # Parasitic budget of a block's nets from its flat extracted netlist:
-# tclsh check/budget.tcl EXTRACTED.spice BUDGET_FILE
+# tclsh check/budget.tcl ?-pending signoff/pending CELL? EXTRACTED.spice BUDGET_FILE
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib spice.tcl]
 
 namespace eval budget {
@@ -226,9 +226,27 @@ proc budget::dict_value {dictionary key} {
     return 0.0
 }
 
+# PENDING
+# Rows powcells:budget:CELL:NET of signoff/pending hold a net of CELL that
+# is known to be over its budget, with the reason.
+proc budget::read_pending {path cell} {
+    if {![file exists $path]} {
+        error "budget: no pending list $path"
+    }
+    set held {}
+    foreach line [split [spice::read_file $path] \n] {
+        if {[regexp {^powcells:budget:([^:\s]+):(\S+)} $line -> row_cell net] && $row_cell eq $cell} {
+            lappend held [string tolower $net]
+        }
+    }
+    return $held
+}
+
 # CHECK
-# The report's lines and the count of nets and pairs over
-proc budget::check {netlist_path budget_path {folder ""}} {
+# The report's lines and the count of nets and pairs over. Nets in held are
+# over by a known amount: they print as pending and do not count, and a held
+# net that is within its budget is an error, so its row must go.
+proc budget::check {netlist_path budget_path {folder ""} {held {}}} {
     set budget [read_budget $budget_path]
     set netlist [read_netlist $netlist_path]
     set nets [dict get $budget nets]
@@ -263,12 +281,24 @@ proc budget::check {netlist_path budget_path {folder ""}} {
         }
     }
 
+    foreach key $held {
+        if {![dict exists $nets $key]} {
+            error "budget: the pending list holds $key, which [file tail $budget_path] does not budget"
+        }
+    }
     set lines {}
     set over 0
+    set pending 0
     dict for {key entry} $nets {
         set femto [expr {([dict_value $totals $key] + [dict_value $loads $key]) * 1e15}]
         set verdict [expr {$femto > [dict get $entry budget] ? "over" : "ok"}]
-        if {$verdict eq "over"} {
+        if {$key in $held} {
+            if {$verdict ne "over"} {
+                error "budget: [dict get $entry name] is within its budget, so its pending row must go"
+            }
+            set verdict "over, pending"
+            incr pending
+        } elseif {$verdict eq "over"} {
             incr over
         }
         lappend lines [format "net %s %s %.3f fF budget %.3f fF %s" [dict get $entry name] [dict get $entry class] \
@@ -284,17 +314,30 @@ proc budget::check {netlist_path budget_path {folder ""}} {
         lappend lines [format "coupling %s %s %.3f fF share %.3f fF %s" [dict get $nets $noisy name] \
             [dict get $nets $quiet name] $femto $share $verdict]
     }
-    lappend lines "budget: [dict size $nets] nets, $over over (nets and coupling pairs)"
+    set count "budget: [dict size $nets] nets, $over over (nets and coupling pairs)"
+    if {$pending} {
+        append count ", $pending more pending"
+    }
+    lappend lines $count
     return [list $lines $over]
 }
 
 # MAIN
 if {[info exists argv0] && [file tail $argv0] eq "budget.tcl"} {
+    set held {}
+    if {[lindex $argv 0] eq "-pending" && [llength $argv] == 5} {
+        lassign $argv - pending_path cell
+        set argv [lrange $argv 3 end]
+        if {[catch {budget::read_pending $pending_path $cell} held]} {
+            puts stderr $held
+            exit 1
+        }
+    }
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh check/budget.tcl EXTRACTED.spice BUDGET_FILE"
+        puts stderr "usage: tclsh check/budget.tcl ?-pending FILE CELL? EXTRACTED.spice BUDGET_FILE"
         exit 2
     }
-    if {[catch {budget::check {*}$argv} result]} {
+    if {[catch {budget::check {*}$argv "" $held} result]} {
         puts stderr [lindex [split $result \n] 0]
         exit 1
     }

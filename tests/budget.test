@@ -78,6 +78,34 @@ net Q quiet 2.500 fF budget 10.000 fF ok
 coupling N Q 2.500 fF share 2.490 fF over
 budget: 2 nets, 1 over (nets and coupling pairs)} {}} 0}
 
+# PENDING ROWS
+proc run_budget_pending {netlist budget rows} {
+    set pending [budget_file pending [join $rows \n]\n]
+    set status [catch {exec tclsh check/budget.tcl -pending $pending plain $netlist $budget 2> [file join $::budget_scratch stderr]} output options]
+    set message [string trim [spice::read_file [file join $::budget_scratch stderr]]]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    list $status $output $message
+}
+
+test budget-pending "a net over its budget with a pending row of its cell passes, one of another cell does not" -body {
+    set budget [budget_file held.budget "corner tt\nnet A plain 9.99\nnet B plain 21\n"]
+    list [run_budget_pending $plain $budget {{powcells:budget:plain:A  10.0 fF against 9.99}}] \
+        [lindex [run_budget_pending $plain $budget {{powcells:budget:other:A  10.0 fF}}] 0]
+} -result {{0 {net A plain 10.000 fF budget 9.990 fF over, pending
+net B plain 20.000 fF budget 21.000 fF ok
+budget: 2 nets, 0 over (nets and coupling pairs), 1 more pending} {}} 1}
+
+test budget-pending-stale "a pending row for a net within its budget fails" -body {
+    run_budget_pending $plain [budget_file stale.budget "corner tt\nnet A plain 10.01\n"] {{powcells:budget:plain:A  was over}}
+} -result {1 {} {budget: A is within its budget, so its pending row must go}}
+
+test budget-pending-unknown "a pending row for a net that is not budgeted fails" -body {
+    run_budget_pending $plain [budget_file unknown.budget "corner tt\nnet A plain 10.01\n"] {{powcells:budget:plain:Z  no such net}}
+} -result {1 {} {budget: the pending list holds z, which unknown.budget does not budget}}
+
 # MISSING AND GARBLED INPUT
 test budget-missing-net "a budgeted net that the netlist lacks fails" -body {
     run_budget $plain [budget_file missing.budget "corner tt\nnet A plain 20\nnet OUT3 quiet 5\n"]
@@ -123,7 +151,7 @@ test budget-not-flat "an instance of a cell fails" -body {
 
 test budget-usage "the check wants a netlist and a budget file" -body {
     list [catch {exec tclsh check/budget.tcl $plain 2>@1} message] [lindex [split $message \n] 0]
-} -result {1 {usage: tclsh check/budget.tcl EXTRACTED.spice BUDGET_FILE}}
+} -result {1 {usage: tclsh check/budget.tcl ?-pending FILE CELL? EXTRACTED.spice BUDGET_FILE}}
 
 # DUMMIES
 # X1 is a dummy of cpy's kind, gate, drain and source on A over its body B.
