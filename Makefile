@@ -47,6 +47,16 @@ ring: cells
 	sed '1,/^Loading "powcells\/ring_check_run.tcl"/d' build/ring.out; \
 	grep -q '^ring check: ' build/ring.out || status=2; exit $$status
 
+# PARASITIC BUDGET
+# The extracted squarer cells against the budgets of the node study. A net
+# over its budget fails unless signoff/pending holds it.
+BUDGETED = sq sqc
+
+.PHONY: budget
+budget: cells
+	@signoff extract $(CONFIG) $(BUDGETED) > build/budget.out 2>&1 || { cat build/budget.out; exit 1; }
+	@for cell in $(BUDGETED); do echo "$$cell:"; tclsh check/budget.tcl -pending signoff/pending $$cell build/extracted/$$cell.spice check/$$cell.budget || exit 1; done
+
 # BENCHES
 # Every bench of mult4q at one corner, and the dc bench over mismatch samples,
 # on the schematic until mult4q has a layout.
@@ -81,6 +91,7 @@ test-own:
 test: cells
 	$(MAKE) test-own
 	$(MAKE) -s ring CELL="$(RINGED)"
+	$(MAKE) -s budget
 	$(MAKE) -j$$(nproc) size
 	signoff run $(CONFIG)
 
