@@ -368,6 +368,119 @@ From 40 mismatch samples of a copy of the dc bench that also prints the shunt cu
 
 The runs were scratch copies of commit a9c207e with that print added, 40 samples each with the fixed seeds of CI. No sample lost regulation. Before the matching changes the same run at tt had a standard deviation of 4.6 µA in the shunt current and one sample with none left (commit 9806e76). The VCN tails cross the windows of the two corners that bound them: 9 of 40 samples at ff and 9.5 µA lie below 1.55 V, and 12 of 40 at fs and 10.5 µA above 1.85 V (`powcells:vcn_mismatch`). Over the 40 samples of the dc bench at tt, the untrimmed figures at mean + 3 sigma are much the same as with the bench's ideal VDDL, VCN and VBO before the rail: linearity 3.90% of FS against 4.03%, feedthrough 32.6% against 35.9% and offset 117.2% against 100.2% (commits a9c207e and a7bdf00). The calibration study still runs on an ideal rail, so its trimmed figures do not yet include the rail's spread (`powcells:rail_mismatch`).
 
+## Layout of the squarer cells
+
+sq, sqc and the ringed sqc are blocks drawn by pow::block from `spec/sq.tcl`, `spec/sqc.tcl` and `spec/sqc_ring.tcl` (doc/powcells.md, Blocks), with the netlists' unit devices. Matched devices share a row:
+
+| Cell | Row | Instances |
+| --- | --- | --- |
+| sq | 0 | input diode and I1 sink (nfet mirror 1:1), turn diode and I5 sink (nfet mirror 1:1), the two cascodes (nfet pair 2/1 µm with OUT as their common region, no dummies) |
+| sq | 1 | input diode and I5 turn source (pfet mirror 1:1) |
+| sqc | 0 | input diodes and the I1/4 copy (nfet mirror 4:1, flipped), copy diode DOWN with copies A and B (nfet mirror 1:1:1 with a diffusion break) |
+| sqc | 1 | input diodes and the I5/4 copy (pfet mirror 4:1, flipped), copy diode UP with copies A and B (pfet mirror 1:1:1) |
+| sqc | 2 | sq on copy A |
+
+The copies sit one over the other, so that their A and B outputs meet in a short vertical run, and the input rows are flipped so that UP and DOWN leave them at the end next to the copies' diodes. The dummies sit on the rails: every dummy's gate and outer region are on the row's source, so one next to a drain adds only its overlap. The netlists list these dummies, eight in sqc and six in sq, and the schematic benches simulate them. sqc_ring holds sqc in its own tub: the ring is tied to VSS, the collar to VDDL, and a metal4 plate tied to the ring covers every shape of OUT and CPY. It is tagged for the ring check, and the cut_ring fault cuts its ring.
+
+All three cells are clean in signoff's DRC on both decks, in LVS against their netlists with pins and device sizes, and in PEX, and sqc_ring passes the ring check (`signoff run`, commit 2d89e17).
+
+| Cell | Area (µm²) | Wiring capacitance (fF) |
+| --- | --- | --- |
+| sq | 659 | 34.3 |
+| sqc | 2310 | 116.4 |
+| sqc_ring | 3437 | 830.1 |
+
+The wiring of sqc_ring includes the tub's and the plate's capacitance to the rails. Three drafts came before this one, each run through the mixed-level ac bench below (five corners, lowest bandwidth):
+
+| Draft | Change | Lowest bandwidth (MHz) |
+| --- | --- | --- |
+| 5d7be3e | first block: buses across the whole row, trunks right of the columns | 15.0 (ss) |
+| e5b83f5 | buses only over their own regions, trunks where the net's verticals are | 22.3 (ss, tt and ss run) |
+| 96e2bd4 | copies diagonal to their input rows, CPY out of the bottom edge | 21.5 (sf, tt, ss and sf run) |
+| 52e8e45 | copies stacked, input rows flipped (the cells as they stand) | 23.0 (sf) |
+
+A bus across the whole row put 7.9 fF between the squarer node and CPY of sqc, because the two outputs of each copy row ran side by side for 20 µm.
+
+### Node study
+
+`study/nodes.sp` runs the ac bench's four sweeps on the whole block and adds capacitance to ground on one kind of net at a time, in every squarer that has it; `tclsh study/nodes.tcl` runs it at tt and ss with IBIAS 9.5, 10 and 10.5 µA and prints the lowest bandwidth. It runs either on the schematic with the row junctions of the unit devices given (each region 0.37 µm wide, shared regions counted half to each finger, as the extraction gives them) or with the extracted sq and sqc in place of the schematics (`-extracted`). The trim taps of the calibration plan are kit devices of half the unit's width: two on each copy diode and four on each input node, their drains held at the voltage of the node they feed by a follower, as in the calibration study. A tap whose drain sits on MIRROR or the squarer node directly carries what its pair leaves at zero input (0.35 to 0.69 µA into MIRROR) and moves the operating point, so that row is no bandwidth.
+
+| Net kind | Added (fF) | Schematic with junctions, tt / ss (MHz) | Extracted sq and sqc, tt / ss (MHz) |
+| --- | --- | --- | --- |
+| none | 0 | 27.7 / 27.7 | 23.3 / 23.1 |
+| sum node | 5 / 10 | 24.5 / 24.4, 22.1 / 22.0 | 21.0 / 20.8, 19.2 / 18.9 |
+| UP and DOWN | 5 / 10 | 26.1 / 26.1, 24.6 / 24.6 | 22.2 / 22.0, 21.1 / 20.9 |
+| turn diode | 5 / 10 | 26.9 / 26.8, 26.4 / 26.3 | 22.9 / 22.7, 22.7 / 22.4 |
+| squarer node | 5 / 10 | 26.9 / 26.9, 26.1 / 26.1 | 22.7 / 22.5, 22.2 / 21.9 |
+| MIRROR | 5 / 10 | 27.5 / 27.3, 27.2 / 27.0 | 23.2 / 22.9, 23.1 / 22.8 |
+| S1 and S5 | 5 / 10 | 29.1 / 29.0, 31.2 / 31.2 | 24.2 / 23.9, 25.4 / 25.0 |
+| inputs | 5 / 10 | 27.6 / 27.6, 27.5 / 27.5 | 23.2 / 23.0, 23.2 / 22.9 |
+| trim taps | 0 | 24.0 / 23.9 | 20.8 / 20.5 |
+| every kind | 5 | 22.6 / 22.4 | 19.8 / 19.5 |
+| every kind, with taps | 5 | 20.4 / 20.2 | 18.1 / 17.8 |
+
+The schematic column ran at commit 15ac0c9 and the extracted one at commit e293329 with the cells of 52e8e45. The sum node costs most, then UP and DOWN, then the squarer node and the turn diode. Capacitance on S1 and S5 raises the figure, which is peaking and not speed, and the inputs cost nothing. The ac bench on the schematic without junctions gives 28.7 MHz at tt and 28.8 MHz at ss, so the row junctions cost about 1 MHz and the extracted wiring and dummies of sq and sqc about 4.5 MHz.
+
+With today's units the extracted cells leave 23.1 MHz at ss before anything else is added, and the taps alone take that to 20.5 MHz. No budget keeps 25 MHz with these units, so the margin must come from the schematic first.
+
+### Schematic margin
+
+Variants of the unit were run on scratch copies of the project, with every unit device changed alike (sq, sqc, the outmirror and the rail's unit reference and follower), at Iq_u = 1.75 µA. The bandwidth is the ac bench's lowest over the five corners on the schematic, and the mismatch figures are |mean| + 3 sigma (offset) and mean + 3 sigma of the 40 samples at tt, untrimmed.
+
+| Unit (nfet, pfet, µm) | Lowest bandwidth (MHz) | Offset (% of FS) | Linearity (% of FS) | Feedthrough (% of FS) |
+| --- | --- | --- | --- | --- |
+| 0.85/2.5, 2.2/2.5 (today) | 28.5 | 131 | 4.02 | 27.4 |
+| W/L 0.67 times, L 2.5 | 36.6 | 141 | 4.59 | 27.8 |
+| same W/L, L 2.25 | 38.2 | 147 | 4.88 | 30.9 |
+| same W/L, L 2.0 | 51.1 | 169 | 5.22 | 34.9 |
+| W/L 1.5 times, L 2.0 | 40.2 | 178 | 4.99 | 35.3 |
+| W/L 0.67 times, L 2.0 | 58.0 | 193 | 4.95 | 35.2 |
+| same W/L, L 1.75 | 68.6 | 202 | 5.60 | 40.0 |
+| same W/L, L 1.5 | 94.9 | 250 | 7.09 | 46.7 |
+| same W/L, L 1.25 | 137.2 | 323 | 9.19 | 56.2 |
+| same W/L, L 1.0 | 199.7 | 411 | 11.97 | 71.7 |
+
+The node study of the L = 2.0 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the L = 2.25 µm units leave 29.3 and 28.8 MHz with nothing added, which the taps and 5 fF on the sum node alone would spend. So L = 2.0 µm is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
+
+### Parasitic budget
+
+`check/budget.tcl` reads a flat extracted netlist, sums each budgeted net's capacitance to every other net and to ground with the gate and junction capacitance of the dummy devices on it (measured with the kit's models in an ac run, every terminal at 0 V), and prints each beside its budget. It also lists the coupling of each noisy net to each quiet net against that pair's share of the psr row. `make budget` runs it on the extracted sq and sqc with `check/sq.budget` and `check/sqc.budget`, and `make test` runs it. A net over its budget fails unless `signoff/pending` holds it as `powcells:budget:CELL:NET`.
+
+The budgets are the extracted figures with a little slack, and the study's 5 fF on each kind of net is shared between them and the layout still to come:
+
+| Net | Extracted (fF) | Budget in the cell (fF) | Share for later layout (fF) |
+| --- | --- | --- | --- |
+| sum node: CPY of sqc_x and sqc_y, IN of sq_sum | 4.6, 4.6, 9.3 | 5.0, 5.0, 10.0 | 4.5 for the top-level wiring |
+| MIRROR: OUT of sq_sum and cancel | 2.4, 2.4 | 3.0, 3.0 | 4.0 for the top-level wiring and the outmirror's input |
+| UP, DOWN | 11.6, 10.4 | 13.0, 12.0 | 3.5 each for the trim taps' wiring |
+| squarer node (sq in sqc) | 15.6 | 17.0 | 3.5 for the even trim's taps |
+| turn diode | 6.7 | 7.5 | none |
+| S1, S5 | 6.1, 3.6 | 7.0, 4.5 | none |
+| input node (IN of sqc) | 14.7 | 16.0 | 3.5 for the trim taps and the top-level wiring |
+| OUT of sqc | 2.6 | 3.0 | OUT is the block's output, held by the next stage |
+
+The figures are from `make budget` at commit fe28dd8; every net is within its budget. With all of them spent, the study's row with 5 fF on every kind and the taps applies: 18.1 MHz at tt and 17.8 MHz at ss with today's units, and 26.6 and 25.7 MHz with the L = 2.0 µm units. sq and sqc hold no noisy net, so no coupling is listed; the check's coupling lines start to count in mult4q, where VDD and the rail's loop node are routed.
+
+The hand check of the extraction is a metal3 wire of 100 by 10 µm (tests/budget.test): 1000 µm² at 12.37 aF/µm² and 220 µm of edge at 40.99 aF/µm, from the sky130A Magic technology file, give 21.388 fF, and the check prints 21.388 fF.
+
+### Mixed-level reading
+
+`study/mixed.toml` runs the dc and ac benches with the extracted sq and sqc (`signoff extract signoff/mult4q.toml sq sqc`) in place of their schematics, with the rest of the block on its schematic. It is a study run, not a judged bench. Runs at commit 52e8e45, IBIAS 10 µA, against `signoff run` on the schematic at commit 2d89e17 (the same netlists):
+
+| Corner | Bandwidth, schematic / mixed (MHz) | Linearity, schematic / mixed (% of FS) | Feedthrough, schematic / mixed (% of FS) |
+| --- | --- | --- | --- |
+| tt | 28.9 / 23.4 | 0.63 / 0.63 | 0.45 / 0.45 |
+| ss | 29.0 / 23.2 | 1.04 / 1.04 | 0.23 / 0.23 |
+| ff | 28.7 / 23.5 | 0.35 / 0.35 | 0.75 / 0.75 |
+| sf | 28.5 / 23.0 | 1.19 / 1.19 | 0.32 / 0.32 |
+| fs | 29.3 / 23.8 | 0.95 / 0.95 | 0.59 / 0.59 |
+
+Of the 5.5 MHz lost, about 1 MHz comes from the junction areas (the node study's schematic with row junctions gives 27.7 MHz at tt against 28.7 MHz without) and the rest from the wiring and dummies of the two cells. Linearity and feedthrough agree to every printed digit: the extracted devices have the netlists' sizes, and the dc bench sees no capacitance.
+
+### Area
+
+sq takes 659 µm², sqc 2310 µm² and sqc_ring 3437 µm², against 216 µm² of sq's row cells and 750 µm² of sqc's, sq's included (the cells' bounding boxes): the channels and the 2 µm between thick-oxide n-wells take most of the rest. mult4q holds two ringed sqc (6870 µm²), sq_sum, cancel and the outmirror in a shared ring (about 2800 µm² at the same density), the rail and bias (5327 µm² of device rows before routing, with about 600 µm² of MIM capacitor and 400 to 1000 µm² of resistor) and the trim words (about 4800 µm² of rows). That comes to roughly 25,000 µm² once routed, ten times the area stretch row of 2500 µm².
+
 ## Ports
 
 | Port | Direction | Range or level |
@@ -390,7 +503,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | finger_spacing | poly fingers of every row 0.20 um apart | drc (poly.2) |
 | halved_mirror | W of XUA, copy A's output in sqc_x, halved in a copy of sqc that sqc_x alone uses | linearity on the schematic, 10.2 to 10.9% of FS over the five corners and IBIAS within 5% (commit 0aac541) |
 | halved_cascode | W of XC5, the I5-path cascode of the shared sq, halved | linearity on the schematic, 3.21% of FS at fs and 2.30% at ss (3.29% at fs with IBIAS 10.5 µA, commit 0aac541) |
-| cut_ring | the right side of the tap ring that pow::ring draws erased on every layer | the ring check (`make ring CELL=cpy_ring`) |
+| cut_ring | the right side of the tap ring that pow::block draws around sqc, the Ix squarer's ring, erased on every layer | the ring check (`make ring CELL=sqc_ring`) |
 
 halved_mirror patches copy A rather than an output of the shared sq. Halving XO1 of the Ix squarer's own sq leaves errors within the planned trim ranges (design review R9-4), so that fault would pass once the calibration runs. With the quantized search of the calibration study, halved_mirror still leaves 3.03 to 3.61% of FS of linearity and halved_cascode 2.37 to 3.55% at ss and fs (Calibration). open_cancel waits for the calibration, because the offset row misses untrimmed. Of the two width faults of a random draw that survived the first landing, XC5 halved is caught by the linearity row since the resize and became halved_cascode (design review L6, M5). XMC4 halved still survives and is kept as a patch. With the built VBO generator it moves the offset by +0.25 to +0.28% of FS and nothing else by more than 0.03% (commit a9c207e), which the trim takes out, so no row should catch it (design review, eleventh review).
 
