@@ -868,29 +868,7 @@ proc pow::block_draw {name spec plan} {
     }
 
     set ports [lmap label $labels {list [lindex $label 0] {*}[lrange $label 1 end]}]
-    return [save_cell_on $name $ports $order metal2 $properties]
-}
-
-# save_cell with the port labels on another layer than metal1.
-proc pow::save_cell_on {name ports order layer properties} {
-    foreach {key value} $properties {
-        property $key $value
-    }
-    set index 1
-    foreach net $order {
-        set entry [lsearch -inline -index 0 $ports $net]
-        lassign $entry - x1 y1 x2 y2
-        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-        label $net center $layer
-        port make $index
-        incr index
-    }
-    set dir [output_dir]
-    file mkdir $dir
-    cellname filepath $name $dir
-    select top cell
-    save
-    return [file join $dir $name.mag]
+    return [save_cell $name $ports $order $properties metal2]
 }
 
 # SHIELD

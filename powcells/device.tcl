@@ -346,14 +346,14 @@ proc pow::drop_cell {name} {
 
 # properties is a list of key and value pairs stored on the cell, which
 # pow::array reads back from the .mag.
-proc pow::save_cell {name ports order {properties {}}} {
+proc pow::save_cell {name ports order {properties {}} {layer metal1}} {
     foreach {key value} $properties {
         property $key $value
     }
     set index 1
     foreach net $order {
         set entry [lsearch -inline -index 0 $ports $net]
-        port_label $net $index {*}[lrange $entry 1 end]
+        port_label $net $index {*}[lrange $entry 1 4] $layer
         incr index
     }
     set dir [output_dir]
@@ -368,8 +368,8 @@ proc pow::save_cell {name ports order {properties {}}} {
     return [file join $dir $name.mag]
 }
 
-proc pow::port_label {name index x1 y1 x2 y2} {
+proc pow::port_label {name index x1 y1 x2 y2 {layer metal1}} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $name center metal1
+    label $name center $layer
     port make $index
 }
