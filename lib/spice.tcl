@@ -161,7 +161,8 @@ proc spice::number {text} {
 # ngspice to one thread. ngspice exits 0 after a failed measure or let, so
 # its log is searched as well. A job may carry accept, a command that tells
 # whether its non-zero exit still left what is read from it; run_jobs
-# returns such jobs.
+# returns such jobs. A job may carry name, which its messages give in place
+# of its folder.
 namespace eval spice {
     variable running 0
     variable failures {}
@@ -215,7 +216,7 @@ proc spice::start {job} {
     set failed [catch {open |[list {*}[dict get $job command] 2>@1] r} channel]
     cd $here
     if {$failed} {
-        error "spice: cannot start [dict get $job kind] in [dict get $job folder]: $channel"
+        error "spice: cannot start [dict get $job kind] [where $job]: $channel"
     }
     fconfigure $channel -blocking 0
     set output($channel) ""
@@ -241,7 +242,7 @@ proc spice::collect {channel job} {
     # An error in a file event ends in the background and would leave
     # run_jobs waiting for ever, so it counts as the job's failure.
     if {[catch {judge $job $log $failed [lindex [split $message \n] 0]} verdict]} {
-        set verdict [list failed "spice: [dict get $job kind] in [dict get $job folder]: $verdict"]
+        set verdict [list failed "spice: [dict get $job kind] [where $job]: $verdict"]
     }
     lassign $verdict kind text
     if {$kind eq "failed"} {
@@ -254,18 +255,25 @@ proc spice::collect {channel job} {
 }
 
 proc spice::judge {job log failed message} {
-    set folder [dict get $job folder]
+    set where [where $job]
     write [dict get $job log] $log
     if {$failed && [dict exists $job accept] && [{*}[dict get $job accept]]} {
-        return [list accepted "[dict get $job kind] in $folder ($message)"]
+        return [list accepted "[dict get $job kind] $where ($message)"]
     }
     if {$failed} {
-        return [list failed "spice: [dict get $job kind] failed in $folder: [first_error $log $message]"]
+        return [list failed "spice: [dict get $job kind] failed $where: [first_error $log $message]"]
     }
     if {[dict get $job kind] eq "ngspice" && [set problem [first_error $log ""]] ne ""} {
-        return [list failed "spice: ngspice reported a problem in $folder: $problem"]
+        return [list failed "spice: ngspice reported a problem $where: $problem"]
     }
     return {passed ""}
+}
+
+proc spice::where {job} {
+    if {[dict exists $job name]} {
+        return "for [dict get $job name]"
+    }
+    return "in [dict get $job folder]"
 }
 
 # One deck in folder, with the kit's own section for the corner unless

@@ -23,6 +23,8 @@ namespace eval nodes {
     variable least_net_v 0.1
 }
 
+source [file join $nodes::root lib spice.tcl]
+
 # FIGURES
 proc nodes::names {} {
     variable sweeps
@@ -112,10 +114,7 @@ proc nodes::read_log {path} {
     if {![file exists $path]} {
         error "nodes: no run log $path"
     }
-    set channel [open $path]
-    set log [read $channel]
-    close $channel
-    return $log
+    return [spice::read_file $path]
 }
 
 # VARIANTS
@@ -192,54 +191,14 @@ proc nodes::command {variant corner current out setup} {
     return $command
 }
 
-# Up to parallel runs at once, one ngspice each.
-proc nodes::run_all {jobs} {
-    variable parallel
-    variable pending $jobs
-    variable running 0
-    variable failures {}
-    variable finished 0
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $parallel && [llength $pending] > 0} {
-            start [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        vwait ::nodes::finished
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-}
-
-proc nodes::start {job} {
-    variable running
-    set channel [open |[list {*}[dict get $job command] 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list nodes::collect $channel $job]
-    incr running
-}
-
-proc nodes::collect {channel job} {
-    variable running
-    variable failures
-    variable finished
-    variable output
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set text $output($channel)
-    unset output($channel)
-    set failed [catch {close $channel}]
-    set channel [open [dict get $job out].out w]
-    puts -nonewline $channel $text
-    close $channel
-    if {$failed} {
-        lappend failures "nodes: signoff sim failed for [dict get $job label] at [dict get $job corner], IBIAS [dict get $job current]; see [dict get $job out].out"
-    }
-    incr running -1
-    incr finished
+# One signoff sim in the project's root, its output beside its own folder
+proc nodes::job {index variant corner current work setup} {
+    variable root
+    set out [file join $work $index.$corner.$current]
+    set label [dict get $variant label]
+    return [dict create index $index label $label variant $variant corner $corner current $current \
+        out $out folder $root kind "signoff sim" log $out.out name "$label at $corner, IBIAS $current ($out.out)" \
+        command [command $variant $corner $current $out $setup]]
 }
 
 proc nodes::run_log {out} {
@@ -251,15 +210,15 @@ proc nodes::run_log {out} {
 }
 
 # EXTRACTED NETLISTS
-# ports of a netlist's subcircuit, in order
+# ports of a netlist's subcircuit, in order, without its parameters
 proc nodes::ports {path cell} {
-    set channel [open $path]
-    set text [regsub -all {\n\+} [read $channel] " "]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
-        error "nodes: $path holds no subcircuit $cell"
+    foreach statement [spice::statements [spice::read_file $path] [file tail $path]] {
+        set words [regexp -all -inline {\S+} [dict get $statement text]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        }
     }
-    return [string tolower [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $ports] *=*]]
+    error "nodes: $path holds no subcircuit $cell"
 }
 
 # Inside an extracted sqc the nets of its sq are flat: xsq/turn is xsq_turn.
@@ -267,19 +226,16 @@ proc nodes::flat_names {deck} {
     return [regsub -all {(xdut\.xcore\.xsq[xy])\.xsq\.} $deck {\1.xsq_}]
 }
 
-# device lines of a netlist, without comments and junctions
+# subcircuits of a netlist without the junctions of their devices
 proc nodes::devices {path} {
-    set channel [open $path]
-    set text [regsub -all {\n\+} [read $channel] " "]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\*|$)} $line]} {
-            continue
-        }
-        lappend lines [join [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] {^(ad|as|pd|ps)=}]]
+    set cells [spice::read_cells $path {x c r}]
+    dict for {cell body} $cells {
+        set elements [lmap element [dict get $body elements] {
+            dict set element params [lsearch -all -inline -not -regexp [dict get $element params] {^(ad|as|pd|ps)=}]
+        }]
+        dict set cells $cell elements $elements
     }
-    return $lines
+    return $cells
 }
 
 proc nodes::setup {extracted from work} {
@@ -304,15 +260,13 @@ proc nodes::setup {extracted from work} {
         }
         lappend vars $cell $path
     }
-    set deck [read_log [file join $root study nodes.sp]]
+    set deck [spice::read_file [file join $root study nodes.sp]]
     set renamed [flat_names $deck]
     if {$renamed eq $deck} {
         error "nodes: no net of an sqc's sq to rename in study/nodes.sp"
     }
     set path [file join $work nodes_flat.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $renamed
-    close $channel
+    spice::write $path $renamed
     lappend vars deck $path
     return [dict create vars $vars]
 }
@@ -321,6 +275,7 @@ proc nodes::main {arguments} {
     variable root
     variable corners
     variable currents
+    variable parallel
     set extracted 0
     set from build/extracted
     set work /tmp/nodes_study
@@ -333,7 +288,8 @@ proc nodes::main {arguments} {
             default { error "usage: tclsh study/nodes.tcl ?-extracted? ?-from DIR? ?-out DIR?" }
         }
     }
-    if {![string match /tmp/* [file normalize $work]]} {
+    set work [file normalize $work]
+    if {![string match /tmp/* $work]} {
         error "nodes: the runs go under /tmp, not $work"
     }
     file delete -force $work
@@ -346,15 +302,12 @@ proc nodes::main {arguments} {
     foreach variant $variants {
         foreach corner $corners {
             foreach current $currents {
-                set out [file join $work $index.$corner.$current]
-                lappend jobs [dict create index $index label [dict get $variant label] variant $variant \
-                    corner $corner current $current out $out command [command $variant $corner $current $out $setup]]
+                lappend jobs [job $index $variant $corner $current $work $setup]
             }
         }
         incr index
     }
-    cd $root
-    run_all $jobs
+    spice::run_jobs $jobs $parallel
 
     set results [dict create]
     foreach job $jobs {

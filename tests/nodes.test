@@ -153,8 +153,34 @@ test nodes-devices-width "a copy with another width differs" -body {
     expr {[nodes::devices [file join $nodes_scratch a.spice]] eq [nodes::devices [file join $nodes_scratch b.spice]]}
 } -result 0
 
+test nodes-devices-unparsed "a copy with a line the reader does not take fails" -body {
+    set channel [open [file join $nodes_scratch b.spice] w]
+    puts $channel ".subckt sq IN OUT VDDL VSS VCN\nM1 IN IN VSS VSS nfet w=0.85 l=2.5\n.ends"
+    close $channel
+    nodes::devices [file join $nodes_scratch b.spice]
+} -returnCodes error -match glob -result {*unparsed line in b.spice: 'm1 in in vss vss nfet w=0.85 l=2.5'}
+
+test nodes-ports-absent "a netlist without the subcircuit fails" -body {
+    set channel [open [file join $nodes_scratch other.spice] w]
+    puts $channel ".subckt sqc_ring IN OUT CPY VDDL VSS VCN\n.ends"
+    close $channel
+    nodes::ports [file join $nodes_scratch other.spice] sqc
+} -returnCodes error -match glob -result {*other.spice holds no subcircuit sqc}
+
 test nodes-copies "the study's sq and sqc hold the devices of the netlists" -body {
     nodes::setup 0 {} $nodes_scratch
 } -result {vars {}}
+
+# RUNS
+test nodes-job "a run is signoff sim in the root with its own out folder" -body {
+    set job [nodes::job 3 [nodes::variant turn {turn 10}] ss 9.5u /tmp/nodes_study {vars {sq /x/sq.spice}}]
+    list [dict get $job command] [expr {[dict get $job folder] eq $nodes::root}] [dict get $job log]
+} -result {{signoff sim study/nodes.toml nodes --schematic --samples 0 -j 1 --corner ss --at ibias=9.5u --out /tmp/nodes_study/3.ss.9.5u --at c_turn=10f -D sq=/x/sq.spice} 1 /tmp/nodes_study/3.ss.9.5u.out}
+
+test nodes-job-failed "a failed run names its variant, corner and IBIAS, and leaves its output" -body {
+    set job [nodes::job 3 [nodes::variant turn {turn 10}] ss 9.5u $nodes_scratch {vars {}}]
+    dict set job command {sh -c {echo Error: no bench nodes; exit 1}}
+    list [catch {spice::run_jobs [list $job] 1} message] $message [spice::read_file [file join $nodes_scratch 3.ss.9.5u.out]]
+} -result [list 1 "spice: signoff sim failed for turn at ss, IBIAS 9.5u ([file join $nodes_scratch 3.ss.9.5u.out]): Error: no bench nodes" "Error: no bench nodes\n"]
 
 file delete -force $nodes_scratch

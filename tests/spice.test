@@ -84,6 +84,27 @@ test spice-jobs-vanished "a job whose folder is gone when it ends fails the runs
         command [list sh -c {rm -rf "$1"} sh $folder]]] 1
 } -returnCodes error -match glob -result {spice: check in *vanished*}
 
+test spice-jobs-named "a failed job with a name is given by its name, and its log is written" -body {
+    set folder [file join $spice_scratch named]
+    file mkdir $folder
+    set log [file join $spice_scratch named.out]
+    list [catch {spice::run_jobs [list [dict create folder $folder kind check log $log name "none at ss" \
+        command {sh -c {echo Error: no such bench; exit 1}}]] 1} message] $message [spice::read_file $log]
+} -result [list 1 {spice: check failed for none at ss: Error: no such bench} "Error: no such bench\n"]
+
+test spice-jobs-limit "no more jobs run at once than the limit" -body {
+    set folder [file join $spice_scratch limit]
+    file mkdir $folder
+    set jobs {}
+    foreach index {1 2 3 4 5} {
+        lappend jobs [dict create folder $folder kind check log [file join $folder $index.log] \
+            command [list sh -c {mkdir "$1" 2>/dev/null && n=$(ls -d run.* | wc -l) && echo $n > "count.$1" && sleep 0.3 && rmdir "$1"} sh run.$index]]
+    }
+    spice::run_jobs $jobs 2
+    set counts [lmap index {1 2 3 4 5} {string trim [spice::read_file [file join $folder count.run.$index]]}]
+    list [tcl::mathfunc::max {*}$counts] [llength $counts]
+} -result {2 5}
+
 # READING SPICE
 test spice-statements "comments dropped, continuations joined, each statement in its cell" -body {
     lmap statement [spice::statements "* title\n.SUBCKT Top A B\nX1 A B 0 0 sky130_fd_pr__nfet_g5v0d10v5\n+ W=1 L=2 ; trailing\nC1 A B 1.5f \$ **FLOATING\n.ENDS Top\n\nR9 a 0 1k\n"] {
