@@ -804,8 +804,8 @@ The plan for pow::block, the block layout and the parasitic budget was reviewed 
    * - R12-1
      - The library alone spends the margin. At ss the junctions took the lowest bandwidth from 32.5 to 31.1 MHz, the dummies tied to row-end signal nets to 28.0, each row's own wiring to 24.4 and a ring per row to 23.2 MHz, with no routing.
      - serious
-     - Dummies take the source outside them, so a dummy next to a drain loads it with its overlap only. Row buses run over their own regions only (a full-row bus per net put 7.9 fF between the squarer node and CPY). The plate covers the output nets only. The node study runs on the extracted rows with their junctions and dummies. The first block drawn left 15.0 MHz at ss. After the shorter buses, trunks near the nets and the floorplan the extracted squarer cells leave 23.0 to 23.8 MHz over the five corners, against 28.7 MHz on the schematic.
-     - node study (``tclsh study/nodes.tcl -extracted``); budget check (``check/budget.tcl``), which counts dummy devices
+     - Dummies take the source outside them, so a dummy next to a drain loads it with its overlap only. Row buses run over their own regions only (a full-row bus per net put 7.9 fF between the squarer node and CPY). The plate covers the output nets only. The node study runs on the extracted rows with their junctions and dummies. The first block drawn left 15.0 MHz at ss (commit 5d7be3e). After the shorter buses, trunks near the nets and the floorplan the extracted squarer cells leave 23.0 to 23.8 MHz over the five corners, against 28.5 to 29.3 MHz on the schematic (commit 2d89e17). That is under the 25 MHz target with nothing spent, so the budget needs the schematic margin of shorter units, which is not taken yet (``powcells:unit_margin``).
+     - node study (``tclsh study/nodes.tcl -extracted``); ``make budget``, which counts dummy devices; ``powcells:unit_margin`` in pending
    * - R12-2
      - ``pow::mirror -ratio {1 1 1}`` is refused, and two half-width fingers would move the copies of sqc into other model bins.
      - serious
