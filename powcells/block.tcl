@@ -1,8 +1,8 @@
 # A block of row cells and other blocks, placed on a grid of rows and columns
 # and routed from the nets of its spec file: metal2 verticals from each port
 # into the channels between rows, metal3 tracks along the channels, metal2
-# trunks at the right-hand side for nets that use more than one channel, and
-# metal2 pin stubs out of the top and bottom edges.
+# trunks across the rows for nets that use more than one channel, and metal2
+# pin stubs out of the top and bottom edges.
 proc pow::block {name args} {
     set command pow::block
     set o [options $command {spec {}} $args]
@@ -874,10 +874,9 @@ proc pow::block_draw {name spec plan} {
 # SHIELD
 
 # Metal4 over every li, metal1, metal2 and metal3 shape of each shielded net,
-# traced through the flattened instances from their port labels and through
-# the block's own wires. Rects closer than the metal4 spacing are merged, and
-# each plate is strapped along metal4 to the ring's left side, where a stack
-# of via3, via2 and via1 lands on the ring's metal1.
+# traced from the net's own tracks through the flattened block, instances
+# included. Each piece of the plate is strapped along metal4 to the ring's
+# left side, where a stack of via3, via2 and via1 lands on the ring's metal1.
 proc pow::block_shield {name plan shielded ring_metal} {
     variable rule
     variable conductor
