@@ -425,22 +425,24 @@ With today's units the extracted cells leave 23.1 MHz at ss before anything else
 
 ### Schematic margin
 
-Variants of the unit were run on scratch copies of the project, with every unit device changed alike (sq, sqc, the outmirror and the rail's unit reference and follower), at Iq_u = 1.75 µA. The bandwidth is the ac bench's lowest over the five corners on the schematic, and the mismatch figures are |mean| + 3 sigma (offset) and mean + 3 sigma of the 40 samples at tt, untrimmed.
+Variants of the unit were run on scratch copies of the project (the netlists of commit 5cbf146), with every unit device changed alike (sq, sqc, the outmirror and the rail's unit reference and follower), at Iq_u = 1.75 µA. The bandwidth is the ac bench's lowest over the five corners on the schematic, and the mismatch figures are |mean| + 3 sigma (offset) and mean + 3 sigma of the 40 samples at tt, untrimmed.
 
-| Unit (nfet, pfet, µm) | Lowest bandwidth (MHz) | Offset (% of FS) | Linearity (% of FS) | Feedthrough (% of FS) |
+| Unit nfet, pfet (W/L in µm) | Lowest bandwidth (MHz) | Offset (% of FS) | Linearity (% of FS) | Feedthrough (% of FS) |
 | --- | --- | --- | --- | --- |
 | 0.85/2.5, 2.2/2.5 (today) | 28.5 | 131 | 4.02 | 27.4 |
-| W/L 0.67 times, L 2.5 | 36.6 | 141 | 4.59 | 27.8 |
-| same W/L, L 2.25 | 38.2 | 147 | 4.88 | 30.9 |
-| same W/L, L 2.0 | 51.1 | 169 | 5.22 | 34.9 |
-| W/L 1.5 times, L 2.0 | 40.2 | 178 | 4.99 | 35.3 |
-| W/L 0.67 times, L 2.0 | 58.0 | 193 | 4.95 | 35.2 |
-| same W/L, L 1.75 | 68.6 | 202 | 5.60 | 40.0 |
-| same W/L, L 1.5 | 94.9 | 250 | 7.09 | 46.7 |
-| same W/L, L 1.25 | 137.2 | 323 | 9.19 | 56.2 |
-| same W/L, L 1.0 | 199.7 | 411 | 11.97 | 71.7 |
+| 0.57/2.5, 1.47/2.5 | 36.6 | 141 | 4.59 | 27.8 |
+| 0.765/2.25, 1.98/2.25 | 38.2 | 147 | 4.88 | 30.9 |
+| 0.68/2, 1.76/2 | 51.1 | 169 | 5.22 | 34.9 |
+| 1.02/2, 2.64/2 | 40.2 | 178 | 4.99 | 35.3 |
+| 0.455/2, 1.18/2 | 58.0 | 193 | 4.95 | 35.2 |
+| 0.595/1.75, 1.54/1.75 | 68.6 | 202 | 5.60 | 40.0 |
+| 0.51/1.5, 1.32/1.5 | 94.9 | 250 | 7.09 | 46.7 |
+| 0.765/1.5, 1.98/1.5 | 84.1 | 221 | 7.39 | 46.9 |
+| 0.42/1.5, 1.09/1.5 | 96.4 | 268 | 7.42 | 46.6 |
+| 0.425/1.25, 1.1/1.25 | 137.2 | 323 | 9.19 | 56.2 |
+| 0.42/1, 1.09/1 | 199.7 | 411 | 11.97 | 71.7 |
 
-The node study of the L = 2.0 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the L = 2.25 µm units leave 29.3 and 28.8 MHz with nothing added, which the taps and 5 fF on the sum node alone would spend. So L = 2.0 µm is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
+The node study of the 0.68/2 and 1.76/2 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the 2.25 µm units leave 29.3 and 28.8 MHz with nothing added, which the taps and 5 fF on the sum node alone would spend. So L = 2.0 µm at today's W/L is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
 
 ### Parasitic budget
 
