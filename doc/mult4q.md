@@ -442,7 +442,7 @@ Variants of the unit were run on scratch copies of the project (the netlists of 
 | 0.425/1.25, 1.1/1.25 | 137.2 | 323 | 9.19 | 56.2 |
 | 0.42/1, 1.09/1 | 199.7 | 411 | 11.97 | 71.7 |
 
-The node study of the 0.68/2 and 1.76/2 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the 2.25 µm units leave 29.3 and 28.8 MHz with nothing added, which the taps and 5 fF on the sum node alone would spend. So L = 2.0 µm at today's W/L is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
+The node study of the 0.68/2 and 1.76/2 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the 2.25 µm units leave 29.3 and 28.8 MHz with nothing added and 25.8 and 25.3 MHz with 5 fF on the sum node alone, before the taps. So L = 2.0 µm at today's W/L is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
 
 ### Parasitic budget
 
