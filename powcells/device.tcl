@@ -261,7 +261,7 @@ proc pow::draw_row {dev w l fingers regions gate_order bus_order body} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + $r(m1_mcon_enc)}]
         set short [expr {$r(bus_min) - ($x2 - $x1)}]
         if {$short > 0} {
-            set x1 [expr {max(0.0, $x1 - $short / 2.0)}]
+            set x1 [expr {max(0.0, min($x1 - $short / 2.0, $length - $r(bus_min)))}]
             set x2 [expr {min($length, $x1 + $r(bus_min))}]
         }
         set y1 [expr {$center - $r(bus_width) / 2.0}]
