@@ -457,11 +457,11 @@ The budgets are the extracted figures with a little slack, and the study's 5 fF 
 | UP, DOWN | 11.6, 10.4 | 13.0, 12.0 | 3.5 each for the trim taps' wiring |
 | squarer node (sq in sqc) | 15.6 | 17.0 | 3.5 for the even trim's taps |
 | turn diode | 6.7 | 7.5 | none |
-| S1, S5 | 6.1, 3.6 | 7.0, 4.5 | none |
+| S1, S5 | 6.1, 3.7 | 7.0, 4.5 | none |
 | input node (IN of sqc) | 14.7 | 16.0 | 3.5 for the trim taps and the top-level wiring |
 | OUT of sqc | 2.6 | 3.0 | OUT is the block's output, held by the next stage |
 
-The figures are from `make budget` at commit fe28dd8; every net is within its budget. With all of them spent, the study's row with 5 fF on every kind and the taps applies: 18.1 MHz at tt and 17.8 MHz at ss with today's units, and 26.6 and 25.7 MHz with the L = 2.0 µm units. sq and sqc hold no noisy net, so no coupling is listed; the check's coupling lines start to count in mult4q, where VDD and the rail's loop node are routed.
+The figures are from `make budget` at commit 345dd14 (the cells of 52e8e45 but for 0.07 fF more on S5, from a bus at a row's end); every net is within its budget. With all of them spent, the study's row with 5 fF on every kind and the taps applies: 18.1 MHz at tt and 17.8 MHz at ss with today's units, and 26.6 and 25.7 MHz with the L = 2.0 µm units. sq and sqc hold no noisy net, so no coupling is listed; the check's coupling lines start to count in mult4q, where VDD and the rail's loop node are routed.
 
 The hand check of the extraction is a metal3 wire of 100 by 10 µm (tests/budget.test): 1000 µm² at 12.37 aF/µm² and 220 µm of edge at 40.99 aF/µm, from the sky130A Magic technology file, give 21.388 fF, and the check prints 21.388 fF.
 
