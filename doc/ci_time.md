@@ -27,3 +27,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-24 | f9d72ef | 675 s | the same runs after the hook's second reminder, with contrib reading the spice table through the sizing script's reader (428 own tests); nothing else ran on the machine |
 | 2026-12-25 | 9670bf2 | 793 s | as above, with pow::block and the blocks sq, sqc and sqc_ring in DRC, LVS and extraction, cp3, the ring check on five cells, `make budget` on the extracted sq and sqc, and cut_ring on sqc_ring (562 own tests); a variant study ran three ngspice processes and the node study up to three more on cores 2 to 7 |
 | 2026-12-25 | c392ecd | 798 s | the same runs after the second read, with the node study on the shared runner (568 own tests); the variant study ran three ngspice processes on the other cores |
+| 2026-12-25 | 78b19de | 817 s | the same runs on the final head of the issue (568 own tests); the variant study ran up to three ngspice processes on the other cores |

@@ -477,7 +477,7 @@ The hand check of the extraction is a metal3 wire of 100 by 10 µm (tests/budget
 | sf | 28.5 / 23.0 | 1.19 / 1.19 | 0.32 / 0.32 |
 | fs | 29.3 / 23.8 | 0.95 / 0.95 | 0.59 / 0.59 |
 
-Of the 5.5 MHz lost, about 1 MHz comes from the junction areas (the node study's schematic with row junctions gives 27.7 MHz at tt against 28.7 MHz without) and the rest from the wiring and dummies of the two cells. Linearity and feedthrough agree to every printed digit: the extracted devices have the netlists' sizes, and the dc bench sees no capacitance.
+At 125 °C the same runs give 19.7 (sf) to 20.4 MHz, under the 20 MHz of the bandwidth_temp stretch row. Of the 5.5 MHz lost at 27 °C, about 1 MHz comes from the junction areas (the node study's schematic with row junctions gives 27.7 MHz at tt against 28.7 MHz without) and the rest from the wiring and dummies of the two cells. Linearity and feedthrough agree to every printed digit: the extracted devices have the netlists' sizes, and the dc bench sees no capacitance.
 
 ### Area
 
