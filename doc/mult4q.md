@@ -425,7 +425,7 @@ With today's units the extracted cells leave 23.1 MHz at ss before anything else
 
 ### Schematic margin
 
-Variants of the unit were run on scratch copies of the project (the netlists of commit 5cbf146), with every unit device changed alike (sq, sqc, the outmirror and the rail's unit reference and follower), at Iq_u = 1.75 µA. The bandwidth is the ac bench's lowest over the five corners on the schematic, and the mismatch figures are |mean| + 3 sigma (offset) and mean + 3 sigma of the 40 samples at tt, untrimmed.
+Variants of the unit were run on scratch copies of the project (commit dab720e), with every unit device changed alike (sq, sqc, the outmirror and the rail's unit reference and follower), at Iq_u = 1.75 µA. The bandwidth is the ac bench's lowest over the five corners on the schematic, and the mismatch figures are |mean| + 3 sigma (offset) and mean + 3 sigma of the 40 samples at tt, untrimmed.
 
 | Unit nfet, pfet (W/L in µm) | Lowest bandwidth (MHz) | Offset (% of FS) | Linearity (% of FS) | Feedthrough (% of FS) |
 | --- | --- | --- | --- | --- |
@@ -442,7 +442,15 @@ Variants of the unit were run on scratch copies of the project (the netlists of 
 | 0.425/1.25, 1.1/1.25 | 137.2 | 323 | 9.19 | 56.2 |
 | 0.42/1, 1.09/1 | 199.7 | 411 | 11.97 | 71.7 |
 
-The node study of the 0.68/2 and 1.76/2 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the 2.25 µm units leave 29.3 and 28.8 MHz with nothing added and 25.8 and 25.3 MHz with 5 fF on the sum node alone, before the taps. So L = 2.0 µm at today's W/L is the smallest change that holds the budget. It costs 1.29 times the untrimmed offset and 1.3 times the untrimmed linearity and feedthrough spread, which the calibration has to take out; its trimmed figures, the VCN windows and the rail rows must be run again before it is taken. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
+The node study of the 0.68/2 and 1.76/2 µm units, with their own extracted sq and sqc, keeps 26.6 MHz at tt and 25.7 MHz at ss with 5 fF on every kind of net and the taps (35.8 MHz at ss with nothing added), and the 2.25 µm units leave 29.3 and 28.8 MHz with nothing added and 25.8 and 25.3 MHz with 5 fF on the sum node alone, before the taps. Shortening L at today's W/L does not hold the linearity row, though: the dc bench at five corners and IBIAS 9.5 to 10.5 µA gives 2.83% of FS at L = 2.0 µm (ff, 9.5 µA), 1.98% at 2.25 µm and 2.33% at 1.75 µm, because the law is no longer centred. The pfet width and the VCN resistor XRV have to move with L (a sweep of both at each length):
+
+| Variant | Lowest bandwidth, block case (MHz) | Worst linearity (% of FS) | Trimmed linearity, feedthrough (% of FS) | Phase margin, least (degrees) | psr, worst (dB) |
+| --- | --- | --- | --- | --- | --- |
+| today, 0.85/2.5, 2.2/2.5 | 17.4 | 1.38 | 0.99, 1.38 | 72.0 | 42.2 |
+| 0.68/2, 1.82/2, XRV 400 µm | 24.3 | 1.77 | 1.62, 1.88 | 76.8 | 41.8 |
+| 0.665/1.95, 1.775/1.95, XRV 400 µm | 25.1 | 1.84 | 1.66, 1.32 | 77.2 | 41.7 |
+
+The block case is the extracted sq and sqc (their wiring as drawn, devices scaled) with the taps and 10 fF on the sum node, MIRROR and the inputs; trimmed figures are the calibration study's mean + 3 sigma of 40 samples at tt; phase margin is the least of tt, ss and ff. The 0.665/1.95 and 1.775/1.95 µm units, clear of the model bin edge at 2 µm, are the candidate. They meet 25 MHz with about 0.1 MHz in hand, keep nominal linearity and feedthrough within their rows (at most 1.84 and 0.95% of FS) and the supply at 127.2 µA. They cost 1.3 times the untrimmed mismatch (offset sigma 52.8% of FS against 40.4%), so the offset word needs one bit more and the even word is near its reach; their trimmed linearity, 1.66% of FS, is over the plan's 1.6%, carried by three samples; their VCN at fs and 10.5 µA sits 8 mV over that corner's window, which was set for today's unit; and psr loses about 0.5 dB. The units are not changed in this step, and `powcells:unit_margin` in `signoff/pending` holds the item.
 
 ### Parasitic budget
 
@@ -461,7 +469,7 @@ The budgets are the extracted figures with a little slack, and the study's 5 fF 
 | input node (IN of sqc) | 14.7 | 16.0 | 3.5 for the trim taps and the top-level wiring |
 | OUT of sqc | 2.6 | 3.0 | OUT is the block's output, held by the next stage |
 
-The figures are from `make budget` at commit 345dd14 (the cells of 52e8e45 but for 0.07 fF more on S5, from a bus at a row's end); every net is within its budget. With all of them spent, the study's row with 5 fF on every kind and the taps applies: 18.1 MHz at tt and 17.8 MHz at ss with today's units, and 26.6 and 25.7 MHz with the L = 2.0 µm units. sq and sqc hold no noisy net, so no coupling is listed; the check's coupling lines start to count in mult4q, where VDD and the rail's loop node are routed.
+The figures are from `make budget` at commit 345dd14 (the cells of 52e8e45 but for 0.07 fF more on S5, from a bus at a row's end); every net is within its budget. With all of them spent, the study's row with 5 fF on every kind and the taps applies: 18.1 MHz at tt and 17.8 MHz at ss with today's units, and 26.6 and 25.7 MHz with the 0.68/2 and 1.76/2 µm units, whose linearity then misses its row (Schematic margin). sq and sqc hold no noisy net, so no coupling is listed; the check's coupling lines start to count in mult4q, where VDD and the rail's loop node are routed.
 
 The hand check of the extraction is a metal3 wire of 100 by 10 µm (tests/budget.test): 1000 µm² at 12.37 aF/µm² and 220 µm of edge at 40.99 aF/µm, from the sky130A Magic technology file, give 21.388 fF, and the check prints 21.388 fF.
 
