@@ -382,7 +382,7 @@ sq, sqc and the ringed sqc are blocks drawn by pow::block from `spec/sq.tcl`, `s
 
 The copies sit one over the other, so that their A and B outputs meet in a short vertical run, and the input rows are flipped so that UP and DOWN leave them at the end next to the copies' diodes. The dummies sit on the rails: every dummy's gate and outer region are on the row's source, so one next to a drain adds only its overlap. The netlists list these dummies, eight in sqc and six in sq, and the schematic benches simulate them. sqc_ring holds sqc in its own tub: the ring is tied to VSS, the collar to VDDL, and a metal4 plate tied to the ring covers every shape of OUT and CPY. It is tagged for the ring check, and the cut_ring fault cuts its ring.
 
-All three cells are clean in signoff's DRC on both decks, in LVS against their netlists with pins and device sizes, and in PEX, and sqc_ring passes the ring check (`signoff run`, commit 2d89e17).
+All three cells are clean in signoff's DRC on both decks, in LVS against their netlists with pins and device sizes, and in PEX (`signoff run`, commit 2d89e17), and sqc_ring passes the ring check (`make ring` in CI, commit 9670bf2).
 
 | Cell | Area (µm²) | Wiring capacitance (fF) |
 | --- | --- | --- |
@@ -399,7 +399,7 @@ The wiring of sqc_ring includes the tub's and the plate's capacitance to the rai
 | 96e2bd4 | copies diagonal to their input rows, CPY out of the bottom edge | 21.5 (sf, tt, ss and sf run) |
 | 52e8e45 | copies stacked, input rows flipped (the cells as they stand) | 23.0 (sf) |
 
-A bus across the whole row put 7.9 fF between the squarer node and CPY of sqc, because the two outputs of each copy row ran side by side for 20 µm.
+In the first draft a bus across the whole row put 7.9 fF between the squarer node and CPY of sqc (its extraction at 5d7be3e), because the two outputs of each copy row ran side by side for 20 µm.
 
 ### Node study
 
@@ -456,13 +456,13 @@ The block case is the extracted sq and sqc (their wiring as drawn, devices scale
 
 `check/budget.tcl` reads a flat extracted netlist, sums each budgeted net's capacitance to every other net and to ground with the gate and junction capacitance of the dummy devices on it (measured with the kit's models in an ac run, every terminal at 0 V), and prints each beside its budget. It also lists the coupling of each noisy net to each quiet net against that pair's share of the psr row. `make budget` runs it on the extracted sq and sqc with `check/sq.budget` and `check/sqc.budget`, and `make test` runs it. A net over its budget fails unless `signoff/pending` holds it as `powcells:budget:CELL:NET`.
 
-The budgets are the extracted figures with a little slack, and the study's 5 fF on each kind of net is shared between them and the layout still to come:
+The budgets are the extracted figures with a little slack, and the study's 5 fF on each kind of net is shared between that slack and the layout still to come, so that the slack and the share of a net add up to at most 5 fF:
 
 | Net | Extracted (fF) | Budget in the cell (fF) | Share for later layout (fF) |
 | --- | --- | --- | --- |
-| sum node: CPY of sqc_x and sqc_y, IN of sq_sum | 4.6, 4.6, 9.3 | 5.0, 5.0, 10.0 | 4.5 for the top-level wiring |
-| MIRROR: OUT of sq_sum and cancel | 2.4, 2.4 | 3.0, 3.0 | 4.0 for the top-level wiring and the outmirror's input |
-| UP, DOWN | 11.6, 10.4 | 13.0, 12.0 | 3.5 each for the trim taps' wiring |
+| sum node: CPY of sqc_x and sqc_y, IN of sq_sum | 4.6, 4.6, 9.3 | 5.0, 5.0, 10.0 | 3.5 for the top-level wiring |
+| MIRROR: OUT of sq_sum and cancel | 2.4, 2.4 | 3.0, 3.0 | 3.8 for the top-level wiring and the outmirror's input |
+| UP, DOWN | 11.6, 10.4 | 13.0, 12.0 | 3.5 and 3.4 for the trim taps' wiring |
 | squarer node (sq in sqc) | 15.6 | 17.0 | 3.5 for the even trim's taps |
 | turn diode | 6.7 | 7.5 | none |
 | S1, S5 | 6.1, 3.7 | 7.0, 4.5 | none |
