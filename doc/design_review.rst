@@ -804,7 +804,7 @@ The plan for pow::block, the block layout and the parasitic budget was reviewed 
    * - R12-1
      - The library alone spends the margin. At ss the junctions took the lowest bandwidth from 32.5 to 31.1 MHz, the dummies tied to row-end signal nets to 28.0, each row's own wiring to 24.4 and a ring per row to 23.2 MHz, with no routing.
      - serious
-     - Dummies take the source outside them, so a dummy next to a drain loads it with its overlap only. Row buses run over their own regions only (a full-row bus per net put 7.9 fF between the squarer node and CPY). The plate covers the output nets only. The node study runs on the extracted rows with their junctions and dummies. The first block drawn left 15.0 MHz at ss (commit 5d7be3e). After the shorter buses, trunks near the nets and the floorplan the extracted squarer cells leave 23.0 to 23.8 MHz over the five corners, against 28.5 to 29.3 MHz on the schematic (commit 2d89e17). That is under the 25 MHz target with nothing spent, so the budget needs the schematic margin of shorter units, which is not taken yet (``powcells:unit_margin``).
+     - Dummies take the source outside them, so a dummy next to a drain loads it with its overlap only. Row buses run over their own regions only (a full-row bus per net put 7.9 fF between the squarer node and CPY in the first block, commit 5d7be3e). The plate covers the output nets only. The node study runs on the extracted rows with their junctions and dummies. The first block drawn left 15.0 MHz at ss (commit 5d7be3e). After the shorter buses, trunks near the nets and the floorplan the extracted squarer cells leave 23.0 to 23.8 MHz over the five corners, against 28.5 to 29.3 MHz on the schematic (commit 2d89e17). That is under the 25 MHz target with nothing spent, so the budget needs the schematic margin of shorter units, which is not taken yet (``powcells:unit_margin``).
      - node study (``tclsh study/nodes.tcl -extracted``); ``make budget``, which counts dummy devices; ``powcells:unit_margin`` in pending
    * - R12-2
      - ``pow::mirror -ratio {1 1 1}`` is refused, and two half-width fingers would move the copies of sqc into other model bins.
@@ -820,11 +820,11 @@ The plan for pow::block, the block layout and the parasitic budget was reviewed 
      - The channel router could put a net that follows VDD next to OUT (0.106 fF/um of metal3 coupling, psr down to 36 to 39 dB).
      - serious
      - Nets carry a class, and a quiet and a noisy net share a channel only with a VSS track across the channel between them; noisy trunks run outside the columns. The budget check lists the extracted coupling of each noisy net to each quiet net against its share.
-     - tests/block.test (the VSS track in both orders, refusal without VSS); budget check; psr bench after extraction with the whole block
+     - tests/block.test (the VSS track in both orders, refusal without VSS); budget check; the psr bench on the extracted mult4q, which waits for its layout (``powcells:mult4q_layout``)
    * - R12-5
      - The trim taps load UP, DOWN and the input nodes (3.1 MHz for a third copy at full size).
      - minor
-     - The node study models the taps with kit devices of half the unit's width. They cost 3.7 MHz on the schematic with junctions (27.7 to 24.0 MHz at tt).
+     - The node study models the taps with kit devices of half the unit's width. They cost 3.7 MHz on the schematic with junctions (27.7 to 24.0 MHz at tt, commit 15ac0c9) and 2.6 MHz on the extracted cells (23.3 to 20.8 MHz at tt, commit e293329).
      - node study, ``taps`` row
    * - R12-6
      - The rail loop cannot be broken in a flat extracted netlist.
