@@ -690,7 +690,7 @@ The calibration plan (doc/mult4q.md, Calibration, as of commit 14c3ecd) was revi
      - Named with its figures (K6). fs was run again with seed 2: 1.70% of linearity, largest sample 1.72%, so sample 26 of seed 1 is a tail rather than a second mode in those 80 samples. The term was not traced to a device group: the contribution analysis sums each device's shift at its sigma and has no single sample's draw.
      - ``powcells:calibration_skew`` in pending
    * - R10-4
-     - The odd range fell short of its own rule at ff with IBIAS 9.5 uA: |mean| + 5 sigma of the odd level on 40 samples was 261 against the word's 256.
+     - The odd range fell short of its own rule at ff with IBIAS 9.5 uA: \|mean\| + 5 sigma of the odd level on 40 samples was 261 against the word's 256.
      - serious
      - The needs were run at IBIAS 9.5 and 10.5 uA as well, 200 samples at each corner, and the largest lie at 9.5 uA. Each word reaches 1.10 to 1.22 times the largest need.
      - the range table of doc/mult4q.md (Calibration)
