@@ -831,3 +831,23 @@ The plan for pow::block, the block layout and the parasitic budget was reviewed 
      - minor
      - The rail is to be a cell of its own with its loop node as a port when mult4q is laid out.
      - ``powcells:mult4q_layout`` in pending
+
+Cases of the documents
+----------------------
+
+This case came from runs of the whole block with the extracted sq and sqc after the squarer cells were laid out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The documents read linearity margins from five points per sweep, and left unstated the supply level, the input sources and the doubler row, which fails.
+     - minor
+     - Stated in doc/mult4q.md and signoff/pending.
+     - pending rows doubler and crossings

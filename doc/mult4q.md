@@ -231,7 +231,7 @@ The largest needs are at IBIAS −5%: 926 offset steps and 454 odd steps at ff, 
 
 ### Results
 
-Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 --corner C` (commit 82e12c7) is run twice on one ngspice: the untrimmed grid with every word at level zero, and the grid after the search. The untrimmed grids of tt samples 1 and 2 agree with those of the dc bench's samples 1 and 2 to within 1e-8 of FS, so the study and the dc bench draw the same mismatch for the core. On the 40 samples that CI uses, in % of FS at mean + 3 sigma (|mean| + 3 sigma for the offset):
+Each sample of `signoff sim study/calibration.toml cal --schematic --samples 40 --corner C` (commit 82e12c7) is run twice on one ngspice: the untrimmed grid with every word at level zero, and the grid after the search. The untrimmed grids of tt samples 1 and 2 agree with those of the dc bench's samples 1 and 2 to within 1e-8 of FS, so the study and the dc bench draw the same mismatch for the core. Linearity, untrimmed and trimmed, is read at the five points of each sweep on the same 5 µA grid as the dc bench's, and a sweep in finer steps reads it higher. On the 40 samples that CI uses, in % of FS at mean + 3 sigma (|mean| + 3 sigma for the offset):
 
 | Corner | Linearity, untrimmed | Linearity, trimmed | Feedthrough, untrimmed | Feedthrough, trimmed | Offset, untrimmed | Offset, trimmed | Most passes | Largest offset move (steps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -330,6 +330,8 @@ Every bench on the schematic of the whole block, commit a9c207e, IBIAS 10 µA (`
 | fs | 2.412 | 1.785 | 0.343 | 0.95 | 0.59 | −3.16 | 121.3 | 31.0 | 44.2 | 76.2 | 8.1 |
 
 At IBIAS 9.5 and 10.5 µA the same runs give linearity up to 1.38% of FS (sf, 10.5 µA), feedthrough up to 0.80% (ff, 9.5 µA), supply up to 127.2 µA (fs, 10.5 µA), bandwidth at least 29.9 MHz, psr at least 42.2 dB (ss, 9.5 µA), margin at least 72.1 degrees (ff, 9.5 µA), VDDL within 2.4 mV of the unit pair's rail, droop at most 1.2 mV and start-up within 8.5 µs. The supply figure counts the current into IBIAS and everything else from VDD. With the calibration plan's 21.5 µA of trims it comes to 148.7 µA at fs and 10.5 µA, against 150.
+
+Linearity is read at the five points of each sweep on the dc bench's 5 µA grid, and a sweep in finer steps reads it higher: 1.66% of FS in 1 µA steps at sf and 10.5 µA against 1.38% on the grid, with the extracted sq and sqc (a scratch copy of the dc bench at commit 33ea117, not kept).
 
 The outmirror input drain sits 0.07 V off the OUT level at some corners, because VBO is a resistor drop and the resistor does not track the PMOS threshold. That moves the untrimmed offset to between −4.2 and +2.8% of FS, which the offset word's range (about ±200% of FS) takes.
 
@@ -495,10 +497,10 @@ sq takes 659 µm², sqc 2310 µm² and sqc_ring 3437 µm², against 216 µm² of
 
 | Port | Direction | Range or level |
 | --- | --- | --- |
-| VDD | supply | 3.3 V |
+| VDD | supply | 3.3 V. The rows are met at 3.3 V. At ss, psr fails its row once VDD falls to about 3.1 V (the psr bench on the schematic with `--at vdd=3.1`, commit 33ea117) |
 | VSS | ground | 0 V, also the substrate |
 | IBIAS | current into the block | 10 µA ±5% from the receiver's reference, into a pin at 1.17 to 1.30 V over the corners. The source must stay a current source up to about 1.4 V, and deliver at most 30 nA of 1 MHz ripple per volt of VDD into the held pin, as the benches' model does (Rail and bias) |
-| IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V |
+| IX, IY | current into the block is positive | ±10 µA into the input squarer node, between about 0.93 and 1.32 V, from current sources of at least 1 MΩ with at most 100 fF to VSS. Twice that capacitance takes the bandwidth under its row (19.1 MHz at sf with 200 fF, the ac bench with the source on each input and the extracted sq and sqc, a scratch copy of commit 33ea117, not kept) |
 | OUT | current out of the block into the load is positive | Ix·Iy/(64·Iq_u), so OUT sources current when Ix and Iy have the same sign; held near 1.65 V by the next stage |
 | TRIM words | static digital inputs, not yet ports | offset (11 bits), and odd (10 bits) and even (8 bits) of each input, offset binary, 0 V or VDD; a higher code makes OUT source more current at the point where its word is searched (Calibration) |
 
