@@ -850,4 +850,4 @@ This case came from runs of the whole block with the extracted sq and sqc after 
      - The documents read linearity margins from five points per sweep, and left unstated the supply level, the input sources and the doubler row, which fails.
      - minor
      - Stated in doc/mult4q.md and signoff/pending.
-     - pending rows doubler and crossings
+     - the port table of doc/mult4q.md; ``powcells:doubler`` and ``powcells:crossings``
