@@ -28,3 +28,4 @@ Each issue ends by timing `.ci/run` on a fresh clone, pinned to two cores with `
 | 2026-12-25 | 9670bf2 | 793 s | as above, with pow::block and the blocks sq, sqc and sqc_ring in DRC, LVS and extraction, cp3, the ring check on five cells, `make budget` on the extracted sq and sqc, and cut_ring on sqc_ring (562 own tests); a variant study ran three ngspice processes and the node study up to three more on cores 2 to 7 |
 | 2026-12-25 | c392ecd | 798 s | the same runs after the second read, with the node study on the shared runner (568 own tests); the variant study ran three ngspice processes on the other cores |
 | 2026-12-25 | 78b19de | 817 s | the same runs on the final head of the issue (568 own tests); the variant study ran up to three ngspice processes on the other cores |
+| 2026-12-25 | 0692732 | 633 s | the same runs after the documents of issue 27 (568 own tests, ring check 5/0, budget 5 and 9 nets with 0 over, sizing 79/0, SIGNOFF OPEN with lock, drc, lvs, pex and faults 4 of 4 passing); nothing else ran on the machine |
