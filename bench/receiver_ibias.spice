@@ -2,7 +2,7 @@
 * on VDD. Its diode branches run from VDDR so that their current stays out of
 * the block's supply figure; both supplies carry the same ripple in the psr
 * bench. About 28 to 30 nA of 1 MHz ripple reaches a held IBIAS pin per volt
-* of supply, at every corner, for pin levels of 1.17 to 1.36 V.
+* of supply, at every corner (Supply rejection in doc/mult4q.md).
 .subckt receiver_ibias VDD VDDR OUT current=10u
 iref a 0 {current}
 icascode c 0 {current/4}

@@ -341,7 +341,7 @@ The loop's margin is read by the rail bench from a break between Y and YG, with 
 
 The psr bench puts 1 V of 1 MHz on VDD and on the supplies of the model of the receiver's reference (bench/receiver_ibias.spice) at the nine input points. The worst point is always (+10, −10) µA. By path at that point (commit a9c207e), the rail's share is 46.7 to 49.1 dB below FS, the reference's (ripple into IBIAS) 48.5 to 49.8 dB, VCN's 69.0 to 73.3 dB and VBO's 78.1 to 78.7 dB. The row is met at every corner and IBIAS with at least 42.2 dB. The plan asked for a margin of 6 dB on the schematic (R8-1), and 2.2 dB is left. This stands in signoff/pending as `powcells:psr_margin`, with the two paths that would have to improve.
 
-The port table states what the receiver's reference must meet. The model is a cascoded PMOS mirror on VDD whose cascode gate comes from a diode of its own, so its output stays in saturation for pin levels up to about 2 V. It delivers 28 to 30 nA of 1 MHz ripple per volt of supply into the pin. An earlier model with a stacked-diode cascode left its cascode in triode at ss, where the reference path alone took psr to 34 dB.
+The port table states what the receiver's reference must meet. The model is a cascoded PMOS mirror on VDD whose cascode gate comes from a diode of its own, so its output stays in saturation for pin levels up to about 2 V. It delivers about 28 to 30 nA of 1 MHz ripple per volt of supply into the pin: 27.4 to 30.6 nA at 27 °C over the five corners and IBIAS within 5%, and 27.3 to 30.7 nA from −40 to 125 °C, into pins at 1.11 to 1.34 V (the psr bench's `ibias_supply_ns`, commit 33ea117). An earlier model with a stacked-diode cascode left its cascode in triode at ss, where the reference path alone took psr to 34 dB.
 
 ### VCN windows
 
